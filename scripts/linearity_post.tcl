@@ -1,0 +1,56 @@
+source [file join [file dirname [info script]] staircase.tcl]
+
+# Figures of one linearity run over both ranges: gain_ratio and dnl_steps, with the gain
+# of each range and the spread of the transitions. Raises an error when one cannot be measured.
+proc linearity_figures {records} {
+    set events [staircase::select $records ev]
+    set flips [staircase::select $records flip]
+    set result {}
+    set gains {}
+    set worst 0.0
+    set spread 0.0
+    foreach range {0 1} window {50e-12 100e-12} {
+        set step [expr {3.75e-12 * (1 + $range)}]
+        set mine {}
+        set full {}
+        foreach event $events {
+            if {round([dict get $event range]) != $range} continue
+            lappend mine $event
+            if {[staircase::kind_name $event] eq "full"} { lappend full $event }
+        }
+        if {[llength $full] != 1} {
+            error "range $range has [llength $full] full events, 1 expected"
+        }
+        set own {}
+        foreach flip $flips {
+            if {round([dict get $flip range]) == $range} { lappend own $flip }
+        }
+        lassign [staircase::flip_point $own] first offset
+        lassign [staircase::transitions $mine $offset $step] transitions spreads
+        set levels [staircase::tap_intervals [lindex $full 0] "range $range full event"]
+        set gain [staircase::slope $transitions $levels 0 $window]
+        lappend gains $gain
+        dict set result gain_range$range $gain
+        set worst [expr {max($worst, [staircase::worst_ratio [staircase::widths $transitions]])}]
+        set worst [expr {max($worst, [staircase::worst_ratio [staircase::steps $levels]])}]
+        set spread [expr {max($spread, [tcl::mathfunc::max {*}$spreads])}]
+    }
+    dict set result gain_ratio [expr {[lindex $gains 0] / [lindex $gains 1]}]
+    dict set result dnl_steps $worst
+    dict set result transition_spread_ps [expr {$spread * 1e12}]
+    return $result
+}
+
+if {[info script] eq $argv0} {
+    staircase::guard linearity {
+        set result [linearity_figures [staircase::read_records [staircase::run_file linearity.txt]]]
+    }
+    staircase::figure gain_ratio [dict get $result gain_ratio]
+    staircase::figure dnl_steps [dict get $result dnl_steps] %.4f
+    staircase::figure gain_range0 [dict get $result gain_range0]
+    staircase::figure gain_range1 [dict get $result gain_range1]
+    staircase::figure transition_spread_ps [dict get $result transition_spread_ps] %.4f
+    if {[dict get $result transition_spread_ps] > $staircase::spread_limit * 1e12} {
+        staircase::fail linearity "transitions from different events differ by more than 0.1 ps"
+    }
+}

@@ -1,0 +1,340 @@
+namespace eval staircase {
+    variable codes 16
+
+    # Field names of each record that the decks write, in order
+    variable layout
+    set layout(bench) {gain vdd edge}
+    set layout(ev) {kind range input stop_on t0 stages}
+    for {set k 0} {$k <= 16} {incr k} { lappend layout(ev) start$k }
+    for {set k 0} {$k <= 16} {incr k} { lappend layout(ev) stop$k }
+    lappend layout(ev) taps_on
+    for {set k 0} {$k <= 16} {incr k} { lappend layout(ev) tap$k }
+    lappend layout(ev) outs_on out_start out_stop rises_start rises_stop \
+        grants_start grants_stop t_end
+    set layout(train) {index input t0 start_fall stop_fall}
+    for {set k 0} {$k <= 16} {incr k} { lappend layout(train) tap$k }
+    lappend layout(train) out_start out_stop rises_start rises_stop grants_start \
+        grants_stop level_start level_stop
+    set layout(flip) {range input t0 start1 stop1 winner t_end}
+    set layout(energy) {index range input t_low t_high charge rises_start rises_stop}
+    set layout(tail) {t_low t_high charge}
+
+    # Event kinds
+    variable kinds {centre 1 transition 2 zero 3 negative 4 beyond 5 no_stop 6 full 7}
+
+    # A fall of the output interval smaller than this is numerical noise. At reltol 1e-4 an
+    # edge time after 16 stages moves by a few tenths of a ps with the time step, while a real
+    # reversal moves a level by a large part of the 30 ps output step.
+    variable interval_tolerance 1e-12
+
+    # Transitions taken from different events must agree within this
+    variable spread_limit 0.1e-12
+
+    # Bisection resolution, with room for rounding of the printed inputs
+    variable flip_resolution 0.02e-12
+}
+
+# RECORDS
+
+# Read the records of one run: a list of {type dict}. Every failure raises an error.
+proc staircase::read_records {path} {
+    variable layout
+    if {![file exists $path]} {
+        error "no measurement file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set records {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\w+)\s+=\s+\(\s*(.*?)\s*\)\s*$} $line -> type body]} {
+            error "$path line $number is garbled: [string range $line 0 60]"
+        }
+        if {![info exists layout($type)]} {
+            error "$path line $number has an unknown record type $type"
+        }
+        set values [regexp -all -inline {\S+} $body]
+        set names $layout($type)
+        if {[llength $values] != [llength $names]} {
+            error "$path line $number ($type) has [llength $values] fields, [llength $names] expected"
+        }
+        set record {}
+        foreach name $names value $values {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                error "$path line $number ($type) has a bad value '$value' for $name"
+            }
+            dict set record $name [expr {double($value)}]
+        }
+        lappend records [list $type $record]
+    }
+    if {[llength $records] == 0} {
+        error "$path holds no records"
+    }
+    return $records
+}
+
+# Records of one type, as a list of dicts
+proc staircase::select {records type} {
+    set found {}
+    foreach record $records {
+        if {[lindex $record 0] eq $type} { lappend found [lindex $record 1] }
+    }
+    return $found
+}
+
+# The single record of a type
+proc staircase::single {records type} {
+    set found [select $records $type]
+    if {[llength $found] != 1} {
+        error "expected one $type record, found [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
+# A measured time; the decks write -1 where a crossing was not found
+proc staircase::time_of {record name what} {
+    if {![dict exists $record $name]} {
+        error "$what: no field $name"
+    }
+    set value [dict get $record $name]
+    if {$value < 0} {
+        error "$what: $name was not measured"
+    }
+    return $value
+}
+
+# A count written as a real number
+proc staircase::count_of {record name} {
+    set value [dict get $record $name]
+    set rounded [expr {round($value)}]
+    if {abs($value - $rounded) > 1e-6 || $rounded < 0} {
+        error "count $name is not a whole number: $value"
+    }
+    return $rounded
+}
+
+proc staircase::kind_name {record} {
+    variable kinds
+    set number [expr {round([dict get $record kind])}]
+    foreach {name value} $kinds {
+        if {$value == $number} { return $name }
+    }
+    error "unknown event kind $number"
+}
+
+# CODES
+
+# Ideal code of an input; a missing STOP is given as the empty string. The small term
+# keeps an input exactly on a nominal transition from rounding down.
+proc staircase::ideal_code {input step} {
+    variable codes
+    if {$input eq ""} { return $codes }
+    set code [expr {int(floor($input / $step + 1e-6))}]
+    return [expr {min($codes, max(0, $code))}]
+}
+
+# Gain-line tap intervals from tap 0, from a record with tap0..tap16
+proc staircase::tap_intervals {record what} {
+    variable codes
+    set origin [time_of $record tap0 $what]
+    set intervals {}
+    for {set k 0} {$k <= $codes} {incr k} {
+        lappend intervals [expr {[time_of $record tap$k $what] - $origin}]
+    }
+    return $intervals
+}
+
+# Code of an event: the tap whose interval lies nearest to the output interval
+proc staircase::nearest_code {interval intervals} {
+    set best 0
+    set distance Inf
+    set k 0
+    foreach tap $intervals {
+        set here [expr {abs($interval - $tap)}]
+        if {$here < $distance} {
+            set distance $here
+            set best $k
+        }
+        incr k
+    }
+    return $best
+}
+
+# STAIRCASE
+
+# Exact least-squares slope, over a uniform input from low to high, of the staircase
+# that starts at level 0 and steps to level k at transition k. Written as a sum of unit
+# steps, so that transitions out of order still give a defined answer.
+proc staircase::slope {transitions levels low high} {
+    if {[llength $levels] != [llength $transitions] + 1} {
+        error "[llength $levels] levels for [llength $transitions] transitions"
+    }
+    set width [expr {double($high) - $low}]
+    if {$width <= 0} { error "empty fit window" }
+    set middle [expr {($low + $high) / 2.0}]
+    set sum 0.0
+    set k 1
+    foreach transition $transitions {
+        set rise [expr {[lindex $levels $k] - [lindex $levels [expr {$k - 1}]]}]
+        set at [expr {min($high, max($low, $transition))}]
+        set sum [expr {$sum + $rise * ($width * $width / 4.0 - ($at - $middle) ** 2)}]
+        incr k
+    }
+    return [expr {6.0 * $sum / $width ** 3}]
+}
+
+# Largest |value / mean - 1| over a list
+proc staircase::worst_ratio {values} {
+    if {[llength $values] == 0} { error "no values" }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    if {$mean == 0} { error "mean of zero" }
+    set worst 0.0
+    foreach value $values {
+        set worst [expr {max($worst, abs($value / $mean - 1.0))}]
+    }
+    return $worst
+}
+
+# Widths of codes 1..15 from transitions 1..16
+proc staircase::widths {transitions} {
+    set widths {}
+    for {set k 1} {$k < [llength $transitions]} {incr k} {
+        lappend widths [expr {[lindex $transitions $k] - [lindex $transitions [expr {$k - 1}]]}]
+    }
+    return $widths
+}
+
+# Steps between neighbouring values
+proc staircase::steps {values} {
+    return [widths $values]
+}
+
+# DECISION OFFSET
+
+# From the flip records of one range: the input at which mutex 1 flips and the decision
+# offset, which is its own arrival difference (stop1 - start1) at that input.
+proc staircase::flip_point {flips} {
+    variable flip_resolution
+    set low {}
+    set high {}
+    foreach flip $flips {
+        set input [dict get $flip input]
+        set winner [expr {round([dict get $flip winner])}]
+        if {$winner == 1} {
+            if {$high eq "" || $input < [dict get $high input]} { set high $flip }
+        } elseif {$winner == 0} {
+            if {$low eq "" || $input > [dict get $low input]} { set low $flip }
+        } else {
+            error "mutex 1 did not decide at an input of [format %.4f [expr {$input * 1e12}]] ps"
+        }
+    }
+    if {$low eq "" || $high eq ""} {
+        error "the search did not bracket the flip of mutex 1"
+    }
+    foreach flip $flips {
+        set input [dict get $flip input]
+        set winner [expr {round([dict get $flip winner])}]
+        if {($winner == 1 && $input <= [dict get $low input])
+                || ($winner == 0 && $input >= [dict get $high input])} {
+            error "mutex 1 decides out of order with the input"
+        }
+    }
+    set gap [expr {[dict get $high input] - [dict get $low input]}]
+    if {$gap > $flip_resolution * 1.001} {
+        error "the flip of mutex 1 is bracketed to [format %.4f [expr {$gap * 1e12}]] ps only"
+    }
+    set difference {}
+    foreach flip [list $low $high] {
+        lappend difference [expr {[time_of $flip stop1 flip] - [time_of $flip start1 flip]}]
+    }
+    set input [expr {([dict get $low input] + [dict get $high input]) / 2.0}]
+    set offset [expr {([lindex $difference 0] + [lindex $difference 1]) / 2.0}]
+    return [list $input $offset]
+}
+
+# TRANSITIONS
+
+# Transition k from every event whose input lies within one step of it, from the line
+# arrival differences. Returns {means spreads}, transitions 1..16.
+proc staircase::transitions {events offset step} {
+    variable codes
+    set means {}
+    set spreads {}
+    for {set k 1} {$k <= $codes} {incr k} {
+        set found {}
+        foreach event $events {
+            if {[dict get $event stop_on] < 0.5} continue
+            set input [dict get $event input]
+            if {abs($input / $step - $k) >= 1 - 1e-6} continue
+            set what "event at [format %.3f [expr {$input * 1e12}]] ps"
+            if {$k > [dict get $event stages]} {
+                error "$what: stage $k not measured"
+            }
+            set difference [expr {[time_of $event stop$k $what] - [time_of $event start$k $what]}]
+            lappend found [expr {$input - $difference + $offset}]
+        }
+        if {[llength $found] == 0} {
+            error "no event lies within one step of transition $k"
+        }
+        lappend means [expr {[tcl::mathop::+ {*}$found] / double([llength $found])}]
+        lappend spreads [expr {[tcl::mathfunc::max {*}$found] - [tcl::mathfunc::min {*}$found]}]
+    }
+    return [list $means $spreads]
+}
+
+# REVERSALS
+
+# Points are {input code interval}, with input "" for a missing STOP, which goes last.
+# Neighbours count when the code falls or the interval falls by more than the tolerance.
+proc staircase::reversals {points} {
+    variable interval_tolerance
+    set present {}
+    set missing {}
+    foreach point $points {
+        if {[lindex $point 0] eq ""} { lappend missing $point } else { lappend present $point }
+    }
+    # lsort is a merge sort, so equal inputs keep their order
+    set ordered [concat [lsort -real -index 0 $present] $missing]
+    set count 0
+    for {set i 1} {$i < [llength $ordered]} {incr i} {
+        lassign [lindex $ordered [expr {$i - 1}]] -> code_before interval_before
+        lassign [lindex $ordered $i] -> code interval
+        if {$code < $code_before || $interval < $interval_before - $interval_tolerance} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# OUTPUT
+
+proc staircase::figure {name value {format %.6g}} {
+    puts "$name = [format $format $value]"
+}
+
+# Report a failure on stderr and stop. Messages carry no equals sign, because the
+# sign-off tool reads figures from both output streams.
+proc staircase::fail {bench message} {
+    puts stderr "$bench: [string map {= :} $message]"
+    exit 1
+}
+
+# Run a post script body, turning any error into a failure of the bench
+proc staircase::guard {bench body} {
+    if {[catch {uplevel 1 $body} message]} {
+        fail $bench $message
+    }
+}
+
+# The measurement file of a run
+proc staircase::run_file {name} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return [file join $env(SIGNOFF_DIR) $name]
+}

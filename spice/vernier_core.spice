@@ -1,0 +1,55 @@
+.subckt vernier_core START STOP RANGE LAUNCH WIN_START1 WIN_START2 WIN_START3 WIN_START4 WIN_START5
++ WIN_START6 WIN_START7 WIN_START8 WIN_START9 WIN_START10 WIN_START11 WIN_START12 WIN_START13
++ WIN_START14 WIN_START15 WIN_START16 WIN_STOP1 WIN_STOP2 WIN_STOP3 WIN_STOP4 WIN_STOP5 WIN_STOP6
++ WIN_STOP7 WIN_STOP8 WIN_STOP9 WIN_STOP10 WIN_STOP11 WIN_STOP12 WIN_STOP13 WIN_STOP14 WIN_STOP15
++ WIN_STOP16 VDD VSS
+
+* INPUT BUFFERS
+xin_start START start_in_mid start0 VDD VSS input_buffer
+xin_stop STOP stop_in_mid stop0 VDD VSS input_buffer
+cw_start_in_mid start_in_mid VSS 1f    $ 6 um inside the buffer
+cw_stop_in_mid stop_in_mid VSS 1f      $ 6 um inside the buffer
+cw_start0 start0 VSS 2.5f              $ 12 um to stage 1 plus 3 um to the launch buffer
+cw_stop0 stop0 VSS 2.5f                $ 12 um to stage 1 plus 3 um to the dummy
+
+* LAUNCH BUFFER AND ITS DUMMY
+* The dummy gives stop0 the same load and Miller charge as start0.
+xlaunch start0 launch_mid LAUNCH VDD VSS delay_buffer
+xlaunch_dummy stop0 launch_dummy_mid launch_dummy VDD VSS delay_buffer
+cw_launch_dummy launch_dummy VSS 2f     $ 10 um stub, as the start of the LAUNCH route
+
+* RANGE DRIVER
+xrange RANGE enb en VDD VSS delay_buffer
+cw_en en VSS 35f                       $ 200 um along the core
+cw_enb enb VSS 35f                     $ 200 um along the core
+
+* STAGES
+xstage1 start0 stop0 start1 stop1 en enb WIN_START1 WIN_STOP1 VDD VSS vernier_stage
+xstage2 start1 stop1 start2 stop2 en enb WIN_START2 WIN_STOP2 VDD VSS vernier_stage
+xstage3 start2 stop2 start3 stop3 en enb WIN_START3 WIN_STOP3 VDD VSS vernier_stage
+xstage4 start3 stop3 start4 stop4 en enb WIN_START4 WIN_STOP4 VDD VSS vernier_stage
+xstage5 start4 stop4 start5 stop5 en enb WIN_START5 WIN_STOP5 VDD VSS vernier_stage
+xstage6 start5 stop5 start6 stop6 en enb WIN_START6 WIN_STOP6 VDD VSS vernier_stage
+xstage7 start6 stop6 start7 stop7 en enb WIN_START7 WIN_STOP7 VDD VSS vernier_stage
+xstage8 start7 stop7 start8 stop8 en enb WIN_START8 WIN_STOP8 VDD VSS vernier_stage
+xstage9 start8 stop8 start9 stop9 en enb WIN_START9 WIN_STOP9 VDD VSS vernier_stage
+xstage10 start9 stop9 start10 stop10 en enb WIN_START10 WIN_STOP10 VDD VSS vernier_stage
+xstage11 start10 stop10 start11 stop11 en enb WIN_START11 WIN_STOP11 VDD VSS vernier_stage
+xstage12 start11 stop11 start12 stop12 en enb WIN_START12 WIN_STOP12 VDD VSS vernier_stage
+xstage13 start12 stop12 start13 stop13 en enb WIN_START13 WIN_STOP13 VDD VSS vernier_stage
+xstage14 start13 stop13 start14 stop14 en enb WIN_START14 WIN_STOP14 VDD VSS vernier_stage
+xstage15 start14 stop14 start15 stop15 en enb WIN_START15 WIN_STOP15 VDD VSS vernier_stage
+xstage16 start15 stop15 start16 stop16 en enb WIN_START16 WIN_STOP16 VDD VSS vernier_stage
+
+* END DUMMIES
+* Stage 16 sees the same next-stage load as every other stage.
+xend_start start16 end_start_mid end_start VDD VSS delay_buffer
+xend_start_a end_start_mid end_start VDD VSS VDD VSS unit_load
+xend_start_b end_start_mid end_start en enb VDD VSS unit_load
+xend_stop stop16 end_stop_mid end_stop VDD VSS delay_buffer
+xend_stop_a end_stop_mid end_stop VSS VDD VDD VSS unit_load
+xend_stop_b end_stop_mid end_stop VSS VDD VDD VSS unit_load
+cw_end_start_mid end_start_mid VSS 0.5f  $ 3 um inside the buffer
+cw_end_stop_mid end_stop_mid VSS 0.5f    $ 3 um inside the buffer
+
+.ends vernier_core

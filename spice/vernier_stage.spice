@@ -1,0 +1,24 @@
+.subckt vernier_stage START_IN STOP_IN START_OUT STOP_OUT EN ENB WIN_START WIN_STOP VDD VSS
+
+* START LINE
+xstart START_IN start_mid START_OUT VDD VSS delay_buffer
+xstart_a start_mid START_OUT VDD VSS VDD VSS unit_load
+xstart_b start_mid START_OUT EN ENB VDD VSS unit_load
+
+* STOP LINE
+* Both sets are present and held off, so the lines differ only by the switched-in capacitance.
+xstop STOP_IN stop_mid STOP_OUT VDD VSS delay_buffer
+xstop_a stop_mid STOP_OUT VSS VDD VDD VSS unit_load
+xstop_b stop_mid STOP_OUT VSS VDD VDD VSS unit_load
+
+* ARBITER
+* The tap inverters inside the mutex keep the latch's Miller charge off the lines.
+xmutex START_OUT STOP_OUT WIN_START WIN_STOP VDD VSS mutex
+
+* WIRE ESTIMATES
+cw_start_mid start_mid VSS 0.5f  $ 3 um inside the buffer
+cw_start_out START_OUT VSS 2.5f  $ 12 um to the next stage plus a 3 um tap
+cw_stop_mid stop_mid VSS 0.5f    $ 3 um inside the buffer
+cw_stop_out STOP_OUT VSS 2.5f    $ 12 um to the next stage plus a 3 um tap
+
+.ends vernier_stage

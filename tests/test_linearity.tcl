@@ -1,0 +1,168 @@
+package require tcltest 2.5
+namespace import -force tcltest::test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts linearity_post.tcl]
+set cases [file join $root tests cases]
+
+proc load_linearity {} {
+    staircase::read_records [file join $::cases linearity_ideal.txt]
+}
+
+# Apply a script to every ev record of one range; the record is in the variable record
+proc edit_range {records range script} {
+    set edited {}
+    foreach item $records {
+        lassign $item kind record
+        if {$kind eq "ev" && round([dict get $record range]) == $range} { eval $script }
+        lappend edited [list $kind $record]
+    }
+    return $edited
+}
+
+# Make transition 5 of a range late by the given time: the start line's stage 5 arrives later
+proc late_transition {records range late} {
+    edit_range $records $range [string map [list LATE $late] {
+        if {[dict get $record start5] >= 0} {
+            dict set record start5 [expr {[dict get $record start5] + LATE}]
+        }
+    }]
+}
+
+# Transitions k steps plus 0.3 ps and ideal 30 ps taps
+proc ideal_gain {range step window} {
+    set flips {}
+    foreach flip [staircase::select [load_linearity] flip] {
+        if {[dict get $flip range] == $range} { lappend flips $flip }
+    }
+    lassign [staircase::flip_point $flips] first offset
+    set transitions {}
+    set levels {0}
+    for {set k 1} {$k <= 16} {incr k} {
+        lappend transitions [expr {$k * $step + $first - $step}]
+        lappend levels [expr {$k * 30e-12}]
+    }
+    staircase::slope $transitions $levels 0 $window
+}
+
+test linearity-ideal {ideal lines and taps} -body {
+    set result [linearity_figures [load_linearity]]
+    set ratio [expr {[ideal_gain 0 3.75e-12 50e-12] / [ideal_gain 1 7.5e-12 100e-12]}]
+    list [expr {abs([dict get $result gain_ratio] - $ratio) < 1e-6}] \
+        [expr {abs([dict get $result gain_ratio] - 2) < 0.01}] \
+        [expr {[dict get $result dnl_steps] < 1e-6}] \
+        [expr {[dict get $result transition_spread_ps] < 1e-6}]
+} -result {1 1 1 1}
+
+test linearity-gain-factor {the gain of each range is near 8 and 4} -body {
+    set result [linearity_figures [load_linearity]]
+    list [expr {abs([dict get $result gain_range0] - 8) < 0.1}] \
+        [expr {abs([dict get $result gain_range1] - 4) < 0.05}]
+} -result {1 1}
+
+test linearity-dnl-width {a transition 0.1 step late gives a DNL of 0.1} -body {
+    set result [linearity_figures [late_transition [load_linearity] 1 0.75e-12]]
+    format %.6f [dict get $result dnl_steps]
+} -result 0.100000
+
+test linearity-dnl-orders {the worst width is found whichever range holds it} -body {
+    set one [linearity_figures [late_transition [late_transition [load_linearity] 0 0.375e-12] 1 1.5e-12]]
+    set two [linearity_figures [late_transition [late_transition [load_linearity] 0 0.75e-12] 1 0.75e-12]]
+    list [format %.6f [dict get $one dnl_steps]] [format %.6f [dict get $two dnl_steps]]
+} -result {0.200000 0.200000}
+
+test linearity-dnl-reversed {transitions out of order give a DNL above one} -body {
+    set result [linearity_figures [late_transition [load_linearity] 0 5e-12]]
+    expr {[dict get $result dnl_steps] > 1}
+} -result 1
+
+test linearity-dnl-taps {an uneven gain-line step counts in the DNL} -body {
+    set records [edit_range [load_linearity] 0 {
+        if {[dict get $record kind] == 7} {
+            for {set k 8} {$k <= 16} {incr k} {
+                dict set record tap$k [expr {[dict get $record tap$k] + 3e-12}]
+            }
+        }
+    }]
+    format %.6f [dict get [linearity_figures $records] dnl_steps]
+} -result [format %.6f [expr {33.0 / (483.0 / 16) - 1}]]
+
+test linearity-dnl-taps-first {an uneven first tap step counts the same way} -body {
+    set records [edit_range [load_linearity] 1 {
+        if {[dict get $record kind] == 7} {
+            for {set k 1} {$k <= 16} {incr k} {
+                dict set record tap$k [expr {[dict get $record tap$k] + 3e-12}]
+            }
+        }
+    }]
+    format %.6f [dict get [linearity_figures $records] dnl_steps]
+} -result [format %.6f [expr {33.0 / (483.0 / 16) - 1}]]
+
+test linearity-ratio-moves {a slower start line at range 1 lowers its gain and raises the ratio} -body {
+    set records [edit_range [load_linearity] 1 {
+        for {set k 1} {$k <= 16} {incr k} {
+            if {[dict get $record start$k] >= 0} {
+                dict set record start$k [expr {[dict get $record start$k] + $k * 0.375e-12}]
+            }
+        }
+    }]
+    set result [linearity_figures $records]
+    list [expr {abs([dict get $result gain_ratio] - 2.1) < 0.01}] [expr {[dict get $result dnl_steps] < 1e-6}]
+} -result {1 1}
+
+test linearity-spread {a stage that differs between events shows as spread} -body {
+    set records [edit_range [load_linearity] 0 {
+        if {abs([dict get $record input] - 5.5 * 3.75e-12) < 1e-18} {
+            dict set record stop6 [expr {[dict get $record stop6] + 0.15e-12}]
+        }
+    }]
+    format %.4f [dict get [linearity_figures $records] transition_spread_ps]
+} -result 0.1500
+
+test linearity-spread-fails {a spread above 0.1 ps fails the linearity run} -body {
+    set channel [open [file join $::cases linearity_ideal.txt]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set index [lsearch -regexp $lines {^ev = \(  1\.0+e\+00\s+0\.0+e\+00\s+2\.0625}]
+    set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+    set values [lrange $fields 3 end-1]
+    lset values 29 [expr {[lindex $values 29] + 0.2e-12}]
+    lset lines $index "ev = (  [join $values \t]\t)"
+    set folder [file join [tcltest::temporaryDirectory] linearity_spread]
+    file mkdir $folder
+    set channel [open [file join $folder linearity.txt] w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    set env(SIGNOFF_DIR) $folder
+    set code [catch {exec tclsh [file join $::root scripts linearity_post.tcl] 2>@1} output]
+    list $code [string match "*transition_spread_ps = 0.2000*" $output] [string match "*differ by more*" $output]
+} -result {1 1 1}
+
+test linearity-no-full {a range with no full event fails} -body {
+    set records {}
+    foreach item [load_linearity] {
+        lassign $item kind record
+        if {$kind eq "ev" && [dict get $record kind] == 7 && [dict get $record range] == 1} continue
+        lappend records $item
+    }
+    linearity_figures $records
+} -returnCodes error -match glob -result {range 1 has 0 full events*}
+
+test linearity-unmeasured-stage {an event that needs a stage it did not measure fails} -body {
+    set records [edit_range [load_linearity] 0 {
+        if {abs([dict get $record input] - 3.5 * 3.75e-12) < 1e-18} {
+            dict set record stages 3
+        }
+    }]
+    linearity_figures $records
+} -returnCodes error -match glob -result {*stage 4 not measured}
+
+test linearity-no-flips {a range without its offset search fails} -body {
+    set records {}
+    foreach item [load_linearity] {
+        lassign $item kind record
+        if {$kind eq "flip" && [dict get $record range] == 0} continue
+        lappend records $item
+    }
+    linearity_figures $records
+} -returnCodes error -match glob -result {*did not bracket*}

@@ -1,0 +1,293 @@
+package require tcltest 2.5
+namespace import -force tcltest::test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts staircase.tcl]
+
+# Least-squares slope of a staircase by brute force over a fine grid
+proc numeric_slope {transitions levels low high} {
+    set count 200000
+    set width [expr {$high - $low}]
+    set sum_t 0.0; set sum_y 0.0; set sum_tt 0.0; set sum_ty 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set t [expr {$low + ($i + 0.5) * $width / $count}]
+        set code 0
+        foreach transition $transitions {
+            if {$t >= $transition} { incr code }
+        }
+        set y [lindex $levels $code]
+        set sum_t [expr {$sum_t + $t}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_tt [expr {$sum_tt + $t * $t}]
+        set sum_ty [expr {$sum_ty + $t * $y}]
+    }
+    return [expr {($count * $sum_ty - $sum_t * $sum_y) / ($count * $sum_tt - $sum_t * $sum_t)}]
+}
+
+proc ideal_staircase {step {offset 0}} {
+    set transitions {}
+    set levels {0}
+    for {set k 1} {$k <= 16} {incr k} {
+        lappend transitions [expr {$k * $step + $offset}]
+        lappend levels [expr {$k * 30e-12}]
+    }
+    return [list $transitions $levels]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# SLOPE
+
+test slope-single-step {one step at the middle of the window has slope 1.5 h / W} -body {
+    near [staircase::slope {25e-12} {0 30e-12} 0 50e-12] 0.9 1e-12
+} -result 1
+
+test slope-ideal-gain8 {ideal gain-8 staircase matches a brute-force fit} -body {
+    lassign [ideal_staircase 3.75e-12] transitions levels
+    set exact [staircase::slope $transitions $levels 0 50e-12]
+    set numeric [numeric_slope $transitions $levels 0 50e-12]
+    list [near $exact $numeric 1e-4] [near $exact 8 0.4]
+} -result {1 1}
+
+test slope-ideal-gain4 {ideal gain-4 staircase with an offset matches a brute-force fit} -body {
+    lassign [ideal_staircase 7.5e-12 0.6e-12] transitions levels
+    set exact [staircase::slope $transitions $levels 0 100e-12]
+    list [near $exact [numeric_slope $transitions $levels 0 100e-12] 1e-4] [near $exact 4 0.2]
+} -result {1 1}
+
+test slope-factor-two {levels twice as far apart give exactly twice the gain} -body {
+    lassign [ideal_staircase 3.75e-12] transitions levels
+    set doubled {}
+    foreach level $levels { lappend doubled [expr {2 * $level}] }
+    near [staircase::slope $transitions $doubled 0 50e-12] \
+        [expr {2 * [staircase::slope $transitions $levels 0 50e-12]}] 1e-9
+} -result 1
+
+test slope-sign {a falling staircase gives a negative gain} -body {
+    lassign [ideal_staircase 3.75e-12] transitions levels
+    near [staircase::slope $transitions [lreverse $levels] 0 50e-12] \
+        [expr {-[staircase::slope $transitions $levels 0 50e-12]}] 1e-9
+} -result 1
+
+test slope-outside-window {steps outside the window do not count} -body {
+    staircase::slope {-5e-12 60e-12} {0 30e-12 60e-12} 0 50e-12
+} -result 0.0
+
+test slope-level-count {levels must be one more than transitions} -body {
+    staircase::slope {1e-12 2e-12} {0 1} 0 50e-12
+} -returnCodes error -match glob -result {*levels for*}
+
+# IDEAL CODE
+
+test ideal-negative {-20 ps reads code 0, not -6} -body {
+    staircase::ideal_code -20e-12 3.75e-12
+} -result 0
+
+test ideal-twice-range {twice the range reads 16, not 32} -body {
+    list [staircase::ideal_code 120e-12 3.75e-12] [staircase::ideal_code 240e-12 7.5e-12]
+} -result {16 16}
+
+test ideal-no-stop {a missing STOP reads 16} -body {
+    staircase::ideal_code "" 3.75e-12
+} -result 16
+
+test ideal-transitions {nominal transitions and code centres} -body {
+    list [staircase::ideal_code 3.75e-12 3.75e-12] [staircase::ideal_code 30e-12 3.75e-12] \
+        [staircase::ideal_code 28.125e-12 3.75e-12] [staircase::ideal_code 56.25e-12 3.75e-12] \
+        [staircase::ideal_code 0 7.5e-12]
+} -result {1 8 7 15 0}
+
+# NEAREST CODE
+
+test nearest-code {the nearest tap interval wins} -body {
+    set intervals {}
+    for {set k 0} {$k <= 16} {incr k} { lappend intervals [expr {$k * 30e-12}] }
+    list [staircase::nearest_code 44e-12 $intervals] [staircase::nearest_code 46e-12 $intervals] \
+        [staircase::nearest_code -60e-12 $intervals] [staircase::nearest_code 600e-12 $intervals]
+} -result {1 2 0 16}
+
+test nearest-code-stretched {a slow gain line still reads its own taps} -body {
+    set intervals {}
+    for {set k 0} {$k <= 16} {incr k} { lappend intervals [expr {$k * 36e-12}] }
+    staircase::nearest_code [expr {10 * 36e-12 + 1e-12}] $intervals
+} -result 10
+
+# WORST RATIO
+
+test worst-ratio-orders {the worst deviation is found in either order} -body {
+    set one [staircase::worst_ratio {1.0 1.0 1.0 1.3}]
+    set two [staircase::worst_ratio {1.3 1.0 1.0 1.0}]
+    list [near $one [expr {1.3 / 1.075 - 1}] 1e-12] [near $two $one 1e-15]
+} -result {1 1}
+
+test worst-ratio-low-first {a narrow value before a wide one} -body {
+    set one [staircase::worst_ratio {0.5 1.0 1.0 1.2}]
+    set two [staircase::worst_ratio {1.2 1.0 1.0 0.5}]
+    list [near $one [expr {1 - 0.5 / 0.925}] 1e-12] [near $two $one 1e-15]
+} -result {1 1}
+
+test worst-ratio-reversed {a reversed step counts as more than one step} -body {
+    expr {[staircase::worst_ratio {1.0 1.0 -1.0 1.0}] > 1}
+} -result 1
+
+test widths {widths of codes between transitions} -body {
+    staircase::widths {1 3 6 10}
+} -result {2 3 4}
+
+# REVERSALS
+
+test reversals-none {a rising staircase with the missing STOP last} -body {
+    staircase::reversals {{{} 16 480e-12} {10e-12 2 60e-12} {-20e-12 0 0} {5e-12 1 30e-12} {75e-12 16 480e-12}}
+} -result 0
+
+test reversals-code {a code that falls counts once} -body {
+    staircase::reversals {{0 0 0} {5e-12 2 60e-12} {10e-12 1 30e-12} {15e-12 3 90e-12}}
+} -result 1
+
+test reversals-no-stop-last {a missing STOP below the top code is a reversal} -body {
+    staircase::reversals {{{} 15 450e-12} {75e-12 16 480e-12} {10e-12 2 60e-12}}
+} -result 1
+
+test reversals-interval {a level that falls by 2 ps counts, by 0.5 ps does not} -body {
+    list [staircase::reversals {{0 1 30e-12} {1e-12 1 28e-12}}] \
+        [staircase::reversals {{0 1 30e-12} {1e-12 1 29.5e-12}}]
+} -result {1 0}
+
+# FLIP POINT
+
+proc flip {input winner difference} {
+    dict create range 0 input $input t0 200e-12 start1 300e-12 \
+        stop1 [expr {300e-12 + $difference}] winner $winner t_end 5e-10
+}
+
+test flip-point {the flip input and the arrival difference there} -body {
+    set flips [list [flip 2e-12 0 -1.7e-12] [flip 6e-12 1 2.3e-12] [flip 4.00e-12 0 0.29e-12] \
+        [flip 4.02e-12 1 0.31e-12]]
+    lassign [staircase::flip_point $flips] input offset
+    list [near $input 4.01e-12 1e-18] [near $offset 0.3e-12 1e-18]
+} -result {1 1}
+
+test flip-point-order {the records may come in any order} -body {
+    set flips [list [flip 4.02e-12 1 0.31e-12] [flip 4.00e-12 0 0.29e-12] [flip 6e-12 1 2.3e-12]]
+    lassign [staircase::flip_point $flips] input offset
+    list [near $input 4.01e-12 1e-18] [near $offset 0.3e-12 1e-18]
+} -result {1 1}
+
+test flip-point-sign {STOP winning above START winning is refused} -body {
+    staircase::flip_point [list [flip 4.00e-12 1 0.29e-12] [flip 4.02e-12 0 0.31e-12]]
+} -returnCodes error -match glob -result {*out of order*}
+
+test flip-point-one-side {a search where START always wins fails} -body {
+    staircase::flip_point [list [flip 4.00e-12 1 0.29e-12] [flip 4.02e-12 1 0.31e-12]]
+} -returnCodes error -match glob -result {*did not bracket*}
+
+test flip-point-undecided {an undecided mutex fails} -body {
+    staircase::flip_point [list [flip 4.00e-12 0 0.29e-12] [flip 4.01e-12 -1 0.3e-12] [flip 4.02e-12 1 0.31e-12]]
+} -returnCodes error -match glob -result {*did not decide*}
+
+test flip-point-coarse {a bracket wider than 0.02 ps fails} -body {
+    staircase::flip_point [list [flip 4.00e-12 0 0.29e-12] [flip 4.05e-12 1 0.34e-12]]
+} -returnCodes error -match glob -result {*bracketed to*}
+
+test flip-point-out-of-order {a decision against the input order fails} -body {
+    staircase::flip_point [list [flip 4.00e-12 0 0.29e-12] [flip 4.02e-12 1 0.31e-12] \
+        [flip 5e-12 0 1.3e-12]]
+} -returnCodes error -match glob -result {*out of order*}
+
+# TRANSITIONS
+
+# An event whose stage-k arrival difference puts transition k at the given place
+proc line_event {input step places} {
+    set event [dict create kind 1 range 0 input $input stop_on 1 t0 200e-12 stages 16]
+    for {set k 0} {$k <= 16} {incr k} {
+        set start [expr {260e-12 + $k * 58.75e-12}]
+        set place [expr {[dict exists $places $k] ? [dict get $places $k] : $k * $step}]
+        dict set event start$k $start
+        dict set event stop$k [expr {$start + $input - $place}]
+    }
+    return $event
+}
+
+test transitions-mean {transitions from the events within one step} -body {
+    set events {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend events [line_event [expr {($k + 0.5) * 3.75e-12}] 3.75e-12 {}]
+    }
+    lassign [staircase::transitions $events 0.3e-12 3.75e-12] means spreads
+    list [near [lindex $means 0] 4.05e-12 1e-18] [near [lindex $means 15] 60.3e-12 1e-18] \
+        [near [tcl::mathfunc::max {*}$spreads] 0 1e-18]
+} -result {1 1 1}
+
+test transitions-spread-orders {a spread of 0.2 ps is found in either order} -body {
+    set low [line_event 28.125e-12 3.75e-12 {8 30.0e-12}]
+    set high [line_event 31.875e-12 3.75e-12 {8 30.2e-12}]
+    set others {}
+    foreach k {0 1 2 3 4 5 6 9 10 11 12 13 14 15} {
+        lappend others [line_event [expr {($k + 0.5) * 3.75e-12}] 3.75e-12 {}]
+    }
+    lassign [staircase::transitions [concat $others [list $low $high]] 0 3.75e-12] means one
+    lassign [staircase::transitions [concat [list $high $low] $others] 0 3.75e-12] means two
+    list [near [lindex $one 7] 0.2e-12 1e-18] [near [lindex $two 7] 0.2e-12 1e-18] \
+        [near [lindex $means 7] 30.1e-12 1e-18]
+} -result {1 1 1}
+
+test transitions-far-event {an event two steps away is not used} -body {
+    set events {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend events [line_event [expr {($k + 0.5) * 3.75e-12}] 3.75e-12 {}]
+    }
+    lappend events [line_event 37.5e-12 3.75e-12 {8 35e-12}]
+    lassign [staircase::transitions $events 0 3.75e-12] means spreads
+    near [tcl::mathfunc::max {*}$spreads] 0 1e-18
+} -result 1
+
+test transitions-missing {a transition with no event near it fails} -body {
+    staircase::transitions [list [line_event 1.875e-12 3.75e-12 {}]] 0 3.75e-12
+} -returnCodes error -match glob -result {*within one step of transition 2*}
+
+test transitions-unmeasured {a needed crossing written as -1 fails} -body {
+    set event [line_event 1.875e-12 3.75e-12 {}]
+    dict set event stop1 -1
+    staircase::transitions [list $event] 0 3.75e-12
+} -returnCodes error -match glob -result {*stop1 was not measured*}
+
+# RECORDS
+
+proc write_case {name text} {
+    tcltest::makeFile $text $name [tcltest::temporaryDirectory]
+}
+
+test records-missing {a missing file fails} -body {
+    staircase::read_records [file join [tcltest::temporaryDirectory] no_such_file.txt]
+} -returnCodes error -match glob -result {no measurement file*}
+
+test records-empty {an empty file fails} -body {
+    staircase::read_records [write_case empty.txt ""]
+} -returnCodes error -match glob -result {*holds no records}
+
+test records-garbled {a garbled line fails} -body {
+    staircase::read_records [write_case garbled.txt "bench = (  8.0\t1.2\t4e-11\t)\nflip = (  0 1e-12 2e-10"]
+} -returnCodes error -match glob -result {*line 2 is garbled*}
+
+test records-short {a short line fails} -body {
+    staircase::read_records [write_case short.txt "bench = (  8.0\t1.2\t)"]
+} -returnCodes error -match glob -result {*2 fields, 3 expected}
+
+test records-value {a field that is not a number fails} -body {
+    staircase::read_records [write_case value.txt "bench = (  8.0\tnan\t4e-11\t)"]
+} -returnCodes error -match glob -result {*bad value*}
+
+test records-type {an unknown record fails} -body {
+    staircase::read_records [write_case type.txt "other = (  1\t)"]
+} -returnCodes error -match glob -result {*unknown record type other}
+
+test records-read {a good record reads back by name} -body {
+    set records [staircase::read_records [write_case good.txt "bench = (  8.000000000000e+00\t1.2\t4e-11\t)"]]
+    dict get [staircase::single $records bench] vdd
+} -result 1.2
+
+test count-whole {a count must be a whole number} -body {
+    staircase::count_of {rises 1.5} rises
+} -returnCodes error -match glob -result {*not a whole number*}

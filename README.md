@@ -1,0 +1,71 @@
+# wetland-vernier
+
+A residue time amplifier for the fine stage of a PET time-to-digital converter, at transistor level
+on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -20 to 85 C). It takes the start and stop edges left
+by the coarse stage and returns an edge pair whose interval is the input times 8 (RANGE = 0, 0 to
+60 ps) or times 4 (RANGE = 1, 0 to 120 ps). The output is quantized in 30 ps steps, one for each
+3.75 ps or 7.5 ps of input, and holds at 16 steps beyond the range, so a shared 30 ps converter can
+resolve it.
+
+The amplifier uses three delay lines. A 16-stage vernier pair, built from one buffer type, lets the
+stop edge gain one unit-load step per stage on the start edge. Mutex arbiters flag the stage where
+the edges cross. A gain line of 30 ps stages, launched from START through a fixed delay, supplies
+the output edges, and a selector passes the tap that the arbiters point at.
+
+```
+START -> input buffer -+-> start line: 16 x [delay buffer + unit load A on, B = RANGE]
+                       |        | tap k
+                       |      mutex k -> WIN_START[k], WIN_STOP[k]
+                       |        | tap k
+STOP  -> input buffer -|-> stop line : 16 x [delay buffer + unit loads A, B off]
+                       +-> LAUNCH -> fixed delay -> gain line, taps 0..16, 30 ps each
+                       +-> ARM                            |
+                  17 held selects, transmission gates, OR tree -------------> OUT_STOP
+                  copy of one branch on tap 0 --------------------------------> OUT_START
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| START | input | Rising edge starts the residue. High for at least 4 ns |
+| STOP | input | Rising edge ends the residue. High for at least 0.5 ns after the later of the two rising edges. May rise before START (code 0) or not at all (code 16) |
+| RANGE | input | 0 for gain 8, 1 for gain 4. Static from 5 ns before START rises until both inputs are low |
+| OUT_START | output | Rising edge from gain-line tap 0, 30 fF load |
+| OUT_STOP | output | Rising edge from tap k, 30 ps x k after OUT_START, 30 fF load |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+START and STOP edges are 20 to 60 ps (10 to 90%) and equal within 2 ps. Both inputs are low for at
+least 4 ns before the next event.
+
+## Use
+
+Two commands do everything on a fresh machine with the tools below:
+
+    make transfer     # the transfer bench at typical: output interval for every input
+    make check        # builds the netlists, runs the tests, signs off, prints signoff/pending
+
+`make check` is the test command that CI (`.ci/run`) calls. `make netlists` alone turns the xschem
+cells into SPICE under build/.
+
+The project needs `signoff`, the sign-off command installed on these machines. Only a last line of
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in signoff/pending.
+It also needs ngspice, xschem, tclsh with tcllib, GNU make and the IHP SG13G2 PDK under $PDK_ROOT.
+
+BENCH_TIMES
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| xschem/ | Leaf cells (schematic and symbol) |
+| spice/ | The levels above, one block a file |
+| benches/ | ngspice testbenches |
+| scripts/ | Tcl measurement scripts that the benches run after ngspice |
+| tests/ | Tests of the measurement scripts, with their inputs in tests/cases/ |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| doc/ | Datasheet, design notes and design review |
