@@ -6,7 +6,7 @@ time amplifier linearity at both ranges, events from rest
 .include ../spice/selector.spice
 .include ../spice/time_amplifier.spice
 
-.option method=gear reltol=1e-4 trtol=0.1
+.option method=gear reltol=1e-4 trtol=0.5
 
 * EVENT PARAMETERS
 * Inputs are 0 to 100 % ramps of 40 ps (32 ps from 10 to 90 %). tin is STOP rise minus START rise.

@@ -12,7 +12,7 @@ C {iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 -380 0 0 {name=MNT1
 l=0.13u
-w=1.0u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -38,7 +38,7 @@ C {lab_pin.sym} 130 -380 0 1 {name=l1_b sig_type=std_logic lab=VDD}
 T {resets the request only} 50 -335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 370 -380 0 0 {name=MNT2
 l=0.13u
-w=1.0u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
