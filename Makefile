@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test check signoff transfer pending clean
+.PHONY: all netlists test check signoff transfer plots pending clean
 
 all: netlists
 
@@ -40,8 +40,19 @@ pending:
 
 check: test signoff
 
+# The transfer bench at typical, then the output interval of every input at both gains
+TRANSFER_RUN := build/signoff/time_amplifier.sim.transfer/spec/transfer
+
 transfer: netlists
 	signoff sim signoff/time_amplifier.toml transfer --corner tt
+	@for gain in 8 4; do \
+	    echo; echo "gain $$gain"; \
+	    tclsh scripts/transfer_table.tcl $(TRANSFER_RUN)/tt_gain_$$gain/transfer.txt || exit 1; \
+	done
+
+# The transfer plot of the datasheet, from a finished sign-off run
+plots:
+	tclsh scripts/plot_transfer.tcl build/signoff/time_amplifier/spec/transfer doc/transfer.png
 
 clean:
 	rm -rf build

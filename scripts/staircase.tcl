@@ -164,6 +164,22 @@ proc staircase::nearest_code {interval intervals} {
     return $best
 }
 
+# Input, output interval and code of every from-rest event with a STOP, in input order
+proc staircase::output_points {records} {
+    set points {}
+    foreach event [select $records ev] {
+        if {[dict get $event stop_on] < 0.5} continue
+        set what "event at [dict get $event input] s"
+        set interval [expr {[time_of $event out_stop $what] - [time_of $event out_start $what]}]
+        set code [nearest_code $interval [tap_intervals $event $what]]
+        lappend points [list [dict get $event input] $interval $code]
+    }
+    if {$points eq {}} {
+        error "no event with a STOP"
+    }
+    return [lsort -real -index 0 $points]
+}
+
 # STAIRCASE
 
 # Exact least-squares slope, over a uniform input from low to high, of the staircase

@@ -250,3 +250,29 @@ test transfer-spread-orders {the largest spread over transitions is found in eit
     }
     set spreads
 } -result {0.2000 0.2000}
+
+test output-points-known {the table gives each event its interval and code, in input order} -body {
+    set points [staircase::output_points [load_case transfer_gain8.txt]]
+    set centres {}
+    foreach point $points {
+        lassign $point input interval code
+        set steps [expr {$input / 3.75e-12}]
+        if {abs($steps - floor($steps) - 0.5) < 1e-6 && $steps > 0} {
+            lappend centres [format "%d %.3f" $code [expr {$interval * 1e12}]]
+        }
+    }
+    list [llength $points] [lindex $centres 0] [lindex $centres 7] [lindex $centres end]
+} -result {22 {0 0.000} {7 210.000} {15 450.000}}
+
+test output-points-order {events given in reverse input order come out in input order} -body {
+    set records [load_case transfer_gain8.txt]
+    set inputs {}
+    foreach point [staircase::output_points [lreverse $records]] { lappend inputs [lindex $point 0] }
+    expr {$inputs eq [lsort -real $inputs]}
+} -result 1
+
+test output-points-unmeasured {an event without its OUT_STOP edge fails} -body {
+    staircase::output_points [edit [load_case transfer_gain8.txt] ev {
+        if {[dict get $record kind] == 3} { dict set record out_stop -1 }
+    }]
+} -returnCodes error -match glob -result {*out_stop was not measured}
