@@ -43,3 +43,6 @@ C {lab_pin.sym} 350 -380 0 0 {name=l2_g sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 390 -410 0 1 {name=l2_d sig_type=std_logic lab=OPEN}
 C {lab_pin.sym} 390 -350 0 1 {name=l2_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 390 -380 0 1 {name=l2_b sig_type=std_logic lab=VSS}
+T {off transmission gate, the same tap load as a branch} -170 -335 0 0 0.12 0.12 {}
+T {off transmission gate PMOS} 90 -335 0 0 0.12 0.12 {}
+T {output pull-down as in a branch} 350 -335 0 0 0.12 0.12 {}

@@ -204,3 +204,19 @@ C {lab_pin.sym} 1650 -200 0 0 {name=l15_g sig_type=std_logic lab=TB}
 C {lab_pin.sym} 1690 -170 0 1 {name=l15_d sig_type=std_logic lab=TAPB}
 C {lab_pin.sym} 1690 -230 0 1 {name=l15_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1690 -200 0 1 {name=l15_b sig_type=std_logic lab=VDD}
+T {rail a inverter, near intrinsic so one inversion is 30 ps} -170 -335 0 0 0.12 0.12 {}
+T {P/N 1.66 keeps odd and even steps within 0.25 ps} 90 -335 0 0 0.12 0.12 {}
+T {rail b inverter, same as rail a} 350 -335 0 0 0.12 0.12 {}
+T {same as MPA} 610 -335 0 0 0.12 0.12 {}
+T {weak cross-coupling, aligns the rails without slowing them} 870 -335 0 0 0.12 0.12 {}
+T {weak cross-coupling} 1130 -335 0 0 0.12 0.12 {}
+T {weak cross-coupling} 1390 -335 0 0 0.12 0.12 {}
+T {weak cross-coupling} 1650 -335 0 0 0.12 0.12 {}
+T {tap buffer input at minimum size, light load on the rail} -170 -155 0 0 0.12 0.12 {}
+T {tap buffer input} 90 -155 0 0 0.12 0.12 {}
+T {tap buffer output drives the branch and its wire} 350 -155 0 0 0.12 0.12 {}
+T {tap buffer output, rising tap edge} 610 -155 0 0 0.12 0.12 {}
+T {rail b tap buffer, identical, so both rails see the same load} 870 -155 0 0 0.12 0.12 {}
+T {rail b tap buffer} 1130 -155 0 0 0.12 0.12 {}
+T {rail b tap buffer output} 1390 -155 0 0 0.12 0.12 {}
+T {rail b tap buffer output} 1650 -155 0 0 0.12 0.12 {}

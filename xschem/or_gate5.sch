@@ -121,3 +121,12 @@ C {lab_pin.sym} -170 -200 0 0 {name=l8_g sig_type=std_logic lab=DYN}
 C {lab_pin.sym} -130 -170 0 1 {name=l8_d sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -130 -230 0 1 {name=l8_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -130 -200 0 1 {name=l8_b sig_type=std_logic lab=VDD}
+T {pull-down, identical for every input so every path is equal} -170 -335 0 0 0.12 0.12 {}
+T {pull-down, identical} 90 -335 0 0 0.12 0.12 {}
+T {pull-down, identical} 350 -335 0 0 0.12 0.12 {}
+T {pull-down, identical} 610 -335 0 0 0.12 0.12 {}
+T {pull-down, identical} 870 -335 0 0 0.12 0.12 {}
+T {precharge while ARM is low} 1130 -335 0 0 0.12 0.12 {}
+T {weak long keeper, holds the node in evaluate} 1390 -335 0 0 0.12 0.12 {}
+T {output inverter} 1650 -335 0 0 0.12 0.12 {}
+T {output inverter, fast rising output} -170 -155 0 0 0.12 0.12 {}

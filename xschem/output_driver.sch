@@ -56,3 +56,7 @@ C {lab_pin.sym} 610 -380 0 0 {name=l3_g sig_type=std_logic lab=M}
 C {lab_pin.sym} 650 -350 0 1 {name=l3_d sig_type=std_logic lab=Y}
 C {lab_pin.sym} 650 -410 0 1 {name=l3_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 650 -380 0 1 {name=l3_b sig_type=std_logic lab=VDD}
+T {first inverter, fan-out of about 3} -170 -335 0 0 0.12 0.12 {}
+T {first inverter} 90 -335 0 0 0.12 0.12 {}
+T {drives the 30 fF output load} 350 -335 0 0 0.12 0.12 {}
+T {rising output edge into 30 fF} 610 -335 0 0 0.12 0.12 {}

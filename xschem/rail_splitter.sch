@@ -153,3 +153,15 @@ C {lab_pin.sym} 610 -200 0 0 {name=l11_g sig_type=std_logic lab=YN}
 C {lab_pin.sym} 650 -170 0 1 {name=l11_d sig_type=std_logic lab=Y}
 C {lab_pin.sym} 650 -230 0 1 {name=l11_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 650 -200 0 1 {name=l11_b sig_type=std_logic lab=VDD}
+T {always-on transmission gate matches one inverter delay on the falling rail} -170 -335 0 0 0.12 0.12 {}
+T {transmission gate PMOS} 90 -335 0 0 0.12 0.12 {}
+T {first inverter of the rising rail} 350 -335 0 0 0.12 0.12 {}
+T {first inverter of the rising rail} 610 -335 0 0 0.12 0.12 {}
+T {output inverter, gain-stage size so stage 0 sees the usual edge} 870 -335 0 0 0.12 0.12 {}
+T {output inverter, gain-stage size} 1130 -335 0 0 0.12 0.12 {}
+T {output inverter, gain-stage size} 1390 -335 0 0 0.12 0.12 {}
+T {output inverter, gain-stage size} 1650 -335 0 0 0.12 0.12 {}
+T {strong cross-coupling holds the first tap step within a few percent} -170 -155 0 0 0.12 0.12 {}
+T {strong cross-coupling} 90 -155 0 0 0.12 0.12 {}
+T {strong cross-coupling} 350 -155 0 0 0.12 0.12 {}
+T {strong cross-coupling} 610 -155 0 0 0.12 0.12 {}

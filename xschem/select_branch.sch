@@ -191,3 +191,18 @@ C {lab_pin.sym} 1390 -200 0 0 {name=l14_g sig_type=std_logic lab=SELN}
 C {lab_pin.sym} 1430 -230 0 1 {name=l14_d sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1430 -170 0 1 {name=l14_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1430 -200 0 1 {name=l14_b sig_type=std_logic lab=VSS}
+T {ARM on top of the stack, so grants that come first only discharge SELB} -170 -335 0 0 0.12 0.12 {}
+T {grant A, stack sized to set within 80 ps at tt} 90 -335 0 0 0.12 0.12 {}
+T {grant B, same as grant A} 350 -335 0 0 0.12 0.12 {}
+T {hold device keeps SELB low once set} 610 -335 0 0 0.12 0.12 {}
+T {clears SELB while ARM is low} 870 -335 0 0 0.12 0.12 {}
+T {hold pull-up, complement of MNH} 1130 -335 0 0 0.12 0.12 {}
+T {pull-up complement of grant A} 1390 -335 0 0 0.12 0.12 {}
+T {pull-up complement of grant B} 1650 -335 0 0 0.12 0.12 {}
+T {SEL inverter, drives the transmission gate NMOS} -170 -155 0 0 0.12 0.12 {}
+T {SEL inverter, strong rise so the gate closes early} 90 -155 0 0 0.12 0.12 {}
+T {second inverter keeps the TG PMOS off SELB} 350 -155 0 0 0.12 0.12 {}
+T {second inverter} 610 -155 0 0 0.12 0.12 {}
+T {transmission gate passes the buffered tap} 870 -155 0 0 0.12 0.12 {}
+T {transmission gate PMOS} 1130 -155 0 0 0.12 0.12 {}
+T {pulls the branch output low while open} 1390 -155 0 0 0.12 0.12 {}

@@ -82,3 +82,9 @@ C {lab_pin.sym} 90 -200 0 0 {name=l5_g sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 130 -230 0 1 {name=l5_d sig_type=std_logic lab=PLATEP}
 C {lab_pin.sym} 130 -170 0 1 {name=l5_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 130 -200 0 1 {name=l5_b sig_type=std_logic lab=VSS}
+T {NMOS capacitor on the falling node, sized for the 3.75 ps step with MCP} -170 -335 0 0 0.12 0.12 {}
+T {plate to VSS, source on the rail; Ron x C 2.6% of the edge at ss_cold} 90 -335 0 0 0.12 0.12 {}
+T {plate to VDD when off; small, only holds the plate} 350 -335 0 0 0.12 0.12 {}
+T {PMOS capacitor on the rising node, same size as MCN} 610 -335 0 0 0.12 0.12 {}
+T {plate to VDD, source on the rail; Ron x C 2.7% of the edge at ss_cold} -170 -155 0 0 0.12 0.12 {}
+T {plate to VSS when off; small, only holds the plate} 90 -155 0 0 0.12 0.12 {}
