@@ -29,7 +29,9 @@ proc transfer_figures {records} {
     set bad 0
     set worst 0
     set points {}
-    set levels [lrepeat 17 {}]
+    set by_code [lrepeat 17 {}]
+    set tap_sums [lrepeat 17 0.0]
+    set tap_count 0
     set unreadable {}
     foreach event $events {
         set kind [staircase::kind_name $event]
@@ -56,10 +58,19 @@ proc transfer_figures {records} {
         incr bad $faulty
         set worst [expr {max($worst, abs($code - [staircase::ideal_code $input $step]))}]
         lappend points [list $input $code $interval]
+
+        # Level k is the output of an event that reads code k. At a corner the events at
+        # the nominal code centres read other codes, and some codes none at all.
+        if {$kind ne "no_stop"} {
+            lset by_code $code [concat [lindex $by_code $code] $interval]
+        }
         if {$kind eq "centre"} {
-            lset levels [expr {round($input / $step - 0.5)}] $interval
-        } elseif {$kind eq "beyond"} {
-            lset levels 16 $interval
+            set k 0
+            foreach tap [staircase::tap_intervals $event $what] {
+                lset tap_sums $k [expr {[lindex $tap_sums $k] + $tap}]
+                incr k
+            }
+            incr tap_count
         }
     }
 
@@ -97,8 +108,15 @@ proc transfer_figures {records} {
         dict set result unreadable $unreadable
         return $result
     }
-    foreach level $levels {
-        if {$level eq ""} { error "a code-centre level is missing" }
+    # A code that no event reads takes its mean gain-line tap interval as its level
+    set levels {}
+    for {set k 0} {$k <= 16} {incr k} {
+        set outputs [lindex $by_code $k]
+        if {[llength $outputs] > 0} {
+            lappend levels [expr {[tcl::mathop::+ {*}$outputs] / [llength $outputs]}]
+        } else {
+            lappend levels [expr {[lindex $tap_sums $k] / $tap_count}]
+        }
     }
     dict set result reversals [staircase::reversals $points]
     dict set result code_error $worst

@@ -276,3 +276,51 @@ test output-points-unmeasured {an event without its OUT_STOP edge fails} -body {
         if {[dict get $record kind] == 3} { dict set record out_stop -1 }
     }]
 } -returnCodes error -match glob -result {*out_stop was not measured}
+
+# The gain-8 case moved to a corner: start-line stages of stage_step more than the stop
+# line, taps tap_step apart, each event read by the same 0.3 ps mutex
+proc corner_case {stage_step tap_step} {
+    set ::corner_stage $stage_step
+    set ::corner_tap $tap_step
+    edit [load_case transfer_gain8.txt] ev {
+        set stage_step $::corner_stage
+        set tap_step $::corner_tap
+        set t0 [dict get $record t0]
+        set input [dict get $record input]
+        set stop_on [expr {[dict get $record stop_on] > 0.5}]
+        set code 0
+        for {set k 0} {$k <= 16} {incr k} {
+            dict set record start$k [expr {$t0 + 60e-12 + $k * (55e-12 + $stage_step)}]
+            dict set record tap$k [expr {$t0 + 1400e-12 + $k * $tap_step}]
+            if {$k > 0 && (!$stop_on || $input - $k * $stage_step > 0.3e-12)} { set code $k }
+        }
+        dict set record out_stop [expr {[dict get $record tap$code] + 100e-12}]
+        dict set record out_start [expr {[dict get $record tap0] + 100e-12}]
+        dict set record grants_start $code
+        dict set record grants_stop [expr {16 - $code}]
+    }
+}
+
+proc corner_reference {stage_step tap_step} {
+    set transitions {}
+    set levels {0.0}
+    for {set k 1} {$k <= 16} {incr k} {
+        lappend transitions [expr {$k * $stage_step + 0.3e-12}]
+        lappend levels [expr {$k * $tap_step}]
+    }
+    staircase::slope $transitions $levels 0 50e-12
+}
+
+test transfer-gain-slow-corner {levels follow the code each event reads, not its nominal centre} -body {
+    set figures [transfer_figures [corner_case 4.6875e-12 36e-12]]
+    format "%.4f %.4f" [dict get $figures gain] [corner_reference 4.6875e-12 36e-12]
+} -match regexp -result {^(\S+) \1$}
+
+test transfer-gain-fast-corner {a code that no event reads takes its tap interval} -body {
+    set figures [transfer_figures [corner_case 3.0e-12 24e-12]]
+    format "%.4f %.4f" [dict get $figures gain] [corner_reference 3.0e-12 24e-12]
+} -match regexp -result {^(\S+) \1$}
+
+test transfer-gain-corner-value {a slow corner with 1.25 times the step and 1.2 times the taps reads about 7.6} -body {
+    format %.1f [dict get [transfer_figures [corner_case 4.6875e-12 36e-12]] gain]
+} -result 7.6

@@ -28,6 +28,17 @@ STOP  -> input buffer -|-> stop line : 16 x [delay buffer + unit loads A, B off]
 
 RESULTS_TABLE
 
+## Status
+
+This is the first cut. Every block is at transistor level and simulated from its schematic with
+estimated wire loads; nothing is drawn yet. Every row of the specification has its bench and is
+run at every corner in CI. What is not met or not built stands in signoff/pending, which CI
+prints: the gain over corners, the power, the real-number model with its comparison, the drawn
+and extracted vernier core, and the three planted faults. The design notes (doc/design_notes.rst)
+record the block benches and each design failure, the design review (doc/design_review.rst) the
+faults found in the plan and what covers them, and the datasheet (doc/datasheet.rst) the ports
+and operating conditions.
+
 ## Ports
 
 | Port | Direction | Description |
