@@ -26,11 +26,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 test: netlists
 	tclsh tests/all.tcl
 
+# Ten runs at once on eight cores: the sign-off has ten long runs (six transfer, three
+# linearity, one power), and with eight at a time the last two start only when the first
+# two have finished, which puts two long runs end to end.
+SIGNOFF_JOBS ?= 10
+
 # Every configuration runs whole, and the pending list is printed even when one fails
 signoff: netlists
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	    start=$$(date +%s); signoff run $$config || status=1; \
+	    start=$$(date +%s); signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	    echo "$$config: $$(( $$(date +%s) - start )) s"; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -64,7 +64,54 @@ The output interval is 30 ps times the code. The code counts the vernier stages 
 edge still leads, so it is floor(input / 3.75 ps) at RANGE = 0 and floor(input / 7.5 ps) at
 RANGE = 1, clamped to 0 and 16. A missing STOP gives code 16. A missing START gives no output edge.
 
-RESULTS_TABLE
+The figures below are from the schematic, in the CI sign-off run of 2026-12-20 (the gains at
+ss_cold and ff_hot recomputed from that run's records, as the README says). Two values are
+gain 8 / gain 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Gain
+     - 8.055 / 4.056
+     - 9.628 / 4.829
+     - 7.117 / 3.598
+     - 8 and 4 within 10%
+   * - Gain ratio
+     - 1.986
+     - 1.994
+     - 1.978
+     - 2.00 within 3%
+   * - DNL (step)
+     - 0.338
+     - 0.305
+     - 0.344
+     - 0.5
+   * - Offset of the first transition, sigma (ps)
+     - 2.23
+     -
+     -
+     - 2.5
+   * - Power at 10 MHz (uW)
+     - 63.3
+     -
+     -
+     - 60
+   * - START to OUT_STOP, missing STOP (ns)
+     - 2.28
+     - 3.55
+     - 1.65
+     -
+
+.. image:: transfer.png
+
+The plot shows OUT_STOP - OUT_START for every event from rest at tt, against the ideal
+staircase. It is made by ``make plots`` (scripts/plot_transfer.tcl) from the transfer records
+of that sign-off run.
 
 Blocks
 ------

@@ -200,6 +200,21 @@ Dynamic gates floating at the operating point
     At ss_cold the operating point failed with the OR gates in evaluate and their dynamic nodes
     floating. The gain-stage bench arms them from a source that starts low.
 
+Gain levels taken from the nominal code centres
+    The transfer measurement first took level k of the staircase from the event at the nominal
+    centre of code k. At a corner those events read other codes, so the fit came out near 8
+    whatever the real gain was (8.05 at ff_hot, where the real gain is 7.12). Each level now
+    comes from the events that read that code, and a code that no event reads takes its mean
+    gain-line tap interval. Two tests with a slow and a fast corner case fail on the old code.
+
+Short STOP at ss_cold
+    Open. At ss_cold and gain 8, the pulse-train event with a 0.5 ns STOP at code 5 gave an
+    output 5.4 ps shorter than the event from rest with the same input and a long STOP, and the
+    transfer bench counts this as a reversal. At tt the two agree within 1 ps. When STOP falls
+    first, the mutexes above the code hand their grants to START one after the other while the
+    output edges are still on their way, and at ss_cold this overlaps OUT_START and OUT_STOP.
+    Which path it reaches has not been found yet.
+
 Two-inverter tap into the mutex
     The first mutex had two inverters on each request, 63 ps long, and they gave 2.1 ps of skew
     sigma at mutex 1, the largest part of the offset. One inverting tap now feeds a NOR latch
@@ -257,6 +272,14 @@ power benches use ``trtol=0.5``. Transition estimates of neighbouring events agr
 0.05 ps at that setting (transitions 1 to 5, tt, gain 8), so the 0.1 ps spread rule of the
 linearity bench is not set by the step. The stage, mutex and offset benches use ``trtol=0.1``.
 The default ``trtol=7`` placed line crossings up to 0.9 ps away from the reference.
+
+Sign-off run time
+    The first clean-clone CI run took 6340 s, against 60 minutes aimed at and 35 to 40 minutes
+    in the plan. One transfer run took 65 to 77 minutes, a linearity run 52 to 56, the power run
+    30 and an offset sample about 1. With eight runs at a time, the third linearity run and the
+    power run started only when the first runs finished, so two long runs ran end to end. The
+    Makefile now starts ten at once. The plan's estimate assumed 1,350 devices at 27 us a
+    device and time point; the amplifier has about 1,800 at about 60 us.
 
 Offset bench on the front of the core
     The offset bench at first simulated the whole core with the selector, about 8 minutes of
