@@ -47,9 +47,10 @@ at ss_cold and 8.05 and 4.02 at ff_hot. Two values are gain 8 / gain 4.
 
 The gain follows the corner because the gain-line stage slows with its own devices while the
 unit-load step, made of MOS capacitors, slows less (design notes, block benches). The stretch
-rows (within 5%) are met at tt only. The last line of the run is SIGNOFF FAIL, because five
-rows of the pending list written before the run had nothing failing under them; the list now
-holds exactly the rows that fail, so the same figures give SIGNOFF OPEN.
+rows (within 5%) are met at tt only. The last line of that run is SIGNOFF FAIL, because five
+rows of the pending list written before the run had nothing failing under them (gain8 and
+gain4 among them, under the faulty levels). The list now holds the rows that fail with these
+figures; a whole sign-off with it has not been run yet.
 
 ## Status
 
