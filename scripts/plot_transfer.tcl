@@ -9,8 +9,7 @@ if {$png eq ""} {
 }
 
 # OUTPUT INTERVAL AGAINST INPUT
-set data [file join [file dirname $png] transfer_plot.dat]
-set channel [open $data w]
+set channel [file tempfile data transfer_plot.dat]
 foreach gain {8 4} {
     set records [staircase::read_records [file join $run_folder tt_gain_$gain transfer.txt]]
     puts $channel "# gain $gain: input_ps interval_ps"
@@ -36,5 +35,9 @@ plot '$data' index 0 with points pt 7 ps 0.8 title 'RANGE = 0, gain 8', \\
      '$data' index 1 with points pt 5 ps 0.8 title 'RANGE = 1, gain 4', \\
      ideal(x, 3.75) with lines dt 3 lc rgb 'gray40' title 'ideal, gain 8', \\
      ideal(x, 7.5) with lines dt 2 lc rgb 'gray60' title 'ideal, gain 4'"
-close $script
+set failed [catch {close $script} message]
 file delete $data
+if {$failed} {
+    puts stderr "gnuplot: $message"
+    exit 1
+}
