@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test check signoff transfer plots pending clean
+.PHONY: all netlists test check signoff transfer tolerance plots pending clean layout core_netlist layout_check layout_png core_caps
 
 all: netlists
 
@@ -23,16 +23,51 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	    -o $(CURDIR)/build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
+# The drawn core is matched against its SPICE levels and leaf cells, without the wire
+# estimates, which the layout replaces
+CORE_SPICE := spice/vernier_core.spice spice/vernier_stage.spice \
+    $(addprefix build/xschem/,input_buffer.spice delay_buffer.spice unit_load.spice mutex.spice)
+
+core_netlist: build/core/vernier_core.spice
+
+build/core/vernier_core.spice: $(CORE_SPICE)
+	@mkdir -p build/core
+	grep -hv '^cw_' $^ >$@
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/vernier_core.gds core_netlist
+
+build/layout/vernier_core.gds: layout/vernier_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vernier_core.tcl \
+	    </dev/null >magic.log 2>&1
+	@test -s $@ || { echo "no layout, see build/layout/magic.log"; exit 1; }
+
+# DRC and LVS of one stage alone, then of the whole core
+layout_check: layout
+	signoff run layout/vernier_stage.toml --only drc,lvs
+	signoff run signoff/vernier_core.toml --only drc,lvs
+
+# Pictures of the core and of one stage for the design notes
+layout_png: build/layout/vernier_core.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/vernier_core.png -rd width=2000
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/vernier_stage.png -rd width=700 -rd cell=stage
+
+# Extracted wiring of every start-line node against its stop-line twin
+core_caps: layout
+	signoff extract signoff/vernier_core.toml vernier_core
+	tclsh scripts/core_caps.tcl build/extracted/vernier_core.spice
+
 test: netlists
 	tclsh tests/all.tcl
 
-# Ten runs at once on eight cores: the sign-off has ten long runs (six transfer, three
-# linearity, one power), and with eight at a time the last two start only when the first
-# two have finished, which puts two long runs end to end.
-SIGNOFF_JOBS ?= 10
+# One run a core. The six transfer runs are the longest and start first, and the shorter
+# linearity, power and offset runs share the other two cores.
+SIGNOFF_JOBS ?= 8
 
 # Every configuration runs whole, and the pending list is printed even when one fails
-signoff: netlists
+signoff: netlists layout
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	    start=$$(date +%s); signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
@@ -54,6 +89,13 @@ transfer: netlists
 	    echo; echo "gain $$gain"; \
 	    tclsh scripts/transfer_table.tcl $(TRANSFER_RUN)/tt_gain_$$gain/transfer.txt || exit 1; \
 	done
+
+# Simulator settings against a forced 0.25 ps step, at the three corners: the first series
+# with its reference, then the tighter trapezoidal settings
+tolerance: netlists
+	signoff sim benches/tolerance.toml tolerance -j 3 --out build/signoff/tolerance_first
+	signoff sim benches/tolerance.toml tolerance -j 3 --at reference=0 --at series=1 \
+	    --out build/signoff/tolerance_second
 
 # The transfer plot of the datasheet, from a finished sign-off run
 plots:

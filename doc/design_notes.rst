@@ -273,6 +273,112 @@ power benches use ``trtol=0.5``. Transition estimates of neighbouring events agr
 linearity bench is not set by the step. The stage, mutex and offset benches use ``trtol=0.1``.
 The default ``trtol=7`` placed line crossings up to 0.9 ps away from the reference.
 
+Simulator settings
+    We chose the integration method and tolerances of the whole-circuit benches from one event
+    of the whole amplifier (code 7 at gain 8, from rest, benches/tolerance.sp) at the three
+    corners, against a reference with a forced 0.25 ps largest step. Each setting ran in the
+    same deck with ``option`` after ``reset``, because ``reset`` restores the deck's own options.
+    The table gives the time points and how far each figure lies from the reference: the
+    output interval, tap 0 after START, and the worst of the arrival differences at stages 1, 4,
+    8, 12 and 16 (the transitions). All are schematic figures of the first-cut circuit, from
+    ``signoff sim`` runs of that deck at each corner (``make tolerance`` repeats them).
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Setting
+         - Points tt / ss_cold / ff_hot
+         - Interval (ps)
+         - Tap 0 (ps)
+         - Transitions, worst (ps)
+       * - reference, 0.25 ps step
+         - 8643 / 12873 / 6572
+         - 210.03 / 228.84 / 197.66
+         - 1561.4 / 2428.0 / 1141.9
+         -
+       * - gear, reltol 1e-4, trtol 7 (default)
+         - 418 / 440 / 392
+         - +3.17 / +2.36 / +3.44
+         - +11.5 / +16.0 / +10.3
+         - 0.18 / 0.33 / 0.19
+       * - gear, reltol 1e-4, trtol 0.5 (first cut)
+         - 1080 / 1135 / 1013
+         - +0.38 / +0.41 / +0.51
+         - +1.6 / +2.8 / +1.5
+         - 0.08 / 0.09 / 0.07
+       * - gear, reltol 1e-4, trtol 1
+         - 858 / 887 / 800
+         - +0.62 / +0.65 / +0.86
+         - +2.7 / +4.3 / +2.4
+         - 0.10 / 0.14 / 0.10
+       * - gear, reltol 3e-4, trtol 0.5
+         - 743 / 776 / 692
+         - +0.91 / +0.81 / +1.17
+         - +3.7 / +5.2 / +3.3
+         - 0.09 / 0.19 / 0.13
+       * - trap, reltol 1e-4, trtol 0.1
+         - 1347 / 1421 / 1254
+         - +0.05 / +0.06 / +0.08
+         - +0.25 / +0.45 / +0.22
+         - 0.01 / 0.02 / 0.02
+       * - trap, reltol 1e-4, trtol 0.15
+         - 1173 / 1236 / 1098
+         - +0.07 / +0.09 / +0.11
+         - +0.3 / +0.6 / +0.3
+         - 0.01 / 0.01 / 0.01
+       * - trap, reltol 1e-4, trtol 0.25
+         - 988 / 1040 / 928
+         - +0.11 / +0.11 / +0.15
+         - +0.5 / +0.7 / +0.5
+         - 0.02 / 0.05 / 0.02
+       * - trap, reltol 1e-4, trtol 0.35
+         - 882 / 925 / 829
+         - +0.15 / +0.12 / +0.20
+         - +0.6 / +0.9 / +0.6
+         - 0.03 / 0.04 / 0.02
+       * - trap, reltol 1e-4, trtol 0.5 (chosen)
+         - 787 / 817 / 737
+         - +0.21 / +0.15 / +0.26
+         - +0.8 / +1.1 / +0.8
+         - 0.02 / 0.05 / 0.03
+       * - trap, reltol 1e-4, trtol 1
+         - 616 / 645 / 579
+         - +0.36 / +0.24 / +0.45
+         - +1.3 / +1.4 / +1.3
+         - 0.04 / 0.14 / 0.05
+       * - trap, reltol 3e-4, trtol 0.5
+         - 539 / 558 / 499
+         - +0.50 / +0.44 / +0.69
+         - +1.8 / +1.8 / +1.8
+         - 0.06 / 0.08 / 0.06
+       * - trap, reltol 1e-4, trtol 2
+         - 480 / 504 / 453
+         - +0.65 / +0.47 / +0.84
+         - +2.3 / +2.0 / +2.2
+         - 0.08 / 0.10 / 0.07
+       * - trap, reltol 1e-3, trtol 0.5
+         - 339 / 357 / 323
+         - +1.44 / +1.19 / +1.72
+         - +5.0 / +5.1 / +4.6
+         - 0.14 / 0.27 / 0.11
+
+    Trapezoidal integration beats gear at every tolerance, in points and in error. The
+    transitions move by 0.05 ps or less with trap at trtol 0.5, well inside the 0.1 ps that the
+    linearity bench allows between events. The output interval is 0.15 to 0.26 ps long at that
+    setting, and only trtol 0.1 brings it under 0.1 ps, at 1.7 times the points. We kept trap at
+    reltol 1e-4 and trtol 0.5 for the transfer and linearity benches. It takes 27% fewer points
+    than the first cut's setting and halves its errors. The interval error is a stretch that
+    grows with the path, about 0.1% of the interval, so it moves the gain by about 0.01 and a
+    level by under 0.3 ps, against a 1 ps tolerance for reversals and level errors. trtol 0.1
+    would put the CI run over its budget. The plan asked for 0.1 ps on the interval too, and this
+    is not met.
+
+    The same deck then ran the event a second time after exactly 4 ns of reset, with gear and
+    with trap at reltol 1e-4 and trtol 0.5. The second interval matched the event from rest
+    within 0.01 ps for both methods at every corner (trap: 210.236, 228.990 and 197.917 ps),
+    so trap shows no ringing after the falling edges, and it took 28% fewer points over the
+    whole train.
+
 Sign-off run time
     The first clean-clone CI run took 6340 s, against 60 minutes aimed at and 35 to 40 minutes
     in the plan. One transfer run took 65 to 77 minutes, a linearity run 52 to 56, the power run
@@ -286,3 +392,140 @@ Offset bench on the front of the core
     CPU a sample. Only mutex 1 decides there, so the bench now carries the input buffers, the
     launch buffer, stages 1 to 3 and the grant loads of the first three branches. Two samples
     gave the same first transitions to 0.001 ps as the whole core, in 55 s a sample.
+
+Drawn vernier core
+------------------
+
+The core is drawn by one Magic script, ``layout/vernier_core.tcl``, which ``make layout`` runs
+in batch into build/layout. The transistors come from Magic's IHP generator, and the script
+draws all wiring. The start line is the upper half and the stop line is the same half cell
+flipped about the VSS rail that they share, so every timing device keeps its source and drain on
+the same side in both lines. A half has one NMOS row along the VSS rail and one PMOS row under
+its own VDD rail. Seven metal3 tracks run over the NMOS row and carry the controls, the latch
+nodes and the NMOS plates. Four tracks lie in the channel between the rows: the buffer's inner
+node near the NMOS row, its output near the PMOS row, and the grant and PMOS plates between
+them. NMOS terminals reach the tracks on metal2 and PMOS terminals on metal4. The two halves of
+each mutex are joined by two metal2 jumpers after the devices, and the grants leave on metal5
+at the outer edges, WIN_START at the top and WIN_STOP at the bottom.
+
+.. image:: vernier_core.png
+
+.. image:: vernier_stage.png
+
+Every control track runs the whole length on both sides. On the start side, set B is driven by
+the RANGE driver at the far end and set A is tied to the rails there. On the stop side, all
+four tracks are tied in the same column, so the stop loads see the same wiring as the start
+loads. The launch buffer's output leaves at the top and its dummy has the same stub at the
+bottom. There is no decoupling yet.
+
+The core is 386.8 um by 25.7 um, with a stage pitch of 22.1 um. Device sizes are named values at
+the top of the script. The generator draws the 0.355 um gate of the unit-load capacitors as
+0.36 um, because it grows the gate by half the length each way, so the script trims the gate
+by one grid step.
+
+Checks
+    ``make layout_check`` runs the kit's KLayout DRC and the LVS match on one stage alone
+    (layout/vernier_stage.toml) and on the whole core (signoff/vernier_core.toml). Both have
+    no DRC error and match. The schematic for the match is the core and stage SPICE with the
+    leaf netlists and without the ``cw_`` wire estimates, which the layout replaces. The
+    planted layout fault removes the gate via of the NMOS tap in the stage cell, so every
+    mutex loses it (tests/faults/missing_tap_via.patch), and lvs catches it in the sign-off
+    run of the core.
+
+Start and stop twins
+    ``make core_caps`` extracts the core (capacitance only) and sums every capacitance on each
+    line node. Stages 2 to 16 read the same to 0.001 fF.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Node
+         - Start line (fF)
+         - Stop line (fF)
+         - Difference (fF)
+       * - Input buffer inner node
+         - 9.137
+         - 9.137
+         - 0.000
+       * - Input buffer output (stage 0)
+         - 10.127
+         - 10.128
+         - -0.001
+       * - Stage 1 inner node
+         - 5.153
+         - 5.152
+         - 0.001
+       * - Stage 1 output
+         - 9.706
+         - 9.705
+         - 0.001
+       * - Stages 2 to 16, inner node
+         - 5.142
+         - 5.141
+         - 0.001
+       * - Stages 2 to 16, output
+         - 9.713
+         - 9.712
+         - 0.001
+       * - End dummy output
+         - 5.854
+         - 5.837
+         - 0.017
+
+    The end dummy output is the one line node beside the RANGE driver, which has no twin on
+    the stop side, and it differs most. Every pair is within the 0.05 fF that the gain ratio
+    allows.
+
+Wiring against the estimates
+    The extracted wiring is well above the schematic's estimates: 9.7 fF on a stage output
+    against 2.5 fF, and 5.1 fF on a stage's inner node against 0.5 fF. The output's metal is a
+    22 um metal3 track, about 13 um of metal2 stubs from the NMOS row and the buffer's drain
+    columns. The inner node's is about 10 um each of metal3 and metal4 besides the drain
+    columns. A first arrangement with all eleven tracks in the channel gave 16.9 fF and 9.1 fF.
+    Moving the buffers' gate vias from 0.55 um to 0.75 um beside their drain columns took
+    another 0.3 fF off the output for 1.2 um more stage pitch. Both lines carry the same extra
+    load. How far that moves the step ratio has not been simulated, but the stage delay, the
+    fixed delay that must cover stage 16, and the power will grow. A denser second cut would
+    join each inverter's drains across a short gap instead of through the channel.
+
+Core bench on the extracted core
+    The core bench (benches/core.sp) runs one event a range through all 16 stages, with both
+    edges starting together, on the core with the selector's branches as its grant loads. In
+    the sign-off run of signoff/vernier_core.toml on the extracted core it read:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Figure
+         - tt
+         - ss_cold
+         - ff_hot
+       * - Stop-line stage delay (ps)
+         - 73.26
+         - 118.42
+         - 51.43
+       * - Unit-load step, set A (ps)
+         - 3.346
+         - 4.309
+         - 2.754
+       * - Unit-load step, sets A and B (ps)
+         - 6.619
+         - 8.492
+         - 5.492
+       * - Step ratio (row 1.94 to 2.06)
+         - 1.978
+         - 1.971
+         - 1.994
+
+    On the schematic without wire estimates the same bench reads 55.2 ps, 3.696 ps and 1.994 at
+    tt. The wiring slows the stage by a third, outside the 50 to 60 ps budget, and shrinks the
+    set A step by 9%, which would move the gain at range 0 to about 9.0 at tt. The unit loads
+    and the line buffer must be sized again against the drawn wiring before the whole amplifier
+    simulates the extracted core.
+
+Slow-down from extraction
+    The core bench at tt, extracted and schematic, run side by side on the same loaded machine,
+    took 347 s and 323 s of wall clock, 7% more, while the extracted run simulated about 25%
+    more line time because its stages are slower. Capacitance alone is extracted, and the
+    extra capacitors cost little per time point. The whole amplifier on the extracted core has
+    not been timed yet.

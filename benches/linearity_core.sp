@@ -1,12 +1,11 @@
-time amplifier linearity at both ranges, events from rest
+time amplifier linearity on the vernier core, transitions and the offset of mutex 1
 
+.include header.spice
+.include cells.spice
 .include ../spice/vernier_stage.spice
 .include ../spice/vernier_core.spice
-.include ../spice/gain_line.spice
-.include ../spice/selector.spice
-.include ../spice/time_amplifier.spice
 
-.option method=gear reltol=1e-4 trtol=0.5
+.option method=trap reltol=1e-4 trtol=0.5
 
 * EVENT PARAMETERS
 * Inputs are 0 to 100 % ramps of 40 ps (32 ps from 10 to 90 %). tin is STOP rise minus START rise.
@@ -35,33 +34,73 @@ vstop stop_src 0 pwl(0 0 {t0+tin} 0 {t0+tin+tedge} {vdd})
 rstart start_src start 500
 rstop stop_src stop 500
 
-* AMPLIFIER
-xamp start stop range out_start out_stop vdd 0 time_amplifier
-cout_start out_start 0 30f
-cout_stop out_stop 0 30f
+* CORE
+* Every event here ends before the fixed delay has launched the gain line, so the gain line
+* and the OR tree are left out. The selector's branches stay as the grant and ARM loads.
+xcore start stop range launch
++ ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 ws10 ws11 ws12 ws13 ws14 ws15 ws16
++ wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8 wp9 wp10 wp11 wp12 wp13 wp14 wp15 wp16
++ vdd 0 vernier_core
 
-.save v(out_start) v(out_stop)
-.save v(xamp.xcore.start0) v(xamp.xcore.start1) v(xamp.xcore.start2) v(xamp.xcore.start3)
-.save v(xamp.xcore.start4) v(xamp.xcore.start5) v(xamp.xcore.start6) v(xamp.xcore.start7)
-.save v(xamp.xcore.start8) v(xamp.xcore.start9) v(xamp.xcore.start10) v(xamp.xcore.start11)
-.save v(xamp.xcore.start12) v(xamp.xcore.start13) v(xamp.xcore.start14) v(xamp.xcore.start15)
-.save v(xamp.xcore.start16)
-.save v(xamp.xcore.stop0) v(xamp.xcore.stop1) v(xamp.xcore.stop2) v(xamp.xcore.stop3)
-.save v(xamp.xcore.stop4) v(xamp.xcore.stop5) v(xamp.xcore.stop6) v(xamp.xcore.stop7)
-.save v(xamp.xcore.stop8) v(xamp.xcore.stop9) v(xamp.xcore.stop10) v(xamp.xcore.stop11)
-.save v(xamp.xcore.stop12) v(xamp.xcore.stop13) v(xamp.xcore.stop14) v(xamp.xcore.stop15)
-.save v(xamp.xcore.stop16)
-.save v(xamp.tap0) v(xamp.tap1) v(xamp.tap2) v(xamp.tap3) v(xamp.tap4) v(xamp.tap5)
-.save v(xamp.tap6) v(xamp.tap7) v(xamp.tap8) v(xamp.tap9) v(xamp.tap10) v(xamp.tap11)
-.save v(xamp.tap12) v(xamp.tap13) v(xamp.tap14) v(xamp.tap15) v(xamp.tap16)
-.save v(xamp.win_start1) v(xamp.win_start2) v(xamp.win_start3) v(xamp.win_start4)
-.save v(xamp.win_start5) v(xamp.win_start6) v(xamp.win_start7) v(xamp.win_start8)
-.save v(xamp.win_start9) v(xamp.win_start10) v(xamp.win_start11) v(xamp.win_start12)
-.save v(xamp.win_start13) v(xamp.win_start14) v(xamp.win_start15) v(xamp.win_start16)
-.save v(xamp.win_stop1) v(xamp.win_stop2) v(xamp.win_stop3) v(xamp.win_stop4)
-.save v(xamp.win_stop5) v(xamp.win_stop6) v(xamp.win_stop7) v(xamp.win_stop8)
-.save v(xamp.win_stop9) v(xamp.win_stop10) v(xamp.win_stop11) v(xamp.win_stop12)
-.save v(xamp.win_stop13) v(xamp.win_stop14) v(xamp.win_stop15) v(xamp.win_stop16)
+* GRANT LOADS
+xbranch0 0 wp1 vdd launch open0 vdd 0 select_branch
+xbranch1 0 ws1 wp2 launch open1 vdd 0 select_branch
+xbranch2 0 ws2 wp3 launch open2 vdd 0 select_branch
+xbranch3 0 ws3 wp4 launch open3 vdd 0 select_branch
+xbranch4 0 ws4 wp5 launch open4 vdd 0 select_branch
+xbranch5 0 ws5 wp6 launch open5 vdd 0 select_branch
+xbranch6 0 ws6 wp7 launch open6 vdd 0 select_branch
+xbranch7 0 ws7 wp8 launch open7 vdd 0 select_branch
+xbranch8 0 ws8 wp9 launch open8 vdd 0 select_branch
+xbranch9 0 ws9 wp10 launch open9 vdd 0 select_branch
+xbranch10 0 ws10 wp11 launch open10 vdd 0 select_branch
+xbranch11 0 ws11 wp12 launch open11 vdd 0 select_branch
+xbranch12 0 ws12 wp13 launch open12 vdd 0 select_branch
+xbranch13 0 ws13 wp14 launch open13 vdd 0 select_branch
+xbranch14 0 ws14 wp15 launch open14 vdd 0 select_branch
+xbranch15 0 ws15 wp16 launch open15 vdd 0 select_branch
+xbranch16 0 ws16 vdd launch open16 vdd 0 select_branch
+xcopy 0 vdd vdd launch open_copy vdd 0 select_branch
+cws1 ws1 0 1.5f
+cwp1 wp1 0 1.5f
+cws2 ws2 0 1.5f
+cwp2 wp2 0 1.5f
+cws3 ws3 0 1.5f
+cwp3 wp3 0 1.5f
+cws4 ws4 0 1.5f
+cwp4 wp4 0 1.5f
+cws5 ws5 0 1.5f
+cwp5 wp5 0 1.5f
+cws6 ws6 0 1.5f
+cwp6 wp6 0 1.5f
+cws7 ws7 0 1.5f
+cwp7 wp7 0 1.5f
+cws8 ws8 0 1.5f
+cwp8 wp8 0 1.5f
+cws9 ws9 0 1.5f
+cwp9 wp9 0 1.5f
+cws10 ws10 0 1.5f
+cwp10 wp10 0 1.5f
+cws11 ws11 0 1.5f
+cwp11 wp11 0 1.5f
+cws12 ws12 0 1.5f
+cwp12 wp12 0 1.5f
+cws13 ws13 0 1.5f
+cwp13 wp13 0 1.5f
+cws14 ws14 0 1.5f
+cwp14 wp14 0 1.5f
+cws15 ws15 0 1.5f
+cwp15 wp15 0 1.5f
+cws16 ws16 0 1.5f
+cwp16 wp16 0 1.5f
+
+* LAUNCH LOAD
+* The first fixed-delay buffer's input and the 10 fF LAUNCH and ARM route
+claunch launch 0 12f
+
+.save v(xcore.start0) v(xcore.start1) v(xcore.start2) v(xcore.start3) v(xcore.start4) v(xcore.start5) v(xcore.start6) v(xcore.start7) v(xcore.start8) v(xcore.start9) v(xcore.start10) v(xcore.start11) v(xcore.start12) v(xcore.start13) v(xcore.start14) v(xcore.start15) v(xcore.start16)
+.save v(xcore.stop0) v(xcore.stop1) v(xcore.stop2) v(xcore.stop3) v(xcore.stop4) v(xcore.stop5) v(xcore.stop6) v(xcore.stop7) v(xcore.stop8) v(xcore.stop9) v(xcore.stop10) v(xcore.stop11) v(xcore.stop12) v(xcore.stop13) v(xcore.stop14) v(xcore.stop15) v(xcore.stop16)
+.save v(ws1) v(wp1)
 
 .control
 set width=10000
@@ -78,7 +117,6 @@ let step_now = 3.75e-12
 let event = 0
 let stages = 16
 let window = 12e-9
-let latency = 0
 let node = 0
 let reach = 0
 let start_lag = vector(17) * 0
@@ -91,6 +129,7 @@ let fruns = 0
 let fdone = 0
 let fnext = 0
 let fwinner = 0
+let crossed = 0
 
 let bench = vector(3) * 0
 let bench[1] = supply
@@ -102,16 +141,17 @@ while range_now lt 2
   alterparam range_level = $&range_now
 
   * EVENTS FROM REST
-  * Event 16 (16.5 steps) comes first and runs until tap 16 has risen: it gives the tap
-  * intervals and the arrival time of every stage. Event k then runs only until both
-  * edges have reached stage k + 1, the last stage whose transition it measures.
+  * Event 16 (16.5 steps) comes first and runs until both edges have left stage 16: it gives
+  * the arrival time of every stage. Event k then runs only until both edges have reached
+  * stage k + 1, the last stage whose transition it measures.
   let event = 16
   while event ge 0
     let tin_now = (event + 0.5) * step_now
     alterparam tin = $&tin_now
     reset
     if event = 16
-      stop when v(xamp.tap16) > $&grant_level
+      stop when v(xcore.start16) > $&grant_level
+      stop when v(xcore.stop16) > $&grant_level
       let tend = t0_now + window
       let stages = 16
     else
@@ -124,6 +164,14 @@ while range_now lt 2
     end
     let tstep = tend / 50
     tran $&tstep $&tend
+    if event = 16
+      * the first stop is the earlier of the two edges, so the run goes on to the later one
+      let crossed = (v(xcore.start16)[length(time) - 1] gt vhalf) + (v(xcore.stop16)[length(time) - 1] gt vhalf)
+      if crossed lt 2
+        resume
+      end
+    end
+    delete all
 
     let ev = vector(66) * 0 - 1
     let ev[0] = 1
@@ -138,28 +186,19 @@ while range_now lt 2
     let node = 0
     while node le stages
       unlet tm
-      meas tran tm when v(xamp.xcore.start$&node)=vhalf rise=1
+      meas tran tm when v(xcore.start$&node)=vhalf rise=1
       let ev[6 + node] = tm
       unlet tm
-      meas tran tm when v(xamp.xcore.stop$&node)=vhalf rise=1
+      meas tran tm when v(xcore.stop$&node)=vhalf rise=1
       let ev[23 + node] = tm
       let node = node + 1
     end
     if event = 16
-      let ev[0] = 7
-      let ev[40] = 1
       let node = 0
       while node le 16
-        unlet tm
-        meas tran tm when v(xamp.tap$&node)=vhalf rise=1
-        let ev[41 + node] = tm
         let start_lag[node] = ev[6 + node] - t0_now
         let stop_lag[node] = ev[23 + node] - t0_now - tin_now
         let node = node + 1
-      end
-      let latency = 8e-9
-      if ev[57] gt 0
-        let latency = ev[57] - t0_now
       end
     end
     print line ev >> linearity.txt
@@ -186,34 +225,34 @@ while range_now lt 2
     end
     alterparam tin = $&fnext
     reset
-    stop when v(xamp.win_start1) > $&grant_level
-    stop when v(xamp.win_stop1) > $&grant_level
-    let tend = t0_now + latency
+    stop when v(ws1) > $&grant_level
+    stop when v(wp1) > $&grant_level
+    let tend = t0_now + 3e-9
     let tstep = tend / 50
     tran $&tstep $&tend
+    delete all
 
     let flip = vector(7) * 0 - 1
     let flip[0] = range_now
     let flip[1] = fnext
     let flip[2] = t0_now
     unlet tm
-    meas tran tm when v(xamp.xcore.start1)=vhalf rise=1
+    meas tran tm when v(xcore.start1)=vhalf rise=1
     let flip[3] = tm
     unlet tm
-    meas tran tm when v(xamp.xcore.stop1)=vhalf rise=1
+    meas tran tm when v(xcore.stop1)=vhalf rise=1
     let flip[4] = tm
     let last = length(time) - 1
     let flip[6] = time[$&last]
     let fwinner = -1
-    if v(xamp.win_start1)[$&last] gt vhalf
+    if v(ws1)[$&last] gt vhalf
       let fwinner = 1
     end
-    if v(xamp.win_stop1)[$&last] gt vhalf
+    if v(wp1)[$&last] gt vhalf
       let fwinner = 0
     end
     let flip[5] = fwinner
     print line flip >> linearity.txt
-
     if fphase = 0
       if fwinner = 0
         let fphase = 1

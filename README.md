@@ -55,14 +55,15 @@ figures; a whole sign-off with it has not been run yet.
 ## Status
 
 This is the first cut. Every block is at transistor level and simulated from its schematic with
-estimated wire loads; nothing is drawn yet. Every row of the specification has its bench and is
-run at every corner in CI. What is not met or not built stands in signoff/pending, which CI
-prints: the gain over corners and the bad event at ss_cold that follows from it, one reversal
-at ss_cold with a short STOP, the power, the real-number model with its comparison, the drawn
-and extracted vernier core, and the three planted faults. The design notes (doc/design_notes.rst)
-record the block benches and each design failure, the design review (doc/design_review.rst) the
-faults found in the plan and what covers them, and the datasheet (doc/datasheet.rst) the ports
-and operating conditions.
+estimated wire loads. The vernier core is drawn in Magic as a first cut, with no DRC error and an
+LVS match, but no bench simulates it from its layout yet. Every row of the specification but the
+core's step ratio has its bench and is run at every corner in CI. What is not met or not built
+stands in signoff/pending, which CI prints: the gain over corners and the bad event at ss_cold that
+follows from it, one reversal at ss_cold with a short STOP, the power, the real-number model with
+its comparison, the drawn and extracted vernier core, and the two planted circuit faults. The design
+notes (doc/design_notes.rst) record the block benches and each design failure, the design review
+(doc/design_review.rst) the faults found in the plan and what covers them, and the datasheet
+(doc/datasheet.rst) the ports and operating conditions.
 
 ## Ports
 
@@ -84,13 +85,15 @@ Two commands do everything on a fresh machine with the tools below:
 
     make transfer     # the transfer bench at typical: output interval for every input
     make check        # builds the netlists, runs the tests, signs off, prints signoff/pending
+    make layout_check # draws the vernier core and runs DRC and LVS on one stage and the core
 
 `make check` is the test command that CI (`.ci/run`) calls. `make netlists` alone turns the xschem
 cells into SPICE under build/.
 
 The project needs `signoff`, the sign-off command installed on these machines. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in signoff/pending.
-It also needs ngspice, xschem, tclsh with tcllib, GNU make and the IHP SG13G2 PDK under $PDK_ROOT.
+It also needs ngspice, xschem, Magic, tclsh with tcllib, GNU make and the IHP SG13G2 PDK under
+$PDK_ROOT. `make layout_png` draws the pictures of the layout with KLayout.
 
 Measured run times in that CI run (wall clock, one thread each, eight runs at a time on eight
 cores):
@@ -114,7 +117,8 @@ setting has not yet been timed in a whole run.
 | xschem/ | Leaf cells (schematic and symbol) |
 | spice/ | The levels above, one block a file |
 | benches/ | ngspice testbenches |
-| scripts/ | Tcl measurement scripts that the benches run after ngspice |
+| layout/ | Magic script of the vernier core and the configuration that matches one stage |
+| scripts/ | Tcl measurement scripts that the benches run after ngspice, and layout helpers |
 | tests/ | Tests of the measurement scripts, with their inputs in tests/cases/ |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet, design notes and design review |
