@@ -13,9 +13,8 @@ vernier core alone with its grant loads, one event a range through all 16 stages
 * SUPPLY
 vsupply vdd_pin 0 {vdd}
 rsupply vdd_pin vdd 2
-cpins vdd 0 20p
-vground gnd_pin 0 0
-rground gnd_pin vss 2
+cpins vdd vss 20p
+rground vss 0 2
 
 * INPUTS
 * Both edges start together, so the stop edge leads by one more step at every stage and every

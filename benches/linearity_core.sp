@@ -22,7 +22,8 @@ time amplifier linearity on the vernier core, transitions and the offset of mute
 * SUPPLY
 vsupply vdd_pin 0 {vdd}
 rsupply vdd_pin vdd 2
-cpins vdd 0 20p
+cpins vdd vss 20p
+rground vss 0 2
 
 * RANGE
 vrange range_src 0 {range_level*vdd}
@@ -43,60 +44,60 @@ xcore start stop range launch
 + vdd 0 vernier_core
 
 * GRANT LOADS
-xbranch0 0 wp1 vdd launch open0 vdd 0 select_branch
-xbranch1 0 ws1 wp2 launch open1 vdd 0 select_branch
-xbranch2 0 ws2 wp3 launch open2 vdd 0 select_branch
-xbranch3 0 ws3 wp4 launch open3 vdd 0 select_branch
-xbranch4 0 ws4 wp5 launch open4 vdd 0 select_branch
-xbranch5 0 ws5 wp6 launch open5 vdd 0 select_branch
-xbranch6 0 ws6 wp7 launch open6 vdd 0 select_branch
-xbranch7 0 ws7 wp8 launch open7 vdd 0 select_branch
-xbranch8 0 ws8 wp9 launch open8 vdd 0 select_branch
-xbranch9 0 ws9 wp10 launch open9 vdd 0 select_branch
-xbranch10 0 ws10 wp11 launch open10 vdd 0 select_branch
-xbranch11 0 ws11 wp12 launch open11 vdd 0 select_branch
-xbranch12 0 ws12 wp13 launch open12 vdd 0 select_branch
-xbranch13 0 ws13 wp14 launch open13 vdd 0 select_branch
-xbranch14 0 ws14 wp15 launch open14 vdd 0 select_branch
-xbranch15 0 ws15 wp16 launch open15 vdd 0 select_branch
-xbranch16 0 ws16 vdd launch open16 vdd 0 select_branch
-xcopy 0 vdd vdd launch open_copy vdd 0 select_branch
-cws1 ws1 0 1.5f
-cwp1 wp1 0 1.5f
-cws2 ws2 0 1.5f
-cwp2 wp2 0 1.5f
-cws3 ws3 0 1.5f
-cwp3 wp3 0 1.5f
-cws4 ws4 0 1.5f
-cwp4 wp4 0 1.5f
-cws5 ws5 0 1.5f
-cwp5 wp5 0 1.5f
-cws6 ws6 0 1.5f
-cwp6 wp6 0 1.5f
-cws7 ws7 0 1.5f
-cwp7 wp7 0 1.5f
-cws8 ws8 0 1.5f
-cwp8 wp8 0 1.5f
-cws9 ws9 0 1.5f
-cwp9 wp9 0 1.5f
-cws10 ws10 0 1.5f
-cwp10 wp10 0 1.5f
-cws11 ws11 0 1.5f
-cwp11 wp11 0 1.5f
-cws12 ws12 0 1.5f
-cwp12 wp12 0 1.5f
-cws13 ws13 0 1.5f
-cwp13 wp13 0 1.5f
-cws14 ws14 0 1.5f
-cwp14 wp14 0 1.5f
-cws15 ws15 0 1.5f
-cwp15 wp15 0 1.5f
-cws16 ws16 0 1.5f
-cwp16 wp16 0 1.5f
+xbranch0 vss wp1 vdd launch open0 vdd vss select_branch
+xbranch1 vss ws1 wp2 launch open1 vdd vss select_branch
+xbranch2 vss ws2 wp3 launch open2 vdd vss select_branch
+xbranch3 vss ws3 wp4 launch open3 vdd vss select_branch
+xbranch4 vss ws4 wp5 launch open4 vdd vss select_branch
+xbranch5 vss ws5 wp6 launch open5 vdd vss select_branch
+xbranch6 vss ws6 wp7 launch open6 vdd vss select_branch
+xbranch7 vss ws7 wp8 launch open7 vdd vss select_branch
+xbranch8 vss ws8 wp9 launch open8 vdd vss select_branch
+xbranch9 vss ws9 wp10 launch open9 vdd vss select_branch
+xbranch10 vss ws10 wp11 launch open10 vdd vss select_branch
+xbranch11 vss ws11 wp12 launch open11 vdd vss select_branch
+xbranch12 vss ws12 wp13 launch open12 vdd vss select_branch
+xbranch13 vss ws13 wp14 launch open13 vdd vss select_branch
+xbranch14 vss ws14 wp15 launch open14 vdd vss select_branch
+xbranch15 vss ws15 wp16 launch open15 vdd vss select_branch
+xbranch16 vss ws16 vdd launch open16 vdd vss select_branch
+xcopy vss vdd vdd launch open_copy vdd vss select_branch
+cws1 ws1 vss 1.5f
+cwp1 wp1 vss 1.5f
+cws2 ws2 vss 1.5f
+cwp2 wp2 vss 1.5f
+cws3 ws3 vss 1.5f
+cwp3 wp3 vss 1.5f
+cws4 ws4 vss 1.5f
+cwp4 wp4 vss 1.5f
+cws5 ws5 vss 1.5f
+cwp5 wp5 vss 1.5f
+cws6 ws6 vss 1.5f
+cwp6 wp6 vss 1.5f
+cws7 ws7 vss 1.5f
+cwp7 wp7 vss 1.5f
+cws8 ws8 vss 1.5f
+cwp8 wp8 vss 1.5f
+cws9 ws9 vss 1.5f
+cwp9 wp9 vss 1.5f
+cws10 ws10 vss 1.5f
+cwp10 wp10 vss 1.5f
+cws11 ws11 vss 1.5f
+cwp11 wp11 vss 1.5f
+cws12 ws12 vss 1.5f
+cwp12 wp12 vss 1.5f
+cws13 ws13 vss 1.5f
+cwp13 wp13 vss 1.5f
+cws14 ws14 vss 1.5f
+cwp14 wp14 vss 1.5f
+cws15 ws15 vss 1.5f
+cwp15 wp15 vss 1.5f
+cws16 ws16 vss 1.5f
+cwp16 wp16 vss 1.5f
 
 * LAUNCH LOAD
 * The first fixed-delay buffer's input and the 10 fF LAUNCH and ARM route
-claunch launch 0 12f
+claunch launch vss 12f
 
 .save v(xcore.start0) v(xcore.start1) v(xcore.start2) v(xcore.start3) v(xcore.start4) v(xcore.start5) v(xcore.start6) v(xcore.start7) v(xcore.start8) v(xcore.start9) v(xcore.start10) v(xcore.start11) v(xcore.start12) v(xcore.start13) v(xcore.start14) v(xcore.start15) v(xcore.start16)
 .save v(xcore.stop0) v(xcore.stop1) v(xcore.stop2) v(xcore.stop3) v(xcore.stop4) v(xcore.stop5) v(xcore.stop6) v(xcore.stop7) v(xcore.stop8) v(xcore.stop9) v(xcore.stop10) v(xcore.stop11) v(xcore.stop12) v(xcore.stop13) v(xcore.stop14) v(xcore.stop15) v(xcore.stop16)

@@ -25,7 +25,8 @@ time amplifier linearity, one full event a range for the gain-line tap intervals
 * SUPPLY
 vsupply vdd_pin 0 {vdd}
 rsupply vdd_pin vdd 2
-cpins vdd 0 20p
+cpins vdd vss 20p
+rground vss 0 2
 
 * RANGE
 vrange range_src 0 {range_level*vdd}
@@ -38,7 +39,7 @@ rstart start_src start 500
 rstop stop_src stop 500
 
 * AMPLIFIER
-xamp start stop range out_start out_stop vdd 0 time_amplifier
+xamp start stop range out_start out_stop vdd vss time_amplifier
 cout_start out_start 0 30f
 cout_stop out_stop 0 30f
 

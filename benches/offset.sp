@@ -22,7 +22,8 @@ vernier core offset at gain 8, decision of mutex 1 against the input
 * SUPPLY
 vsupply vdd_pin 0 {vdd}
 rsupply vdd_pin vdd 2
-cpins vdd 0 20p
+cpins vdd vss 20p
+rground vss 0 2
 
 * RANGE
 vrange range_src 0 {range_level*vdd}
@@ -39,38 +40,38 @@ rstop stop_src stop 500
 * input buffers, launch buffer and its dummy, RANGE driver, stages 1 and 2 and a dummy stage
 * as their load. Later stages cannot reach mutex 1, and leaving them out makes each sample
 * about seven times shorter. Keep this in step with vernier_core.
-xin_start start start_in_mid start0 vdd 0 input_buffer
-xin_stop stop stop_in_mid stop0 vdd 0 input_buffer
-cw_start_in_mid start_in_mid 0 1f
-cw_stop_in_mid stop_in_mid 0 1f
-cw_start0 start0 0 2.5f
-cw_stop0 stop0 0 2.5f
-xlaunch start0 launch_mid launch vdd 0 delay_buffer
-xlaunch_dummy stop0 launch_dummy_mid launch_dummy vdd 0 delay_buffer
-cw_launch_dummy launch_dummy 0 2f
-xrange range enb en vdd 0 delay_buffer
-cw_en en 0 35f
-cw_enb enb 0 35f
-xstage1 start0 stop0 start1 stop1 en enb win_start1 win_stop1 vdd 0 vernier_stage
-xstage2 start1 stop1 start2 stop2 en enb win_start2 win_stop2 vdd 0 vernier_stage
-xstage3 start2 stop2 start3 stop3 en enb win_start3 win_stop3 vdd 0 vernier_stage
+xin_start start start_in_mid start0 vdd vss input_buffer
+xin_stop stop stop_in_mid stop0 vdd vss input_buffer
+cw_start_in_mid start_in_mid vss 1f
+cw_stop_in_mid stop_in_mid vss 1f
+cw_start0 start0 vss 2.5f
+cw_stop0 stop0 vss 2.5f
+xlaunch start0 launch_mid launch vdd vss delay_buffer
+xlaunch_dummy stop0 launch_dummy_mid launch_dummy vdd vss delay_buffer
+cw_launch_dummy launch_dummy vss 2f
+xrange range enb en vdd vss delay_buffer
+cw_en en vss 35f
+cw_enb enb vss 35f
+xstage1 start0 stop0 start1 stop1 en enb win_start1 win_stop1 vdd vss vernier_stage
+xstage2 start1 stop1 start2 stop2 en enb win_start2 win_stop2 vdd vss vernier_stage
+xstage3 start2 stop2 start3 stop3 en enb win_start3 win_stop3 vdd vss vernier_stage
 
 * Grant loads: the three select branches that the first grants drive, with their wires
-xbranch0 0 win_stop1 vdd launch branch_out0 vdd 0 select_branch
-xbranch1 0 win_start1 win_stop2 launch branch_out1 vdd 0 select_branch
-xbranch2 0 win_start2 win_stop3 launch branch_out2 vdd 0 select_branch
-cws1 win_start1 0 1.5f
-cwp1 win_stop1 0 1.5f
-cws2 win_start2 0 1.5f
-cwp2 win_stop2 0 1.5f
-cws3 win_start3 0 1.5f
-cwp3 win_stop3 0 1.5f
+xbranch0 vss win_stop1 vdd launch branch_out0 vdd vss select_branch
+xbranch1 vss win_start1 win_stop2 launch branch_out1 vdd vss select_branch
+xbranch2 vss win_start2 win_stop3 launch branch_out2 vdd vss select_branch
+cws1 win_start1 vss 1.5f
+cwp1 win_stop1 vss 1.5f
+cws2 win_start2 vss 1.5f
+cwp2 win_stop2 vss 1.5f
+cws3 win_start3 vss 1.5f
+cwp3 win_stop3 vss 1.5f
 
 * LAUNCH load: the first buffer of the fixed delay, 10 fF of LAUNCH and ARM wiring, and about
 * 38 fF for the ARM inputs of the fifteen branches left out
-xfixed launch fixed_mid fixed_out vdd 0 delay_buffer
-cfixed fixed_out 0 2f
-claunch launch 0 48f
+xfixed launch fixed_mid fixed_out vdd vss delay_buffer
+cfixed fixed_out vss 2f
+claunch launch vss 48f
 
 .save v(start1) v(stop1) v(win_start1) v(win_stop1)
 

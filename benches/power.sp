@@ -21,7 +21,8 @@ time amplifier power at a 10 MHz event rate, events with reset at both ranges
 * SUPPLY
 vsupply vdd_pin 0 {vdd}
 rsupply vdd_pin vdd 2
-cpins vdd 0 20p
+cpins vdd vss 20p
+rground vss 0 2
 
 * RANGE
 vrange range_src 0 pwl(0 0 41n 0 {41n+tedge} {vdd})
@@ -50,7 +51,7 @@ rstart start_src start 500
 rstop stop_src stop 500
 
 * AMPLIFIER
-xamp start stop range out_start out_stop vdd 0 time_amplifier
+xamp start stop range out_start out_stop vdd vss time_amplifier
 cout_start out_start 0 30f
 cout_stop out_stop 0 30f
 

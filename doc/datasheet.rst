@@ -37,7 +37,7 @@ Operating conditions
      -
      - ns
    * - STOP high after the later rising edge
-     - 0.5
+     - 1.5
      -
      - ns
    * - Low time of both inputs before an event
@@ -53,9 +53,12 @@ Operating conditions
      - 30
      - fF
 
-The STOP rule covers an early STOP. When STOP rises before START, it must stay high until
-0.5 ns after START rises, so that the select of code 0 is set while ARM and WIN_STOP[1] are both
-high.
+A mutex whose STOP request falls before it has decided resolves towards START, so STOP must
+stay high until the slowest decision has been taken and its select has been set. At ss_cold a
+0.05 ps tie takes 931 ps to resolve and the select 116 ps more to set (mutex and branch block
+benches), so STOP stays high for 1.5 ns after the later of the two rising edges. The same rule
+covers an early STOP: when STOP rises before START, it stays high until 1.5 ns after START
+rises, so that the select of code 0 is set while ARM and WIN_STOP[1] are both high.
 
 Transfer
 --------
@@ -135,7 +138,9 @@ Blocks
        each with a bottom-plate switch whose source is on its rail
    * - mutex
      - xschem
-     - Tap buffers, NAND latch and mutual-exclusion filter
+     - One inverting tap on each line, a NOR latch on the falling requests and the dual form
+       of the mutual-exclusion filter, grants active high. By De Morgan this is the NAND
+       arbiter with its filter acting on the inverted requests
    * - vernier_stage, vernier_core
      - SPICE
      - Start and stop buffers with their loads and a mutex; 16 stages, end dummies, RANGE driver,

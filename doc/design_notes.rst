@@ -208,12 +208,16 @@ Gain levels taken from the nominal code centres
     gain-line tap interval. Two tests with a slow and a fast corner case fail on the old code.
 
 Short STOP at ss_cold
-    Open. At ss_cold and gain 8, the pulse-train event with a 0.5 ns STOP at code 5 gave an
-    output 5.4 ps shorter than the event from rest with the same input and a long STOP, and the
-    transfer bench counts this as a reversal. At tt the two agree within 1 ps. When STOP falls
-    first, the mutexes above the code hand their grants to START one after the other while the
-    output edges are still on their way, and at ss_cold this overlaps OUT_START and OUT_STOP.
-    Which path it reaches has not been found yet.
+    At ss_cold and gain 8, the pulse-train event with a 0.5 ns STOP at code 5 gave an output
+    5.4 ps shorter than the event from rest with the same input and a long STOP, and the
+    transfer bench counted a reversal. The review of the first cut traced it to mutex 6, about
+    0.6 ps from a tie, which takes about 700 ps to resolve at ss_cold. STOP fell first, the
+    request was withdrawn before the mutex had decided, and it resolved towards START, so select
+    6 set beside select 5 on the same first-level OR gate. The code of an event must not depend on when STOP falls, so the port rule now keeps
+    STOP high for 1.5 ns after the later rising edge: a 0.05 ps tie resolves in 931 ps at
+    ss_cold and its select sets 116 ps later (mutex and branch benches). Nothing is added in the
+    rising-edge path. The pulse train holds a near tie with STOP falling at exactly the hold
+    limit, at every corner and both gains.
 
 Two-inverter tap into the mutex
     The first mutex had two inverters on each request, 63 ps long, and they gave 2.1 ps of skew

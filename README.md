@@ -70,7 +70,7 @@ notes (doc/design_notes.rst) record the block benches and each design failure, t
 | Port | Direction | Description |
 |---|---|---|
 | START | input | Rising edge starts the residue. High for at least 4 ns |
-| STOP | input | Rising edge ends the residue. High for at least 0.5 ns after the later of the two rising edges. May rise before START (code 0) or not at all (code 16) |
+| STOP | input | Rising edge ends the residue. High for at least 1.5 ns after the later of the two rising edges. May rise before START (code 0) or not at all (code 16) |
 | RANGE | input | 0 for gain 8, 1 for gain 4. Static from 5 ns before START rises until both inputs are low |
 | OUT_START | output | Rising edge from gain-line tap 0, 30 fF load |
 | OUT_STOP | output | Rising edge from tap k, 30 ps x k after OUT_START, 30 fF load |
