@@ -18,7 +18,27 @@ time amplifier transfer at one gain, events from rest and a pulse train
 .param tedge=40p
 .param t0=100p
 .param tin=0 stop_on=1 single=1
-.param tr0=0.5n tr1=10.5n tr2=20.5n tr3=30.5n
+
+* STOP HOLD
+* The port rule: STOP stays high this long after the later of the two rising edges. The pulse
+* train takes it from here, and nothing else in the deck repeats its value.
+.param thold=0.5n
+
+* PULSE TRAIN
+* Both inputs are low for exactly lowtime between events, from the later falling edge of one
+* event to the earlier rising edge of the next (all edges alike, so ramp starts and 50 % points
+* give the same times). Event 0 is the near tie (input tie_in, found in this run) with STOP
+* falling at the hold limit; it starts at t0 from rest, as the events from rest do. Event 1 has
+* STOP 100 ps early, falling 2 ns after START rises while START is high. Event 2 reads code 12
+* (input c12_in, an input of an event from rest) with START falling 1 ns before STOP. Event 3
+* has STOP 490 ps early, falling at the hold limit after START rises. In single events the train
+* lies 1 us later, so that its corners set no time points.
+.param lowtime=4n
+.param tie_in=0 c12_in=0
+.param a0={t0 + single*1u}
+.param a1={a0 + max(4n, max(tie_in, 0) + thold) + lowtime + 100p}
+.param a2={a1 + max(4n, max(2n, thold)) + lowtime}
+.param a3={a2 + 5n + lowtime + 490p}
 
 .csparam vhalf={vdd/2}
 .csparam supply={vdd}
@@ -27,7 +47,8 @@ time amplifier transfer at one gain, events from rest and a pulse train
 .csparam range_now={gain == 4 ? 1 : 0}
 .csparam edge_now={tedge}
 .csparam t0_now={t0}
-.csparam train_at={tr0}
+.csparam hold_now={thold}
+.csparam low_now={lowtime}
 
 * SUPPLY
 vsupply vdd_pin 0 {vdd}
@@ -43,21 +64,19 @@ rrange range_src range 500
 vstart start_src start_train pwl(0 0 {t0} 0 {t0+tedge} {vdd*single})
 vstop stop_src stop_train pwl(0 0 {t0+tin} 0 {t0+tin+tedge} {vdd*single*stop_on})
 
-* Pulse train, 10 ns apart, START high 4 ns: a 0.5 ns STOP at code 7, a STOP at -100 ps that
-* falls while START is high, code 12 with START falling 1 ns before STOP, and a STOP that rises
-* 490 ps early and falls 0.5 ns after START rises.
 vstart_train start_train 0 pwl(0 0
-+ {tr0} 0 {tr0+tedge} {vdd*(1-single)} {tr0+4n} {vdd*(1-single)} {tr0+4n+tedge} 0
-+ {tr1} 0 {tr1+tedge} {vdd*(1-single)} {tr1+4n} {vdd*(1-single)} {tr1+4n+tedge} 0
-+ {tr2} 0 {tr2+tedge} {vdd*(1-single)} {tr2+4n} {vdd*(1-single)} {tr2+4n+tedge} 0
-+ {tr3} 0 {tr3+tedge} {vdd*(1-single)} {tr3+4n} {vdd*(1-single)} {tr3+4n+tedge} 0)
++ {a0} 0 {a0+tedge} {vdd*(1-single)} {a0+4n} {vdd*(1-single)} {a0+4n+tedge} 0
++ {a1} 0 {a1+tedge} {vdd*(1-single)} {a1+4n} {vdd*(1-single)} {a1+4n+tedge} 0
++ {a2} 0 {a2+tedge} {vdd*(1-single)} {a2+4n} {vdd*(1-single)} {a2+4n+tedge} 0
++ {a3} 0 {a3+tedge} {vdd*(1-single)} {a3+4n} {vdd*(1-single)} {a3+4n+tedge} 0)
 vstop_train stop_train 0 pwl(0 0
-+ {tr0+7.5*step} 0 {tr0+7.5*step+tedge} {vdd*(1-single)}
-+ {tr0+7.5*step+0.5n} {vdd*(1-single)} {tr0+7.5*step+0.5n+tedge} 0
-+ {tr1-100p} 0 {tr1-100p+tedge} {vdd*(1-single)} {tr1+2n} {vdd*(1-single)} {tr1+2n+tedge} 0
-+ {tr2+12.5*step} 0 {tr2+12.5*step+tedge} {vdd*(1-single)}
-+ {tr2+5n} {vdd*(1-single)} {tr2+5n+tedge} 0
-+ {tr3-490p} 0 {tr3-490p+tedge} {vdd*(1-single)} {tr3+0.5n} {vdd*(1-single)} {tr3+0.5n+tedge} 0)
++ {a0+tie_in} 0 {a0+tie_in+tedge} {vdd*(1-single)}
++ {a0+max(tie_in, 0)+thold} {vdd*(1-single)} {a0+max(tie_in, 0)+thold+tedge} 0
++ {a1-100p} 0 {a1-100p+tedge} {vdd*(1-single)}
++ {a1+max(2n, thold)} {vdd*(1-single)} {a1+max(2n, thold)+tedge} 0
++ {a2+c12_in} 0 {a2+c12_in+tedge} {vdd*(1-single)}
++ {a2+5n} {vdd*(1-single)} {a2+5n+tedge} 0
++ {a3-490p} 0 {a3-490p+tedge} {vdd*(1-single)} {a3+thold} {vdd*(1-single)} {a3+thold+tedge} 0)
 rstart start_src start 500
 rstop stop_src stop 500
 
@@ -89,12 +108,20 @@ cout_stop out_stop 0 30f
 .save v(xamp.win_stop9) v(xamp.win_stop10) v(xamp.win_stop11) v(xamp.win_stop12)
 .save v(xamp.win_stop13) v(xamp.win_stop14) v(xamp.win_stop15) v(xamp.win_stop16)
 
+.save v(start_src) v(stop_src)
+
 .control
 set width=10000
 set numdgt=12
 
 * Each run's print step is a fiftieth of its length, which is also ngspice's default largest
 * step, so truncation error alone sets the time step.
+
+* RECORDS
+* bench: gain, supply, edge. ev: one event from rest (fields as staircase.tcl reads them).
+* flip: one run of the offset search of mutex 1. target: the mutex whose transition an event
+* was placed on, and its input. train: one pulse-train event. cost: the time points and end
+* time of every simulation run, kept or not.
 
 * RUN STATE
 * Vectors made in the const plot outlive each run's own plot.
@@ -103,6 +130,7 @@ let events = 23
 let ev_kind = vector(23) * 0
 let ev_input = vector(23) * 0
 let ev_stop = vector(23) * 0 + 1
+let ev_stage = vector(23) * 0
 let ev_kind[0] = 6
 let ev_stop[0] = 0
 let i = 1
@@ -111,29 +139,89 @@ while i le 16
   let ev_input[i] = (i - 0.5) * step_now
   let i = i + 1
 end
-let ev_kind[17] = 2
-let ev_input[17] = step_now
-let ev_kind[18] = 2
-let ev_input[18] = 8 * step_now
-let ev_kind[19] = 2
-let ev_input[19] = 15 * step_now
-let ev_kind[20] = 3
-let ev_kind[21] = 4
-let ev_input[21] = -20e-12
-let ev_kind[22] = 5
-let ev_input[22] = 20 * step_now
+let ev_kind[17] = 3
+let ev_kind[18] = 4
+let ev_input[18] = -20e-12
+* Twice the range lies beyond the last transition at every corner (16 steps of 4.8 ps at ss_cold)
+let ev_kind[19] = 5
+let ev_input[19] = 32 * step_now
+* The transition events get their inputs once the code centres and the offset search have run
+let ev_kind[20] = 2
+let ev_stage[20] = 1
+let ev_kind[21] = 2
+let ev_stage[21] = 8
+let ev_kind[22] = 2
+let ev_stage[22] = 15
+let pass_end = 20
+let pass = 0
 let event = 0
+let attempt = 0
 let window = 5e-9
 let latency = 0
 let node = 0
 let grant_level = 1.8 * vhalf
-let flo = 0.5 * step_now
-let fhi = 1.5 * step_now
+let c_input = vector(16) * 0
+let c_diff = vector(272) * 0
+let est = vector(17) * 0
+let offset = 0
+let tie_limit = 0.025e-12
+let flo = 0
+let fhi = 0
+let fdlo = 0
+let fdhi = 0
 let fphase = 0
 let fruns = 0
 let fdone = 0
 let fnext = 0
 let fwinner = 0
+let c12_input = 0
+let tie_input = 0
+* scalars of the loops below, made here so that every run's plot shares them
+let tin_now = 0
+let on_now = 0
+let kind_now = 0
+let tend = 0
+let tstep = 0
+let need = 0
+let missing = 0
+let last = 0
+let before = 0
+let out_a = 0
+let out_b = 0
+let interval = 0
+let code_now = 0
+let best = 0
+let want = 0
+let distance = 0
+let keep = 0
+let stage_now = 0
+let miss = 0
+let fdiff = 0
+let rough = 0
+let n1 = 0
+let n2 = 0
+let d1 = 0
+let d2 = 0
+let ce = 0
+let kk = 0
+let pulse = 0
+let count = 0
+let p_end = 0
+let a_next = 0
+let c12_middle = 0
+let first_rise = 0
+let last_fall = 0
+let next_rise = 0
+let w_low = 0
+let w_high = 0
+let held = 0
+let settled = 0
+let reset_at = 0
+let r_node = 0
+let at_next = 0
+let tmax = 0
+let fneed = 0
+let tr_input = vector(4) * 0
 
 let bench = vector(3) * 0
 let bench[0] = gain_now
@@ -142,255 +230,623 @@ let bench[2] = edge_now
 print line bench > transfer.txt
 
 * EVENTS FROM REST
-* The first event, a missing STOP, has the latest output edge. It ends once OUT_STOP has
-* risen, and its latency sizes the window of every later event.
-while event lt events
-  let tin_now = ev_input[event]
-  let on_now = ev_stop[event]
-  alterparam tin = $&tin_now
-  alterparam stop_on = $&on_now
-  alterparam single = 1
-  reset
-  if event = 0
+* Pass 0: the missing STOP, the code centres, 0 ps, -20 ps and twice the range. Pass 1: the
+* events at the corner's own transitions 1, 8 and 15, placed from the arrival differences of
+* the code centres and the offset search of mutex 1 that runs between the passes.
+* The first event, a missing STOP, has the latest output edge, and its latency bounds every
+* later event. Each event ends once the last edge that its figures need has passed; an edge
+* that never comes leaves the event at that bound, and the edge is written as -1.
+while pass lt 2
+  while event lt pass_end
+    let tin_now = ev_input[event]
+    let on_now = ev_stop[event]
+    let kind_now = ev_kind[event]
+    alterparam tin = $&tin_now
+    alterparam stop_on = $&on_now
+    alterparam single = 1
+    reset
+    delete all
     stop when v(out_stop) > $&grant_level
-  end
-  let tend = t0_now + window
-  let tstep = tend / 50
-  tran $&tstep $&tend
-  delete all
+    let tend = t0_now + window
+    let tstep = tend / 50
+    tran $&tstep $&tend
 
-  let ev = vector(66) * 0 - 1
-  let ev[0] = ev_kind[event]
-  let ev[1] = range_now
-  let ev[2] = tin_now
-  let ev[3] = on_now
-  let ev[4] = t0_now
-  let ev[5] = 16
-  let ev[40] = 1
-  let ev[58] = 1
-  let ev[65] = time[length(time) - 1]
-  let node = 0
-  while node le 16
-    unlet tm
-    meas tran tm when v(xamp.xcore.start$&node)=vhalf rise=1
-    let ev[6 + node] = tm
-    if on_now gt 0.5
-      unlet tm
-      meas tran tm when v(xamp.xcore.stop$&node)=vhalf rise=1
-      let ev[23 + node] = tm
-    end
-    unlet tm
-    meas tran tm when v(xamp.tap$&node)=vhalf rise=1
-    let ev[41 + node] = tm
-    let node = node + 1
-  end
-
-  * rising crossings of each output, then the first of them
-  let last = length(time) - 1
-  let before = last - 1
-  let high = v(out_start) gt vhalf
-  let rises = high[1,$&last] * (1 - high[0,$&before])
-  let ev[61] = mean(rises) * length(rises)
-  let high = v(out_stop) gt vhalf
-  let rises = high[1,$&last] * (1 - high[0,$&before])
-  let ev[62] = mean(rises) * length(rises)
-  if ev[61] gt 0.5
-    unlet tm
-    meas tran tm when v(out_start)=vhalf rise=1
-    let ev[59] = tm
-  end
-  if ev[62] gt 0.5
-    unlet tm
-    meas tran tm when v(out_stop)=vhalf rise=1
-    let ev[60] = tm
-  end
-
-  * grants held at the end of the event
-  let ev[63] = 0
-  let ev[64] = 0
-  let node = 1
-  while node le 16
-    let ev[63] = ev[63] + (v(xamp.win_start$&node)[$&last] gt vhalf)
-    let ev[64] = ev[64] + (v(xamp.win_stop$&node)[$&last] gt vhalf)
-    let node = node + 1
-  end
-  print line ev >> transfer.txt
-
-  if event = 0
-    if ev[60] gt 0
-      let latency = ev[60] - t0_now
-    else
-      if ev[57] gt 0
-        let latency = ev[57] - t0_now
-      else
-        let latency = 8e-9
+    * Resume until both outputs, stage 16 of each running line and the tap after the code
+    * that the output reads have passed (every tap for the missing STOP and for the event at
+    * 0 ps, whose unselected taps are the level references).
+    let need = 1
+    while need gt 0.5
+      let last = length(time) - 1
+      let tap_at = vector(17) * 0 - 1
+      let node = 0
+      while node le 16
+        let high = vecmax(v(xamp.tap$&node))
+        if high gt vhalf
+          let tm = -1
+          meas tran tm when v(xamp.tap$&node)=vhalf rise=1
+          let tap_at[node] = tm
+        end
+        let node = node + 1
       end
-    end
-    let window = latency + 0.2e-9
-  end
-  let event = event + 1
-end
-
-* DECISION OFFSET OF MUTEX 1
-* Both ends of the bracket are checked first and widened by a step if needed, then the
-* bracket is halved to 0.02 ps. Each run ends once mutex 1 has granted either side.
-while fdone = 0
-  if fphase = 0
-    let fnext = flo
-  else
-    if fphase = 1
-      let fnext = fhi
-    else
-      let fnext = (flo + fhi) / 2
-    end
-  end
-  alterparam tin = $&fnext
-  alterparam stop_on = 1
-  alterparam single = 1
-  reset
-  stop when v(xamp.win_start1) > $&grant_level
-  stop when v(xamp.win_stop1) > $&grant_level
-  let tend = t0_now + latency
-  let tstep = tend / 50
-  tran $&tstep $&tend
-
-  let flip = vector(7) * 0 - 1
-  let flip[0] = range_now
-  let flip[1] = fnext
-  let flip[2] = t0_now
-  unlet tm
-  meas tran tm when v(xamp.xcore.start1)=vhalf rise=1
-  let flip[3] = tm
-  unlet tm
-  meas tran tm when v(xamp.xcore.stop1)=vhalf rise=1
-  let flip[4] = tm
-  let last = length(time) - 1
-  let flip[6] = time[$&last]
-  let fwinner = -1
-  if v(xamp.win_start1)[$&last] gt vhalf
-    let fwinner = 1
-  end
-  if v(xamp.win_stop1)[$&last] gt vhalf
-    let fwinner = 0
-  end
-  let flip[5] = fwinner
-  print line flip >> transfer.txt
-
-  if fphase = 0
-    if fwinner = 0
-      let fphase = 1
-    else
-      let flo = flo - step_now
-    end
-  else
-    if fphase = 1
-      if fwinner = 1
-        let fphase = 2
-      else
-        let fhi = fhi + step_now
+      let missing = -1
+      if on_now gt 0.5
+        let high = vecmax(v(xamp.xcore.stop16))
+        if high le vhalf
+          let missing = 23
+        end
       end
-    else
-      if fwinner = 1
-        let fhi = fnext
-      else
-        if fwinner = 0
-          let flo = fnext
-        else
-          let fdone = 1
+      let high = vecmax(v(xamp.xcore.start16))
+      if high le vhalf
+        let missing = 22
+      end
+      let high = vecmax(v(out_stop))
+      if high le vhalf
+        let missing = 21
+      end
+      let high = vecmax(v(out_start))
+      if high le vhalf
+        let missing = 20
+      end
+      if tap_at[0] lt 0
+        let missing = 0
+      end
+      if missing lt 0
+        let tm = -1
+        meas tran tm when v(out_start)=vhalf rise=1
+        let out_a = tm
+        let tm = -1
+        meas tran tm when v(out_stop)=vhalf rise=1
+        let out_b = tm
+        let interval = out_b - out_a
+        let code_now = 0
+        let best = 1
+        let node = 0
+        while node le 16
+          if tap_at[node] ge 0
+            let distance = abs(interval - tap_at[node] + tap_at[0])
+            if distance lt best
+              let best = distance
+              let code_now = node
+            end
+          end
+          let node = node + 1
+        end
+        let want = code_now + 1
+        if want gt 16
+          let want = 16
+        end
+        if kind_now = 6
+          let want = 16
+        end
+        if kind_now = 3
+          let want = 16
+        end
+        if tap_at[want] lt 0
+          let missing = want
+        end
+      end
+      let need = 0
+      if missing ge 0
+        if time[last] lt tend - 1e-13
+          let need = 1
+          delete all
+          if missing = 20
+            stop when v(out_start) > $&grant_level
+          end
+          if missing = 21
+            stop when v(out_stop) > $&grant_level
+          end
+          if missing = 22
+            stop when v(xamp.xcore.start16) > $&grant_level
+          end
+          if missing = 23
+            stop when v(xamp.xcore.stop16) > $&grant_level
+          end
+          if missing le 16
+            stop when v(xamp.tap$&missing) > $&grant_level
+          end
+          resume
         end
       end
     end
-  end
-  if fphase = 2
-    if fhi - flo lt 0.0201e-12
-      let fdone = 1
+    delete all
+
+    let ev = vector(66) * 0 - 1
+    let ev[0] = kind_now
+    let ev[1] = range_now
+    let ev[2] = tin_now
+    let ev[3] = on_now
+    let ev[4] = t0_now
+    let ev[5] = 16
+    let ev[40] = 1
+    let ev[58] = 1
+    let last = length(time) - 1
+    let ev[65] = time[last]
+    let node = 0
+    while node le 16
+      let tm = -1
+      meas tran tm when v(xamp.xcore.start$&node)=vhalf rise=1
+      let ev[6 + node] = tm
+      if on_now gt 0.5
+        let tm = -1
+        meas tran tm when v(xamp.xcore.stop$&node)=vhalf rise=1
+        let ev[23 + node] = tm
+      end
+      let high = vecmax(v(xamp.tap$&node))
+      if high gt vhalf
+        let tm = -1
+        meas tran tm when v(xamp.tap$&node)=vhalf rise=1
+        let ev[41 + node] = tm
+      end
+      let node = node + 1
+    end
+
+    * rising crossings of each output, then the first of them
+    let before = last - 1
+    let high = v(out_start) gt vhalf
+    let rises = high[1,$&last] * (1 - high[0,$&before])
+    let ev[61] = mean(rises) * length(rises)
+    let high = v(out_stop) gt vhalf
+    let rises = high[1,$&last] * (1 - high[0,$&before])
+    let ev[62] = mean(rises) * length(rises)
+    if ev[61] gt 0.5
+      let tm = -1
+      meas tran tm when v(out_start)=vhalf rise=1
+      let ev[59] = tm
+    end
+    if ev[62] gt 0.5
+      let tm = -1
+      meas tran tm when v(out_stop)=vhalf rise=1
+      let ev[60] = tm
+    end
+
+    * grants held at the end of the event
+    let ev[63] = 0
+    let ev[64] = 0
+    let node = 1
+    while node le 16
+      let ev[63] = ev[63] + (v(xamp.win_start$&node)[$&last] gt vhalf)
+      let ev[64] = ev[64] + (v(xamp.win_stop$&node)[$&last] gt vhalf)
+      let node = node + 1
+    end
+
+    let cost = vector(4) * 0
+    let cost[0] = kind_now
+    let cost[1] = tin_now
+    let cost[2] = length(time)
+    let cost[3] = time[last]
+    print line cost >> transfer.txt
+
+    * A transition event whose own arrival difference at its mutex misses the decision
+    * offset by more than tie_limit is run again at the corrected input, at most twice.
+    let keep = 1
+    if kind_now = 2
+      let stage_now = ev_stage[event]
+      if ev[6 + stage_now] gt 0
+        if ev[23 + stage_now] gt 0
+          let miss = ev[23 + stage_now] - ev[6 + stage_now] - offset
+          if abs(miss) gt tie_limit
+            if attempt lt 2
+              let keep = 0
+              let attempt = attempt + 1
+              let ev_input[event] = tin_now - miss
+            end
+          end
+        end
+      end
+    end
+
+    if keep gt 0.5
+      print line ev >> transfer.txt
+      if kind_now = 2
+        let target = vector(2) * 0
+        let target[0] = ev_stage[event]
+        let target[1] = tin_now
+        print line target >> transfer.txt
+      end
+      if kind_now = 1
+        let c_input[event - 1] = tin_now
+        let node = 1
+        while node le 16
+          let c_diff[17 * (event - 1) + node] = ev[23 + node] - ev[6 + node]
+          let node = node + 1
+        end
+      end
+      if event = 0
+        if ev[60] gt 0
+          let latency = ev[60] - t0_now
+        else
+          if ev[57] gt 0
+            let latency = ev[57] - t0_now
+          else
+            let latency = 8e-9
+          end
+        end
+        let window = latency + 0.2e-9
+      end
+      let attempt = 0
+      let event = event + 1
     end
   end
-  let fruns = fruns + 1
-  if fruns ge 30
-    let fdone = 1
+
+  if pass = 0
+    * PLACES OF THE TRANSITIONS
+    * Transition k lies at input - (stop k - start k) + offset, from the two code-centre
+    * events nearest to it (the mean over all sixteen chooses them). est holds it without
+    * the offset.
+    let kk = 1
+    while kk le 16
+      let rough = 0
+      let ce = 0
+      while ce lt 16
+        let rough = rough + c_input[ce] - c_diff[17 * ce + kk]
+        let ce = ce + 1
+      end
+      let rough = rough / 16
+      let n1 = 0
+      let n2 = 0
+      let d1 = 1
+      let d2 = 1
+      let ce = 0
+      while ce lt 16
+        let distance = abs(c_input[ce] - rough)
+        if distance lt d1
+          let n2 = n1
+          let d2 = d1
+          let n1 = ce
+          let d1 = distance
+        else
+          if distance lt d2
+            let n2 = ce
+            let d2 = distance
+          end
+        end
+        let ce = ce + 1
+      end
+      let est[kk] = (c_input[n1] - c_diff[17 * n1 + kk] + c_input[n2] - c_diff[17 * n2 + kk]) / 2
+      let kk = kk + 1
+    end
+
+    * DECISION OFFSET OF MUTEX 1
+    * The bracket starts a quarter step either side of transition 1 as the code centres place
+    * it. Both ends are checked first and widened by half a step if needed, then the bracket is
+    * halved to 0.02 ps. Each run ends once mutex 1 has granted either side.
+    let flo = est[1] - 0.25 * step_now
+    let fhi = est[1] + 0.25 * step_now
+    while fdone = 0
+      if fphase = 0
+        let fnext = flo
+      else
+        if fphase = 1
+          let fnext = fhi
+        else
+          let fnext = (flo + fhi) / 2
+        end
+      end
+      alterparam tin = $&fnext
+      alterparam stop_on = 1
+      alterparam single = 1
+      reset
+      delete all
+      stop when v(xamp.win_start1) > $&grant_level
+      stop when v(xamp.win_stop1) > $&grant_level
+      let tend = t0_now + latency
+      let tstep = tend / 50
+      tran $&tstep $&tend
+      * both arrivals at mutex 1 are read too, should the grant come first
+      let fneed = 1
+      while fneed gt 0.5
+        let fneed = 0
+        let last = length(time) - 1
+        if time[last] lt tend - 1e-13
+          let high = vecmax(v(xamp.xcore.start1))
+          if high le vhalf
+            let fneed = 1
+            delete all
+            stop when v(xamp.xcore.start1) > $&grant_level
+            resume
+          else
+            let high = vecmax(v(xamp.xcore.stop1))
+            if high le vhalf
+              let fneed = 1
+              delete all
+              stop when v(xamp.xcore.stop1) > $&grant_level
+              resume
+            end
+          end
+        end
+      end
+      delete all
+
+      let flip = vector(7) * 0 - 1
+      let flip[0] = range_now
+      let flip[1] = fnext
+      let flip[2] = t0_now
+      let tm = -1
+      meas tran tm when v(xamp.xcore.start1)=vhalf rise=1
+      let flip[3] = tm
+      let tm = -1
+      meas tran tm when v(xamp.xcore.stop1)=vhalf rise=1
+      let flip[4] = tm
+      let last = length(time) - 1
+      let flip[6] = time[last]
+      let fwinner = -1
+      if v(xamp.win_start1)[$&last] gt vhalf
+        let fwinner = 1
+      end
+      if v(xamp.win_stop1)[$&last] gt vhalf
+        let fwinner = 0
+      end
+      let flip[5] = fwinner
+      print line flip >> transfer.txt
+      let cost = vector(4) * 0
+      let cost[0] = 8
+      let cost[1] = fnext
+      let cost[2] = length(time)
+      let cost[3] = time[last]
+      print line cost >> transfer.txt
+      let fdiff = flip[4] - flip[3]
+
+      if fphase = 0
+        if fwinner = 0
+          let fphase = 1
+          let fdlo = fdiff
+        else
+          let flo = flo - 0.5 * step_now
+        end
+      else
+        if fphase = 1
+          if fwinner = 1
+            let fphase = 2
+            let fdhi = fdiff
+          else
+            let fhi = fhi + 0.5 * step_now
+          end
+        else
+          if fwinner = 1
+            let fhi = fnext
+            let fdhi = fdiff
+          else
+            if fwinner = 0
+              let flo = fnext
+              let fdlo = fdiff
+            else
+              let fdone = 1
+            end
+          end
+        end
+      end
+      if fphase = 2
+        if fhi - flo lt 0.0201e-12
+          let fdone = 1
+        end
+      end
+      let fruns = fruns + 1
+      if fruns ge 30
+        let fdone = 1
+      end
+    end
+    let offset = (fdlo + fdhi) / 2
+
+    let ev_input[20] = est[1] + offset
+    let ev_input[21] = est[8] + offset
+    let ev_input[22] = est[15] + offset
+    let pass_end = 23
   end
+  let pass = pass + 1
 end
 
 * PULSE TRAIN
-delete all
+* Event 0 is the near tie at mutex 1: the input of the event at transition 1 from rest, so
+* that the same input from rest and with STOP at the hold limit must give the same output.
+* Both edges reach mutex 1 before STOP falls, and until then the train's sources set the same
+* time points as the event from rest, so the tie is the same too. A STOP request at any
+* mutex is high for the hold limit alone, since both of its edges run down the same line.
+* Event 2 takes the code-centre input nearest to the middle of the corner's own code 12.
+let tie_input = ev_input[20]
+let c12_middle = (est[12] + est[13]) / 2 + offset
+let d1 = 1
+let ce = 0
+while ce lt 16
+  let distance = abs(c_input[ce] - c12_middle)
+  if distance lt d1
+    let d1 = distance
+    let c12_input = c_input[ce]
+  end
+  let ce = ce + 1
+end
+let tr_input[0] = tie_input
+let tr_input[1] = -100e-12
+let tr_input[2] = c12_input
+let tr_input[3] = -490e-12
 alterparam tin = 0
 alterparam stop_on = 1
 alterparam single = 0
+alterparam tie_in = $&tie_input
+alterparam c12_in = $&c12_input
 reset
-let tend = train_at + 30e-9 + 9.4e-9
+delete all
+* The run lasts until 4 ns after the last START falls, as the sources schedule it
+let p_end = tie_input + hold_now
+if p_end lt 4e-9
+  let p_end = 4e-9
+end
+let a_next = t0_now + p_end + low_now + 100e-12
+let p_end = 4e-9
+if hold_now gt p_end
+  let p_end = hold_now
+end
+let a_next = a_next + p_end + low_now
+let a_next = a_next + 5e-9 + low_now + 490e-12
+let p_end = 4e-9
+if hold_now gt p_end
+  let p_end = hold_now
+end
+let tend = a_next + p_end + edge_now / 2 + low_now + 0.1e-9
 let tstep = tend / 50
-tran $&tstep $&tend
+* The largest step of the events from rest, so that the near tie takes the time points of the
+* event at transition 1 until STOP falls
+let tmax = (t0_now + window) / 50
+tran $&tstep $&tend 0 $&tmax
 
-let tr_input = vector(4)
-let tr_input[0] = 7.5 * step_now
-let tr_input[1] = -100e-12
-let tr_input[2] = 12.5 * step_now
-let tr_input[3] = -490e-12
-let tr_stop_fall = vector(4)
-let tr_stop_fall[0] = 7.5 * step_now + 0.5e-9
-let tr_stop_fall[1] = 2e-9
-let tr_stop_fall[2] = 5e-9
-let tr_stop_fall[3] = 0.5e-9
 let last = length(time) - 1
 let before = last - 1
+let cost = vector(4) * 0
+let cost[0] = 9
+let cost[1] = 0
+let cost[2] = length(time)
+let cost[3] = time[last]
+print line cost >> transfer.txt
+
+* 50 % crossings of the sources: the k-th pulse of each input is its k-th rise and fall
+let s_rise = vector(4) * 0 - 1
+let s_fall = vector(4) * 0 - 1
+let p_rise = vector(4) * 0 - 1
+let p_fall = vector(4) * 0 - 1
 let pulse = 0
 while pulse lt 4
-  let t_at = train_at + pulse * 10e-9
-  let w_low = t_at - 0.6e-9
-  let w_high = t_at + 9.4e-9
-  let train = vector(30) * 0 - 1
+  let count = pulse + 1
+  let tm = -1
+  meas tran tm when v(start_src)=vhalf rise=$&count
+  let s_rise[pulse] = tm
+  let tm = -1
+  meas tran tm when v(start_src)=vhalf fall=$&count
+  let s_fall[pulse] = tm
+  let tm = -1
+  meas tran tm when v(stop_src)=vhalf rise=$&count
+  let p_rise[pulse] = tm
+  let tm = -1
+  meas tran tm when v(stop_src)=vhalf fall=$&count
+  let p_fall[pulse] = tm
+  let pulse = pulse + 1
+end
+
+let pulse = 0
+while pulse lt 4
+  let first_rise = s_rise[pulse]
+  if p_rise[pulse] lt first_rise
+    let first_rise = p_rise[pulse]
+  end
+  let last_fall = s_fall[pulse]
+  if p_fall[pulse] gt last_fall
+    let last_fall = p_fall[pulse]
+  end
+  * the next event's earlier rising edge; after the last event, where it would come
+  if pulse lt 3
+    let next_rise = s_rise[pulse + 1]
+    if p_rise[pulse + 1] lt next_rise
+      let next_rise = p_rise[pulse + 1]
+    end
+  else
+    let next_rise = last_fall + low_now
+  end
+  let w_low = first_rise - 0.05e-9
+  let w_high = next_rise
+  let train = vector(37) * 0 - 1
   let train[0] = pulse
   let train[1] = tr_input[pulse]
-  let train[2] = t_at
-  let train[3] = t_at + 4e-9
-  let train[4] = t_at + tr_stop_fall[pulse]
+  let train[2] = s_rise[pulse]
+  let train[3] = p_rise[pulse]
+  let train[4] = s_fall[pulse]
+  let train[5] = p_fall[pulse]
+  let train[6] = next_rise
+  let train[7] = hold_now
   let node = 0
   while node le 16
-    unlet tm
+    let tm = -1
     meas tran tm when v(xamp.tap$&node)=vhalf rise=1 from=$&w_low to=$&w_high
-    let train[5 + node] = tm
+    let train[8 + node] = tm
     let node = node + 1
   end
   let inside = (time ge w_low) and (time le w_high)
   let high = v(out_start) gt vhalf
   let rises = high[1,$&last] * (1 - high[0,$&before]) * inside[1,$&last]
-  let train[24] = mean(rises) * length(rises)
+  let train[27] = mean(rises) * length(rises)
   let high = v(out_stop) gt vhalf
   let rises = high[1,$&last] * (1 - high[0,$&before]) * inside[1,$&last]
-  let train[25] = mean(rises) * length(rises)
-  if train[24] gt 0.5
-    unlet tm
+  let train[28] = mean(rises) * length(rises)
+  if train[27] gt 0.5
+    let tm = -1
     meas tran tm when v(out_start)=vhalf rise=1 from=$&w_low to=$&w_high
-    let train[22] = tm
+    let train[25] = tm
   end
-  if train[25] gt 0.5
-    unlet tm
+  if train[28] gt 0.5
+    let tm = -1
     meas tran tm when v(out_stop)=vhalf rise=1 from=$&w_low to=$&w_high
-    let train[23] = tm
+    let train[26] = tm
   end
 
-  * grants just before START falls, and the outputs 4 ns after it has fallen
-  let held = t_at + 4e-9
-  let train[26] = 0
-  let train[27] = 0
+  * grants as START starts to fall, and the outputs 4 ns after it has fallen
+  let held = s_fall[pulse] - edge_now / 2
+  let train[29] = 0
+  let train[30] = 0
   let node = 1
   while node le 16
-    unlet tm
+    let tm = -1
     meas tran tm find v(xamp.win_start$&node) at=$&held
-    let train[26] = train[26] + (tm gt vhalf)
-    unlet tm
+    let train[29] = train[29] + (tm gt vhalf)
+    let tm = -1
     meas tran tm find v(xamp.win_stop$&node) at=$&held
-    let train[27] = train[27] + (tm gt vhalf)
+    let train[30] = train[30] + (tm gt vhalf)
     let node = node + 1
   end
-  let settled = t_at + 4e-9 + edge_now / 2 + 4e-9
-  unlet tm
+  let settled = s_fall[pulse] + 4e-9
+  let tm = -1
   meas tran tm find v(out_start) at=$&settled
-  let train[28] = tm
-  unlet tm
+  let train[31] = tm
+  let tm = -1
   meas tran tm find v(out_stop) at=$&settled
-  let train[29] = tm
+  let train[32] = tm
+
+  * the near tie: both arrivals at its mutex
+  let train[33] = 0
+  if pulse = 0
+    let train[33] = 1
+    let tm = -1
+    meas tran tm when v(xamp.xcore.start1)=vhalf rise=1 from=$&w_low to=$&w_high
+    let train[34] = tm
+    let tm = -1
+    meas tran tm when v(xamp.xcore.stop1)=vhalf rise=1 from=$&w_low to=$&w_high
+    let train[35] = tm
+  end
+
+  * Reset: the last fall of tap 0, tap 16 and stage 16 of both lines before the next event
+  * rises; a node that never falls, or is high again when the next event rises, fails it.
+  let reset_at = 0
+  let r_node = 0
+  while r_node lt 4
+    let tm = -1
+    let at_next = -1
+    if r_node = 0
+      meas tran tm when v(xamp.tap0)=vhalf fall=last from=$&w_low to=$&w_high
+      meas tran at_next find v(xamp.tap0) at=$&w_high
+    end
+    if r_node = 1
+      meas tran tm when v(xamp.tap16)=vhalf fall=last from=$&w_low to=$&w_high
+      meas tran at_next find v(xamp.tap16) at=$&w_high
+    end
+    if r_node = 2
+      meas tran tm when v(xamp.xcore.start16)=vhalf fall=last from=$&w_low to=$&w_high
+      meas tran at_next find v(xamp.xcore.start16) at=$&w_high
+    end
+    if r_node = 3
+      meas tran tm when v(xamp.xcore.stop16)=vhalf fall=last from=$&w_low to=$&w_high
+      meas tran at_next find v(xamp.xcore.stop16) at=$&w_high
+    end
+    if tm lt 0
+      let reset_at = -1
+      let r_node = 4
+    else
+      if at_next gt vhalf
+        let tm = w_high
+      end
+      if tm gt reset_at
+        let reset_at = tm
+      end
+      let r_node = r_node + 1
+    end
+  end
+  let train[36] = reset_at
   print line train >> transfer.txt
   let pulse = pulse + 1
 end

@@ -27,12 +27,18 @@ proc linearity_figures {records} {
         }
         lassign [staircase::flip_point $own] first offset
         lassign [staircase::transitions $mine $offset $step] transitions spreads
-        set levels [staircase::tap_intervals [lindex $full 0] "range $range full event"]
+        set what "range $range full event"
+        set levels [staircase::tap_intervals [lindex $full 0] $what]
         set gain [staircase::slope $transitions $levels 0 $window]
         lappend gains $gain
         dict set result gain_range$range $gain
         set worst [expr {max($worst, [staircase::worst_ratio [staircase::widths $transitions]])}]
-        set worst [expr {max($worst, [staircase::worst_ratio [staircase::steps $levels]])}]
+        # Output steps only between taps of equal selection load: the full event selects tap 0
+        # (the OUT_START copy) and the tap of its own code, read from its arrivals
+        set code [staircase::arrival_code [lindex $full 0] $offset $what]
+        dict set result full_code_range$range $code
+        set steps [staircase::unselected_steps $levels $code]
+        set worst [expr {max($worst, [staircase::worst_ratio $steps])}]
         set spread [expr {max($spread, [tcl::mathfunc::max {*}$spreads])}]
     }
     dict set result gain_ratio [expr {[lindex $gains 0] / [lindex $gains 1]}]

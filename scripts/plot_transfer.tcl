@@ -30,7 +30,7 @@ set ylabel 'OUT\\_STOP - OUT\\_START (ps)'
 set key top left
 set grid
 ideal(x, step) = x < 0 ? 0 : 30 * (floor(x / step) > 16 ? 16 : floor(x / step))
-set xrange \[-25:155\]
+set xrange \[-25:250\]
 plot '$data' index 0 with points pt 7 ps 0.8 title 'RANGE = 0, gain 8', \\
      '$data' index 1 with points pt 5 ps 0.8 title 'RANGE = 1, gain 4', \\
      ideal(x, 3.75) with lines dt 3 lc rgb 'gray40' title 'ideal, gain 8', \\

@@ -11,10 +11,19 @@ namespace eval staircase {
     for {set k 0} {$k <= 16} {incr k} { lappend layout(ev) tap$k }
     lappend layout(ev) outs_on out_start out_stop rises_start rises_stop \
         grants_start grants_stop t_end
-    set layout(train) {index input t0 start_fall stop_fall}
+    # A pulse-train event: the 50 % crossings of its inputs, the next event's earlier rising
+    # edge, the hold limit of the deck, the taps and outputs, the grants as START starts to
+    # fall, the output levels 4 ns after START has fallen, the arrivals at the mutex of its near
+    # tie (stage 0 where it has none) and the last fall of tap 0, tap 16 and stage 16 of each
+    # line before the next event rises.
+    set layout(train) {index input start_rise stop_rise start_fall stop_fall next_rise hold}
     for {set k 0} {$k <= 16} {incr k} { lappend layout(train) tap$k }
     lappend layout(train) out_start out_stop rises_start rises_stop grants_start \
-        grants_stop level_start level_stop
+        grants_stop level_start level_stop tie_stage tie_start tie_stop reset_at
+    # The mutex whose transition a transition event was placed on, and its input
+    set layout(target) {stage input}
+    # Time points and end time of one simulation run; kind 8 is an offset-search run, 9 the train
+    set layout(cost) {kind input points t_end}
     set layout(flip) {range input t0 start1 stop1 winner t_end}
     set layout(energy) {index range input t_low t_high charge rises_start rises_stop}
     set layout(tail) {t_low t_high charge}
@@ -148,6 +157,38 @@ proc staircase::tap_intervals {record what} {
     return $intervals
 }
 
+# Tap intervals from tap 0 of an event that ended once the tap after its code had passed:
+# the taps measured in order from tap 0. A tap written as -1 before a measured one fails.
+proc staircase::measured_taps {record what} {
+    variable codes
+    set origin [time_of $record tap0 $what]
+    set intervals {}
+    set gap ""
+    for {set k 0} {$k <= $codes} {incr k} {
+        set value [dict get $record tap$k]
+        if {$value < 0} {
+            if {$gap eq ""} { set gap $k }
+            continue
+        }
+        if {$gap ne ""} {
+            error "$what: tap$gap was not measured"
+        }
+        lappend intervals [expr {$value - $origin}]
+    }
+    return $intervals
+}
+
+# Code of an event from the taps measured in it: the nearest tap, which must not be the last
+# one measured unless it is tap 16, so that the tap after it shows that it is the nearest.
+proc staircase::event_code {interval intervals what} {
+    variable codes
+    set code [nearest_code $interval $intervals]
+    if {$code == [llength $intervals] - 1 && $code < $codes} {
+        error "$what: tap[expr {$code + 1}] was not measured, so its code is not known"
+    }
+    return $code
+}
+
 # Code of an event: the tap whose interval lies nearest to the output interval
 proc staircase::nearest_code {interval intervals} {
     set best 0
@@ -171,7 +212,7 @@ proc staircase::output_points {records} {
         if {[dict get $event stop_on] < 0.5} continue
         set what "event at [dict get $event input] s"
         set interval [expr {[time_of $event out_stop $what] - [time_of $event out_start $what]}]
-        set code [nearest_code $interval [tap_intervals $event $what]]
+        set code [event_code $interval [measured_taps $event $what] $what]
         lappend points [list [dict get $event input] $interval $code]
     }
     if {$points eq {}} {
@@ -305,25 +346,104 @@ proc staircase::transitions {events offset step} {
 # REVERSALS
 
 # Points are {input code interval}, with input "" for a missing STOP, which goes last.
-# Neighbours count when the code falls or the interval falls by more than the tolerance.
+# Points at the same input form one group, in any order. Neighbouring groups count once when
+# a code of the later one lies below a code of the earlier one, or an interval of the later
+# one lies more than the tolerance below an interval of the earlier one. Points at the same
+# input are compared by same_input instead, so that the order of a list never matters.
 proc staircase::reversals {points} {
     variable interval_tolerance
-    set present {}
-    set missing {}
-    foreach point $points {
-        if {[lindex $point 0] eq ""} { lappend missing $point } else { lappend present $point }
-    }
-    # lsort is a merge sort, so equal inputs keep their order
-    set ordered [concat [lsort -real -index 0 $present] $missing]
+    set groups [input_groups $points]
     set count 0
-    for {set i 1} {$i < [llength $ordered]} {incr i} {
-        lassign [lindex $ordered [expr {$i - 1}]] -> code_before interval_before
-        lassign [lindex $ordered $i] -> code interval
+    for {set i 1} {$i < [llength $groups]} {incr i} {
+        set before [lindex $groups [expr {$i - 1}]]
+        set here [lindex $groups $i]
+        set code_before [tcl::mathfunc::max {*}[lmap point $before {lindex $point 1}]]
+        set interval_before [tcl::mathfunc::max {*}[lmap point $before {lindex $point 2}]]
+        set code [tcl::mathfunc::min {*}[lmap point $here {lindex $point 1}]]
+        set interval [tcl::mathfunc::min {*}[lmap point $here {lindex $point 2}]]
         if {$code < $code_before || $interval < $interval_before - $interval_tolerance} {
             incr count
         }
     }
     return $count
+}
+
+# Groups of points with equal inputs, in input order, the missing STOP last
+proc staircase::input_groups {points} {
+    set present {}
+    set missing {}
+    foreach point $points {
+        if {[lindex $point 0] eq ""} { lappend missing $point } else { lappend present $point }
+    }
+    set groups {}
+    set group {}
+    set at ""
+    foreach point [lsort -real -index 0 $present] {
+        set input [lindex $point 0]
+        if {$group ne {} && $input != $at} {
+            lappend groups $group
+            set group {}
+        }
+        lappend group $point
+        set at $input
+    }
+    if {$group ne {}} { lappend groups $group }
+    if {$missing ne {}} { lappend groups $missing }
+    return $groups
+}
+
+# Groups of points at the same input whose intervals differ by more than the tolerance. Each
+# such group is one bad event, whichever of its points comes first.
+proc staircase::same_input {points} {
+    variable interval_tolerance
+    set count 0
+    foreach group [input_groups $points] {
+        if {[llength $group] < 2} continue
+        set intervals [lmap point $group {lindex $point 2}]
+        if {[tcl::mathfunc::max {*}$intervals] - [tcl::mathfunc::min {*}$intervals]
+                > $interval_tolerance} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# SELECTION LOAD
+
+# Output steps between taps of equal selection load. A selected transmission gate loads its
+# tap buffer and makes the tap late, and tap 0 is always selected by the OUT_START copy, so
+# only neighbouring taps that are both unselected give a step: never tap 0, nor the tap of the
+# event's own code. intervals are taps 0 to 16 from tap 0.
+proc staircase::unselected_steps {intervals code} {
+    variable codes
+    if {[llength $intervals] != $codes + 1} {
+        error "[llength $intervals] tap intervals, [expr {$codes + 1}] expected"
+    }
+    if {$code < 0 || $code > $codes} {
+        error "code $code out of range"
+    }
+    set steps {}
+    for {set k 1} {$k < $codes} {incr k} {
+        if {$k == $code || $k + 1 == $code} continue
+        lappend steps [expr {[lindex $intervals [expr {$k + 1}]] - [lindex $intervals $k]}]
+    }
+    if {[llength $steps] < 2} {
+        error "fewer than two output steps between unselected taps"
+    }
+    return $steps
+}
+
+# Code of an event from its own arrival differences: the number of mutexes at which START
+# leads by more than the decision offset. Every stage must be measured.
+proc staircase::arrival_code {record offset what} {
+    variable codes
+    set code 0
+    for {set k 1} {$k <= $codes} {incr k} {
+        if {[time_of $record stop$k $what] - [time_of $record start$k $what] > $offset} {
+            incr code
+        }
+    }
+    return $code
 }
 
 # OUTPUT

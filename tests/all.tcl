@@ -1,7 +1,10 @@
 package require tcltest 2.5
 
 # Cases that fail and stay in, by test name, with the reason
-set listed_misses {}
+set listed_misses {
+    linearity-dnl-taps "finding 34: dnl_steps takes output steps only between unselected taps (1 to 15 of the full event), so its mean is over 14 steps, not the 16 that this expected result assumes"
+    linearity-dnl-taps-first "finding 34: the step from tap 0, which the OUT_START copy always selects, no longer counts in dnl_steps, so taps 1 to 16 moved together give no DNL"
+}
 
 set here [file dirname [file normalize [info script]]]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tests-[pid]]

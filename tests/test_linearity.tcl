@@ -166,3 +166,50 @@ test linearity-no-flips {a range without its offset search fails} -body {
     }
     linearity_figures $records
 } -returnCodes error -match glob -result {*did not bracket*}
+
+# OUTPUT STEPS BETWEEN TAPS OF EQUAL SELECTION LOAD
+
+# Move taps of the full event of a range by a given time
+proc late_taps {records range taps late} {
+    edit_range $records $range [string map [list TAPS [list $taps] LATE $late] {
+        if {[dict get $record kind] == 7} {
+            foreach k TAPS { dict set record tap$k [expr {[dict get $record tap$k] + LATE}] }
+        }
+    }]
+}
+
+test linearity-full-code {the full event reads code 16 from its own arrivals at both ranges} -body {
+    set result [linearity_figures [load_linearity]]
+    list [dict get $result full_code_range0] [dict get $result full_code_range1]
+} -result {16 16}
+
+test linearity-dnl-selected-tap16 {tap 16, selected by the full event, 10 ps late is no DNL} -body {
+    format %.6f [dict get [linearity_figures [late_taps [load_linearity] 0 16 10e-12]] dnl_steps]
+} -result 0.000000
+
+test linearity-dnl-selected-tap0 {tap 0, selected by the OUT_START copy, 10 ps late is no DNL} -body {
+    set records [late_taps [load_linearity] 1 0 10e-12]
+    # tap intervals are taken from tap 0, so every later tap reads 10 ps early
+    format %.6f [dict get [linearity_figures $records] dnl_steps]
+} -result 0.000000
+
+test linearity-dnl-unselected-late {an unselected tap 3 ps late is a DNL of 0.1} -body {
+    format %.6f [dict get [linearity_figures [late_taps [load_linearity] 0 8 3e-12]] dnl_steps]
+} -result 0.100000
+
+test linearity-dnl-steps-orders {the worst output step is found whichever range holds it} -body {
+    set one [late_taps [late_taps [load_linearity] 0 5 1.5e-12] 1 11 3e-12]
+    set two [late_taps [late_taps [load_linearity] 0 5 3e-12] 1 11 1.5e-12]
+    list [format %.6f [dict get [linearity_figures $one] dnl_steps]] \
+        [format %.6f [dict get [linearity_figures $two] dnl_steps]]
+} -result {0.100000 0.100000}
+
+test linearity-dnl-unselected-early {an unselected tap 3 ps early counts the same} -body {
+    format %.6f [dict get [linearity_figures [late_taps [load_linearity] 1 14 -3e-12]] dnl_steps]
+} -result 0.100000
+
+test linearity-full-unmeasured-stage {a full event without a stage has no code} -body {
+    linearity_figures [edit_range [load_linearity] 0 {
+        if {[dict get $record kind] == 7} { dict set record stop12 -1 }
+    }]
+} -returnCodes error -match glob -result {*stop12 was not measured}

@@ -291,3 +291,74 @@ test records-read {a good record reads back by name} -body {
 test count-whole {a count must be a whole number} -body {
     staircase::count_of {rises 1.5} rises
 } -returnCodes error -match glob -result {*not a whole number*}
+
+# SELECTION LOAD
+
+proc thirty {} {
+    set intervals {}
+    for {set k 0} {$k <= 16} {incr k} { lappend intervals [expr {$k * 30e-12}] }
+    return $intervals
+}
+
+test unselected-steps-code16 {code 16 leaves the steps between taps 1 and 15} -body {
+    set intervals [thirty]
+    lset intervals 16 [expr {[lindex $intervals 16] + 10e-12}]
+    set steps [staircase::unselected_steps $intervals 16]
+    list [llength $steps] [expr {abs([tcl::mathfunc::max {*}$steps] - 30e-12) < 1e-18}]
+} -result {14 1}
+
+test unselected-steps-code8 {code 8 leaves out both steps at tap 8} -body {
+    set intervals [thirty]
+    lset intervals 8 [expr {[lindex $intervals 8] + 10e-12}]
+    set steps [staircase::unselected_steps $intervals 8]
+    list [llength $steps] [expr {abs([tcl::mathfunc::max {*}$steps] - 30e-12) < 1e-18}] \
+        [expr {abs([tcl::mathfunc::min {*}$steps] - 30e-12) < 1e-18}]
+} -result {13 1 1}
+
+test unselected-steps-code0 {code 0 selects only tap 0, so the step to tap 16 counts} -body {
+    set intervals [thirty]
+    lset intervals 16 [expr {[lindex $intervals 16] + 10e-12}]
+    set steps [staircase::unselected_steps $intervals 0]
+    list [llength $steps] [format %.1f [expr {[lindex $steps end] * 1e12}]]
+} -result {15 40.0}
+
+test unselected-steps-code1 {code 1 leaves out the steps from tap 0 and tap 1} -body {
+    llength [staircase::unselected_steps [thirty] 1]
+} -result 14
+
+test unselected-steps-short {a tap list that is cut short fails} -body {
+    staircase::unselected_steps [lrange [thirty] 0 15] 16
+} -returnCodes error -match glob -result {16 tap intervals, 17 expected}
+
+test unselected-steps-bad-code {a code outside 0 to 16 fails} -body {
+    staircase::unselected_steps [thirty] 17
+} -returnCodes error -match glob -result {code 17 out of range}
+
+test arrival-code {the code is the number of mutexes where START leads by more than the offset} -body {
+    set event [line_event [expr {8.5 * 3.75e-12}] 3.75e-12 {}]
+    list [staircase::arrival_code $event 0.3e-12 arrival] \
+        [staircase::arrival_code [line_event [expr {8.05 * 3.75e-12}] 3.75e-12 {}] 0.3e-12 arrival] \
+        [staircase::arrival_code [line_event -20e-12 3.75e-12 {}] 0.3e-12 arrival] \
+        [staircase::arrival_code [line_event 120e-12 3.75e-12 {}] 0.3e-12 arrival]
+} -result {8 7 0 16}
+
+# SAME INPUT AND GROUPED REVERSALS
+
+test same-input-orders {two events at one input 5 ps apart are one bad event in either order} -body {
+    set low {30e-12 8 240e-12}
+    set high {30e-12 8 245e-12}
+    set others {{26e-12 6 180e-12} {34e-12 9 270e-12}}
+    list [staircase::same_input [concat [list $low $high] $others]] \
+        [staircase::same_input [concat [list $high $low] $others]] \
+        [staircase::reversals [concat [list $low $high] $others]] \
+        [staircase::reversals [concat [list $high $low] $others]]
+} -result {1 1 0 0}
+
+test same-input-small {two events at one input 0.5 ps apart are not bad} -body {
+    staircase::same_input {{30e-12 8 240e-12} {30e-12 8 240.5e-12}}
+} -result 0
+
+test reversals-group-next {a group whose lower output falls below the step before counts once, in either order} -body {
+    set points {{26e-12 7 210e-12} {30e-12 8 240e-12} {30e-12 6 205e-12}}
+    list [staircase::reversals $points] [staircase::reversals [lreverse $points]]
+} -result {1 1}

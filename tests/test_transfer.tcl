@@ -324,3 +324,372 @@ test transfer-gain-fast-corner {a code that no event reads takes its tap interva
 test transfer-gain-corner-value {a slow corner with 1.25 times the step and 1.2 times the taps reads about 7.6} -body {
     format %.1f [dict get [transfer_figures [corner_case 4.6875e-12 36e-12]] gain]
 } -result 7.6
+
+# TRANSFER: EVENTS THAT END AT THEIR LAST NEEDED EDGE, RULES, LEVELS, TIES AND THE TRAIN
+
+# Cut every event from rest back to the taps that the deck waits for: the tap after its code,
+# or every tap for the missing STOP and the event at 0 ps
+proc cut_taps {records} {
+    edit $records ev {
+        set event_kind [dict get $record kind]
+        if {$event_kind != 6 && $event_kind != 3} {
+            set interval [expr {[dict get $record out_stop] - [dict get $record out_start]}]
+            set code [staircase::nearest_code $interval [staircase::tap_intervals $record cut]]
+            for {set k [expr {$code + 2}]} {$k <= 16} {incr k} { dict set record tap$k -1 }
+        }
+    }
+}
+
+# Figures of the gain-8 case with one record edited; type is ev or train, match a condition
+# on the record, change a script on it
+proc with_edit {type match change} {
+    set ::edit_match $match
+    set ::edit_change $change
+    transfer_figures [edit [load_case transfer_gain8.txt] $type {
+        if $::edit_match { eval $::edit_change }
+    }]
+}
+
+test transfer-cut-taps {events that end at the tap after their code give the same figures} -body {
+    set full [transfer_figures [load_case transfer_gain8.txt]]
+    set cut [transfer_figures [cut_taps [load_case transfer_gain8.txt]]]
+    set same 1
+    foreach name {bad_events reversals code_error gain level_error_ps tie_ps} {
+        if {[dict get $full $name] != [dict get $cut $name]} { set same 0 }
+    }
+    set same
+} -result 1
+
+test transfer-cut-too-far {an event that ends before the tap after its code fails} -body {
+    transfer_figures [edit [cut_taps [load_case transfer_gain8.txt]] ev {
+        if {abs([dict get $record input] - 7.5 * 3.75e-12) < 1e-18} { dict set record tap8 -1 }
+    }]
+} -returnCodes error -match glob -result {*tap8 was not measured, so its code is not known}
+
+test transfer-rule-zero {an event at 0 ps that reads code 1 is a bad event} -body {
+    dict get [with_edit ev {[dict get $record kind] == 3} {set record [move_code $record 1]}] bad_events
+} -result 1
+
+test transfer-rule-negative {an event at -20 ps that reads code 2 is a bad event} -body {
+    dict get [with_edit ev {[dict get $record kind] == 4} {set record [move_code $record 2]}] bad_events
+} -result 1
+
+test transfer-rule-beyond {an event at twice the range that reads code 15 is a bad event} -body {
+    dict get [with_edit ev {[dict get $record kind] == 5} {set record [move_code $record 15]}] bad_events
+} -result 1
+
+test transfer-rule-no-stop {a missing STOP that reads code 15 is a bad event} -body {
+    dict get [with_edit ev {[dict get $record kind] == 6} {set record [move_code $record 15]}] bad_events
+} -result 1
+
+test transfer-rule-grants-centre {a code-centre event whose grants miss its code is a bad event} -body {
+    dict get [with_edit ev {abs([dict get $record input] - 9.5 * 3.75e-12) < 1e-18} {
+        dict set record grants_start 10
+    }] bad_events
+} -result 1
+
+test transfer-rule-grants-train {a train event whose STOP outlasts START and whose grants miss its code is bad} -body {
+    dict get [with_edit train {[dict get $record index] == 2} {dict set record grants_start 11}] bad_events
+} -result 1
+
+test transfer-rule-edges-start {two rising edges on OUT_START is a bad event} -body {
+    dict get [with_edit ev {abs([dict get $record input] - 2.5 * 3.75e-12) < 1e-18} {
+        dict set record rises_start 2
+    }] bad_events
+} -result 1
+
+test transfer-rule-edges-train {two rising edges on OUT_STOP in the train is a bad event} -body {
+    dict get [with_edit train {[dict get $record index] == 1} {dict set record rises_stop 2}] bad_events
+} -result 1
+
+test transfer-rule-level-start {OUT_START still high 4 ns after START falls is a bad event} -body {
+    dict get [with_edit train {[dict get $record index] == 2} {dict set record level_start 0.9}] bad_events
+} -result 1
+
+test transfer-level-unread {a level written as -1 is unreadable, not low} -body {
+    with_edit train {[dict get $record index] == 3} {dict set record level_stop -1}
+} -returnCodes error -match glob -result {*level_stop was not read*}
+
+test transfer-level-unread-start {an OUT_START level written as -1 fails too} -body {
+    with_edit train {[dict get $record index] == 0} {dict set record level_start -1}
+} -returnCodes error -match glob -result {*level_start was not read*}
+
+# Same input: the pulse train's near tie repeats the input of transition 1 from rest
+proc shift_output {records type match shift} {
+    set ::edit_match $match
+    set ::edit_shift $shift
+    edit $records $type {
+        if $::edit_match {
+            dict set record out_stop [expr {[dict get $record out_stop] + $::edit_shift}]
+        }
+    }
+}
+
+test transfer-same-input-train-short {the near tie 5.4 ps short with STOP at the hold limit is bad, and reversals do not hang on the order} -body {
+    set records [shift_output [load_case transfer_gain8.txt] train {[dict get $record index] == 0} -5.4e-12]
+    set one [transfer_figures $records]
+    set two [transfer_figures [lreverse $records]]
+    list [dict get $one bad_events] [dict get $two bad_events] \
+        [expr {[dict get $one reversals] == [dict get $two reversals]}]
+} -result {1 1 1}
+
+test transfer-same-input-train-long {the near tie 5.4 ps long is bad too, in either order} -body {
+    set records [shift_output [load_case transfer_gain8.txt] train {[dict get $record index] == 0} 5.4e-12]
+    list [dict get [transfer_figures $records] bad_events] [dict get [transfer_figures [lreverse $records]] bad_events]
+} -result {1 1}
+
+test transfer-same-input-rest {the event from rest differing from its train twin is bad, in either order} -body {
+    set records [shift_output [load_case transfer_gain8.txt] ev {[dict get $record kind] == 2
+        && abs([dict get $record input] - (3.75e-12 + 0.3e-12)) < 1e-18} 2e-12]
+    list [dict get [transfer_figures $records] bad_events] [dict get [transfer_figures [lreverse $records]] bad_events]
+} -result {1 1}
+
+test transfer-same-input-small {two events at one input within 1 ps are not bad} -body {
+    set records [shift_output [load_case transfer_gain8.txt] train {[dict get $record index] == 2} 0.8e-12]
+    dict get [transfer_figures $records] bad_events
+} -result 0
+
+test transfer-beyond-inside {an event at twice the range that lies inside the range fails} -body {
+    set result [with_edit ev {[dict get $record kind] == 5} {
+        for {set k 0} {$k <= 16} {incr k} {
+            dict set record stop$k [expr {[dict get $record start$k] - 1e-12}]
+        }
+    }]
+    list [dict exists $result gain] [string match "*beyond event at 120.000 ps lies inside the range*" \
+        [dict get $result failures]]
+} -result {1 1}
+
+# LEVEL ERRORS
+
+# Make the selected taps of every event late: tap 0 (the OUT_START copy) and the tap of its
+# code, with both outputs late by the same amount
+proc selected_late {records late} {
+    set ::selected_late $late
+    edit $records ev {
+        set interval [expr {[dict get $record out_stop] - [dict get $record out_start]}]
+        set code [staircase::nearest_code $interval [staircase::tap_intervals $record sel]]
+        foreach k [lsort -unique [list 0 $code]] {
+            dict set record tap$k [expr {[dict get $record tap$k] + $::selected_late}]
+        }
+        foreach name {out_start out_stop} {
+            dict set record $name [expr {[dict get $record $name] + $::selected_late}]
+        }
+    }
+}
+
+test transfer-level-ideal {an ideal amplifier has no level error, at both gains} -body {
+    list [format %.4f [dict get [transfer_figures [load_case transfer_gain8.txt]] level_error_ps]] \
+        [format %.4f [dict get [transfer_figures [load_case transfer_gain4.txt]] level_error_ps]]
+} -result {0.0000 0.0000}
+
+test transfer-level-selection {selection delay alike on every branch is no level error} -body {
+    format %.4f [dict get [transfer_figures [selected_late [load_case transfer_gain8.txt] 10e-12]] level_error_ps]
+} -result 0.0000
+
+test transfer-level-branch {a branch 1 ps slow that also delays its own tap reads 1 ps} -body {
+    set records [edit [load_case transfer_gain8.txt] ev {
+        set interval [expr {[dict get $record out_stop] - [dict get $record out_start]}]
+        if {[dict get $record kind] != 6
+                && [staircase::nearest_code $interval [staircase::tap_intervals $record b]] == 12} {
+            dict set record tap12 [expr {[dict get $record tap12] + 1e-12}]
+            dict set record out_stop [expr {[dict get $record out_stop] + 1e-12}]
+        }
+    }]
+    format %.4f [dict get [transfer_figures $records] level_error_ps]
+} -result 1.0000
+
+test transfer-level-orders {the worst level error is found in either order} -body {
+    set found {}
+    foreach pair {{3.5 0.6e-12 9.5 -1.4e-12} {3.5 -1.4e-12 9.5 0.6e-12}} {
+        lassign $pair ::first ::first_shift ::second ::second_shift
+        set records [edit [load_case transfer_gain8.txt] ev {
+            set steps [expr {[dict get $record input] / 3.75e-12}]
+            if {[dict get $record kind] == 1 && abs($steps - $::first) < 1e-6} {
+                dict set record out_stop [expr {[dict get $record out_stop] + $::first_shift}]
+            }
+            if {[dict get $record kind] == 1 && abs($steps - $::second) < 1e-6} {
+                dict set record out_stop [expr {[dict get $record out_stop] + $::second_shift}]
+            }
+        }]
+        lappend found [format %.4f [dict get [transfer_figures $records] level_error_ps]]
+    }
+    set found
+} -result {1.4000 1.4000}
+
+test transfer-level-code16 {code 16 is judged against the taps of the event at 0 ps} -body {
+    set late [edit [load_case transfer_gain8.txt] ev {
+        if {[dict get $record kind] == 6} { dict set record tap16 [expr {[dict get $record tap16] + 10e-12}] }
+    }]
+    set long [shift_output [load_case transfer_gain8.txt] ev {[dict get $record kind] == 5} 2e-12]
+    list [format %.4f [dict get [transfer_figures $late] level_error_ps]] \
+        [format %.4f [dict get [transfer_figures $long] level_error_ps]]
+} -result {0.0000 2.0000}
+
+test transfer-level-train {a pulse-train event is judged too} -body {
+    set records [shift_output [load_case transfer_gain8.txt] train {[dict get $record index] == 2} 0.7e-12]
+    format %.4f [dict get [transfer_figures $records] level_error_ps]
+} -result 0.7000
+
+test transfer-level-no-reference {without a code-0 event at 0 ps the level error is not measured} -body {
+    set result [with_edit ev {[dict get $record kind] == 3} {set record [move_code $record 1]}]
+    list [dict exists $result level_error_ps] [string match "*level references need*" [dict get $result failures]]
+} -result {0 1}
+
+test transfer-level-printed {the post script prints level_error_ps and fails without its references} -body {
+    set folder [file join [tcltest::temporaryDirectory] level_run]
+    file mkdir $folder
+    set records [load_case transfer_gain8.txt]
+    set channel [open [file join $::cases transfer_gain8.txt]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set channel [open [file join $folder transfer.txt] w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    set env(SIGNOFF_DIR) $folder
+    set good [exec tclsh [file join $::root scripts transfer_post.tcl]]
+    # the event at 0 ps moved to code 1: out_stop on tap 1, one grant
+    set index [lsearch -regexp $lines {^ev = \(  3\.0+e\+00}]
+    set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+    set values [lrange $fields 3 end-1]
+    lset values 60 [expr {[lindex $values 42] + 100e-12}]
+    lset values 63 1
+    lset lines $index "ev = (  [join $values \t]\t)"
+    set channel [open [file join $folder transfer.txt] w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    set code [catch {exec tclsh [file join $::root scripts transfer_post.tcl] 2>@1} output]
+    list [regexp -line {^level_error_ps = 0.0000$} $good] $code [string match "*gain = *" $output] \
+        [string match "*level_error_ps*" $output] [string match "*level references need*" $output]
+} -result {1 1 1 0 1}
+
+# NEAR TIES
+
+test transfer-tie-known {the ties of the ideal case lie on their transitions} -body {
+    set ties [dict get [transfer_figures [load_case transfer_gain8.txt]] ties]
+    list [lsort [dict keys $ties]] [expr {[tcl::mathfunc::max {*}[dict values $ties]] < 0.002e-12}]
+} -result {{{pulse train} {transition 1} {transition 15} {transition 8}} 1}
+
+test transfer-tie-near {a transition event 0.04 ps off its transition still counts as a tie} -body {
+    set result [with_edit ev {[dict get $record kind] == 2 && [dict get $record input] > 50e-12} {
+        dict set record stop15 [expr {[dict get $record stop15] + 0.04e-12}]
+    }]
+    format %.2f [dict get $result tie_ps]
+} -result 0.04
+
+test transfer-tie-missed {a transition event 0.06 ps off its transition fails} -body {
+    set result [with_edit ev {[dict get $record kind] == 2 && [dict get $record input] < 5e-12} {
+        dict set record start1 [expr {[dict get $record start1] - 0.06e-12}]
+    }]
+    list [dict exists $result tie_ps] [dict exists $result gain] \
+        [regexp {near tie of the transition 1 lies 0\.0(59|60)\d ps} [dict get $result failures]]
+} -result {0 1 1}
+
+test transfer-tie-train-missed {the train's near tie 0.06 ps off fails} -body {
+    set result [with_edit train {[dict get $record index] == 0} {
+        dict set record tie_stop [expr {[dict get $record tie_stop] + 0.06e-12}]
+    }]
+    string match "*near tie of the pulse train*" [dict get $result failures]
+} -result 1
+
+test transfer-tie-nominal {transition events at nominal steps miss the corner's own transitions} -body {
+    # the case's transitions lie 0.3 ps above k steps; events at k steps are 0.3 ps off
+    set records [edit [load_case transfer_gain8.txt] ev {
+        if {[dict get $record kind] == 2} {
+            set k [expr {round([dict get $record input] / 3.75e-12)}]
+            set shift [expr {$k * 3.75e-12 - [dict get $record input]}]
+            dict set record input [expr {$k * 3.75e-12}]
+            for {set j 0} {$j <= 16} {incr j} {
+                dict set record stop$j [expr {[dict get $record stop$j] + $shift}]
+            }
+        }
+    }]
+    set records [edit $records target {
+        dict set record input [expr {round([dict get $record input] / 3.75e-12) * 3.75e-12}]
+    }]
+    regexp {near tie of the transition \d+ lies 0\.(29|30)\d\d ps} [dict get [transfer_figures $records] failures]
+} -result 1
+
+test transfer-tie-train-input {a train near tie at another input than transition 1 fails} -body {
+    set result [with_edit train {[dict get $record index] == 0} {
+        dict set record input [expr {[dict get $record input] + 1e-12}]
+        dict set record stop_rise [expr {[dict get $record stop_rise] + 1e-12}]
+        dict set record stop_fall [expr {[dict get $record stop_fall] + 1e-12}]
+    }]
+    string match "*not the input of transition 1*" [dict get $result failures]
+} -result 1
+
+test transfer-tie-no-target {a run without its targets fails the ties} -body {
+    set records [lsearch -all -inline -not -index 0 [load_case transfer_gain8.txt] target]
+    string match "*transition events placed at mutexes {}*" [dict get [transfer_figures $records] failures]
+} -result 1
+
+# PULSE-TRAIN SCHEDULE AND RESET
+
+test transfer-train-low-time {inputs low 4.1 ns between events fail} -body {
+    with_edit train {[dict get $record index] == 1} {
+        dict set record next_rise [expr {[dict get $record next_rise] + 0.1e-9}]
+    }
+} -returnCodes error -match glob -result {*low for 4.1000 ns*}
+
+test transfer-train-hold {a STOP 1 ps past the hold limit fails} -body {
+    with_edit train {[dict get $record index] == 3} {
+        dict set record stop_fall [expr {[dict get $record stop_fall] + 1e-12}]
+    }
+} -returnCodes error -match glob -result {*not at the hold limit of 0.5000 ns*}
+
+test transfer-train-hold-tie {the near tie's STOP must fall at the hold limit after STOP rises} -body {
+    with_edit train {[dict get $record index] == 0} {
+        dict set record stop_fall [expr {[dict get $record start_rise] + [dict get $record hold]}]
+    }
+} -returnCodes error -match glob -result {*not at the hold limit*}
+
+test transfer-train-swapped-inputs {START and STOP swapped in a train record fail} -body {
+    with_edit train {[dict get $record index] == 2} {
+        set first [dict get $record start_rise]
+        dict set record start_rise [dict get $record stop_rise]
+        dict set record stop_rise $first
+    }
+} -returnCodes error -match glob -result {*not at its input*}
+
+test transfer-reset-known {the reset margin is the least time from the last fall to the next rise} -body {
+    set found {}
+    foreach index {0 3} {
+        set ::reset_index $index
+        set result [with_edit train {[dict get $record index] == $::reset_index} {
+            dict set record reset_at [expr {[dict get $record next_rise] - 0.3e-9}]
+        }]
+        lappend found [format %.4f [dict get $result reset_margin_ns]]
+    }
+    lappend found [format %.4f [dict get [transfer_figures [load_case transfer_gain8.txt]] reset_margin_ns]]
+} -result {0.3000 0.3000 2.0000}
+
+test transfer-reset-unseen {a reset that was not seen fails} -body {
+    with_edit train {[dict get $record index] == 1} {dict set record reset_at -1}
+} -returnCodes error -match glob -result {*reset of tap 0, tap 16 or stage 16 was not seen*}
+
+# TIME POINTS
+
+test transfer-time-points {the time points of every run are added} -body {
+    set records [edit [load_case transfer_gain8.txt] cost {
+        if {[dict get $record kind] == 9} { dict set record points 5000 }
+    }]
+    set count [llength [staircase::select $records cost]]
+    expr {[dict get [transfer_figures $records] time_points] == ($count - 1) * 1000 + 5000}
+} -result 1
+
+test transfer-time-points-missing {a run without cost records fails} -body {
+    transfer_figures [lsearch -all -inline -not -index 0 [load_case transfer_gain8.txt] cost]
+} -returnCodes error -match glob -result {no cost records*}
+
+test transfer-time-points-garbled {a point count that is not whole fails} -body {
+    transfer_figures [edit [load_case transfer_gain8.txt] cost {dict set record points 10.5}]
+} -returnCodes error -match glob -result {*points is not a whole number*}
+
+test transfer-script-no-complaint {a passing post prints no line that the sign-off tool takes for a complaint} -body {
+    set folder [file join [tcltest::temporaryDirectory] quiet_run]
+    file mkdir $folder
+    file copy -force [file join $::cases transfer_gain4.txt] [file join $folder transfer.txt]
+    set env(SIGNOFF_DIR) $folder
+    set output [exec tclsh [file join $::root scripts transfer_post.tcl] 2>@1]
+    list [regexp -nocase -line {\yerror\y|\yfatal\y} $output] [regexp -line {^level_error_ps = } $output]
+} -result {0 1}

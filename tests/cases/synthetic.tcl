@@ -55,31 +55,87 @@ proc flips {channel gain range} {
 }
 
 # TRANSFER, GAIN 8 AND 4
+# As the deck runs them: the missing STOP, the code centres, 0 ps, -20 ps and twice the range,
+# the offset search bracketed a quarter step either side of transition 1, the events at the
+# model's own transitions 1, 8 and 15 (k steps plus the 0.3 ps offset) with their targets, and
+# the pulse train at exactly 4 ns low with STOP at the 0.5 ns hold limit. Every event here
+# measures all its taps; the tests cut them back to the tap after the code. The cost records
+# of the runs come last, so that the events keep their places in the file.
+proc cost {channel kind input} { lappend ::costs [list $kind $input 1000 2.2e-9] }
+
 foreach gain {8 4} {
     set step [expr {30e-12 / $gain}]
+    set range [expr {$gain == 4}]
+    set delta 0.3e-12
     set channel [open [file join $out_dir transfer_gain$gain.txt] w]
+    set ::costs {}
     record $channel bench [list $gain 1.2 40e-12]
-    event $channel 6 $gain [expr {$gain == 4}] 0 0
-    for {set k 0} {$k < 16} {incr k} { event $channel 1 $gain [expr {$gain == 4}] [expr {($k + 0.5) * $step}] 1 }
-    foreach k {1 8 15} { event $channel 2 $gain [expr {$gain == 4}] [expr {$k * $step}] 1 }
-    event $channel 3 $gain [expr {$gain == 4}] 0 1
-    event $channel 4 $gain [expr {$gain == 4}] -20e-12 1
-    event $channel 5 $gain [expr {$gain == 4}] [expr {20 * $step}] 1
-    flips $channel $gain [expr {$gain == 4}]
-    set train_inputs [list [expr {7.5 * $step}] -100e-12 [expr {12.5 * $step}] -490e-12]
-    set stop_falls [list [expr {7.5 * $step + 0.5e-9}] 2e-9 5e-9 0.5e-9]
-    set held {16 16 12 16}
-    for {set i 0} {$i < 4} {incr i} {
-        set at [expr {0.5e-9 + $i * 10e-9}]
-        set input [lindex $train_inputs $i]
+    cost $channel 6 0
+    event $channel 6 $gain $range 0 0
+    for {set k 0} {$k < 16} {incr k} {
+        set input [expr {($k + 0.5) * $step}]
+        cost $channel 1 $input
+        event $channel 1 $gain $range $input 1
+    }
+    event $channel 3 $gain $range 0 1
+    event $channel 4 $gain $range -20e-12 1
+    event $channel 5 $gain $range [expr {32 * $step}] 1
+    # offset search
+    set low [expr {0.75 * $step}]
+    set high [expr {1.25 * $step}]
+    set inputs [list $low $high]
+    while {$high - $low >= 0.0201e-12} {
+        set middle [expr {($low + $high) / 2}]
+        lappend inputs $middle
+        if {$middle - $step > $delta} { set high $middle } else { set low $middle }
+    }
+    foreach input $inputs {
+        lassign [model $gain $input 1] t0 starts stops
+        set winner [expr {$input - $step > $delta ? 1 : 0}]
+        record $channel flip [list $range $input $t0 [lindex $starts 1] [lindex $stops 1] $winner 5e-10]
+        cost $channel 8 $input
+    }
+    foreach k {1 8 15} {
+        set input [expr {$k * $step + $delta}]
+        cost $channel 2 $input
+        event $channel 2 $gain $range $input 1
+        record $channel target [list $k $input]
+    }
+    # pulse train: ramp starts a0..a3, 50 % points 20 ps later
+    set hold 0.5e-9
+    set tie [expr {$step + $delta}]
+    set c12 [expr {12.5 * $step}]
+    set a0 200e-12
+    set a1 [expr {$a0 + max(4e-9, $tie + $hold) + 4e-9 + 100e-12}]
+    set a2 [expr {$a1 + 4e-9 + 4e-9}]
+    set a3 [expr {$a2 + 5e-9 + 4e-9 + 490e-12}]
+    set rows [list \
+        [list 0 $tie $a0 [expr {$a0 + $tie}] [expr {$a0 + 4e-9}] [expr {$a0 + $tie + $hold}] [expr {$a1 - 100e-12}] 16] \
+        [list 1 -100e-12 $a1 [expr {$a1 - 100e-12}] [expr {$a1 + 4e-9}] [expr {$a1 + 2e-9}] $a2 16] \
+        [list 2 $c12 $a2 [expr {$a2 + $c12}] [expr {$a2 + 4e-9}] [expr {$a2 + 5e-9}] [expr {$a3 - 490e-12}] 12] \
+        [list 3 -490e-12 $a3 [expr {$a3 - 490e-12}] [expr {$a3 + 4e-9}] [expr {$a3 + $hold}] [expr {$a3 + 8e-9}] 16]]
+    cost $channel 9 0
+    foreach row $rows {
+        lassign $row i input start_rise stop_rise start_fall stop_fall next_rise held
         lassign [model $gain $input 1] t0 starts stops taps code
         set shifted {}
-        foreach tap $taps { lappend shifted [expr {$tap - 200e-12 + $at}] }
+        foreach tap $taps { lappend shifted [expr {$tap - $t0 + $start_rise + 20e-12}] }
         set out_start [expr {[lindex $shifted 0] + 100e-12}]
         set out_stop [expr {[lindex $shifted $code] + 100e-12}]
-        record $channel train [concat $i $input $at [expr {$at + 4e-9}] [expr {$at + [lindex $stop_falls $i]}] \
-            $shifted $out_start $out_stop 1 1 [lindex $held $i] [expr {16 - [lindex $held $i]}] 1e-6 2e-6]
+        if {$i == 0} {
+            set tie_fields [list 1 [expr {[lindex $starts 1] - $t0 + $start_rise + 20e-12}] \
+                [expr {[lindex $stops 1] - $t0 + $start_rise + 20e-12}]]
+        } else {
+            set tie_fields {0 -1 -1}
+        }
+        set edges {}
+        foreach time [list $start_rise $stop_rise $start_fall $stop_fall $next_rise] {
+            lappend edges [expr {$time + 20e-12}]
+        }
+        record $channel train [concat $i $input $edges $hold $shifted $out_start $out_stop 1 1 \
+            $held [expr {16 - $held}] 1e-6 2e-6 $tie_fields [expr {$next_rise + 20e-12 - 2e-9}]]
     }
+    foreach values $::costs { record $channel cost $values }
     close $channel
 }
 
