@@ -132,3 +132,171 @@ circuit existed.
        limiting case, an early STOP falling 0.5 ns after START rises, is in the pulse train.
      - transfer pulse train (early STOP falling 0.5 ns after START rises), every corner; test
        transfer-train-code
+
+Review of the first cut
+-----------------------
+
+The first cut, every block as transistors and the whole amplifier through sign-off, was read
+against its netlists, decks, scripts, tests, design notes and the records of one clean-clone CI
+run. Nothing was simulated for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The gain stage slows 53% at ss_cold while the MOS unit-load step slows 28%, so gain 8
+       reads 9.63 at ss_cold and 7.12 at ff_hot.
+     - serious
+     - A tracking study on the stage and gain-stage benches at the locked and crossed corners,
+       target 5%.
+     - ROW14
+   * - 15
+     - Gain 8, ss_cold, code 5 with a 0.5 ns STOP: mutex 6 is 0.6 ps from a tie and resolves
+       towards START when STOP falls first, and the output is 5.4 ps short.
+     - serious
+     - STOP stays high for 1.5 ns after the later rising edge, set from the slowest decision at
+       ss_cold (931 ps for 0.05 ps) and the select time. Nothing is added in the rising-edge
+       path.
+     - ROW15
+   * - 16
+     - The transition events sit at 1, 8 and 15 nominal steps, which at ss_cold is 11.8 real
+       steps for code 15 and at ff_hot lies beyond the range.
+     - serious
+     - Events at the corner's own transitions, found in the same run.
+     - ROW16
+   * - 17
+     - 1.25 times the range is inside the range at ss_cold, so a correct code 15 counted as a
+       bad event.
+     - serious
+     - The beyond-range event lies at twice the range.
+     - ROW17
+   * - 18
+     - Two events at the same input that differ by 5.4 ps count as a reversal in one order and
+       pass in the other.
+     - serious
+     - Two events at the same input whose intervals differ by more than 1 ps are a bad event,
+       whichever comes first.
+     - ROW18
+   * - 19
+     - A branch 14 ps slow still gives the nearest code and passes every row, and a selected
+       transmission gate slows its tap by 10 to 13 ps.
+     - serious
+     - level_error_ps for every event, held under 1 ps by a goal, and a tap stage that
+       selection moves by under 3 ps.
+     - ROW19
+   * - 20
+     - 0.17 fF more on every start-line node alone moves the gain ratio from 2.00 to 1.94, and
+       EN and ENB run only along the start line.
+     - serious
+     - Mirrored halves, dummy twins of every wire along one line, a per-stage comparison of
+       the extracted start and stop capacitance, and the step_ratio row on the extracted core.
+     - sign-off of signoff/vernier_core.toml (step_ratio 1.978, 1.971 and 1.994 extracted);
+       twin table in the design notes (within 0.017 fF)
+   * - 21
+     - The offset bench holds a hand copy of the front of the core, so it would stay on the
+       schematic after drawing.
+     - serious
+     - The offset bench instantiates the drawn core.
+     - not yet: the time amplifier's benches still simulate the schematic core, and this stands
+       in signoff/pending (vernier_core_layout)
+   * - 22
+     - CI took 6340 s against a hard limit of 7200 s, before the extracted core.
+     - serious
+     - The simulation budget: trapezoidal integration from a tolerance study, linearity events
+       on the core, events that end once their edges have passed, long runs first.
+     - ROW22
+   * - 23
+     - 63.3 uW against the 60 uW row.
+     - serious
+     - A narrower fixed delay, a smaller input buffer and smaller reset devices in the line.
+     - ROW23
+   * - 24
+     - Tap 0 moves 2.1 to 2.7 ps with STOP present through the bench's 2 ohm supply, and VSS
+       is ideal in every bench.
+     - medium
+     - VSS through 2 ohm in every bench, decoupling in the amplifier, level error under 1 ps.
+     - ROW24
+   * - 25
+     - Four bad-event rules have no test that fails when the rule is removed, and a level
+       written as -1 reads as low.
+     - medium
+     - One test per rule and a check that every level read is valid.
+     - ROW25
+   * - 26
+     - The offset is 2.23 ps from 30 samples, about 13% sampling error from the 2.5 ps row.
+     - medium
+     - 2.0 ps on the schematic as a design target.
+     - ROW26
+   * - 27
+     - The README and datasheet claimed more than was run, and called the mutex a NAND latch.
+     - minor
+     - Each claim reworded to what was run, and the mutex described as built.
+     - README and datasheet as committed
+   * - 28
+     - The whole-circuit benches had no half-step record.
+     - minor
+     - One half-step run of each whole-circuit bench at tt.
+     - ROW28
+
+Review of the revised plan
+--------------------------
+
+The plan revised after the review of the first cut was read once more, by hand arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Above a fall 1.9 times slower than the rise, tap 0 is still high at the next ARM with
+       4 ns of low time, and OUT_STOP rises about 2 ns early.
+     - serious
+     - A skewed buffer only as the line's own cell, the fixed delay kept balanced, and a pulse
+       train at exactly 4 ns low.
+     - ROW29
+   * - 30
+     - About 600 core-minutes remain with every event class kept, and the extracted core adds
+       20 to 30%.
+     - serious
+     - Budget under 60 minutes with the extracted core; a tolerance study of reltol, trtol and
+       the method together; the extraction slow-down measured; offset runs that end at the
+       decision.
+     - tolerance study and extraction slow-down in the design notes; CI time in the README
+   * - 31
+     - A gain-stage slip moves the model and the transistors alike, so only the long transfer
+       runs see it.
+     - serious
+     - A drawn-cell slip planted in both the schematic and the layout script, caught on the
+       short core bench.
+     - not yet: the circuit faults stand in signoff/pending with the model
+   * - 32
+     - A branch 0.4 fF heavier makes the output 1.0 ps long, but the tap interval of the same
+       event is late too, so the level error cannot see it.
+     - serious
+     - Level references from taps that are unselected in the same run (the missing-STOP event,
+       and the code-0 event for tap 16), and a wire estimate for each branch output.
+     - ROW32
+   * - 33
+     - At L = 0.2 um the stage is 108 to 136 ps, and a capture gate on each input would add
+       0.6 ps of offset in quadrature.
+     - serious
+     - Offset budget at L = 0.13 um, 2.2 ps extracted, and no STOP hold in the rising-edge
+       path.
+     - offset row; the STOP hold is a port rule (finding 15)
+   * - 34
+     - The full event's first and last tap intervals (19.85 and 39.63 ps, tap 0 and tap 16
+       selected) make the whole 0.34 step of dnl_steps.
+     - serious
+     - Output steps and level references only between taps of equal selection load.
+     - ROW34

@@ -118,7 +118,7 @@ setting has not yet been timed in a whole run.
 | spice/ | The levels above, one block a file |
 | benches/ | ngspice testbenches |
 | layout/ | Magic script of the vernier core and the configuration that matches one stage |
-| scripts/ | Tcl measurement scripts that the benches run after ngspice, and layout helpers |
+| scripts/ | Tcl measurement scripts that the benches run after ngspice, the linearity runner, the per-stage capacitance table and the KLayout macro that draws the layout pictures |
 | tests/ | Tests of the measurement scripts, with their inputs in tests/cases/ |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet, design notes and design review |
