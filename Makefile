@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test check signoff transfer tolerance plots pending clean layout core_netlist layout_check layout_png core_caps
+.PHONY: all netlists test check signoff transfer tolerance crossings plots pending clean layout core_netlist layout_check layout_png core_caps
 
 all: netlists
 
@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # The drawn core is matched against its SPICE levels and leaf cells, without the wire
 # estimates, which the layout replaces
 CORE_SPICE := spice/vernier_core.spice spice/vernier_stage.spice \
-    $(addprefix build/xschem/,input_buffer.spice delay_buffer.spice unit_load.spice mutex.spice)
+    $(addprefix build/xschem/,input_buffer.spice delay_buffer.spice line_buffer.spice unit_load.spice mutex.spice)
 
 core_netlist: build/core/vernier_core.spice
 
@@ -96,6 +96,17 @@ tolerance: netlists
 	signoff sim benches/tolerance.toml tolerance -j 3 --out build/signoff/tolerance_first
 	signoff sim benches/tolerance.toml tolerance -j 3 --at reference=0 --at series=1 \
 	    --out build/signoff/tolerance_second
+
+# The block benches once at each crossed corner, outside CI, then the gain of each corner
+CROSSINGS_BENCHES ?= stage gain_stage mutex branch
+
+crossings: netlists
+	@status=0; \
+	for bench in $(CROSSINGS_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench >build/crossings.$$bench.log 2>&1 || status=1; \
+	    tail -n 1 build/crossings.$$bench.log; \
+	done; \
+	tclsh scripts/crossings_table.tcl build/signoff/crossings.sim || status=1; exit $$status
 
 # The transfer plot of the datasheet, from a finished sign-off run
 plots:

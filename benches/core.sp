@@ -88,7 +88,7 @@ cwp16 wp16 vss 1.5f
 * LAUNCH LOAD
 * The input of the first fixed-delay buffer and the 10 fF LAUNCH and ARM route; the ARM
 * gates are the branches above.
-claunch launch vss 12f
+claunch launch vss 11f
 
 .save v(xcore.start0) v(xcore.stop0) v(xcore.start16) v(xcore.stop16) v(ws16) v(wp16)
 

@@ -12,12 +12,14 @@ rload vload_src vdd_load 2
 cload vdd_load 0 20p
 
 * LAUNCH
-vlaunch launch_src 0 PWL(0 0 0.2n 0 0.24n {vdd} 3.0n {vdd} 3.04n 0)
+vlaunch launch_src 0 PWL(0 0 0.2n 0 0.24n {vdd} 4.2n {vdd} 4.24n 0)
 rlaunch launch_src launch 500
 claunch launch 0 10f
 
-* The loads arm before the launch, as ARM does in the amplifier.
-varm arm_src 0 PWL(0 0 0.1n 0 0.14n {vdd} 2.8n {vdd} 2.84n 0)
+* The loads arm before the launch, as ARM does in the amplifier. ARM falls at 4 ns, as START
+* does, after tap 16 at every corner: at 2.8 ns it cleared the selects while taps 10 to 16 were
+* still on their way at ss_cold, and the tap loads changed under the measured gain-stage delay.
+varm arm_src 0 PWL(0 0 0.1n 0 0.14n {vdd} 4.0n {vdd} 4.04n 0)
 rarm arm_src arm 500
 
 * LINE
@@ -102,7 +104,7 @@ cwire16 tap16 0 1.5f
 save v(launch) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16)
 + v(xgain.a0) v(xgain.a1) v(xgain.a2) v(xgain.a3) v(xgain.a4) v(xgain.a5) v(xgain.a6) v(xgain.a7) v(xgain.a8) v(xgain.a9) v(xgain.a10) v(xgain.a11) v(xgain.a12) v(xgain.a13) v(xgain.a14) v(xgain.a15) v(xgain.a16)
 + v(xgain.b0) v(xgain.b1) v(xgain.b2) v(xgain.b3) v(xgain.b4) v(xgain.b5) v(xgain.b6) v(xgain.b7) v(xgain.b8) v(xgain.b9) v(xgain.b10) v(xgain.b11) v(xgain.b12) v(xgain.b13) v(xgain.b14) v(xgain.b15) v(xgain.b16) v(xgain.a_in) v(xgain.b_in) i(vsupply)
-tran 50p 5.5n
+tran 50p 7.5n
 let points = length(time)
 
 * CROSSINGS
@@ -160,7 +162,7 @@ meas tran a16_at when v(xgain.a16)=$&half rise=1
 meas tran b16_at when v(xgain.b16)=$&half fall=1
 meas tran a_in_at when v(xgain.a_in)=$&half fall=1
 meas tran b_in_at when v(xgain.b_in)=$&half rise=1
-meas tran charge integ i(vsupply) from=0.1n to=5.5n
+meas tran charge integ i(vsupply) from=0.1n to=7.5n
 
 * FIGURES
 let gain_delay_ps = (tap14_at - tap2_at) / 12 * 1e12

@@ -97,7 +97,7 @@ cwp16 wp16 vss 1.5f
 
 * LAUNCH LOAD
 * The first fixed-delay buffer's input and the 10 fF LAUNCH and ARM route
-claunch launch vss 12f
+claunch launch vss 11f
 
 .save v(xcore.start0) v(xcore.start1) v(xcore.start2) v(xcore.start3) v(xcore.start4) v(xcore.start5) v(xcore.start6) v(xcore.start7) v(xcore.start8) v(xcore.start9) v(xcore.start10) v(xcore.start11) v(xcore.start12) v(xcore.start13) v(xcore.start14) v(xcore.start15) v(xcore.start16)
 .save v(xcore.stop0) v(xcore.stop1) v(xcore.stop2) v(xcore.stop3) v(xcore.stop4) v(xcore.stop5) v(xcore.stop6) v(xcore.stop7) v(xcore.stop8) v(xcore.stop9) v(xcore.stop10) v(xcore.stop11) v(xcore.stop12) v(xcore.stop13) v(xcore.stop14) v(xcore.stop15) v(xcore.stop16)

@@ -18,12 +18,12 @@ csupply vdd 0 20p
 vstart start_pin 0 pwl(0 0 200p 0 {200p+tedge} {vdd})
 rstart start_pin start_in 500
 xin_start start_in start_in_mid start0 vdd 0 input_buffer
-xline_start start0 start_mid r1 vdd 0 delay_buffer
+xline_start start0 start_mid r1 vdd 0 line_buffer
 xline_start_a start_mid r1 0 vdd vdd 0 unit_load
 xline_start_b start_mid r1 0 vdd vdd 0 unit_load
 cw_start_mid start_mid 0 0.5f
 cw_start_out r1 0 2.5f
-xnext_start r1 next_start_mid next_start vdd 0 delay_buffer
+xnext_start r1 next_start_mid next_start vdd 0 line_buffer
 xnext_start_a next_start_mid next_start 0 vdd vdd 0 unit_load
 xnext_start_b next_start_mid next_start 0 vdd vdd 0 unit_load
 
@@ -31,12 +31,12 @@ xnext_start_b next_start_mid next_start 0 vdd vdd 0 unit_load
 vstop stop_pin 0 pwl(0 0 {200p+dtps*1p} 0 {200p+dtps*1p+tedge} {vdd})
 rstop stop_pin stop_in 500
 xin_stop stop_in stop_in_mid stop0 vdd 0 input_buffer
-xline_stop stop0 stop_mid r2 vdd 0 delay_buffer
+xline_stop stop0 stop_mid r2 vdd 0 line_buffer
 xline_stop_a stop_mid r2 0 vdd vdd 0 unit_load
 xline_stop_b stop_mid r2 0 vdd vdd 0 unit_load
 cw_stop_mid stop_mid 0 0.5f
 cw_stop_out r2 0 2.5f
-xnext_stop r2 next_stop_mid next_stop vdd 0 delay_buffer
+xnext_stop r2 next_stop_mid next_stop vdd 0 line_buffer
 xnext_stop_a next_stop_mid next_stop 0 vdd vdd 0 unit_load
 xnext_stop_b next_stop_mid next_stop 0 vdd vdd 0 unit_load
 

@@ -69,7 +69,7 @@ cwp3 win_stop3 vss 1.5f
 
 * LAUNCH load: the first buffer of the fixed delay, 10 fF of LAUNCH and ARM wiring, and about
 * 38 fF for the ARM inputs of the fifteen branches left out
-xfixed launch fixed_mid fixed_out vdd vss delay_buffer
+xfixed launch fixed_mid fixed_out vdd vss fixed_buffer
 cfixed fixed_out vss 2f
 claunch launch vss 48f
 

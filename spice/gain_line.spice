@@ -1,38 +1,36 @@
 .subckt gain_line LAUNCH TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VDD VSS
 
 * FIXED DELAY
-* 25 vernier buffers, so that the delay tracks the lines that it waits for. The count covers
-* the latest select at range 1 and ss_cold, with the slow mutex decision of a near tie.
-xdelay1 LAUNCH delay_mid1 delay1 VDD VSS delay_buffer
-xdelay2 delay1 delay_mid2 delay2 VDD VSS delay_buffer
-xdelay3 delay2 delay_mid3 delay3 VDD VSS delay_buffer
-xdelay4 delay3 delay_mid4 delay4 VDD VSS delay_buffer
-xdelay5 delay4 delay_mid5 delay5 VDD VSS delay_buffer
-xdelay6 delay5 delay_mid6 delay6 VDD VSS delay_buffer
-xdelay7 delay6 delay_mid7 delay7 VDD VSS delay_buffer
-xdelay8 delay7 delay_mid8 delay8 VDD VSS delay_buffer
-xdelay9 delay8 delay_mid9 delay9 VDD VSS delay_buffer
-xdelay10 delay9 delay_mid10 delay10 VDD VSS delay_buffer
-xdelay11 delay10 delay_mid11 delay11 VDD VSS delay_buffer
-xdelay12 delay11 delay_mid12 delay12 VDD VSS delay_buffer
-xdelay13 delay12 delay_mid13 delay13 VDD VSS delay_buffer
-xdelay14 delay13 delay_mid14 delay14 VDD VSS delay_buffer
-xdelay15 delay14 delay_mid15 delay15 VDD VSS delay_buffer
-xdelay16 delay15 delay_mid16 delay16 VDD VSS delay_buffer
-xdelay17 delay16 delay_mid17 delay17 VDD VSS delay_buffer
-xdelay18 delay17 delay_mid18 delay18 VDD VSS delay_buffer
+* 18 half-width buffers (fixed_buffer) and 2 full delay_buffers, which drive the rail splitter.
+* The fixed delay only loads itself, so half width keeps the ratios and tracks the lines. The
+* count covers the latest select at range 1 and ss_cold with the slow mutex decision of a near
+* tie. The skewed line buffers bring stage 16 of the start line about 180 ps earlier at ss_cold
+* than balanced ones, so 20 buffers (about 2.0 ns at ss_cold) replace 25 full ones (2.15 ns).
+xdelay1 LAUNCH delay_mid1 delay1 VDD VSS fixed_buffer
+xdelay2 delay1 delay_mid2 delay2 VDD VSS fixed_buffer
+xdelay3 delay2 delay_mid3 delay3 VDD VSS fixed_buffer
+xdelay4 delay3 delay_mid4 delay4 VDD VSS fixed_buffer
+xdelay5 delay4 delay_mid5 delay5 VDD VSS fixed_buffer
+xdelay6 delay5 delay_mid6 delay6 VDD VSS fixed_buffer
+xdelay7 delay6 delay_mid7 delay7 VDD VSS fixed_buffer
+xdelay8 delay7 delay_mid8 delay8 VDD VSS fixed_buffer
+xdelay9 delay8 delay_mid9 delay9 VDD VSS fixed_buffer
+xdelay10 delay9 delay_mid10 delay10 VDD VSS fixed_buffer
+xdelay11 delay10 delay_mid11 delay11 VDD VSS fixed_buffer
+xdelay12 delay11 delay_mid12 delay12 VDD VSS fixed_buffer
+xdelay13 delay12 delay_mid13 delay13 VDD VSS fixed_buffer
+xdelay14 delay13 delay_mid14 delay14 VDD VSS fixed_buffer
+xdelay15 delay14 delay_mid15 delay15 VDD VSS fixed_buffer
+xdelay16 delay15 delay_mid16 delay16 VDD VSS fixed_buffer
+xdelay17 delay16 delay_mid17 delay17 VDD VSS fixed_buffer
+xdelay18 delay17 delay_mid18 delay18 VDD VSS fixed_buffer
 xdelay19 delay18 delay_mid19 delay19 VDD VSS delay_buffer
 xdelay20 delay19 delay_mid20 delay20 VDD VSS delay_buffer
-xdelay21 delay20 delay_mid21 delay21 VDD VSS delay_buffer
-xdelay22 delay21 delay_mid22 delay22 VDD VSS delay_buffer
-xdelay23 delay22 delay_mid23 delay23 VDD VSS delay_buffer
-xdelay24 delay23 delay_mid24 delay24 VDD VSS delay_buffer
-xdelay25 delay24 delay_mid25 delay25 VDD VSS delay_buffer
 
 * RAIL SPLITTER
 * Launches rail a falling and rail b rising together. The splitter outputs carry a unit
 * load like every gain-line node, so that stage 0 sees the usual edges.
-xsplit delay25 a_in b_in VDD VSS rail_splitter
+xsplit delay20 a_in b_in VDD VSS rail_splitter
 xload_in a_in b_in VDD VSS VDD VSS unit_load
 
 * GAIN STAGES

@@ -43,10 +43,10 @@ xstage16 start15 stop15 start16 stop16 en enb WIN_START16 WIN_STOP16 VDD VSS ver
 
 * END DUMMIES
 * Stage 16 sees the same next-stage load as every other stage.
-xend_start start16 end_start_mid end_start VDD VSS delay_buffer
+xend_start start16 end_start_mid end_start VDD VSS line_buffer
 xend_start_a end_start_mid end_start VDD VSS VDD VSS unit_load
 xend_start_b end_start_mid end_start en enb VDD VSS unit_load
-xend_stop stop16 end_stop_mid end_stop VDD VSS delay_buffer
+xend_stop stop16 end_stop_mid end_stop VDD VSS line_buffer
 xend_stop_a end_stop_mid end_stop VSS VDD VDD VSS unit_load
 xend_stop_b end_stop_mid end_stop VSS VDD VDD VSS unit_load
 cw_end_start_mid end_start_mid VSS 0.5f  $ 3 um inside the buffer

@@ -1,13 +1,13 @@
 .subckt vernier_stage START_IN STOP_IN START_OUT STOP_OUT EN ENB WIN_START WIN_STOP VDD VSS
 
 * START LINE
-xstart START_IN start_mid START_OUT VDD VSS delay_buffer
+xstart START_IN start_mid START_OUT VDD VSS line_buffer
 xstart_a start_mid START_OUT VDD VSS VDD VSS unit_load
 xstart_b start_mid START_OUT EN ENB VDD VSS unit_load
 
 * STOP LINE
 * Both sets are present and held off, so the lines differ only by the switched-in capacitance.
-xstop STOP_IN stop_mid STOP_OUT VDD VSS delay_buffer
+xstop STOP_IN stop_mid STOP_OUT VDD VSS line_buffer
 xstop_a stop_mid STOP_OUT VSS VDD VDD VSS unit_load
 xstop_b stop_mid STOP_OUT VSS VDD VDD VSS unit_load
 

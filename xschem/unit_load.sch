@@ -11,14 +11,14 @@ C {ipin.sym} -400 -280 0 0 {name=p4 lab=ENB}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 -380 0 0 {name=MCN
-l=0.355u
-w=0.46u
+l=1u
+w=0.285u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -170 -380 0 0 {name=l0_g sig_type=std_logic lab=MID}
+C {lab_pin.sym} -170 -380 0 0 {name=l0_g sig_type=std_logic lab=Y}
 C {lab_pin.sym} -130 -410 0 1 {name=l0_d sig_type=std_logic lab=PLATEN}
 C {lab_pin.sym} -130 -350 0 1 {name=l0_s sig_type=std_logic lab=PLATEN}
 C {lab_pin.sym} -130 -380 0 1 {name=l0_b sig_type=std_logic lab=VSS}
@@ -47,14 +47,14 @@ C {lab_pin.sym} 390 -350 0 1 {name=l2_d sig_type=std_logic lab=PLATEN}
 C {lab_pin.sym} 390 -410 0 1 {name=l2_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 390 -380 0 1 {name=l2_b sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 630 -380 0 0 {name=MCP
-l=0.355u
-w=0.46u
+l=0.56u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 610 -380 0 0 {name=l3_g sig_type=std_logic lab=Y}
+C {lab_pin.sym} 610 -380 0 0 {name=l3_g sig_type=std_logic lab=MID}
 C {lab_pin.sym} 650 -350 0 1 {name=l3_d sig_type=std_logic lab=PLATEP}
 C {lab_pin.sym} 650 -410 0 1 {name=l3_s sig_type=std_logic lab=PLATEP}
 C {lab_pin.sym} 650 -380 0 1 {name=l3_b sig_type=std_logic lab=VDD}
@@ -82,9 +82,10 @@ C {lab_pin.sym} 90 -200 0 0 {name=l5_g sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 130 -230 0 1 {name=l5_d sig_type=std_logic lab=PLATEP}
 C {lab_pin.sym} 130 -170 0 1 {name=l5_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 130 -200 0 1 {name=l5_b sig_type=std_logic lab=VSS}
-T {NMOS capacitor on the falling node, sized for the 3.75 ps step with MCP} -170 -335 0 0 0.12 0.12 {}
-T {plate to VSS, source on the rail; Ron x C 2.6% of the edge at ss_cold} 90 -335 0 0 0.12 0.12 {}
+T {NMOS capacitor on the rising node Y: it inverts only once Y passes Vtn, so the step follows the buffers over corners; sized with MCP for 3.75 ps} -170 -335 0 0 0.12 0.12 {}
+T {plate to VSS, source on the rail; MCN on the rising node lifts the plate 3 to 5% of VDD during the edge (stage bench), inside the simulated step} 90 -335 0 0 0.12 0.12 {}
 T {plate to VDD when off; small, only holds the plate} 350 -335 0 0 0.12 0.12 {}
-T {PMOS capacitor on the rising node, same size as MCN} 610 -335 0 0 0.12 0.12 {}
-T {plate to VDD, source on the rail; Ron x C 2.7% of the edge at ss_cold} -170 -155 0 0 0.12 0.12 {}
+T {PMOS capacitor on the falling node MID, inverts below VDD-|Vtp|; its share cancels the sf/fs drift of MCN} 610 -335 0 0 0.12 0.12 {}
+T {plate to VDD, source on the rail; holds the plate of MCP} -170 -155 0 0 0.12 0.12 {}
 T {plate to VSS when off; small, only holds the plate} 90 -155 0 0 0.12 0.12 {}
+T {Late-inverting unit. The early-inverting unit (NMOS on MID, PMOS on Y) left the gain 18% high at ss_cold.} -400 -120 0 0 0.25 0.25 {}
