@@ -4,12 +4,13 @@ Design notes
 Short notes on what went wrong on the way, and how it was fixed. Every figure here is from the
 schematic, simulated with ``signoff sim`` at the corner named, unless a note says otherwise.
 
-Block benches
--------------
+Block benches of the first cut
+------------------------------
 
-The block benches were run with ``signoff sim`` on the committed decks, through development
-configurations with the project's three corners, on 2026-12-20. All figures are from the schematic.
-They decide whether the gain tracks and how long the fixed delay must be.
+These block benches were run with ``signoff sim`` on the decks of the first cut, through
+development configurations with the project's three corners. All figures are from the
+schematic. They showed that the gain does not track, and they set the first fixed delay. The
+gain tracking study below replaced the unit load, the line buffer and the fixed delay.
 
 Vernier stage in its array (benches/stage.sp), final mutex:
 
@@ -147,6 +148,246 @@ Halving the time step was recorded once for each block bench (``trtol`` halved):
   0.06 ps. The other figures moved less than 0.05 ps.
 
 The whole-circuit benches (transfer, linearity, offset, power) have not had the half-step run yet.
+
+Gain tracking
+-------------
+
+The gain is the gain-line stage delay over the unit-load step, so the two must move alike over
+corners. In the first cut the gain stage slowed 1.52 times from tt to ss_cold and the step only
+1.28 times, and gain 8 read 9.68 at ss_cold. We ran the stage and gain-stage block benches at the
+locked corners and at the crossings (``make crossings``, benches/crossings.toml): slow and cold
+at 1.08 V and fast and hot at 1.32 V with typical passives, slow and hot at 1.32 V and at 1.08 V,
+fast and cold at 1.08 V, sf and fs at 1.2 V and 27 C and at 1.08 V and -20 C, and the MIM
+corners against the other MOS corner. The gain of a corner is taken as the gain-stage delay
+(mean of taps 2 to 14) over step A, and over step AB for gain 4. All figures are schematic.
+
+The error is in the capacitor's own C-V curve, not in the trip point:
+
+- Every early-inverting MOS capacitor we tried grows 1.27 to 1.30 times at ss_cold and leaves
+  the gain 15 to 20% high. This held for either type, channel lengths from 0.13 to 2 um, and a
+  replica of the fan-out with both types on one node.
+- An ideal linear capacitor grows 1.63 times, which would leave the gain 6.5% low at ss_cold
+  and 4.4% high at ff_hot.
+- An NMOS capacitor on the rising node (plate to VSS when on) inverts only once the node passes
+  Vtn. Its step grows 1.42 times at ss_cold and shrinks to 0.745 at ff_hot, close to the gain
+  stage (1.52 and 0.73). Alone it follows the NMOS to PMOS skew (+10% at sf, -7% at fs).
+- A PMOS capacitor on the falling node has the opposite skew dependence, so a small share of it
+  cancels most of that drift, at some cost in the ss and ff tracking.
+- Skewing the line buffer moved the gain by 0 to 1.6%, because the trip point barely changes the
+  C-V effect. It does save reset energy and shortens the stage.
+- A larger share of unit capacitance on the gain line cannot follow the step. The gain stage is
+  89% intrinsic delay, and a unit on it grows only 1.15 times at ss_cold.
+- Stronger cross-coupling in the gain stage took 1 to 2% off ss_cold, but costs 0.3 to 0.8 pJ
+  once the stage is brought back to 30 ps. A gain stage weakened on its PMOS gave 13 ps of rail
+  skew.
+
+The chosen unit has an NMOS capacitor of 0.285/1 um on the output Y and a PMOS capacitor of
+0.15/0.56 um on the inner node MID, with the first cut's plate switches. The line buffer is its
+own cell (line_buffer) with its reset devices 1.4 times narrower, which makes the fall 1.39
+times slower than the rise at every locked corner. The gain stage was resized to put the gain at
+tt where the errors at ss_cold and ff_hot balance. Sets A and B stay identical instances, and the
+stop line carries the same two held off.
+
+.. list-table:: Gain over corners, final design (``make crossings``)
+   :header-rows: 1
+
+   * - Corner
+     - Stage D (ps)
+     - Step A (ps)
+     - Step AB (ps)
+     - Ratio
+     - Gain stage (ps)
+     - Gain 8
+     - Gain 4
+     - Error (%)
+   * - tt
+     - 51.90
+     - 3.824
+     - 7.601
+     - 1.988
+     - 29.97
+     - 7.836
+     - 3.943
+     - 2.0
+   * - ss_cold
+     - 81.99
+     - 5.300
+     - 10.558
+     - 1.992
+     - 45.81
+     - 8.644
+     - 4.339
+     - 8.5
+   * - ff_hot
+     - 37.18
+     - 2.972
+     - 5.912
+     - 1.989
+     - 21.92
+     - 7.375
+     - 3.707
+     - 7.8
+   * - ss at 1.32 V, 85 C
+     - 54.02
+     - 3.815
+     - 7.601
+     - 1.993
+     - 31.03
+     - 8.136
+     - 4.083
+     - 2.1
+   * - ff at 1.08 V, -20 C
+     - 52.16
+     - 3.925
+     - 7.818
+     - 1.992
+     - 30.02
+     - 7.650
+     - 3.840
+     - 4.4
+   * - ss at 1.08 V, 85 C
+     - 81.98
+     - 5.467
+     - 10.893
+     - 1.993
+     - 46.30
+     - 8.470
+     - 4.251
+     - 6.3
+   * - sf
+     - 51.63
+     - 3.564
+     - 7.096
+     - 1.991
+     - 29.38
+     - 8.244
+     - 4.140
+     - 3.5
+   * - fs
+     - 52.41
+     - 4.088
+     - 8.116
+     - 1.985
+     - 30.60
+     - 7.486
+     - 3.770
+     - 6.4
+   * - sf at 1.08 V, -20 C
+     - 65.35
+     - 4.288
+     - 8.524
+     - 1.988
+     - 36.51
+     - 8.514
+     - 4.284
+     - 7.1
+   * - fs at 1.08 V, -20 C
+     - 66.07
+     - 4.963
+     - 9.886
+     - 1.992
+     - 38.10
+     - 7.675
+     - 3.854
+     - 4.1
+
+The corners with typical passives and the MIM corners read the same as ss_cold and ff_hot,
+because the design has no resistor, MIM capacitor or bipolar. The worst error fell from 21.6%
+(first cut, ss_cold) to 8.5% (gain 4 at ss_cold). Every crossing is within the 10% of the gain
+rows, but the 5% target is missed at ss_cold, ff_hot and three of the skewed corners.
+
+.. list-table:: The main tries, gain 8 / gain 4 at the locked corners
+   :header-rows: 1
+
+   * - Try
+     - tt
+     - ss_cold
+     - ff_hot
+     - Worst over all corners (%)
+   * - First cut: NMOS 0.46/0.355 on MID, PMOS 0.46/0.355 on Y
+     - 8.14 / 4.10
+     - 9.68 / 4.86
+     - 7.23 / 3.64
+     - 21.6
+   * - NMOS 0.4/1 on Y only
+     - 7.54 / 3.82
+     - 8.07 / 4.09
+     - 7.37 / 3.74
+     - 12.8 (fs)
+   * - NMOS 0.3/1 on Y, PMOS 0.15/0.6 on MID
+     - 7.57 / 3.80
+     - 8.29 / 4.16
+     - 7.06 / 3.55
+     - 11.8 (ff_hot)
+   * - As above, line buffer skewed 1.5 times
+     - 7.60 / 3.82
+     - 8.32 / 4.18
+     - 7.17 / 3.59
+     - 10.4 (ff_hot)
+   * - As above, gain-stage cross-coupling doubled
+     - 8.30 / 4.17
+     - 8.93 / 4.48
+     - 7.84 / 3.93
+     - 12.5 (sf_cold)
+   * - NMOS 0.28/1 on Y, PMOS 0.15/0.56 on MID, skew 1.4
+     - 7.97 / 4.00
+     - 8.77 / 4.40
+     - 7.48 / 3.76
+     - 10.0 (ss_cold)
+   * - Final: as above with the gain stage resized
+     - 7.84 / 3.94
+     - 8.64 / 4.34
+     - 7.37 / 3.71
+     - 8.5 (ss_cold)
+
+At the 5% target the plan runs out of room. A unit of about two thirds linear and one third MOS
+capacitance would track within about 3%, but a MIM capacitor cannot be switched off with a plate
+switch sourced on a rail, because its plate at either rail is still an AC ground. Taking both
+outputs from tap k of two gain lines that differ by eight unit loads a stage would track by
+construction, at the cost of a second tap selection and about 1 ns of latency. Neither was
+tried. The stretch rows (within 5%) are therefore not expected to hold at ss_cold and ff_hot.
+
+Other figures of the final design from the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Line buffer fall over rise, stop line, stage 2
+     - 1.394
+     - 1.392
+     - 1.384
+   * - LAUNCH to tap 0 (ps)
+     - 1292
+     - 2040
+     - 937
+   * - Tap 16 - tap 0 (ps)
+     - 479.4
+     - 732.7
+     - 350.6
+   * - Rail skew, worst (ps)
+     - 0.24
+     - 1.79
+     - 0.97
+   * - Mutex, 0.05 ps to grant (ps)
+     - 362
+     - 929
+     - 219
+   * - Gain line energy, gain-stage bench (pJ)
+     - 2.050
+     - 1.592
+     - 2.634
+
+The fixed delay is now 18 half-width buffers (fixed_buffer) and two full delay_buffers that drive
+the rail splitter, 20 in all. A half-width buffer is 100 ps at ss_cold against 86 ps for a full
+one, and the fixed delay still follows the lines (1.58 times from tt to ss_cold, as the stop
+line). The skewed line buffers bring stage 16 of the start line about 180 ps earlier at ss_cold,
+so the shorter fixed delay keeps about 70 ps more select margin than the first cut. This was
+checked on the block benches only. The gain line took 2.548 pJ an event before these changes
+and 2.050 pJ after (gain-stage bench, tt).
 
 Design failures
 ---------------
