@@ -87,7 +87,7 @@ transfer: netlists
 	signoff sim signoff/time_amplifier.toml transfer --corner tt
 	@for gain in 8 4; do \
 	    echo; echo "gain $$gain"; \
-	    tclsh scripts/transfer_table.tcl $(TRANSFER_RUN)/tt_gain_$$gain/transfer.txt || exit 1; \
+	    tclsh scripts/transfer_table.tcl $$(ls -d $(TRANSFER_RUN)/tt_gain_$$gain* | head -n 1)/transfer.txt || exit 1; \
 	done
 
 # Simulator settings against a forced 0.25 ps step, at the three corners: the first series

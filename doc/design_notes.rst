@@ -476,6 +476,14 @@ Latch time constant at ss_cold
     ss_cold levels off near 85 ps (94 ps at the chosen 3 um). A 0.05 ps input difference then
     resolves in 931 ps, which the fixed delay carries.
 
+Selects cleared under the gain-stage measurement
+    The gain-stage bench let ARM fall at 2.8 ns and LAUNCH at 3.0 ns, but at ss_cold taps 10 to
+    16 come at 2.8 to 3.1 ns. The selects were cleared while those taps were measured, and the
+    gain-stage delay read 0.2% short at ss_cold (46.15 against 46.27 ps in the first cut) and
+    0.8% short at ss at 1.08 V and 85 C. ARM now falls at 4.0 ns and LAUNCH at 4.2 ns, and the
+    energy window covers the whole reset. The first-cut table above still carries the short
+    figure.
+
 Kit variable from the shell
     The machine exports PDK for another kit, and ``make netlists`` picked it up. The Makefile now
     fixes the kit.

@@ -1,5 +1,5 @@
 # Usage: tclsh scripts/plot_transfer.tcl RUN_FOLDER OUT.png
-# RUN_FOLDER holds the tt_gain_8 and tt_gain_4 folders of a transfer run.
+# RUN_FOLDER holds the tt_gain_8 and tt_gain_4 folders of a transfer run (or tt_gain_8.0 and tt_gain_4.0).
 source [file join [file dirname [info script]] staircase.tcl]
 
 lassign $argv run_folder png
@@ -11,7 +11,13 @@ if {$png eq ""} {
 # OUTPUT INTERVAL AGAINST INPUT
 set channel [file tempfile data transfer_plot.dat]
 foreach gain {8 4} {
-    set records [staircase::read_records [file join $run_folder tt_gain_$gain transfer.txt]]
+    # The folder is tt_gain_8 or tt_gain_8.0, depending on how the run set the gain
+    set folders [glob -nocomplain -type d [file join $run_folder tt_gain_$gain] [file join $run_folder tt_gain_$gain.*]]
+    if {[llength $folders] != 1} {
+        puts stderr "expected one tt_gain_$gain folder under $run_folder, found [llength $folders]"
+        exit 1
+    }
+    set records [staircase::read_records [file join [lindex $folders 0] transfer.txt]]
     puts $channel "# gain $gain: input_ps interval_ps"
     foreach point [staircase::output_points $records] {
         lassign $point input interval
