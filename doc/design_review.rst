@@ -155,7 +155,7 @@ run. Nothing was simulated for the review.
      - serious
      - A tracking study on the stage and gain-stage benches at the locked and crossed corners,
        target 5%.
-     - ROW14
+     - stage and gain-stage benches at the locked and crossed corners (``make crossings``, design notes: worst 8.5%, the 5% target missed); gain8 and gain4 rows in CI
    * - 15
      - Gain 8, ss_cold, code 5 with a 0.5 ns STOP: mutex 6 is 0.6 ps from a tie and resolves
        towards START when STOP falls first, and the output is 5.4 ps short.
@@ -163,33 +163,33 @@ run. Nothing was simulated for the review.
      - STOP stays high for 1.5 ns after the later rising edge, set from the slowest decision at
        ss_cold (931 ps for 0.05 ps) and the select time. Nothing is added in the rising-edge
        path.
-     - ROW15
+     - transfer pulse train: a near tie at mutex 1 with STOP falling exactly at the hold limit, every corner and both gains; tests transfer-train-hold, transfer-train-hold-tie and transfer-tie-train-missed
    * - 16
      - The transition events sit at 1, 8 and 15 nominal steps, which at ss_cold is 11.8 real
        steps for code 15 and at ff_hot lies beyond the range.
      - serious
      - Events at the corner's own transitions, found in the same run.
-     - ROW16
+     - transfer bench places transitions 1, 8 and 15 from the events of the same run and fails above 0.05 ps from a tie (tie_ps); tests transfer-tie-* and transfer-gain-slow-corner, transfer-gain-fast-corner
    * - 17
      - 1.25 times the range is inside the range at ss_cold, so a correct code 15 counted as a
        bad event.
      - serious
      - The beyond-range event lies at twice the range.
-     - ROW17
+     - transfer bench puts the event at twice the range and fails if START does not lead at mutex 16 there; tests transfer-rule-beyond and transfer-beyond-inside
    * - 18
      - Two events at the same input that differ by 5.4 ps count as a reversal in one order and
        pass in the other.
      - serious
      - Two events at the same input whose intervals differ by more than 1 ps are a bad event,
        whichever comes first.
-     - ROW18
+     - tests of same-input pairs in both orders (same-input-orders, transfer-same-input-*)
    * - 19
      - A branch 14 ps slow still gives the nearest code and passes every row, and a selected
        transmission gate slows its tap by 10 to 13 ps.
      - serious
      - level_error_ps for every event, held under 1 ps by a goal, and a tap stage that
        selection moves by under 3 ps.
-     - ROW19
+     - level_error_ps in every transfer run and the goal of 1 ps in signoff/time_amplifier.toml (missed at tt, pending); the tap stage is not changed yet
    * - 20
      - 0.17 fF more on every start-line node alone moves the gain ratio from 2.00 to 1.94, and
        EN and ENB run only along the start line.
@@ -210,29 +210,29 @@ run. Nothing was simulated for the review.
      - serious
      - The simulation budget: trapezoidal integration from a tolerance study, linearity events
        on the core, events that end once their edges have passed, long runs first.
-     - ROW22
+     - the tolerance study and the CI time in the README
    * - 23
      - 63.3 uW against the 60 uW row.
      - serious
      - A narrower fixed delay, a smaller input buffer and smaller reset devices in the line.
-     - ROW23
+     - power row; block-bench energies of the fixed delay and the skewed line buffer in the design notes
    * - 24
      - Tap 0 moves 2.1 to 2.7 ps with STOP present through the bench's 2 ohm supply, and VSS
        is ideal in every bench.
      - medium
      - VSS through 2 ohm in every bench, decoupling in the amplifier, level error under 1 ps.
-     - ROW24
+     - VSS fed through 2 ohm in every whole-circuit bench and the core bench; no decoupling in the amplifier yet
    * - 25
      - Four bad-event rules have no test that fails when the rule is removed, and a level
        written as -1 reads as low.
      - medium
      - One test per rule and a check that every level read is valid.
-     - ROW25
+     - tests transfer-rule-* (one a rule, each failing when its rule is removed) and transfer-level-unread-*
    * - 26
      - The offset is 2.23 ps from 30 samples, about 13% sampling error from the 2.5 ps row.
      - medium
      - 2.0 ps on the schematic as a design target.
-     - ROW26
+     - offset row; the 2.0 ps target is not reached yet
    * - 27
      - The README and datasheet claimed more than was run, and called the mutex a NAND latch.
      - minor
@@ -242,7 +242,7 @@ run. Nothing was simulated for the review.
      - The whole-circuit benches had no half-step record.
      - minor
      - One half-step run of each whole-circuit bench at tt.
-     - ROW28
+     - the tolerance study (one whole-circuit event, trtol 0.5 against 0.25 and a forced-step reference, three corners); no whole bench has been run at half step
 
 Review of the revised plan
 --------------------------
@@ -264,7 +264,7 @@ The plan revised after the review of the first cut was read once more, by hand a
      - serious
      - A skewed buffer only as the line's own cell, the fixed delay kept balanced, and a pulse
        train at exactly 4 ns low.
-     - ROW29
+     - line_buffer is its own cell (fall 1.39 times the rise), the fixed delay keeps delay_buffer and fixed_buffer; the transfer pulse train runs at exactly 4 ns low and prints reset_margin_ns
    * - 30
      - About 600 core-minutes remain with every event class kept, and the extracted core adds
        20 to 30%.
@@ -286,7 +286,7 @@ The plan revised after the review of the first cut was read once more, by hand a
      - serious
      - Level references from taps that are unselected in the same run (the missing-STOP event,
        and the code-0 event for tap 16), and a wire estimate for each branch output.
-     - ROW32
+     - level references from the missing-STOP and code-0 events of the same run (transfer post, tests transfer-level-selection, transfer-level-branch, transfer-level-code16); no per-branch wire estimate yet
    * - 33
      - At L = 0.2 um the stage is 108 to 136 ps, and a capture gate on each input would add
        0.6 ps of offset in quadrature.
@@ -299,4 +299,4 @@ The plan revised after the review of the first cut was read once more, by hand a
        selected) make the whole 0.34 step of dnl_steps.
      - serious
      - Output steps and level references only between taps of equal selection load.
-     - ROW34
+     - linearity post takes output steps between unselected taps only; tests linearity-dnl-unselected-early, linearity-dnl-unselected-late and unselected-steps-*. The older tests linearity-dnl-taps and linearity-dnl-taps-first, written for the DNL over all 16 tap steps, now fail and stay in as listed misses
