@@ -389,6 +389,17 @@ so the shorter fixed delay keeps about 70 ps more select margin than the first c
 checked on the block benches only. The gain line took 2.548 pJ an event before these changes
 and 2.050 pJ after (gain-stage bench, tt).
 
+Power, input buffer and tap stage
+    On the block benches at tt the fixed delay and gain line went from 2.548 to 2.050 pJ an
+    event, and the skewed line buffer with the new unit saves about 0.25 pJ over the 16 stages
+    (0.058 pJ measured over four stage pairs, scaled). Subtracted from the first cut's 6.29 pJ
+    this estimates about 5.5 pJ (55 uW), above the 50 uW design target. The power bench itself
+    gives the figure of record. Halving the second inverter of the input buffers saved another
+    0.074 pJ but raised the offset sigma from 2.13 to 2.22 ps (30 samples, tt), so it was
+    reverted. A tap output stage four times stronger cut the delay that selection adds to a tap
+    from 9.7 to 4.4 ps at tt and from 13.0 to 5.6 ps at ss_cold, still above the 3 ps budget,
+    for 0.69 pJ more an event. It was not applied, and the amplifier has no decoupling yet.
+
 Design failures
 ---------------
 
