@@ -666,9 +666,10 @@ draws all wiring. The start line is the upper half and the stop line is the same
 flipped about the VSS rail that they share, so every timing device keeps its source and drain on
 the same side in both lines. A half has one NMOS row along the VSS rail and one PMOS row under
 its own VDD rail. Seven metal3 tracks run over the NMOS row and carry the controls, the latch
-nodes and the NMOS plates. Four tracks lie in the channel between the rows: the buffer's inner
-node near the NMOS row, its output near the PMOS row, and the grant and PMOS plates between
-them. NMOS terminals reach the tracks on metal2 and PMOS terminals on metal4. The two halves of
+nodes and the NMOS plates. Three tracks lie in the channel between the rows: the buffer's output
+near the NMOS row, its inner node near the PMOS row, and the PMOS plates between them. The grant
+shares the inner node's track where they do not overlap. The output has most of its contacts
+in the NMOS row, because the NMOS capacitor sits on it. NMOS terminals reach the tracks on metal2 and PMOS terminals on metal4. The two halves of
 each mutex are joined by two metal2 jumpers after the devices, and the grants leave on metal5
 at the outer edges, WIN_START at the top and WIN_STOP at the bottom.
 
@@ -682,10 +683,13 @@ four tracks are tied in the same column, so the stop loads see the same wiring a
 loads. The launch buffer's output leaves at the top and its dummy has the same stub at the
 bottom. There is no decoupling yet.
 
-The core is 386.8 um by 25.7 um, with a stage pitch of 22.1 um. Device sizes are named values at
-the top of the script. The generator draws the 0.355 um gate of the unit-load capacitors as
-0.36 um, because it grows the gate by half the length each way, so the script trims the gate
-by one grid step.
+The core is 410.6 um by 25.7 um, with a stage pitch of 23.53 um, set by the 1 um and 0.56 um
+channels of the unit-load capacitors. Device sizes are named values at the top of the script,
+with separate keys for line_buffer and delay_buffer. The generator draws the 0.285 um wide
+capacitor as 0.29 um, because it grows the gate by half the width each way, so the script trims
+its gate and diffusion by one grid step. At 0.15 um width the generator puts the gate bar of the
+PMOS capacitor 0.12 um from its contact pads (metal1 needs 0.18 um), so that device is drawn
+with its poly contact 0.29 um away instead of 0.22 um.
 
 Checks
     ``make layout_check`` runs the kit's KLayout DRC and the LVS match on one stage alone
@@ -708,54 +712,56 @@ Start and stop twins
          - Stop line (fF)
          - Difference (fF)
        * - Input buffer inner node
-         - 9.137
-         - 9.137
+         - 9.343
+         - 9.343
          - 0.000
        * - Input buffer output (stage 0)
-         - 10.127
-         - 10.128
+         - 10.199
+         - 10.201
          - -0.001
        * - Stage 1 inner node
-         - 5.153
-         - 5.152
+         - 6.147
+         - 6.147
          - 0.001
        * - Stage 1 output
-         - 9.706
-         - 9.705
+         - 9.455
+         - 9.454
          - 0.001
        * - Stages 2 to 16, inner node
-         - 5.142
-         - 5.141
+         - 6.138
+         - 6.137
          - 0.001
        * - Stages 2 to 16, output
-         - 9.713
-         - 9.712
+         - 9.464
+         - 9.463
          - 0.001
+       * - End dummy inner node
+         - 6.140
+         - 6.138
+         - 0.003
        * - End dummy output
-         - 5.854
-         - 5.837
-         - 0.017
+         - 5.465
+         - 5.452
+         - 0.013
 
     The end dummy output is the one line node beside the RANGE driver, which has no twin on
     the stop side, and it differs most. Every pair is within the 0.05 fF that the gain ratio
     allows.
 
 Wiring against the estimates
-    The extracted wiring is well above the schematic's estimates: 9.7 fF on a stage output
-    against 2.5 fF, and 5.1 fF on a stage's inner node against 0.5 fF. The output's metal is a
-    22 um metal3 track, about 13 um of metal2 stubs from the NMOS row and the buffer's drain
-    columns. The inner node's is about 10 um each of metal3 and metal4 besides the drain
-    columns. A first arrangement with all eleven tracks in the channel gave 16.9 fF and 9.1 fF.
-    Moving the buffers' gate vias from 0.55 um to 0.75 um beside their drain columns took
-    another 0.3 fF off the output for 1.2 um more stage pitch. Both lines carry the same extra
-    load. How far that moves the step ratio has not been simulated, but the stage delay, the
-    fixed delay that must cover stage 16, and the power will grow. A denser second cut would
-    join each inverter's drains across a short gap instead of through the channel.
+    The extracted wiring is well above the schematic's estimates: 9.46 fF on a stage output
+    against 2.5 fF, and 6.14 fF on a stage's inner node against 0.5 fF. The first drawing, with
+    the earlier unit load, had 9.71 and 5.14 fF, and an arrangement with all eleven tracks in the
+    channel had 16.9 and 9.1 fF. With the capacitor gates swapped, the first inverter's drains
+    and the second inverter's gate need long metal2 stubs across the channel. Of fifteen channel
+    orders tried, the chosen one has the lowest sum of the two nodes (15.60 fF, against 16.54 fF
+    for the earlier order). Both lines carry the same extra load. A denser second cut would join
+    each inverter's drains across a short gap instead of through the channel.
 
 Core bench on the extracted core
     The core bench (benches/core.sp) runs one event a range through all 16 stages, with both
     edges starting together, on the core with the selector's branches as its grant loads. In
-    the sign-off run of signoff/vernier_core.toml on the extracted core it read:
+    the sign-off run of signoff/vernier_core.toml on the extracted core of the final layout it read:
 
     .. list-table::
        :header-rows: 1
@@ -765,30 +771,32 @@ Core bench on the extracted core
          - ss_cold
          - ff_hot
        * - Stop-line stage delay (ps)
-         - 73.26
-         - 118.42
-         - 51.43
+         - 68.34
+         - 110.63
+         - 47.83
        * - Unit-load step, set A (ps)
-         - 3.346
-         - 4.309
-         - 2.754
+         - 3.608
+         - 4.950
+         - 2.812
        * - Unit-load step, sets A and B (ps)
-         - 6.619
-         - 8.492
-         - 5.492
+         - 7.184
+         - 9.837
+         - 5.633
        * - Step ratio (row 1.94 to 2.06)
-         - 1.978
-         - 1.971
-         - 1.994
+         - 1.991
+         - 1.987
+         - 2.003
 
-    On the schematic without wire estimates the same bench reads 55.2 ps, 3.696 ps and 1.994 at
-    tt. The wiring slows the stage by a third, outside the 50 to 60 ps budget, and shrinks the
-    set A step by 9%, which would move the gain at range 0 to about 9.0 at tt. The unit loads
-    and the line buffer must be sized again against the drawn wiring before the whole amplifier
-    simulates the extracted core.
+    On the schematic with its wire estimates the stage bench reads 51.9 ps and 3.824 ps at tt.
+    The wiring slows the stage by about a third, outside the 50 to 60 ps budget, and shrinks the
+    set A step by 6%, which would move the gain at range 0 from 7.84 to about 8.3 at tt. The
+    first drawing, with the earlier unit load, read 73.26 ps, 3.346 ps and a ratio of 1.978 at
+    tt. The line buffer and the unit loads must be sized again against the drawn wiring before
+    the whole amplifier simulates the extracted core.
 
 Slow-down from extraction
-    The core bench at tt, extracted and schematic, run side by side on the same loaded machine,
+    The core bench at tt on the first drawing, extracted and schematic, run side by side on the
+    same loaded machine,
     took 347 s and 323 s of wall clock, 7% more, while the extracted run simulated about 25%
     more line time because its stages are slower. Capacitance alone is extracted, and the
     extra capacitors cost little per time point. The whole amplifier on the extracted core has

@@ -1,29 +1,33 @@
 # DEVICE SIZES
 # Total width in um, length in um, fingers, as in the leaf schematics
 array set size {
-    in_n1   {nmos 8.0  0.13  4}
-    in_p1   {pmos 12.0 0.13  4}
-    in_n2   {nmos 8.0  0.13  4}
-    in_p2   {pmos 12.8 0.13  4}
-    buf_n1  {nmos 1.6  0.13  2}
-    buf_p1  {pmos 2.6  0.13  2}
-    buf_n2  {nmos 2.6  0.13  2}
-    buf_p2  {pmos 4.2  0.13  2}
-    cap_n   {nmos 0.46 0.355 1}
-    cap_p   {pmos 0.46 0.355 1}
-    on_n    {nmos 1.6  0.13  1}
-    off_p   {pmos 0.3  0.13  1}
-    on_p    {pmos 4.0  0.13  1}
-    off_n   {nmos 0.3  0.13  1}
-    tap_n   {nmos 1.2  0.13  1}
-    tap_p   {pmos 0.2  0.13  1}
-    latch_p {pmos 3.0  0.13  1}
-    latch_n {nmos 3.0  0.13  1}
-    reset_n {nmos 0.3  0.13  1}
-    filt_n  {nmos 0.2  0.13  1}
-    filt_p  {pmos 0.3  0.13  1}
-    out_n   {nmos 0.4  0.13  1}
-    out_p   {pmos 0.8  0.13  1}
+    in_n1    {nmos 8.0   0.13  4}
+    in_p1    {pmos 12.0  0.13  4}
+    in_n2    {nmos 8.0   0.13  4}
+    in_p2    {pmos 12.8  0.13  4}
+    delay_n1 {nmos 1.6   0.13  2}
+    delay_p1 {pmos 2.6   0.13  2}
+    delay_n2 {nmos 2.6   0.13  2}
+    delay_p2 {pmos 4.2   0.13  2}
+    line_n1  {nmos 1.6   0.13  2}
+    line_p1  {pmos 1.86  0.13  2}
+    line_n2  {nmos 1.86  0.13  2}
+    line_p2  {pmos 4.2   0.13  2}
+    cap_n    {nmos 0.285 1.0   1}
+    cap_p    {pmos 0.15  0.56  1}
+    on_n     {nmos 1.6   0.13  1}
+    off_p    {pmos 0.3   0.13  1}
+    on_p     {pmos 4.0   0.13  1}
+    off_n    {nmos 0.3   0.13  1}
+    tap_n    {nmos 1.2   0.13  1}
+    tap_p    {pmos 0.2   0.13  1}
+    latch_p  {pmos 3.0   0.13  1}
+    latch_n  {nmos 3.0   0.13  1}
+    reset_n  {nmos 0.3   0.13  1}
+    filt_n   {nmos 0.2   0.13  1}
+    filt_p   {pmos 0.3   0.13  1}
+    out_n    {nmos 0.4   0.13  1}
+    out_p    {pmos 0.8   0.13  1}
 }
 
 # GRID
@@ -37,14 +41,15 @@ set rail_half 80         ;# VSS rail is shared by the two halves
 
 # A line buffer's gate and drains are different line nodes, so its gate via stays on a tab
 # away from the drain stubs. Other devices with a source on a rail take it over that source.
-set side_gate {buf_n1 buf_p1 buf_n2 buf_p2}
+set side_gate {delay_n1 delay_p1 delay_n2 delay_p2 line_n1 line_p1 line_n2 line_p2}
 
-# The seven lowest tracks run over the NMOS row, so the channel between the rows holds only
-# four. The buffer's inner node lies next to the NMOS row and the line next to the PMOS row,
-# half a pitch from its neighbour, because most of their contacts are on those sides.
+# The seven lowest tracks run over the NMOS row, and the channel between the rows holds three.
+# The line lies next to the NMOS row and the buffer's inner node next to the PMOS row, because
+# most of their contacts are on those sides. The grant shares the inner node's track after the
+# loads, which leaves the channel room to keep the PMOS plates well clear of both line nodes.
 array set track {
     ENB_B 0  EN_B 1  ENB_A 2  EN_A 3  NX 4  N 5  PLATEN 6
-    MID 7  G 8  PLATEP 9  LINE 10.5
+    LINE 7.5  PLATEP 9.25  MID 10.5
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -61,6 +66,10 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# The kit's poly contact distance leaves the gate bar of a 0.15 um device 0.12 um from its
+# contact pads, so the capacitor's bar is moved out
+array set gate_reach {cap_p 0.29}
 
 # DEVICE CELLS
 # Each size is drawn once by the kit's generator and read back from its .mag for the
@@ -92,7 +101,7 @@ proc bounds {boxes} {
 }
 
 proc make_device {key railed} {
-    global size geometry
+    global size geometry gate_reach
     lassign $size($key) type width length fingers
     set finger [expr {$width / $fingers}]
     if {$type eq "nmos"} {
@@ -102,6 +111,9 @@ proc make_device {key railed} {
     }
     set parameters [dict create w $finger l $length nf $fingers m 1 guard 0 conn_gates 1 \
         full_metal 1 viagate 0 viadrn 30 viasrc [expr {$railed ? 0 : 30}] doports 0 {*}$gate]
+    if {[info exists gate_reach($key)]} {
+        dict set parameters gate_to_polycont $gate_reach($key)
+    }
     load scratch
     box values 0 0 0 0
     set instance [magic::gencell_create sg13_lv_$type sg13g2 $parameters]
@@ -113,8 +125,8 @@ proc make_device {key railed} {
     set rects [read_mag $cell.mag]
 
     # The generator grows the gate by half the length each way, so a length that is an odd
-    # number of grid steps (0.355 um) comes out one step long. Trim the gate and its poly on
-    # the east side, keeping the full width around the gate contact.
+    # number of grid steps comes out one step long. Trim the gate and its poly on the east
+    # side, keeping the full width around the gate contact.
     set drawn [expr {round($length * 200)}]
     lassign [bounds [dict get $rects poly]] px1 py1 px2 py2
     lassign [bounds [dict get $rects polycont]] cx1 cy1 cx2 cy2
@@ -132,6 +144,32 @@ proc make_device {key railed} {
             erase $type
             paint [string index $type 0]diff
         }
+    }
+    save $cell
+    set rects [read_mag $cell.mag]
+
+    # An odd width (0.285 um) comes out one step wide in the same way. Trim the gate and the
+    # diffusion beside it on the side away from the gate contact, up to the contact pads.
+    set drawn [expr {round($finger * 200)}]
+    set pads [dict get $rects [string index $type 0]diffc]
+    foreach gate [dict get $rects $type] {
+        lassign $gate x1 y1 x2 y2
+        set extra [expr {$y2 - $y1 - $drawn}]
+        if {$extra <= 0} continue
+        if {$type eq "nmos"} {
+            set y2 [expr {$y1 + $extra}]
+        } else {
+            set y1 [expr {$y2 - $extra}]
+        }
+        set left [tcl::mathfunc::max {*}[lmap pad $pads {
+            expr {[lindex $pad 2] <= $x1 ? [lindex $pad 2] + 14 : -1e9}}]]
+        set right [tcl::mathfunc::min {*}[lmap pad $pads {
+            expr {[lindex $pad 0] >= $x2 ? [lindex $pad 0] - 14 : 1e9}}]]
+        box values $left $y1 $right $y2
+        erase $type
+        erase [string index $type 0]diff
+        box values $x1 $y1 $x2 $y2
+        paint poly
     }
     save $cell
     set rects [read_mag $cell.mag]
@@ -411,16 +449,16 @@ proc build_half {name groups options} {
 
 # NETLISTS OF THE HALVES
 set buffer {
-    {{{n1 buf_n1 IN MID VSS}} {{p1 buf_p1 IN MID VDD}}}
-    {{{n2 buf_n2 MID OUT VSS}} {{p2 buf_p2 MID OUT VDD}}}
+    {{{n1 line_n1 IN MID VSS}} {{p1 line_p1 IN MID VDD}}}
+    {{{n2 line_n2 MID OUT VSS}} {{p2 line_p2 MID OUT VDD}}}
 }
 proc unit_load {set} {
     return [list [list \
-        [list [list cn$set cap_n MID PLATEN_$set PLATEN_$set] \
+        [list [list cn$set cap_n OUT PLATEN_$set PLATEN_$set] \
               [list sn$set on_n EN_$set PLATEN_$set VSS] \
               [list sp$set off_n ENB_$set PLATEP_$set VSS]] \
         [list [list np$set off_p EN_$set PLATEN_$set VDD] \
-              [list cp$set cap_p OUT PLATEP_$set PLATEP_$set] \
+              [list cp$set cap_p MID PLATEP_$set PLATEP_$set] \
               [list pp$set on_p ENB_$set PLATEP_$set VDD]]]]
 }
 set line_groups [concat $buffer [unit_load A] [unit_load B]]
@@ -431,7 +469,7 @@ set mutex_groups {
     {{{no out_n GB G VSS}} {{po out_p GB G VDD}}}
 }
 array set row_map {
-    IN LINE  OUT LINE  MID MID  RB MID
+    IN LINE  OUT LINE  MID MID  RB MID  G MID
     PLATEN_A PLATEN  PLATEN_B PLATEN  GB PLATEN
     PLATEP_A PLATEP  PLATEP_B PLATEP  P PLATEP
     LAUNCH PLATEN  INMID MID  LMID PLATEP  RANGE LINE
@@ -459,12 +497,12 @@ set end [build_half end_half $line_groups \
 set front [build_half front_half {
     {{{in1 in_n1 IN INMID VSS}} {{ip1 in_p1 IN INMID VDD}}}
     {{{in2 in_n2 INMID OUT VSS}} {{ip2 in_p2 INMID OUT VDD}}}
-    {{{ln1 buf_n1 OUT LMID VSS}} {{lp1 buf_p1 OUT LMID VDD}}}
-    {{{ln2 buf_n2 LMID LAUNCH VSS}} {{lp2 buf_p2 LMID LAUNCH VDD}}}
+    {{{ln1 delay_n1 OUT LMID VSS}} {{lp1 delay_p1 OUT LMID VDD}}}
+    {{{ln2 delay_n2 LMID LAUNCH VSS}} {{lp2 delay_p2 LMID LAUNCH VDD}}}
 } [dict create margin 100 ties {} strap {} exits {lp2 D} reach {IN left OUT right}]]
 set driver [build_half driver_half {
-    {{{rn1 buf_n1 RANGE ENB_B VSS}} {{rp1 buf_p1 RANGE ENB_B VDD}}}
-    {{{rn2 buf_n2 ENB_B EN_B VSS}} {{rp2 buf_p2 ENB_B EN_B VDD}}}
+    {{{rn1 delay_n1 RANGE ENB_B VSS}} {{rp1 delay_p1 RANGE ENB_B VDD}}}
+    {{{rn2 delay_n2 ENB_B EN_B VSS}} {{rp2 delay_p2 ENB_B EN_B VDD}}}
 } [dict create margin 400 ties {EN_A VDD 100 ENB_A VSS 200} strap {300} exits {rp1 G} \
     reach {EN_A left ENB_A left EN_B left ENB_B left EN_A 100 ENB_A 200}]]
 
