@@ -796,8 +796,7 @@ Core bench on the extracted core
 
 Slow-down from extraction
     The core bench at tt on the first drawing, extracted and schematic, run side by side on the
-    same loaded machine,
-    took 347 s and 323 s of wall clock, 7% more, while the extracted run simulated about 25%
-    more line time because its stages are slower. Capacitance alone is extracted, and the
+    same loaded machine, took 347 s and 323 s of wall clock, 7% more, while the extracted run
+    simulated about 25% more line time because its stages are slower. Capacitance alone is extracted, and the
     extra capacitors cost little per time point. The whole amplifier on the extracted core has
     not been timed yet.
