@@ -651,6 +651,17 @@ Sign-off run time
     Makefile now starts ten at once. The plan's estimate assumed 1,350 devices at 27 us a
     device and time point; the amplifier has about 1,800 at about 60 us.
 
+Linearity events on the core
+    Every linearity event but one ends before the fixed delay has launched the gain line, so
+    the linearity bench is now a command (scripts/linearity_run.tcl) that runs two decks. The
+    first (benches/linearity_core.sp) holds the vernier core with the selector's 18 branches as
+    its grant and ARM loads, about 1,160 devices against about 1,800, and runs the transition
+    events and the offset search of both ranges. The second (benches/linearity_full.sp) runs one
+    whole-amplifier event a range at 17.5 nominal steps for the tap intervals. That event lies
+    more than a step from every transition, so no transition is taken from a circuit with the
+    gain line running. One linearity run at tt took 19.7 CPU-minutes on the first-cut circuit,
+    on a machine with about ten other simulations running.
+
 Offset bench on the front of the core
     The offset bench at first simulated the whole core with the selector, about 8 minutes of
     CPU a sample. Only mutex 1 decides there, so the bench now carries the input buffers, the

@@ -13,11 +13,11 @@ the edges cross. A gain line of 30 ps stages, launched from START through a fixe
 the output edges, and a selector passes the tap that the arbiters point at.
 
 ```
-START -> input buffer -+-> start line: 16 x [delay buffer + unit load A on, B = RANGE]
+START -> input buffer -+-> start line: 16 x [line buffer + unit load A on, B = RANGE]
                        |        | tap k
                        |      mutex k -> WIN_START[k], WIN_STOP[k]
                        |        | tap k
-STOP  -> input buffer -|-> stop line : 16 x [delay buffer + unit loads A, B off]
+STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
                        +-> LAUNCH -> fixed delay -> gain line, taps 0..16, 30 ps each
                        +-> ARM                            |
                   17 held selects, transmission gates, OR tree -------------> OUT_STOP
