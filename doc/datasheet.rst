@@ -128,14 +128,19 @@ Blocks
    * - input_buffer
      - xschem
      - START and STOP input buffers, identical
-   * - delay_buffer
+   * - line_buffer
      - xschem
-     - Two-inverter buffer of both vernier lines, the launch buffer, the RANGE driver and the
-       fixed delay
+     - Two-inverter buffer of both vernier lines and their end dummies, with reset devices 1.4
+       times narrower than its event devices
+   * - delay_buffer, fixed_buffer
+     - xschem
+     - Balanced two-inverter buffer of the launch, the RANGE driver and the last two fixed-delay
+       stages, and its half-width copy for the first 18 fixed-delay stages
    * - unit_load
      - xschem
-     - One switched load: NMOS-type capacitor on the falling node, PMOS-type on the rising node,
-       each with a bottom-plate switch whose source is on its rail
+     - One switched load: an NMOS-type capacitor on the rising output and a smaller PMOS-type
+       capacitor on the falling inner node, both inverting late in the swing, each with a
+       bottom-plate switch whose source is on its rail
    * - mutex
      - xschem
      - One inverting tap on each line, a NOR latch on the falling requests and the dual form
