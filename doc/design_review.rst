@@ -22,7 +22,7 @@ First review
        mutexes 8 to 16 while ARM is high and OUT_STOP moves to tap 16 (480 ps for 210 ps).
      - serious
      - Selects are held once set and cleared only by ARM. The OR tree passes the earliest
-       selected tap. STOP is high for at least 0.5 ns.
+       selected tap. STOP is high for at least 0.5 ns (1.5 ns since finding 15).
      - transfer pulse train (0.5 ns STOP at code 7, STOP falling first) in the CI sign-off run,
        every corner; tests transfer-train-handover and transfer-train-reset
    * - 2
@@ -112,8 +112,11 @@ circuit existed.
      - A matched complementary splitter launches both rails. Reversals are also counted on the
        measured OUT_STOP - OUT_START, and dnl_steps includes each output step's deviation from
        the mean output step.
-     - gain_stage bench (first tap intervals, design notes); tests reversals-interval,
-       linearity-dnl-taps and linearity-dnl-taps-first
+     - gain_stage bench (first tap intervals, design notes); test reversals-interval; level
+       errors of the transfer bench, whose references take the first step from the mean
+       unselected tap interval (test transfer-level-selection). The tests linearity-dnl-taps and
+       linearity-dnl-taps-first fail since finding 34 took the step from tap 0 out of dnl_steps,
+       and stay in as listed misses
    * - 12
      - The mutex NANDs load the lines, so the leading line is slowed at every stage where it
        leads. Transitions taken from the 0 and full-range events average this away and a 1.93
@@ -128,10 +131,11 @@ circuit existed.
      - STOP rising 490 ps before START and falling 10 ps after it leaves select 0 a window of a
        few tens of ps. If select 0 is missed, the hand-overs move OUT_STOP up to 480 ps late.
      - serious
-     - STOP must stay high for 0.5 ns after the later of the two rising edges (port rule). The
-       limiting case, an early STOP falling 0.5 ns after START rises, is in the pulse train.
-     - transfer pulse train (early STOP falling 0.5 ns after START rises), every corner; test
-       transfer-train-code
+     - STOP must stay high for 0.5 ns after the later of the two rising edges (port rule, 1.5 ns
+       since finding 15). The limiting case, an early STOP falling at the hold limit after START
+       rises, is in the pulse train.
+     - transfer pulse train (early STOP falling at the hold limit after START rises), every
+       corner; test transfer-train-code
 
 Review of the first cut
 -----------------------
