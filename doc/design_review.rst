@@ -114,7 +114,7 @@ circuit existed.
        the mean output step.
      - gain_stage bench (first tap intervals, design notes); test reversals-interval; level
        errors of the transfer bench, whose references take the first step from the mean
-       unselected tap interval (test transfer-level-selection). The tests linearity-dnl-taps and
+       unselected tap interval (test transfer-level-first-step). The tests linearity-dnl-taps and
        linearity-dnl-taps-first fail since finding 34 took the step from tap 0 out of dnl_steps,
        and stay in as listed misses
    * - 12

@@ -498,6 +498,34 @@ test transfer-level-branch {a branch 1 ps slow that also delays its own tap read
     format %.4f [dict get [transfer_figures $records] level_error_ps]
 } -result 1.0000
 
+# A splitter that launches one rail late makes the first gain-line step long and every later
+# tap late by the same amount; the reference's first step is the mean of the unselected ones
+test transfer-level-first-step {taps 1 to 16 all 20 ps late read a 20 ps level error} -body {
+    set records [edit [load_case transfer_gain8.txt] ev {
+        if {[dict get $record tap1] > 0} {
+            set interval [expr {[dict get $record out_stop] - [dict get $record out_start]}]
+            set code [staircase::nearest_code $interval [staircase::tap_intervals $record first]]
+            for {set k 1} {$k <= 16} {incr k} {
+                dict set record tap$k [expr {[dict get $record tap$k] + 20e-12}]
+            }
+            if {$code > 0} {
+                dict set record out_stop [expr {[dict get $record out_stop] + 20e-12}]
+            }
+        }
+    }]
+    set records [edit $records train {
+        if {[dict get $record tap1] > 0} {
+            for {set k 1} {$k <= 16} {incr k} {
+                dict set record tap$k [expr {[dict get $record tap$k] + 20e-12}]
+            }
+            if {[dict get $record out_stop] - [dict get $record tap0] > 15e-12} {
+                dict set record out_stop [expr {[dict get $record out_stop] + 20e-12}]
+            }
+        }
+    }]
+    format %.1f [dict get [transfer_figures $records] level_error_ps]
+} -result 20.0
+
 test transfer-level-orders {the worst level error is found in either order} -body {
     set found {}
     foreach pair {{3.5 0.6e-12 9.5 -1.4e-12} {3.5 -1.4e-12 9.5 0.6e-12}} {
