@@ -166,9 +166,17 @@ while range_now lt 2
     let tstep = tend / 50
     tran $&tstep $&tend
     if event = 16
-      * the first stop is the earlier of the two edges, so the run goes on to the later one
-      let crossed = (v(xcore.start16)[length(time) - 1] gt vhalf) + (v(xcore.stop16)[length(time) - 1] gt vhalf)
-      if crossed lt 2
+      * The first stop is the earlier of the two edges. Its condition still holds, so it is
+      * deleted before the run goes on to the later edge.
+      let start_high = v(xcore.start16)[length(time) - 1] gt vhalf
+      let stop_high = v(xcore.stop16)[length(time) - 1] gt vhalf
+      delete all
+      if start_high + stop_high = 1
+        if start_high = 0
+          stop when v(xcore.start16) > $&grant_level
+        else
+          stop when v(xcore.stop16) > $&grant_level
+        end
         resume
       end
     end
