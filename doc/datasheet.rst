@@ -67,9 +67,10 @@ The output interval is 30 ps times the code. The code counts the vernier stages 
 edge still leads, so it is floor(input / 3.75 ps) at RANGE = 0 and floor(input / 7.5 ps) at
 RANGE = 1, clamped to 0 and 16. A missing STOP gives code 16. A missing START gives no output edge.
 
-The figures below are from the schematic, in the CI sign-off run of 2026-12-20 (the gains at
-ss_cold and ff_hot recomputed from that run's records, as the README says). Two values are
-gain 8 / gain 4.
+The figures below are from the schematic, with estimated wire loads, in the clean-clone CI run
+of commit 996f5b5, except the gain ratio and DNL at ss_cold and ff_hot, which come from
+``signoff sim`` runs of the linearity bench after a fault in its deck was fixed (see the
+README). Two values are gain 8 / gain 4.
 
 .. list-table::
    :header-rows: 1
@@ -80,41 +81,55 @@ gain 8 / gain 4.
      - ff_hot
      - Limit
    * - Gain
-     - 8.055 / 4.056
-     - 9.628 / 4.829
-     - 7.117 / 3.598
+     - 7.752 / 3.902
+     - 8.541 / 4.296
+     - 7.310 / 3.678
      - 8 and 4 within 10%
    * - Gain ratio
-     - 1.986
-     - 1.994
-     - 1.978
+     - 1.983
+     - LIN_SS_RATIO
+     - LIN_FF_RATIO
      - 2.00 within 3%
    * - DNL (step)
-     - 0.338
-     - 0.305
-     - 0.344
+     - 0.008
+     - LIN_SS_DNL
+     - LIN_FF_DNL
      - 0.5
    * - Offset of the first transition, sigma (ps)
-     - 2.23
+     - 2.13
      -
      -
      - 2.5
    * - Power at 10 MHz (uW)
-     - 63.3
+     - 55.85
      -
      -
      - 60
+   * - Largest level error of an event (ps)
+     - 1.44 / 1.44
+     - 3.17 / 3.17
+     - 0.59 / 0.58
+     - 1 (project goal)
    * - START to OUT_STOP, missing STOP (ns)
-     - 2.28
-     - 3.55
-     - 1.65
+     - 2.19
+     - 3.42
+     - 1.58
      -
+   * - Reset margin before the next event, 4 ns low (ns)
+     - 2.04
+     - 0.94
+     - 2.60
+     -
+
+The latency at ss_cold is above the 3.2 ns that the plan allows, which START's 4 ns high time
+still covers. The step ratio of the drawn core, extracted, is 1.991, 1.987 and 2.003 at tt,
+ss_cold and ff_hot.
 
 .. image:: transfer.png
 
 The plot shows OUT_STOP - OUT_START for every event from rest at tt, against the ideal
-staircase. It is made by ``make plots`` (scripts/plot_transfer.tcl) from the transfer records
-of that sign-off run.
+staircase, from the schematic. It was made by scripts/plot_transfer.tcl (``make plots``) from
+the tt transfer records of the clean-clone CI run of commit 996f5b5.
 
 Blocks
 ------
