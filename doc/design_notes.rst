@@ -664,8 +664,9 @@ Sign-off run time
     drawn core. A transfer run took 41 to 57 minutes (ss_cold the longest, about 32,000 time
     points), a linearity run 22 minutes at tt, the power run 19 minutes and an offset sample 24
     to 50 s. Ending the transfer events at their last edge saved only about 5% of their points,
-    because OUT_STOP is nearly the last edge anyway. The runs at ss_cold set the length, so the
-    60-minute budget is met only just and not with the extracted core in the whole amplifier.
+    because OUT_STOP is nearly the last edge anyway. The transfer runs at ss_cold set the length,
+    and the run missed the 60-minute budget by about 3 minutes, before the extracted core is in
+    the whole amplifier.
 
 Linearity events on the core
     Every linearity event but one ends before the fixed delay has launched the gain line, so
