@@ -87,13 +87,13 @@ README). Two values are gain 8 / gain 4.
      - 8 and 4 within 10%
    * - Gain ratio
      - 1.983
-     - LIN_SS_RATIO
-     - LIN_FF_RATIO
+     - 1.988
+     - 1.982
      - 2.00 within 3%
    * - DNL (step)
      - 0.008
-     - LIN_SS_DNL
-     - LIN_FF_DNL
+     - 0.013
+     - 0.018
      - 0.5
    * - Offset of the first transition, sigma (ps)
      - 2.13

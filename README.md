@@ -41,8 +41,8 @@ in the same CI run. Two values are gain 8 / gain 4.
 | Code error at typical (function_tt) | at most 1 | 1 / 1 | | | met |
 | Gain at range 0 (gain8) | 7.2 to 8.8 | 7.752 | 8.541 | 7.310 | met |
 | Gain at range 1 (gain4) | 3.6 to 4.4 | 3.902 | 4.296 | 3.678 | met |
-| Gain ratio | 1.94 to 2.06 | 1.983 | LIN_SS_RATIO | LIN_FF_RATIO | met |
-| DNL (step) | at most 0.5 | 0.008 | LIN_SS_DNL | LIN_FF_DNL | met |
+| Gain ratio | 1.94 to 2.06 | 1.983 | 1.988 | 1.982 | met |
+| DNL (step) | at most 0.5 | 0.008 | 0.013 | 0.018 | met |
 | Offset sigma, 30 samples (ps) | at most 2.5 | 2.134 | | | met |
 | Power at 10 MHz (uW) | at most 60 | 55.85 | | | met |
 | Model against transistors | at most 0.5 step | | | | not built, pending |
@@ -119,7 +119,7 @@ Run times in that CI run, wall clock, one thread each and eight runs at a time o
 | Bench | Runs | Time of one run |
 |---|---|---|
 | transfer | 6 (3 corners, 2 gains) | 41 to 57 min (ss_cold the longest) |
-| linearity | 3 | 22 min at tt (the other two stopped early on the fault above) |
+| linearity | 3 | 22 min at tt (the other two stopped early on the fault above; 24 and 25 min in the later runs of the fixed deck, alongside CI) |
 | power | 1 | 19 min |
 | offset | 30 samples | 24 to 50 s |
 | core (vernier_core.toml, with DRC, LVS, extraction and the fault) | 3 | 125 s for the whole configuration |
