@@ -50,7 +50,8 @@ in the same CI run. Two values are gain 8 / gain 4.
 | Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.752 / 3.902 | 8.541 / 4.296 | 7.310 / 3.678 | missed at ss_cold and ff_hot |
 | Level error (goal, ps) | at most 1 | 1.44 / 1.44 | 3.17 / 3.17 | 0.59 / 0.58 | missed, pending |
 
-The gain tracks within 8.5% over the locked and crossed corners (design notes, gain tracking).
+The gain is within 8.6% of nominal at the three locked corners in that run (7.310 at ff_hot),
+and within 8.5% at every crossed corner on the block benches (design notes, gain tracking).
 The step of the late-inverting unit load follows the gain stage far better than the first cut's
 early-inverting one, but no switched MOS unit tracks within 5%, so the stretch rows stay missed
 at ss_cold and ff_hot. The level error grows with the code and is largest at ss_cold. The tap
