@@ -68,9 +68,7 @@ edge still leads, so it is floor(input / 3.75 ps) at RANGE = 0 and floor(input /
 RANGE = 1, clamped to 0 and 16. A missing STOP gives code 16. A missing START gives no output edge.
 
 The figures below are from the schematic, with estimated wire loads, in the clean-clone CI run
-of commit 996f5b5, except the gain ratio and DNL at ss_cold and ff_hot, which come from
-``signoff sim`` runs of the linearity bench after a fault in its deck was fixed (see the
-README). Two values are gain 8 / gain 4.
+of commit c710a69. Two values are gain 8 / gain 4.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +127,7 @@ ss_cold and ff_hot.
 
 The plot shows OUT_STOP - OUT_START for every event from rest at tt, against the ideal
 staircase, from the schematic. It was made by scripts/plot_transfer.tcl (``make plots``) from
-the tt transfer records of the clean-clone CI run of commit 996f5b5.
+the tt transfer records of the clean-clone CI run of commit c710a69.
 
 Blocks
 ------

@@ -27,12 +27,8 @@ STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
 ## Results
 
 The figures below are from the schematic, with estimated wire loads, in the clean-clone CI run
-of commit 996f5b5 (`bash .ci/run` with an empty HOME, 3768 s in all). That run had two faults,
-both fixed since: the last linearity event of the core deck stopped before its later edge at
-ss_cold and ff_hot, so those two linearity runs gave no figure, and the level-error goal named a
-figure that goals cannot see. The linearity figures at ss_cold and ff_hot come from
-`signoff sim` runs of the fixed deck. The drawn core's step ratio is from the extracted layout,
-in the same CI run. Two values are gain 8 / gain 4.
+of commit c710a69 (`bash .ci/run` with an empty HOME, exit 0 after 3586 s). The drawn core's
+step ratio is from its extracted layout, in the same run. Two values are gain 8 / gain 4.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -57,10 +53,10 @@ early-inverting one, but no switched MOS unit tracks within 5%, so the stretch r
 at ss_cold and ff_hot. The level error grows with the code and is largest at ss_cold. The tap
 stage that selection moves by under 3 ps and the amplifier's decoupling are not built yet.
 
-Only a last line of SIGNOFF PASS is signed off. The last line of the time amplifier's sign-off
-is SIGNOFF OPEN while the model row and the level-error goal stand in signoff/pending. The
-vernier core's own sign-off (DRC, LVS, extraction, the step ratio on the extracted core and the
-planted layout fault) ended SIGNOFF PASS in that run.
+Only a last line of SIGNOFF PASS is signed off. In that run the time amplifier's sign-off ended
+SIGNOFF OPEN, with the model row and the level-error goal failing under their rows in
+signoff/pending, so it is not signed off. The vernier core's own sign-off (DRC, LVS, extraction,
+the step ratio on the extracted core and the planted layout fault) ended SIGNOFF PASS.
 
 ## Status
 
@@ -119,17 +115,18 @@ Run times in that CI run, wall clock, one thread each and eight runs at a time o
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| transfer | 6 (3 corners, 2 gains) | 41 to 57 min (ss_cold the longest) |
-| linearity | 3 | 22 min at tt (the other two stopped early on the fault above; 24 and 25 min in the later runs of the fixed deck, alongside CI) |
-| power | 1 | 19 min |
-| offset | 30 samples | 24 to 50 s |
-| core (vernier_core.toml, with DRC, LVS, extraction and the fault) | 3 | 125 s for the whole configuration |
+| transfer | 6 (3 corners, 2 gains) | 41 to 53 min (ss_cold the longest) |
+| linearity | 3 | 18 to 24 min |
+| power | 1 | 15 min |
+| offset | 30 samples | 23 to 54 s |
+| core (vernier_core.toml, with DRC, LVS, extraction and the fault) | 3 | 133 s for the whole configuration |
 | tests | 1 | under 10 s |
 
-The time amplifier's sign-off took 3623 s and the core's 125 s, against the 60 minutes aimed
-at. The transfer runs at ss_cold set the length. In that run the power run started only after
+The time amplifier's sign-off took 3431 s and the core's 133 s, 3586 s in all against the 60
+minutes aimed at. The transfer runs at ss_cold set the length. The power run started only after
 the linearity runs and the offset samples, whatever the order of the benches in the
-configuration.
+configuration. An earlier clean-clone run (commit 996f5b5, 3768 s) found two faults that are
+fixed in this one (design notes).
 
 ## Files
 
