@@ -666,8 +666,9 @@ Sign-off run time
     to 50 s. Ending the transfer events at their last edge saved only about 5% of their points,
     because OUT_STOP is nearly the last edge anyway. The transfer runs at ss_cold set the length,
     and the run missed the 60-minute budget by about 3 minutes, before the extracted core is in
-    the whole amplifier. The next clean-clone run (commit c710a69), with the two faults below
-    fixed, took 3586 s: 3431 s for the time amplifier and 133 s for the core.
+    the whole amplifier. The next clean-clone run (commit c710a69), with the two faults noted
+    under design failures fixed, took 3586 s: 3431 s for the time amplifier and 133 s for the
+    core.
 
 Linearity events on the core
     Every linearity event but one ends before the fixed delay has launched the gain line, so
