@@ -233,19 +233,30 @@ test transfer-script-good {the post script prints its figures} -body {
     regexp -all -line {^(reversals|bad_events|code_error|gain) = } $output
 } -result 4
 
+# Two code-centre events of the gain-8 case, at first and second steps of input, with a
+# shift added to one field of each
+proc shift_two_centres {first first_field first_shift second second_field second_shift} {
+    set records {}
+    foreach item [load_case transfer_gain8.txt] {
+        lassign $item kind record
+        if {$kind eq "ev" && [dict get $record kind] == 1} {
+            set steps [expr {[dict get $record input] / 3.75e-12}]
+            foreach {at field shift} [list $first $first_field $first_shift $second $second_field $second_shift] {
+                if {abs($steps - $at) < 1e-6} {
+                    dict set record $field [expr {[dict get $record $field] + $shift}]
+                }
+            }
+        }
+        lappend records [list $kind $record]
+    }
+    return $records
+}
+
 test transfer-spread-orders {the largest spread over transitions is found in either order} -body {
     set spreads {}
     foreach pair {{2.5 0.05e-12 10.5 0.2e-12} {2.5 0.2e-12 10.5 0.05e-12}} {
-        lassign $pair ::first ::first_shift ::second ::second_shift
-        set records [edit [load_case transfer_gain8.txt] ev {
-            set steps [expr {[dict get $record input] / 3.75e-12}]
-            if {[dict get $record kind] == 1 && abs($steps - $::first) < 1e-6} {
-                dict set record stop3 [expr {[dict get $record stop3] + $::first_shift}]
-            }
-            if {[dict get $record kind] == 1 && abs($steps - $::second) < 1e-6} {
-                dict set record stop11 [expr {[dict get $record stop11] + $::second_shift}]
-            }
-        }]
+        lassign $pair first first_shift second second_shift
+        set records [shift_two_centres $first stop3 $first_shift $second stop11 $second_shift]
         lappend spreads [format %.4f [dict get [transfer_figures $records] transition_spread_ps]]
     }
     set spreads
@@ -529,16 +540,8 @@ test transfer-level-first-step {taps 1 to 16 all 20 ps late read a 20 ps level e
 test transfer-level-orders {the worst level error is found in either order} -body {
     set found {}
     foreach pair {{3.5 0.6e-12 9.5 -1.4e-12} {3.5 -1.4e-12 9.5 0.6e-12}} {
-        lassign $pair ::first ::first_shift ::second ::second_shift
-        set records [edit [load_case transfer_gain8.txt] ev {
-            set steps [expr {[dict get $record input] / 3.75e-12}]
-            if {[dict get $record kind] == 1 && abs($steps - $::first) < 1e-6} {
-                dict set record out_stop [expr {[dict get $record out_stop] + $::first_shift}]
-            }
-            if {[dict get $record kind] == 1 && abs($steps - $::second) < 1e-6} {
-                dict set record out_stop [expr {[dict get $record out_stop] + $::second_shift}]
-            }
-        }]
+        lassign $pair first first_shift second second_shift
+        set records [shift_two_centres $first out_stop $first_shift $second out_stop $second_shift]
         lappend found [format %.4f [dict get [transfer_figures $records] level_error_ps]]
     }
     set found

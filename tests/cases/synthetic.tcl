@@ -37,16 +37,21 @@ proc event {channel kind gain range input stop_on} {
         1 $out_start $out_stop 1 1 $code [expr {16 - $code}] 3.2e-9]
 }
 
-proc flips {channel gain range} {
-    set step [expr {30e-12 / $gain}]
-    set low [expr {0.5 * $step}]
-    set high [expr {1.5 * $step}]
+# Inputs of the offset search as the decks run it: both ends, then halving to 0.02 ps around
+# a flip at one step plus the offset
+proc search_inputs {low high step offset} {
     set inputs [list $low $high]
     while {$high - $low >= 0.0201e-12} {
         set middle [expr {($low + $high) / 2}]
         lappend inputs $middle
-        if {$middle - $step > 0.3e-12} { set high $middle } else { set low $middle }
+        if {$middle - $step > $offset} { set high $middle } else { set low $middle }
     }
+    return $inputs
+}
+
+proc flips {channel gain range} {
+    set step [expr {30e-12 / $gain}]
+    set inputs [search_inputs [expr {0.5 * $step}] [expr {1.5 * $step}] $step 0.3e-12]
     foreach input $inputs {
         lassign [model $gain $input 1] t0 starts stops
         set winner [expr {$input - $step > 0.3e-12 ? 1 : 0}]
@@ -81,14 +86,7 @@ foreach gain {8 4} {
     event $channel 4 $gain $range -20e-12 1
     event $channel 5 $gain $range [expr {32 * $step}] 1
     # offset search
-    set low [expr {0.75 * $step}]
-    set high [expr {1.25 * $step}]
-    set inputs [list $low $high]
-    while {$high - $low >= 0.0201e-12} {
-        set middle [expr {($low + $high) / 2}]
-        lappend inputs $middle
-        if {$middle - $step > $delta} { set high $middle } else { set low $middle }
-    }
+    set inputs [search_inputs [expr {0.75 * $step}] [expr {1.25 * $step}] $step $delta]
     foreach input $inputs {
         lassign [model $gain $input 1] t0 starts stops
         set winner [expr {$input - $step > $delta ? 1 : 0}]
