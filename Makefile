@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test check signoff transfer tolerance crossings plots pending clean layout core_netlist layout_check layout_png core_caps
+.PHONY: all netlists test check signoff transfer tolerance crossings mismatch plots pending clean layout core_netlist layout_check layout_png core_caps
 
 all: netlists
 
@@ -107,6 +107,11 @@ crossings: netlists
 	    tail -n 1 build/crossings.$$bench.log; \
 	done; \
 	tclsh scripts/crossings_table.tcl build/signoff/crossings.sim || status=1; exit $$status
+
+# The linearity events over ten fixed mismatch seeds at tt, outside CI.
+# Every sample is printed, failures too.
+mismatch: netlists
+	signoff sim benches/mismatch.toml linearity -j 8 --out build/signoff/mismatch
 
 # The transfer plot of the datasheet, from a finished sign-off run
 plots:

@@ -120,8 +120,12 @@ of commit c710a69. Two values are gain 8 / gain 4.
      -
 
 The latency at ss_cold is above the 3.2 ns that the plan allows, which START's 4 ns high time
-still covers. The step ratio of the drawn core, extracted, is 1.991, 1.987 and 2.003 at tt,
+still covers. The step ratio of the drawn core, extracted, is 1.975, 1.977 and 1.983 at tt,
 ss_cold and ff_hot.
+
+The amplifier is not yet signed off with its core extracted. In a first trial with the drawn
+core in every bench, the power was 68.99 uW at tt, over the 60 uW limit, and the linearity
+bench's transition estimates disagreed by up to 0.204 ps against its 0.1 ps rule (design notes).
 
 .. image:: transfer.png
 

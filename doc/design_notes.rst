@@ -508,6 +508,19 @@ Goal on a figure that goals cannot see
     transfer.level_error_ps failed as unmeasured in the same CI run. The level error now has a
     row that gates nothing (stretch), and the goal bounds spec.level_error.
 
+Ideal ground in the linearity core deck
+    The linearity bench's core deck ties the core's VSS straight to ground, left over from the
+    first cut, while every other whole-circuit bench feeds VSS through 2 ohm. With VSS through
+    2 ohm (``signoff sim`` of the linearity bench at the three corners, schematic) the transition
+    estimates of neighbouring events disagreed by 0.093, 0.103 and 0.089 ps at tt, ss_cold and
+    ff_hot, against 0.059, 0.075 and 0.058 ps with the ideal ground, so the bench failed its
+    0.1 ps rule at ss_cold. The gain ratio read 1.986, 1.988 and 1.986 and the DNL 0.008, 0.014
+    and 0.018 step, close to the figures with the ideal ground. The input sources are referred
+    to the bench's ground, so the bounce of the core's VSS moves the input buffers' thresholds
+    by an amount that depends on the input interval. The deck keeps the ideal ground until the
+    inputs are referred to the core's own ground or the bounce is decoupled, and this stands in
+    signoff/pending (linearity_ground).
+
 Kit variable from the shell
     The machine exports PDK for another kit, and ``make netlists`` picked it up. The Makefile now
     fixes the kit.
@@ -696,12 +709,16 @@ draws all wiring. The start line is the upper half and the stop line is the same
 flipped about the VSS rail that they share, so every timing device keeps its source and drain on
 the same side in both lines. A half has one NMOS row along the VSS rail and one PMOS row under
 its own VDD rail. Seven metal3 tracks run over the NMOS row and carry the controls, the latch
-nodes and the NMOS plates. Three tracks lie in the channel between the rows: the buffer's output
-near the NMOS row, its inner node near the PMOS row, and the PMOS plates between them. The grant
-shares the inner node's track where they do not overlap. The output has most of its contacts
-in the NMOS row, because the NMOS capacitor sits on it. NMOS terminals reach the tracks on metal2 and PMOS terminals on metal4. The two halves of
-each mutex are joined by two metal2 jumpers after the devices, and the grants leave on metal5
-at the outer edges, WIN_START at the top and WIN_STOP at the bottom.
+nodes and the NMOS plates. Three tracks lie in the channel between the rows: the line near the
+NMOS row, the buffer's inner node near the PMOS row, and the PMOS plates between them. NMOS
+terminals reach the tracks on metal2 and PMOS terminals on metal4.
+
+Each stage starts with its mutex, under the stage's input, then the line buffer and the two unit
+loads. The mutex taps the stage's output through a track of its own (the NMOS plate track, which
+is free there) and a metal2 jumper after the buffer's first inverter. The mutex's nodes share
+the tracks of the inner node and the plates ahead of the buffer. The two halves of each mutex
+are joined by two metal2 jumpers before the devices, and the grants leave on metal5 at the
+outer edges, WIN_START at the top and WIN_STOP at the bottom.
 
 .. image:: vernier_core.png
 
@@ -713,13 +730,12 @@ four tracks are tied in the same column, so the stop loads see the same wiring a
 loads. The launch buffer's output leaves at the top and its dummy has the same stub at the
 bottom. There is no decoupling yet.
 
-The core is 410.6 um by 25.7 um, with a stage pitch of 23.53 um, set by the 1 um and 0.56 um
-channels of the unit-load capacitors. Device sizes are named values at the top of the script,
-with separate keys for line_buffer and delay_buffer. The generator draws the 0.285 um wide
-capacitor as 0.29 um, because it grows the gate by half the width each way, so the script trims
-its gate and diffusion by one grid step. At 0.15 um width the generator puts the gate bar of the
-PMOS capacitor 0.12 um from its contact pads (metal1 needs 0.18 um), so that device is drawn
-with its poly contact 0.29 um away instead of 0.22 um.
+The core is 434.6 um by 25.7 um, with a stage pitch of 25.03 um. Device sizes are named values
+at the top of the script, with separate keys for line_buffer and delay_buffer. The generator grows a gate by half its size each way, so
+the script trims a gate whose width or length is an odd number of grid steps (the 0.285 um
+capacitor). At 0.15 um width the generator puts the gate bar of the PMOS capacitor 0.12 um from
+its contact pads (metal1 needs 0.18 um), so that device is drawn with its poly contact 0.29 um
+away instead of 0.22 um.
 
 Checks
     ``make layout_check`` runs the kit's KLayout DRC and the LVS match on one stage alone
@@ -732,7 +748,7 @@ Checks
 
 Start and stop twins
     ``make core_caps`` extracts the core (capacitance only) and sums every capacitance on each
-    line node. Stages 2 to 16 read the same to 0.001 fF.
+    line node. Stages 1 to 15 read the same to 0.001 fF.
 
     .. list-table::
        :header-rows: 1
@@ -746,52 +762,49 @@ Start and stop twins
          - 9.343
          - 0.000
        * - Input buffer output (stage 0)
-         - 10.199
-         - 10.201
+         - 11.726
+         - 11.728
          - -0.001
-       * - Stage 1 inner node
-         - 6.147
-         - 6.147
+       * - Stages 1 to 16, inner node
+         - 6.444
+         - 6.443
          - 0.001
-       * - Stage 1 output
-         - 9.455
-         - 9.454
+       * - Stages 1 to 15, output
+         - 10.793
+         - 10.792
          - 0.001
-       * - Stages 2 to 16, inner node
-         - 6.138
-         - 6.137
-         - 0.001
-       * - Stages 2 to 16, output
-         - 9.464
-         - 9.463
+       * - Stage 16 output
+         - 9.257
+         - 9.256
          - 0.001
        * - End dummy inner node
-         - 6.140
-         - 6.138
+         - 6.132
+         - 6.129
          - 0.003
        * - End dummy output
-         - 5.465
-         - 5.452
+         - 5.382
+         - 5.369
          - 0.013
 
     The end dummy output is the one line node beside the RANGE driver, which has no twin on
     the stop side, and it differs most. Every pair is within the 0.05 fF that the gain ratio
-    allows.
+    allows. Stage 16's output is 1.5 fF lighter than the others, because the end dummy has no
+    mutex under its input. Both lines carry the same difference.
 
 Wiring against the estimates
-    The extracted wiring is well above the schematic's estimates: 9.46 fF on a stage output
-    against 2.5 fF, and 6.14 fF on a stage's inner node against 0.5 fF. The first drawing, with
-    the earlier unit load, had 9.71 and 5.14 fF, and an arrangement with all eleven tracks in the
-    channel had 16.9 and 9.1 fF. With the capacitor gates swapped, the first inverter's drains
-    and the second inverter's gate need long metal2 stubs across the channel. Of fifteen channel
-    orders tried, the chosen one has the lowest sum of the two nodes (15.60 fF, against 16.54 fF
-    for the earlier order). Both lines carry the same extra load. A denser second cut would join
-    each inverter's drains across a short gap instead of through the channel.
+    The extracted wiring is well above the schematic's estimates: 10.9 fF on a stage output
+    against 2.5 fF, and 6.5 fF on a stage's inner node against 0.5 fF. With the capacitor gates
+    swapped, the first inverter's drains and the second inverter's gate need long metal2 stubs
+    across the channel. Of fifteen channel orders tried on the first drawing, the chosen one had
+    the lowest sum of the two nodes (15.60 fF, against 16.54 fF for the earlier order). A denser
+    layout would join each inverter's drains across a short gap instead of through the channel.
+    The schematic keeps its first estimates, so the time amplifier's sign-off figures, which
+    are from the schematic, are optimistic on every figure that the line load moves.
 
 Core bench on the extracted core
     The core bench (benches/core.sp) runs one event a range through all 16 stages, with both
-    edges starting together, on the core with the selector's branches as its grant loads. In
-    the sign-off run of signoff/vernier_core.toml on the extracted core of the final layout it read:
+    edges starting together, on the core with the selector's branches as its grant loads. On
+    the present drawing (``signoff sim signoff/vernier_core.toml core``) it read:
 
     .. list-table::
        :header-rows: 1
@@ -801,32 +814,185 @@ Core bench on the extracted core
          - ss_cold
          - ff_hot
        * - Stop-line stage delay (ps)
-         - 68.34
-         - 110.63
-         - 47.83
+         - 70.85
+         - 114.73
+         - 49.52
        * - Unit-load step, set A (ps)
-         - 3.608
-         - 4.950
-         - 2.812
+         - 3.650
+         - 5.018
+         - 2.841
        * - Unit-load step, sets A and B (ps)
-         - 7.184
-         - 9.837
+         - 7.208
+         - 9.920
          - 5.633
        * - Step ratio (row 1.94 to 2.06)
-         - 1.991
-         - 1.987
-         - 2.003
+         - 1.975
+         - 1.977
+         - 1.983
 
     On the schematic with its wire estimates the stage bench reads 51.9 ps and 3.824 ps at tt.
-    The wiring slows the stage by about a third, outside the 50 to 60 ps budget, and shrinks the
-    set A step by 6%, which would move the gain at range 0 from 7.84 to about 8.3 at tt. The
-    first drawing, with the earlier unit load, read 73.26 ps, 3.346 ps and a ratio of 1.978 at
-    tt. The line buffer and the unit loads must be sized again against the drawn wiring before
-    the whole amplifier simulates the extracted core.
+    The wiring slows the stage by more than a third, outside the 50 to 60 ps budget. The first
+    drawing read 68.34 ps, 3.608 ps and a ratio of 1.991 at tt.
+
+Arbiter nodes beside the line
+    In the first drawing each mutex sat after its stage's loads, so the stage output ran past
+    the latch on its way to the next stage. The extracted output of a stage coupled 0.22 fF to
+    its own latch node, 0.35 fF to the filter output and 0.41 fF to the latch supply node, with
+    0.79 fF to the tap output. The latch and filter nodes swing only on the side that wins, so a
+    line was slowed at every stage where its edge won. The whole amplifier on that drawing
+    (trial below) gave code widths at tt of 3.99 to 4.22 ps in the linearity events, growing
+    along the line, where START wins every mutex before the transition, against a step of
+    3.787 ps in the core bench, where STOP wins every mutex. The transition estimates of
+    neighbouring events disagreed by up to 0.224 ps against the bench's 0.1 ps rule. Two runs of
+    the linearity core deck at tt told the causes apart: with every line-to-mutex capacitor moved
+    to ground the spread fell to 0.056 ps, while with VSS tied straight to ground it stayed at
+    0.221 ps. The mutex now comes first in its stage, under the stage's input, which has settled
+    before the mutex decides, and the tap reaches the output on its own track. The output's
+    coupling to its own latch and filter nodes fell to 0.06 and 0.002 fF, for 1.4 fF more on the
+    output. In the same deck the spread at tt fell to 0.087 ps.
+
+Whole amplifier on the extracted core, first trial
+    We ran the time amplifier's sign-off with the core taken from its layout in every bench
+    (the layout key in both configurations, the decks without their own copy of the core). The
+    offset bench instantiated the whole drawn core with the branches of the first three grants.
+    For the trial the NMOS capacitor was 0.3 by 0.94 um, sized on the code widths of the
+    linearity events, which stayed about 5% wider than the core bench's step (4.04 against
+    3.830 ps at tt) even with the line-to-mutex capacitors grounded. We have not found the cause.
+    The fixed delay had 23 half-width buffers and two full ones, five more than now, because
+    stage 15 of the start line comes about 0.48 ns later at ss_cold and range 1 than on the
+    schematic. A 0.28 um NMOS capacitor and a 0.55 um long PMOS capacitor each gave one metal1
+    spacing error (M1.b) at every one of the 136 capacitors, so the trial sizes were set by
+    length. The runs that finished, on the present drawing:
+
+    - Linearity at tt: gain 7.781 and 3.960, gain ratio 1.965, DNL 0.017 step, but transition
+      estimates 0.121 ps apart at transition 15 of range 0, so the bench failed its 0.1 ps rule.
+    - Linearity at ss_cold, range 0: code widths 5.15 to 5.29 ps and estimates up to 0.204 ps
+      apart.
+    - Power at tt: 68.99 uW (6.84 pJ an event) against the 60 uW row and 55.85 uW on the
+      schematic.
+
+    The linearity runs of the trial fed the core's VSS through 2 ohm, which on the schematic
+    alone spreads the estimates by 0.093 ps at tt and 0.103 ps at ss_cold (design failures,
+    ideal ground in the linearity core deck). The transfer and offset runs were stopped before
+    they ended. The trial's circuit changes
+    were taken back, and the time amplifier's sign-off still simulates the core from its
+    schematic, with the pending row vernier_core_layout. Two things are left to draw: the
+    arbiter further from every line node, and less wiring on the line nodes, which carry most of
+    the 1.25 pJ that extraction added.
+
+    Three more runs of the linearity core deck at ss_cold (range 0, trial sizes) moved some of
+    the line-to-mutex capacitors to ground. With those to the next stage's mutex grounded the
+    largest spread was 0.190 ps, with those to the stage's own tap output 0.193 ps, and with all
+    of those to the stage's own mutex 0.158 ps, against 0.204 ps with none. At ss_cold the
+    arbiter's coupling is therefore not the main cause. These runs fed VSS through 2 ohm, which
+    alone gives 0.103 ps on the schematic, and the code widths (5.13 to 5.30 ps) varied along
+    the line alike in all four runs. On the schematic, the spreads in the CI run
+    of commit c710a69 were 0.059, 0.075 and 0.058 ps at tt, ss_cold and ff_hot.
+
+Stage delay and line strength
+    Stronger line buffers would bring the stage back inside its budget, but each step of
+    strength needs bigger unit loads to keep the step, and both add energy. On the stage bench
+    with the first drawing's wiring lumped (9.46 fF on the output, 6.14 fF on the inner node),
+    at tt:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Line buffer, unit load (times the present sizes)
+         - Stage delay (ps)
+         - Step, set A (ps)
+         - Energy of four stages and the input buffers (pJ)
+       * - 1.0, 1.0
+         - 72.3
+         - 3.859
+         - 1.004
+       * - 1.2, 1.2
+         - 67.0
+         - 3.843
+         - 1.075
+       * - 1.3, 1.35
+         - 65.1
+         - 3.986
+         - 1.112
+       * - 1.4, 1.5
+         - 63.4
+         - 4.100
+         - 1.148
+       * - 1.5, 1.5
+         - 61.7
+         - 3.818
+         - 1.180
+
+    A 60 ps stage on the extracted core takes the line buffer about 1.4 times wider and the unit
+    loads about 1.5 times, for about 0.57 pJ more an event (5.7 uW at 10 MHz), on top of the
+    power that the trial above already found over its row. So the wiring has to come down
+    first.
+
+Offset bench on the drawn core
+    In the trial the offset bench instantiated the drawn core. Only mutex 1 decides, and each
+    run ends at its grant, but the whole core is simulated. A sample took about 5 CPU-minutes
+    with gear at trtol 0.1, and about 2.4 with trapezoidal integration at trtol 0.5, the
+    transfer bench's setting, which keeps arrivals within 0.05 ps. On the schematic the bench
+    still carries the front of the core.
 
 Slow-down from extraction
     The core bench at tt on the first drawing, extracted and schematic, run side by side on the
     same loaded machine, took 347 s and 323 s of wall clock, 7% more, while the extracted run
-    simulated about 25% more line time because its stages are slower. Capacitance alone is extracted, and the
-    extra capacitors cost little per time point. The whole amplifier on the extracted core has
-    not been timed yet.
+    simulated about 25% more line time because its stages are slower. Capacitance alone is
+    extracted, and the extra capacitors cost little per time point. In the trial the power run
+    took 23.5 CPU-minutes, against about 15 minutes on the schematic in the last CI run, and a
+    linearity run at tt about 31 minutes of wall clock with up to twelve runs on eight cores.
+    Its events are longer, because the stages are slower and the fixed delay had five more
+    buffers.
+
+Linearity over mismatch
+-----------------------
+
+``make mismatch`` runs the linearity bench at tt for ten fixed mismatch seeds, on the schematic
+core as the time amplifier's sign-off simulates it (benches/mismatch.toml). The first run was
+stopped after five samples, and its core deck fed VSS through 2 ohm (design failures, ideal
+ground in the linearity core deck). The five samples read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - DNL (step)
+     - Gain ratio
+     - Spread of transition estimates (ps)
+     - Code widths at range 0 (ps)
+   * - 1
+     - 0.664
+     - 2.008
+     - 0.107
+     - 1.95 to 5.97
+   * - 2
+     - 0.645
+     - 2.011
+     - 0.093
+     - 2.14 to 6.44
+   * - 3
+     - 0.411
+     - 2.011
+     - 0.111
+     - 2.23 to 4.96
+   * - 4
+     - 0.566
+     - 1.830
+     - 0.086
+     - 1.79 to 5.96
+   * - 5
+     - 0.397
+     - 1.939
+     - 0.120
+     - 2.34 to 5.63
+
+No transition came out of order, so no sample reversed. Three of the five samples have a DNL
+over the 0.5 step that the specification sets at the corners, and two have a gain ratio outside
+1.94 to 2.06. The code widths of both ranges move together stage by stage (sample 1: 2.43 and
+6.07 ps for code 1, against 3.75 and 7.5 ps), so the spread comes from the stage delays of the
+two lines rather than from the unit loads. Over the 75 code widths of range 0 the sigma is
+1.10 ps, against a mean of 3.86 ps. The gain ratio of
+sample 4 moves because its 7.3 ps first transition cuts into the fit window of range 0 more
+than into that of range 1. Samples 6 to 10 were not run to the end.
+

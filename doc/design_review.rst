@@ -200,15 +200,16 @@ run. Nothing was simulated for the review.
      - serious
      - Mirrored halves, dummy twins of every wire along one line, a per-stage comparison of
        the extracted start and stop capacitance, and the step_ratio row on the extracted core.
-     - sign-off of signoff/vernier_core.toml (step_ratio 1.978, 1.971 and 1.994 extracted);
-       twin table in the design notes (within 0.017 fF)
+     - sign-off of signoff/vernier_core.toml (step_ratio 1.975, 1.977 and 1.983 extracted);
+       twin table in the design notes (within 0.014 fF)
    * - 21
      - The offset bench holds a hand copy of the front of the core, so it would stay on the
        schematic after drawing.
      - serious
      - The offset bench instantiates the drawn core.
      - not yet: the time amplifier's benches still simulate the schematic core, and this stands
-       in signoff/pending (vernier_core_layout)
+       in signoff/pending (vernier_core_layout). A trial bench that instantiates the drawn core
+       ran (design notes, whole amplifier on the extracted core)
    * - 22
      - CI took 6340 s against a hard limit of 7200 s, before the extracted core.
      - serious
@@ -225,7 +226,9 @@ run. Nothing was simulated for the review.
        is ideal in every bench.
      - medium
      - VSS through 2 ohm in every bench, decoupling in the amplifier, level error under 1 ps.
-     - VSS fed through 2 ohm in every whole-circuit bench and the core bench; no decoupling in the amplifier yet
+     - VSS fed through 2 ohm in the transfer, power, offset and core benches and the linearity
+       bench's whole-amplifier deck. Not yet in the linearity core deck, whose core VSS is ideal
+       (signoff/pending, linearity_ground), and no decoupling in the amplifier yet
    * - 25
      - Four bad-event rules have no test that fails when the rule is removed, and a level
        written as -1 reads as low.
@@ -304,3 +307,29 @@ The plan revised after the review of the first cut was read once more, by hand a
      - serious
      - Output steps and level references only between taps of equal selection load.
      - linearity post takes output steps between unselected taps only; tests linearity-dnl-unselected-early, linearity-dnl-unselected-late and unselected-steps-*. The older tests linearity-dnl-taps and linearity-dnl-taps-first, written for the DNL over all 16 tap steps, now fail and stay in as listed misses
+
+Found on the extracted core
+---------------------------
+
+This finding came from simulations of the extracted core, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - With each mutex drawn after its stage's loads, the stage output coupled 0.35 fF to the
+       filter output and 0.22 fF to the latch node, which swing only on the winning side. In
+       the linearity events at tt the transition estimates of neighbouring events disagreed by
+       up to 0.224 ps, and the code widths grew from 3.99 to 4.22 ps along the line.
+     - serious
+     - The mutex is drawn under its stage's input, which has settled before it decides, and
+       its tap reaches the output on a track of its own.
+     - not yet: on the redrawn core the trial's spread at tt fell to 0.087 to 0.121 ps, still
+       over the linearity bench's 0.1 ps rule, and 0.204 ps at ss_cold; it stands in
+       signoff/pending (vernier_core_layout). Coupling figures and runs in the design notes

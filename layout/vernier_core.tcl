@@ -45,8 +45,9 @@ set side_gate {delay_n1 delay_p1 delay_n2 delay_p2 line_n1 line_p1 line_n2 line_
 
 # The seven lowest tracks run over the NMOS row, and the channel between the rows holds three.
 # The line lies next to the NMOS row and the buffer's inner node next to the PMOS row, because
-# most of their contacts are on those sides. The grant shares the inner node's track after the
-# loads, which leaves the channel room to keep the PMOS plates well clear of both line nodes.
+# most of their contacts are on those sides. The arbiter's nodes share the tracks of the inner
+# node and the plates ahead of the buffer, which leaves the channel room to keep the PMOS plates
+# well clear of both line nodes.
 array set track {
     ENB_B 0  EN_B 1  ENB_A 2  EN_A 3  NX 4  N 5  PLATEN 6
     LINE 7.5  PLATEP 9.25  MID 10.5
@@ -358,8 +359,20 @@ proc build_half {name groups options} {
     set terminals {}
     array unset exit_points
     load $name
-    set x $edge_margin
+    set lead [expr {[dict exists $options lead] ? [dict get $options lead] : 0}]
+    set first [expr {$edge_margin + $lead}]
+    set x $first
+    set jumps {}
     foreach group $groups {
+        if {[lindex $group 0] eq "jump"} {
+            lassign $group - upper lower
+            set jx [expr {$x + 100}]
+            dict lappend terminals $upper $jx
+            dict lappend terminals $lower $jx
+            lappend jumps $jx $upper $lower
+            set x [expr {$jx + 100}]
+            continue
+        }
         lassign $group nmos pmos
         set end $x
         foreach row [list $nmos $pmos] {
@@ -373,12 +386,19 @@ proc build_half {name groups options} {
     }
     set width [expr {$x + [dict get $options margin]}]
 
-    # Extra points on nets: jumpers, ties and the cell edges
+    # Extra points on nets: jumpers, ties and the cell edges. A negative offset lies in the
+    # lead before the first group, a positive one after the last.
     foreach {net where} [dict get $options reach] {
         switch $where {
             left    {dict lappend terminals $net 0}
             right   {dict lappend terminals $net $width}
-            default {dict lappend terminals $net [expr {$x + $where}]}
+            default {
+                if {$where < 0} {
+                    dict lappend terminals $net [expr {$first + $where}]
+                } else {
+                    dict lappend terminals $net [expr {$x + $where}]
+                }
+            }
         }
     }
 
@@ -400,6 +420,16 @@ proc build_half {name groups options} {
         dict lappend used $row $net $x1 $x2
         set y [track_y $row]
         rect metal3 $x1 [expr {$y - 20}] $x2 [expr {$y + 20}]
+    }
+
+    # Jumpers that join two tracks of one net
+    foreach {jx upper lower} $jumps {
+        set y1 [track_y [row_of $upper]]
+        set y2 [track_y [row_of $lower]]
+        rect metal2 [expr {$jx - 20}] [expr {min($y1, $y2) - 30}] [expr {$jx + 20}] \
+            [expr {max($y1, $y2) + 30}]
+        via via2 $jx $y1
+        via via2 $jx $y2
     }
 
     # Ties of control tracks to a rail, each in its own column after the devices
@@ -444,7 +474,7 @@ proc build_half {name groups options} {
 
     rails $width
     save $name
-    return [dict create width $width x $x exits $exits]
+    return [dict create width $width first $first x $x exits $exits]
 }
 
 # NETLISTS OF THE HALVES
@@ -463,14 +493,14 @@ proc unit_load {set} {
 }
 set line_groups [concat $buffer [unit_load A] [unit_load B]]
 set mutex_groups {
-    {{{nt tap_n OUT RB VSS}} {{pt tap_p OUT RB VDD}}}
+    {{{nt tap_n TAP RB VSS}} {{pt tap_p TAP RB VDD}}}
     {{{nr reset_n RB N VSS} {nx latch_n NX N VSS}} {{pr latch_p RB P VDD} {px latch_p NX N P}}}
     {{{nf filt_n N GB NX}} {{pf filt_p N GB VDD}}}
     {{{no out_n GB G VSS}} {{po out_p GB G VDD}}}
 }
 array set row_map {
     IN LINE  OUT LINE  MID MID  RB MID  G MID
-    PLATEN_A PLATEN  PLATEN_B PLATEN  GB PLATEN
+    PLATEN_A PLATEN  PLATEN_B PLATEN  GB PLATEN  TAP PLATEN
     PLATEP_A PLATEP  PLATEP_B PLATEP  P PLATEP
     LAUNCH PLATEN  INMID MID  LMID PLATEP  RANGE LINE
     ENB_B ENB_B  EN_B EN_B
@@ -488,9 +518,14 @@ foreach key [array names size] {
 row_heights
 set_levels
 
-set stage [build_half stage_half [concat $line_groups $mutex_groups] \
-    [dict create margin 300 ties {} strap {} exits {po D} \
-        reach [concat {IN left OUT right N 100 N 200 NX 100 NX 200} $controls]]]
+# The arbiter comes first in its stage, under the stage's input, which has settled before the
+# arbiter decides. Its latch and filter nodes swing only on the side that wins, so next to the
+# output they slowed the winning line and made the step depend on the decisions. The tap
+# reaches the output on its own track and a jumper after the first inverter.
+set stage [build_half stage_half [concat [lreverse $mutex_groups] [lrange $buffer 0 0] \
+        {{jump TAP OUT}} [lrange $line_groups 1 end]] \
+    [dict create lead 300 margin 100 ties {} strap {} exits {po D} \
+        reach [concat {IN left OUT right N -200 N -100 NX -200 NX -100} $controls]]]
 set end [build_half end_half $line_groups \
     [dict create margin 100 ties {} strap {} exits {} \
         reach [concat {IN left OUT right} $controls]]]
@@ -514,14 +549,14 @@ set tie [build_half tie_half {} [dict create margin [expr {$shift + 400}] \
     reach {EN_A left ENB_A left EN_B left ENB_B left EN_A 100 ENB_A 200 EN_B 300 ENB_B 400}]]
 
 # STAGE
-# The two arbiter halves are crossed by two metal2 jumpers after the devices.
+# The two arbiter halves are crossed by two metal2 jumpers before the devices.
 load stage
 getcell stage_half child 0 0 parent 0 0
 getcell stage_half v child 0 0 parent 0 0
 set n_y [track_y N]
 set nx_y [track_y NX]
-foreach {offset upper lower} [list 100 $n_y $nx_y 200 $nx_y $n_y] {
-    set jx [expr {[dict get $stage x] + $offset}]
+foreach {offset upper lower} [list -200 $n_y $nx_y -100 $nx_y $n_y] {
+    set jx [expr {[dict get $stage first] + $offset}]
     rect metal2 [expr {$jx - 20}] [expr {-$lower - 30}] [expr {$jx + 20}] [expr {$upper + 30}]
     via via2 $jx $upper
     via via2 $jx [expr {-$lower}]

@@ -27,8 +27,9 @@ STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
 ## Results
 
 The figures below are from the schematic, with estimated wire loads, in the clean-clone CI run
-of commit c710a69 (`bash .ci/run` with an empty HOME, exit 0 after 3586 s). The drawn core's
-step ratio is from its extracted layout, in the same run. Two values are gain 8 / gain 4.
+of commit c710a69 (`bash .ci/run` with an empty HOME, exit 0 after 3586 s), whose circuits and
+decks this version keeps. The drawn core's step ratio is from its extracted layout as drawn now
+(`signoff sim signoff/vernier_core.toml core`). Two values are gain 8 / gain 4.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -42,39 +43,50 @@ step ratio is from its extracted layout, in the same run. Two values are gain 8 
 | Offset sigma, 30 samples (ps) | at most 2.5 | 2.134 | | | met |
 | Power at 10 MHz (uW) | at most 60 | 55.85 | | | met |
 | Model against transistors | at most 0.5 step | | | | not built, pending |
-| Step ratio of the drawn core, extracted | 1.94 to 2.06 | 1.991 | 1.987 | 2.003 | met |
+| Step ratio of the drawn core, extracted | 1.94 to 2.06 | 1.975 | 1.977 | 1.983 | met |
 | Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.752 / 3.902 | 8.541 / 4.296 | 7.310 / 3.678 | missed at ss_cold and ff_hot |
 | Level error (goal, ps) | at most 1 | 1.44 / 1.44 | 3.17 / 3.17 | 0.59 / 0.58 | missed, pending |
 
-The gain is within 8.6% of nominal at the three locked corners in that run (7.310 at ff_hot),
-and within 8.5% at every crossed corner on the block benches (design notes, gain tracking).
-The step of the late-inverting unit load follows the gain stage far better than the first cut's
+The gain is within 8.6% of nominal at the three locked corners (7.310 at ff_hot), and within
+8.5% at every crossed corner on the block benches (design notes, gain tracking). The step of
+the late-inverting unit load follows the gain stage far better than the first cut's
 early-inverting one, but no switched MOS unit tracks within 5%, so the stretch rows stay missed
 at ss_cold and ff_hot. The level error grows with the code and is largest at ss_cold. The tap
 stage that selection moves by under 3 ps and the amplifier's decoupling are not built yet.
 
-Only a last line of SIGNOFF PASS is signed off. In that run the time amplifier's sign-off ended
-SIGNOFF OPEN, with the model row and the level-error goal failing under their rows in
-signoff/pending, so it is not signed off. The vernier core's own sign-off (DRC, LVS, extraction,
-the step ratio on the extracted core and the planted layout fault) ended SIGNOFF PASS.
+These rows are not signed off on the extracted core. In a first trial with the drawn core in
+every bench, the power bench read 68.99 uW at tt, and the linearity bench's transition
+estimates disagreed by 0.121 ps at tt and 0.204 ps at ss_cold against its 0.1 ps rule (design
+notes, whole amplifier on the extracted core). The drawn wiring is about four times the
+schematic's estimate on the line nodes.
+
+Only a last line of SIGNOFF PASS is signed off. The time amplifier's sign-off ends SIGNOFF OPEN,
+with the model row and the level-error goal failing under their rows in signoff/pending, so it
+is not signed off. The vernier core's own sign-off (DRC, LVS, extraction, the step ratio on the
+extracted core and the planted layout fault) ends SIGNOFF PASS.
 
 ## Status
 
 Every block is at transistor level. The vernier core is drawn in Magic and signed off extracted
 in its own configuration, but the time amplifier's benches still simulate the core from its
-schematic with wire estimates. The drawn wiring slows the stop-line stage to 68 ps at tt, outside
-its 50 to 60 ps budget, so the line buffer and the unit loads must be sized again before the
-amplifier is signed off on the extracted core. What is not met or not built stands in
-signoff/pending, which CI prints: the real-number model and its comparison, the level-error
-goal, the two planted circuit faults and the use of the drawn core by the whole amplifier. The
-design notes (doc/design_notes.rst) record the block benches, the gain tracking study, the
-simulator tolerance study, the drawn core and each design failure, the design review
-(doc/design_review.rst) the faults found in the plan and what covers them, and the datasheet
-(doc/datasheet.rst) the ports and operating conditions.
+schematic with wire estimates. On the drawn core the stop-line stage is 71 ps at tt, outside its
+50 to 60 ps budget, and the first trial of the whole amplifier on it missed the power row and
+the linearity bench's rule, so the line wiring and the arbiter's coupling to the lines must come
+down before the amplifier is signed off on the extracted core. What is not met or not built
+stands in signoff/pending, which CI prints: the real-number model and its comparison, the
+level-error goal, the two planted circuit faults, the use of the drawn core by the whole
+amplifier, and the linearity core deck's ideal ground (with VSS through 2 ohm its transition
+estimates spread 0.103 ps at ss_cold against the bench's 0.1 ps rule). The design notes (doc/design_notes.rst) record the block benches, the gain tracking
+study, the simulator tolerance study, the drawn core, the trial on it and each design failure,
+the design review (doc/design_review.rst) the faults found in the plan and what covers them, and
+the datasheet (doc/datasheet.rst) the ports and operating conditions.
 
 Not run yet: the half-step run of each whole-circuit bench (one whole-circuit event was run at
 half the truncation tolerance in the tolerance study), the transfer run with 30 ps and 50 ps
-edges, the linearity events over mismatch seeds, and the whole amplifier on the extracted core.
+edges, and the transfer and offset benches on the extracted core. The mismatch run of the
+linearity bench (`make mismatch`) was stopped after five of its ten samples. Three of the five
+had a DNL over 0.5 step (worst 0.664), because the code widths at range 0 spread by 1.1 ps sigma
+from stage-delay mismatch between the lines (design notes, linearity over mismatch).
 
 ## Ports
 
@@ -101,8 +113,9 @@ Two commands do everything on a fresh machine with the tools below:
 `make check` is the test command that CI (`.ci/run`) calls. `make netlists` alone turns the xschem
 cells into SPICE under build/. Outside CI, `make crossings` runs the block benches at the crossed
 corners and prints the gain of each (about 8 minutes on 8 cores), `make tolerance` repeats the
-simulator tolerance study (about an hour on 3 cores), and `make core_caps` prints the extracted
-capacitance of every start-line node against its stop-line twin.
+simulator tolerance study (about an hour on 3 cores), `make mismatch` runs the linearity bench
+at tt for ten fixed mismatch seeds, and `make core_caps` prints the extracted capacitance of
+every start-line node against its stop-line twin.
 
 The project needs `signoff`, the sign-off command installed on these machines. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in signoff/pending.
@@ -111,7 +124,8 @@ SG13G2 PDK under $PDK_ROOT. `make layout_png` draws the pictures of the layout w
 KLayout macro (scripts/layout_png.py), the one script that is not Tcl, because KLayout has no
 Tcl interface and Magic's PNM plot drew an empty picture without a display.
 
-Run times in that CI run, wall clock, one thread each and eight runs at a time on eight cores:
+Run times in the CI run of commit c710a69, wall clock, one thread each and eight runs at a time on
+eight cores:
 
 | Bench | Runs | Time of one run |
 |---|---|---|
