@@ -68,7 +68,7 @@ edge still leads, so it is floor(input / 3.75 ps) at RANGE = 0 and floor(input /
 RANGE = 1, clamped to 0 and 16. A missing STOP gives code 16. A missing START gives no output edge.
 
 The figures below are from the schematic, with estimated wire loads, in the clean-clone CI run
-of commit c710a69. Two values are gain 8 / gain 4.
+of commit f70a07f. Two values are gain 8 / gain 4.
 
 .. list-table::
    :header-rows: 1

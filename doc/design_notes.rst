@@ -681,7 +681,8 @@ Sign-off run time
     and the run missed the 60-minute budget by about 3 minutes, before the extracted core is in
     the whole amplifier. The next clean-clone run (commit c710a69), with the two faults noted
     under design failures fixed, took 3586 s: 3431 s for the time amplifier and 133 s for the
-    core.
+    core. The clean-clone run of commit f70a07f, with the same circuits and decks, took 3314 s
+    (3188 s and 106 s), with transfer runs of 35 to 48 minutes.
 
 Linearity events on the core
     Every linearity event but one ends before the fixed delay has launched the gain line, so
@@ -849,15 +850,18 @@ Arbiter nodes beside the line
     0.221 ps. The mutex now comes first in its stage, under the stage's input, which has settled
     before the mutex decides, and the tap reaches the output on its own track. The output's
     coupling to its own latch and filter nodes fell to 0.06 and 0.002 fF, for 1.4 fF more on the
-    output. In the same deck the spread at tt fell to 0.087 ps.
+    output. In the same deck, with the first trial sizes, the spread at tt fell to 0.087 ps.
 
 Whole amplifier on the extracted core, first trial
     We ran the time amplifier's sign-off with the core taken from its layout in every bench
     (the layout key in both configurations, the decks without their own copy of the core). The
     offset bench instantiated the whole drawn core with the branches of the first three grants.
-    For the trial the NMOS capacitor was 0.3 by 0.94 um, sized on the code widths of the
-    linearity events, which stayed about 5% wider than the core bench's step (4.04 against
-    3.830 ps at tt) even with the line-to-mutex capacitors grounded. We have not found the cause.
+    On the first drawing the unit load's capacitors were 0.3 by 1.0 um and 0.15 by 0.59 um,
+    sized on the core bench's step. On the present drawing the code widths of the linearity
+    events stayed about 5% wider than the core bench's step (4.04 against 3.830 ps at tt), even
+    with the line-to-mutex capacitors grounded, and we have not found the cause. The NMOS
+    capacitor was then set to 0.3 by 0.94 um and the PMOS one back to 0.15 by 0.56 um, sized on
+    those code widths.
     The fixed delay had 23 half-width buffers and two full ones, five more than now, because
     stage 15 of the start line comes about 0.48 ns later at ss_cold and range 1 than on the
     schematic. A 0.28 um NMOS capacitor and a 0.55 um long PMOS capacitor each gave one metal1
@@ -874,11 +878,10 @@ Whole amplifier on the extracted core, first trial
     The linearity runs of the trial fed the core's VSS through 2 ohm, which on the schematic
     alone spreads the estimates by 0.093 ps at tt and 0.103 ps at ss_cold (design failures,
     ideal ground in the linearity core deck). The transfer and offset runs were stopped before
-    they ended. The trial's circuit changes
-    were taken back, and the time amplifier's sign-off still simulates the core from its
-    schematic, with the pending row vernier_core_layout. Two things are left to draw: the
-    arbiter further from every line node, and less wiring on the line nodes, which carry most of
-    the 1.25 pJ that extraction added.
+    they ended. The trial's circuit changes were taken back, and the time amplifier's sign-off
+    still simulates the core from its schematic, with the pending row vernier_core_layout. Two
+    things are left to draw: the arbiter further from every line node, and less wiring on the
+    line nodes, which carry most of the 1.25 pJ that the trial added.
 
     Three more runs of the linearity core deck at ss_cold (range 0, trial sizes) moved some of
     the line-to-mutex capacitors to ground. With those to the next stage's mutex grounded the
@@ -886,8 +889,8 @@ Whole amplifier on the extracted core, first trial
     of those to the stage's own mutex 0.158 ps, against 0.204 ps with none. At ss_cold the
     arbiter's coupling is therefore not the main cause. These runs fed VSS through 2 ohm, which
     alone gives 0.103 ps on the schematic, and the code widths (5.13 to 5.30 ps) varied along
-    the line alike in all four runs. On the schematic, the spreads in the CI run
-    of commit c710a69 were 0.059, 0.075 and 0.058 ps at tt, ss_cold and ff_hot.
+    the line alike in all four runs. On the schematic, the spreads in the CI run of commit
+    c710a69 were 0.059, 0.075 and 0.058 ps at tt, ss_cold and ff_hot.
 
 Stage delay and line strength
     Stronger line buffers would bring the stage back inside its budget, but each step of
@@ -930,10 +933,11 @@ Stage delay and line strength
 
 Offset bench on the drawn core
     In the trial the offset bench instantiated the drawn core. Only mutex 1 decides, and each
-    run ends at its grant, but the whole core is simulated. A sample took about 5 CPU-minutes
-    with gear at trtol 0.1, and about 2.4 with trapezoidal integration at trtol 0.5, the
-    transfer bench's setting, which keeps arrivals within 0.05 ps. On the schematic the bench
-    still carries the front of the core.
+    run ends at its grant, but the whole core is simulated. On the first drawing a sample took
+    about 5 CPU-minutes with gear at trtol 0.1, and about 2.4 with trapezoidal integration at
+    trtol 0.5, the transfer bench's setting, with the search ending at 0.05 ps instead of
+    0.02 ps. The offset script needs the 0.02 ps bracket, so the search stays as it is. On the
+    schematic the bench still carries the front of the core.
 
 Slow-down from extraction
     The core bench at tt on the first drawing, extracted and schematic, run side by side on the

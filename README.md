@@ -27,9 +27,8 @@ STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
 ## Results
 
 The figures below are from the schematic, with estimated wire loads, in the clean-clone CI run
-of commit c710a69 (`bash .ci/run` with an empty HOME, exit 0 after 3586 s), whose circuits and
-decks this version keeps. The drawn core's step ratio is from its extracted layout as drawn now
-(`signoff sim signoff/vernier_core.toml core`). Two values are gain 8 / gain 4.
+of commit f70a07f (`bash .ci/run` with an empty HOME, exit 0 after 3314 s). The drawn core's step
+ratio is from its extracted layout, in the same run. Two values are gain 8 / gain 4.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -60,10 +59,10 @@ estimates disagreed by 0.121 ps at tt and 0.204 ps at ss_cold against its 0.1 ps
 notes, whole amplifier on the extracted core). The drawn wiring is about four times the
 schematic's estimate on the line nodes.
 
-Only a last line of SIGNOFF PASS is signed off. The time amplifier's sign-off ends SIGNOFF OPEN,
-with the model row and the level-error goal failing under their rows in signoff/pending, so it
-is not signed off. The vernier core's own sign-off (DRC, LVS, extraction, the step ratio on the
-extracted core and the planted layout fault) ends SIGNOFF PASS.
+Only a last line of SIGNOFF PASS is signed off. In that run the time amplifier's sign-off ended
+SIGNOFF OPEN, with the model row and the level-error goal failing under their rows in
+signoff/pending, so it is not signed off. The vernier core's own sign-off (DRC, LVS, extraction,
+the step ratio on the extracted core and the planted layout fault) ended SIGNOFF PASS.
 
 ## Status
 
@@ -124,23 +123,23 @@ SG13G2 PDK under $PDK_ROOT. `make layout_png` draws the pictures of the layout w
 KLayout macro (scripts/layout_png.py), the one script that is not Tcl, because KLayout has no
 Tcl interface and Magic's PNM plot drew an empty picture without a display.
 
-Run times in the CI run of commit c710a69, wall clock, one thread each and eight runs at a time on
+Run times in the CI run of commit f70a07f, wall clock, one thread each and eight runs at a time on
 eight cores:
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| transfer | 6 (3 corners, 2 gains) | 41 to 53 min (ss_cold the longest) |
-| linearity | 3 | 18 to 24 min |
-| power | 1 | 15 min |
-| offset | 30 samples | 23 to 54 s |
-| core (vernier_core.toml, with DRC, LVS, extraction and the fault) | 3 | 133 s for the whole configuration |
+| transfer | 6 (3 corners, 2 gains) | 35 to 48 min (ss_cold the longest) |
+| linearity | 3 | 18 to 19 min |
+| power | 1 | 17 min |
+| offset | 30 samples | 25 to 49 s |
+| core (vernier_core.toml, with DRC, LVS, extraction and the fault) | 3 | 106 s for the whole configuration |
 | tests | 1 | under 10 s |
 
-The time amplifier's sign-off took 3431 s and the core's 133 s, 3586 s in all against the 60
+The time amplifier's sign-off took 3188 s and the core's 106 s, 3314 s in all against the 60
 minutes aimed at. The transfer runs at ss_cold set the length. The power run started only after
 the linearity runs and the offset samples, whatever the order of the benches in the
-configuration. An earlier clean-clone run (commit 996f5b5, 3768 s) found two faults that are
-fixed in this one (design notes).
+configuration. These times are for the schematic core. In the trial on the extracted core the
+power run took about 1.5 times as long (design notes).
 
 ## Files
 
