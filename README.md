@@ -138,7 +138,10 @@ eight cores:
 The time amplifier's sign-off took 3188 s and the core's 106 s, 3314 s in all against the 60
 minutes aimed at. The transfer runs at ss_cold set the length. The power run started only after
 the linearity runs and the offset samples, whatever the order of the benches in the
-configuration. These times are for the schematic core. In the trial on the extracted core the
+configuration. A second clean-clone run of the same circuits (commit 062214b, documentation
+changes only) took 4135 s (3962 s and 151 s), over the 60 minutes aimed at and under CI's
+120-minute limit, so the run time varies by about a fifth on this machine. These times are for
+the schematic core. In the trial on the extracted core the
 power run took about 1.5 times as long (design notes).
 
 ## Files
