@@ -110,7 +110,7 @@ crossings: netlists
 
 # The linearity events over ten fixed mismatch seeds at tt, outside CI.
 # Every sample is printed, failures too.
-mismatch: netlists
+mismatch: netlists layout
 	signoff sim benches/mismatch.toml linearity -j $(SIGNOFF_JOBS) --out build/signoff/mismatch
 
 # The transfer plot of the datasheet, from a finished sign-off run

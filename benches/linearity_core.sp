@@ -2,10 +2,11 @@ time amplifier linearity on the vernier core, transitions and the offset of mute
 
 .include header.spice
 .include cells.spice
-.include ../spice/vernier_stage.spice
-.include ../spice/vernier_core.spice
+* The vernier core is the drawn one, from the sign-off netlist
 
-.option method=trap reltol=1e-4 trtol=0.5
+* On the extracted core trtol 0.5 spread the transition estimates of neighbouring events by
+* 0.146 ps at tt against the bench's 0.1 ps rule, and trtol 0.25 by 0.057 ps (range 0).
+.option method=trap reltol=1e-4 trtol=0.25
 
 * EVENT PARAMETERS
 * Inputs are 0 to 100 % ramps of 40 ps (32 ps from 10 to 90 %). tin is STOP rise minus START rise.
@@ -26,12 +27,15 @@ cpins vdd vss 20p
 rground vss 0 2
 
 * RANGE
-vrange range_src 0 {range_level*vdd}
+* RANGE, START and STOP are referred to the amplifier's VSS, as on chip, where the stage that
+* drives them shares its ground. The 2 ohm then moves the rails without moving the inputs
+* against the input buffers' thresholds.
+vrange range_src vss {range_level*vdd}
 rrange range_src range 500
 
 * INPUTS
-vstart start_src 0 pwl(0 0 {t0} 0 {t0+tedge} {vdd})
-vstop stop_src 0 pwl(0 0 {t0+tin} 0 {t0+tin+tedge} {vdd})
+vstart start_src vss pwl(0 0 {t0} 0 {t0+tedge} {vdd})
+vstop stop_src vss pwl(0 0 {t0+tin} 0 {t0+tin+tedge} {vdd})
 rstart start_src start 500
 rstop stop_src stop 500
 
@@ -41,7 +45,7 @@ rstop stop_src stop 500
 xcore start stop range launch
 + ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 ws10 ws11 ws12 ws13 ws14 ws15 ws16
 + wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8 wp9 wp10 wp11 wp12 wp13 wp14 wp15 wp16
-+ vdd 0 vernier_core
++ vdd vss vernier_core
 
 * GRANT LOADS
 xbranch0 vss wp1 vdd launch open0 vdd vss select_branch

@@ -2,8 +2,7 @@ time amplifier linearity, one full event a range for the gain-line tap intervals
 
 .include header.spice
 .include cells.spice
-.include ../spice/vernier_stage.spice
-.include ../spice/vernier_core.spice
+* The vernier core is the drawn one, from the sign-off netlist
 .include ../spice/gain_line.spice
 .include ../spice/selector.spice
 .include ../spice/time_amplifier.spice
@@ -29,12 +28,15 @@ cpins vdd vss 20p
 rground vss 0 2
 
 * RANGE
-vrange range_src 0 {range_level*vdd}
+* RANGE, START and STOP are referred to the amplifier's VSS, as on chip, where the stage that
+* drives them shares its ground. The 2 ohm then moves the rails without moving the inputs
+* against the input buffers' thresholds.
+vrange range_src vss {range_level*vdd}
 rrange range_src range 500
 
 * INPUTS
-vstart start_src 0 pwl(0 0 {t0} 0 {t0+tedge} {vdd})
-vstop stop_src 0 pwl(0 0 {t0+tin} 0 {t0+tin+tedge} {vdd})
+vstart start_src vss pwl(0 0 {t0} 0 {t0+tedge} {vdd})
+vstop stop_src vss pwl(0 0 {t0+tin} 0 {t0+tin+tedge} {vdd})
 rstart start_src start 500
 rstop stop_src stop 500
 

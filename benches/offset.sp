@@ -1,8 +1,11 @@
 vernier core offset at gain 8, decision of mutex 1 against the input
 
-.include ../spice/vernier_stage.spice
+* The vernier core is the drawn one, from the sign-off netlist
 
-.option method=gear reltol=1e-4 trtol=0.1
+* Trapezoidal integration at trtol 0.5, the transfer bench's setting from the tolerance study
+* (design notes). On the first drawing of the core a sample took about half the time of gear at
+* trtol 0.1.
+.option method=trap reltol=1e-4 trtol=0.5
 
 * EVENT PARAMETERS
 * Inputs are 0 to 100 % ramps of 40 ps (32 ps from 10 to 90 %). tin is STOP rise minus START rise.
@@ -26,37 +29,31 @@ cpins vdd vss 20p
 rground vss 0 2
 
 * RANGE
-vrange range_src 0 {range_level*vdd}
+* RANGE, START and STOP are referred to the amplifier's VSS, as on chip, where the stage that
+* drives them shares its ground. The 2 ohm then moves the rails without moving the inputs
+* against the input buffers' thresholds.
+vrange range_src vss {range_level*vdd}
 rrange range_src range 500
 
 * INPUTS
-vstart start_src 0 pwl(0 0 {t0} 0 {t0+tedge} {vdd})
-vstop stop_src 0 pwl(0 0 {t0+tin} 0 {t0+tin+tedge} {vdd})
+vstart start_src vss pwl(0 0 {t0} 0 {t0+tedge} {vdd})
+vstop stop_src vss pwl(0 0 {t0+tin} 0 {t0+tin+tedge} {vdd})
 rstart start_src start 500
 rstop stop_src stop 500
 
-* FRONT OF THE CORE AND ITS LOADS
-* Only mutex 1 decides here, so the deck carries the core's front end as vernier_core has it:
-* input buffers, launch buffer and its dummy, RANGE driver, stages 1 and 2 and a dummy stage
-* as their load. Later stages cannot reach mutex 1, and leaving them out makes each sample
-* about seven times shorter. Keep this in step with vernier_core.
-xin_start start start_in_mid start0 vdd vss input_buffer
-xin_stop stop stop_in_mid stop0 vdd vss input_buffer
-cw_start_in_mid start_in_mid vss 1f
-cw_stop_in_mid stop_in_mid vss 1f
-cw_start0 start0 vss 2.5f
-cw_stop0 stop0 vss 2.5f
-xlaunch start0 launch_mid launch vdd vss delay_buffer
-xlaunch_dummy stop0 launch_dummy_mid launch_dummy vdd vss delay_buffer
-cw_launch_dummy launch_dummy vss 2f
-xrange range enb en vdd vss delay_buffer
-cw_en en vss 35f
-cw_enb enb vss 35f
-xstage1 start0 stop0 start1 stop1 en enb win_start1 win_stop1 vdd vss vernier_stage
-xstage2 start1 stop1 start2 stop2 en enb win_start2 win_stop2 vdd vss vernier_stage
-xstage3 start2 stop2 start3 stop3 en enb win_start3 win_stop3 vdd vss vernier_stage
+* CORE
+* The drawn core, extracted in sign-off. Only mutex 1 decides here, and each run stops at its
+* grant, so the later stages see no more than the first edges.
+xcore start stop range launch
++ win_start1 win_start2 win_start3 win_start4 win_start5 win_start6 win_start7 win_start8
++ win_start9 win_start10 win_start11 win_start12 win_start13 win_start14 win_start15 win_start16
++ win_stop1 win_stop2 win_stop3 win_stop4 win_stop5 win_stop6 win_stop7 win_stop8
++ win_stop9 win_stop10 win_stop11 win_stop12 win_stop13 win_stop14 win_stop15 win_stop16
++ vdd vss vernier_core
 
-* Grant loads: the three select branches that the first grants drive, with their wires
+* GRANT LOADS
+* The three select branches that the first grants drive, with their wires. Later grants
+* cannot reach mutex 1 and carry two latch gates and their wire.
 xbranch0 vss win_stop1 vdd launch branch_out0 vdd vss select_branch
 xbranch1 vss win_start1 win_stop2 launch branch_out1 vdd vss select_branch
 xbranch2 vss win_start2 win_stop3 launch branch_out2 vdd vss select_branch
@@ -66,14 +63,42 @@ cws2 win_start2 vss 1.5f
 cwp2 win_stop2 vss 1.5f
 cws3 win_start3 vss 1.5f
 cwp3 win_stop3 vss 1.5f
+cg_start3 win_start3 vss 4f
+cg_stop4 win_stop4 vss 4f
+cg_start4 win_start4 vss 4f
+cg_stop5 win_stop5 vss 4f
+cg_start5 win_start5 vss 4f
+cg_stop6 win_stop6 vss 4f
+cg_start6 win_start6 vss 4f
+cg_stop7 win_stop7 vss 4f
+cg_start7 win_start7 vss 4f
+cg_stop8 win_stop8 vss 4f
+cg_start8 win_start8 vss 4f
+cg_stop9 win_stop9 vss 4f
+cg_start9 win_start9 vss 4f
+cg_stop10 win_stop10 vss 4f
+cg_start10 win_start10 vss 4f
+cg_stop11 win_stop11 vss 4f
+cg_start11 win_start11 vss 4f
+cg_stop12 win_stop12 vss 4f
+cg_start12 win_start12 vss 4f
+cg_stop13 win_stop13 vss 4f
+cg_start13 win_start13 vss 4f
+cg_stop14 win_stop14 vss 4f
+cg_start14 win_start14 vss 4f
+cg_stop15 win_stop15 vss 4f
+cg_start15 win_start15 vss 4f
+cg_stop16 win_stop16 vss 4f
+cg_start16 win_start16 vss 4f
 
-* LAUNCH load: the first buffer of the fixed delay, 10 fF of LAUNCH and ARM wiring, and about
-* 38 fF for the ARM inputs of the fifteen branches left out
+* LAUNCH LOAD
+* The first buffer of the fixed delay, 10 fF of LAUNCH and ARM wiring, and about 38 fF for
+* the ARM inputs of the fifteen branches left out
 xfixed launch fixed_mid fixed_out vdd vss fixed_buffer
 cfixed fixed_out vss 2f
 claunch launch vss 48f
 
-.save v(start1) v(stop1) v(win_start1) v(win_stop1)
+.save v(xcore.start1) v(xcore.stop1) v(win_start1) v(win_stop1)
 
 .control
 set width=10000
@@ -127,10 +152,10 @@ while fdone = 0
   let flip[1] = fnext
   let flip[2] = t0_now
   unlet tm
-  meas tran tm when v(start1)=vhalf rise=1
+  meas tran tm when v(xcore.start1)=vhalf rise=1
   let flip[3] = tm
   unlet tm
-  meas tran tm when v(stop1)=vhalf rise=1
+  meas tran tm when v(xcore.stop1)=vhalf rise=1
   let flip[4] = tm
   let last = length(time) - 1
   let flip[6] = time[$&last]

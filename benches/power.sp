@@ -1,7 +1,6 @@
 time amplifier power at a 10 MHz event rate, events with reset at both ranges
 
-.include ../spice/vernier_stage.spice
-.include ../spice/vernier_core.spice
+* The vernier core is the drawn one, from the sign-off netlist
 .include ../spice/gain_line.spice
 .include ../spice/selector.spice
 .include ../spice/time_amplifier.spice
@@ -25,11 +24,14 @@ cpins vdd vss 20p
 rground vss 0 2
 
 * RANGE
-vrange range_src 0 pwl(0 0 41n 0 {41n+tedge} {vdd})
+* RANGE, START and STOP are referred to the amplifier's VSS, as on chip, where the stage that
+* drives them shares its ground. The 2 ohm then moves the rails without moving the inputs
+* against the input buffers' thresholds.
+vrange range_src vss pwl(0 0 41n 0 {41n+tedge} {vdd})
 rrange range_src range 500
 
 * INPUTS
-vstart start_src 0 pwl(0 0
+vstart start_src vss pwl(0 0
 + 1n 0 {1n+tedge} {vdd} 5n {vdd} {5n+tedge} 0
 + 11n 0 {11n+tedge} {vdd} 15n {vdd} {15n+tedge} 0
 + 21n 0 {21n+tedge} {vdd} 25n {vdd} {25n+tedge} 0
@@ -38,7 +40,7 @@ vstart start_src 0 pwl(0 0
 + 57n 0 {57n+tedge} {vdd} 61n {vdd} {61n+tedge} 0
 + 67n 0 {67n+tedge} {vdd} 71n {vdd} {71n+tedge} 0
 + 77n 0 {77n+tedge} {vdd} 81n {vdd} {81n+tedge} 0)
-vstop stop_src 0 pwl(0 0
+vstop stop_src vss pwl(0 0
 + {1n+2.5*3.75p} 0 {1n+2.5*3.75p+tedge} {vdd} {5n+2.5*3.75p} {vdd} {5n+2.5*3.75p+tedge} 0
 + {11n+6.5*3.75p} 0 {11n+6.5*3.75p+tedge} {vdd} {15n+6.5*3.75p} {vdd} {15n+6.5*3.75p+tedge} 0
 + {21n+10.5*3.75p} 0 {21n+10.5*3.75p+tedge} {vdd} {25n+10.5*3.75p} {vdd} {25n+10.5*3.75p+tedge} 0

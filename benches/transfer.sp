@@ -1,7 +1,6 @@
 time amplifier transfer at one gain, events from rest and a pulse train
 
-.include ../spice/vernier_stage.spice
-.include ../spice/vernier_core.spice
+* The vernier core is the drawn one, from the sign-off netlist
 .include ../spice/gain_line.spice
 .include ../spice/selector.spice
 .include ../spice/time_amplifier.spice
@@ -56,7 +55,10 @@ cpins vdd vss 20p
 rground vss 0 2
 
 * RANGE
-vrange range_src 0 {range_level*vdd}
+* RANGE, START and STOP are referred to the amplifier's VSS, as on chip, where the stage that
+* drives them shares its ground. The 2 ohm then moves the rails without moving the inputs
+* against the input buffers' thresholds.
+vrange range_src vss {range_level*vdd}
 rrange range_src range 500
 
 * INPUTS
@@ -64,12 +66,12 @@ rrange range_src range 500
 vstart start_src start_train pwl(0 0 {t0} 0 {t0+tedge} {vdd*single})
 vstop stop_src stop_train pwl(0 0 {t0+tin} 0 {t0+tin+tedge} {vdd*single*stop_on})
 
-vstart_train start_train 0 pwl(0 0
+vstart_train start_train vss pwl(0 0
 + {a0} 0 {a0+tedge} {vdd*(1-single)} {a0+4n} {vdd*(1-single)} {a0+4n+tedge} 0
 + {a1} 0 {a1+tedge} {vdd*(1-single)} {a1+4n} {vdd*(1-single)} {a1+4n+tedge} 0
 + {a2} 0 {a2+tedge} {vdd*(1-single)} {a2+4n} {vdd*(1-single)} {a2+4n+tedge} 0
 + {a3} 0 {a3+tedge} {vdd*(1-single)} {a3+4n} {vdd*(1-single)} {a3+4n+tedge} 0)
-vstop_train stop_train 0 pwl(0 0
+vstop_train stop_train vss pwl(0 0
 + {a0+tie_in} 0 {a0+tie_in+tedge} {vdd*(1-single)}
 + {a0+max(tie_in, 0)+thold} {vdd*(1-single)} {a0+max(tie_in, 0)+thold+tedge} 0
 + {a1-100p} 0 {a1-100p+tedge} {vdd*(1-single)}
@@ -108,7 +110,8 @@ cout_stop out_stop 0 30f
 .save v(xamp.win_stop9) v(xamp.win_stop10) v(xamp.win_stop11) v(xamp.win_stop12)
 .save v(xamp.win_stop13) v(xamp.win_stop14) v(xamp.win_stop15) v(xamp.win_stop16)
 
-.save v(start_src) v(stop_src)
+* The sources are referred to VSS, so their own voltages are taken against it
+.save v(start_src) v(stop_src) v(vss)
 
 .control
 set width=10000
@@ -699,6 +702,8 @@ let cost[3] = time[last]
 print line cost >> transfer.txt
 
 * 50 % crossings of the sources: the k-th pulse of each input is its k-th rise and fall
+let start_in = v(start_src) - v(vss)
+let stop_in = v(stop_src) - v(vss)
 let s_rise = vector(4) * 0 - 1
 let s_fall = vector(4) * 0 - 1
 let p_rise = vector(4) * 0 - 1
@@ -707,16 +712,16 @@ let pulse = 0
 while pulse lt 4
   let count = pulse + 1
   let tm = -1
-  meas tran tm when v(start_src)=vhalf rise=$&count
+  meas tran tm when start_in=vhalf rise=$&count
   let s_rise[pulse] = tm
   let tm = -1
-  meas tran tm when v(start_src)=vhalf fall=$&count
+  meas tran tm when start_in=vhalf fall=$&count
   let s_fall[pulse] = tm
   let tm = -1
-  meas tran tm when v(stop_src)=vhalf rise=$&count
+  meas tran tm when stop_in=vhalf rise=$&count
   let p_rise[pulse] = tm
   let tm = -1
-  meas tran tm when v(stop_src)=vhalf fall=$&count
+  meas tran tm when stop_in=vhalf fall=$&count
   let p_fall[pulse] = tm
   let pulse = pulse + 1
 end

@@ -123,9 +123,13 @@ The latency at ss_cold is above the 3.2 ns that the plan allows, which START's 4
 still covers. The step ratio of the drawn core, extracted, is 1.975, 1.977 and 1.983 at tt,
 ss_cold and ff_hot.
 
-The amplifier is not yet signed off with its core extracted. In a first trial with the drawn
-core in every bench, the power was 68.99 uW at tt, over the 60 uW limit, and the linearity
-bench's transition estimates disagreed by up to 0.204 ps against its 0.1 ps rule (design notes).
+The amplifier is not signed off with its core extracted. Every bench now simulates the drawn
+core extracted, and in ``signoff sim`` runs of that state the power was 69.42 uW at tt, over
+the 60 uW limit, and at ss_cold the linearity bench's transition estimates disagreed by up to
+0.159 ps against its 0.1 ps rule, from the arbiters' coupling to the lines (design notes, whole
+amplifier on the extracted core). The fixed delay has 24 half-width buffers and two full ones
+on the extracted core, which adds about 0.6 ns to the latency at ss_cold; the latency and reset
+figures above are from the schematic with 20 buffers.
 
 .. image:: transfer.png
 
@@ -152,7 +156,7 @@ Blocks
    * - delay_buffer, fixed_buffer
      - xschem
      - Balanced two-inverter buffer of the launch, the RANGE driver and the last two fixed-delay
-       stages, and its half-width copy for the first 18 fixed-delay stages
+       stages, and its half-width copy for the first 24 fixed-delay stages
    * - unit_load
      - xschem
      - One switched load: an NMOS-type capacitor on the rising output and a smaller PMOS-type

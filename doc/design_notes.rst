@@ -517,9 +517,17 @@ Ideal ground in the linearity core deck
     0.1 ps rule at ss_cold. The gain ratio read 1.986, 1.988 and 1.986 and the DNL 0.008, 0.014
     and 0.018 step, close to the figures with the ideal ground. The input sources are referred
     to the bench's ground, so the bounce of the core's VSS moves the input buffers' thresholds
-    by an amount that depends on the input interval. The deck keeps the ideal ground until the
-    inputs are referred to the core's own ground or the bounce is decoupled, and this stands in
-    signoff/pending (linearity_ground).
+    by an amount that depends on the input interval. The inputs of every whole-circuit bench are
+    now referred to the amplifier's VSS, and the core deck feeds VSS through 2 ohm. At trtol 0.5
+    the schematic's spread at ss_cold was still 0.116 ps, and at trtol 0.25, which the core deck
+    now uses, 0.064 ps (whole amplifier on the extracted core, below).
+
+Source times against the bench's ground
+    Once START and STOP were referred to the amplifier's VSS, the transfer bench still took the
+    pulse train's source times from the sources' voltages against the bench's ground. VSS moves
+    by a few millivolts, which shifted those times by about 0.1 ps, and the post-processing
+    refused the deck's exact schedule (hold limit and 4 ns low time within 0.01 ps) at ss_cold
+    and ff_hot. The deck now takes each source's voltage against VSS.
 
 Kit variable from the shell
     The machine exports PDK for another kit, and ``make netlists`` picked it up. The Makefile now
@@ -799,8 +807,9 @@ Wiring against the estimates
     across the channel. Of fifteen channel orders tried on the first drawing, the chosen one had
     the lowest sum of the two nodes (15.60 fF, against 16.54 fF for the earlier order). A denser
     layout would join each inverter's drains across a short gap instead of through the channel.
-    The schematic keeps its first estimates, so the time amplifier's sign-off figures, which
-    are from the schematic, are optimistic on every figure that the line load moves.
+    The stage's schematic (spice/vernier_stage.spice) now carries the extracted figures of
+    stage 5 as its estimates, for the block benches. The time amplifier's benches simulate the
+    extracted core itself.
 
 Core bench on the extracted core
     The core bench (benches/core.sp) runs one event a range through all 16 stages, with both
@@ -878,10 +887,10 @@ Whole amplifier on the extracted core, first trial
     The linearity runs of the trial fed the core's VSS through 2 ohm, which on the schematic
     alone spreads the estimates by 0.093 ps at tt and 0.103 ps at ss_cold (design failures,
     ideal ground in the linearity core deck). The transfer and offset runs were stopped before
-    they ended. The trial's circuit changes were taken back, and the time amplifier's sign-off
-    still simulates the core from its schematic, with the pending row vernier_core_layout. Two
-    things are left to draw: the arbiter further from every line node, and less wiring on the
-    line nodes, which carry most of the 1.25 pJ that the trial added.
+    they ended. The trial's circuit changes were taken back at the time, and the sign-off went
+    on simulating the core from its schematic until the run described under whole amplifier on
+    the extracted core, below. Two things were left to draw, and still are: the arbiter further
+    from every line node, and less wiring on the line nodes.
 
     Three more runs of the linearity core deck at ss_cold (range 0, trial sizes) moved some of
     the line-to-mutex capacitors to ground. With those to the next stage's mutex grounded the
@@ -936,8 +945,9 @@ Offset bench on the drawn core
     run ends at its grant, but the whole core is simulated. On the first drawing a sample took
     about 5 CPU-minutes with gear at trtol 0.1, and about 2.4 with trapezoidal integration at
     trtol 0.5, the transfer bench's setting, with the search ending at 0.05 ps instead of
-    0.02 ps. The offset script needs the 0.02 ps bracket, so the search stays as it is. On the
-    schematic the bench still carries the front of the core.
+    0.02 ps. The offset script needs the 0.02 ps bracket, so the search stays as it is. The
+    bench now instantiates the drawn core, with trapezoidal integration at trtol 0.5 and the
+    0.02 ps bracket.
 
 Slow-down from extraction
     The core bench at tt on the first drawing, extracted and schematic, run side by side on the
@@ -949,13 +959,117 @@ Slow-down from extraction
     Its events are longer, because the stages are slower and the fixed delay had five more
     buffers.
 
+Whole amplifier on the extracted core
+    Every bench of the time amplifier now simulates the drawn core, extracted (capacitance
+    only) by the sign-off from its layout key in signoff/time_amplifier.toml, and no deck holds
+    its own copy of the core. The offset bench instantiates the whole drawn core with the
+    branches of the first three grants. The block benches (stage, mutex) still simulate one
+    stage from its schematic, whose wire estimates are now the extracted figures of stage 5
+    (10.9 fF on the output, 6.5 fF on the inner node). The unit load keeps its sizes, because
+    the code widths of the linearity events on the extracted core (3.78 to 3.90 ps at tt and
+    range 0) stay close to those on the schematic (3.78 to 3.85 ps); the core bench's step
+    (3.650 ps) is taken with STOP winning every mutex and is not the code width.
+
+    Fixed delay. In the linearity events at ss_cold and range 1, stage 16 of the start line is
+    reached 2097.6 ps after START on the extracted core against 1568.2 ps on the schematic,
+    529 ps later. A half-width buffer is about 100 ps at ss_cold, so six were added, and the
+    fixed delay is now 24 half-width buffers and the two full ones.
+
+    Inputs and ground. RANGE, START and STOP are now referred to the amplifier's VSS in every
+    whole-circuit bench, as on chip, where the stage that drives them shares the ground, and
+    the linearity core deck feeds VSS through 2 ohm like the other benches. On the schematic
+    (``signoff sim`` of the linearity bench, trtol 0.5) the largest spread of the transition
+    estimates was then 0.086 ps at tt and 0.116 ps at ss_cold, still over the rule at ss_cold.
+
+    Time step of the core deck. On the extracted core at trtol 0.5 the estimates spread
+    0.146 ps at tt and 0.252 ps at ss_cold. Runs of the core deck alone at other settings,
+    largest spread of range 0 / range 1:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Core deck
+         - trtol 0.5
+         - trtol 0.25
+         - trtol 0.1
+       * - Schematic, ss_cold
+         - 0.077 / 0.116
+         - 0.052 / 0.064
+         - not run
+       * - Extracted, tt
+         - 0.146 / 0.103
+         - 0.057 / 0.074
+         - 0.076 / not run
+       * - Extracted, ss_cold
+         - 0.199 / 0.252
+         - 0.147 / 0.159
+         - 0.113 / not run
+
+    The core deck now runs at trtol 0.25. At tt and on the schematic the spread at 0.5 was the
+    time step. At ss_cold on the extracted core a part of it is not: at trtol 0.1 the event just
+    above a transition reads it later than the event just below, by 0.015 ps at transition 10
+    rising to 0.113 ps at transition 14. The two events differ only in the STOP edge, one step
+    apart, so the lines interact through the arbiters, whose coupling to the line nodes the
+    extraction adds (design review, finding 35). With every capacitor between a line node and
+    an arbiter node moved to ground (320 of them, ss_cold, trtol 0.1, range 0) the largest
+    spread fell from 0.113 to 0.049 ps, so at ss_cold it is the arbiters' coupling, not the time
+    step, and the arbiter must be drawn further from the line nodes, or shielded from them. The
+    earlier runs at trtol 0.5 that grounded only some of these capacitors (first trial, above)
+    were dominated by the time step and pointed the wrong way. The linearity bench therefore
+    fails its 0.1 ps rule at ss_cold on the extracted core, and its two rows (gain ratio and
+    DNL) stand in signoff/pending.
+
+    Power. The power bench reads 69.42 uW at tt against the 60 uW row (67.88 uW before the
+    six buffers were added, 55.85 uW on the schematic). A run of the power deck with each block
+    on its own supply source, the second event (range 0, 6.5 steps):
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Block
+         - Schematic core (pJ)
+         - Extracted core (pJ)
+       * - Vernier core
+         - 3.21
+         - 4.39
+       * - Fixed delay and gain line (20 buffers)
+         - 1.95
+         - 1.94
+       * - Selector and output drivers
+         - 0.40
+         - 0.40
+       * - Whole amplifier
+         - 5.54
+         - 6.72
+
+    The drawn core takes 1.19 pJ more than its schematic, more than the 0.66 pJ that its extra
+    wiring on the line nodes alone would take at 1.2 V (about 14 fF a stage on 32 stages), so
+    the rest must come from other wiring, such as the arbiters', and from the slower edges; it
+    was not broken down further. Halving the line wiring would save
+    about 0.35 pJ and leave the amplifier about 6 uW over its row, so the power row needs both a
+    denser core and savings in the gain line or the arbiters. It stands in signoff/pending with
+    the figures of its attempts.
+
+    Transfer on the extracted core (``signoff sim`` runs of the transfer bench at ss_cold and
+    ff_hot, before the pulse-train source times were taken against VSS): every event gave one
+    output edge pair and no reversal, with gains of 8.569 and 4.363 at ss_cold (rows 8.8 and
+    4.4 at most) and 7.258 and 3.648 at ff_hot (7.2 and 3.6 at least). The gain at ff_hot is
+    0.8% and 1.3% inside its rows. The level error rose to 3.14 and 4.99 ps at ss_cold (gain 8
+    and gain 4), and the reset margin at ss_cold fell from 0.94 to 0.38 ns with the six buffers.
+    The post-processing of these runs stopped, because the source times of the pulse train were
+    taken against the bench's ground, and VSS moved them by about 0.1 ps against the deck's exact
+    schedule (0.01 ps tolerance); the deck now takes the sources against VSS. The figures above
+    were read from those runs with the schedule tolerance loosened in a copy of the script,
+    outside the project. The transfer run at tt had not ended when this was written.
+
 Linearity over mismatch
 -----------------------
 
-``make mismatch`` runs the linearity bench at tt for ten fixed mismatch seeds, on the schematic
-core as the time amplifier's sign-off simulates it (benches/mismatch.toml). The first run was
-stopped after five samples, and its core deck fed VSS through 2 ohm (design failures, ideal
-ground in the linearity core deck). The five samples read:
+``make mismatch`` runs the linearity bench at tt for ten fixed mismatch seeds, on the core as the
+time amplifier's sign-off simulates it (benches/mismatch.toml), now the extracted one. The first
+run, on the schematic core, was stopped after five samples, and its core deck fed VSS through
+2 ohm with the inputs referred to the bench's ground (design failures, ideal ground in the
+linearity core deck). The five samples read:
 
 .. list-table::
    :header-rows: 1

@@ -207,9 +207,8 @@ run. Nothing was simulated for the review.
        schematic after drawing.
      - serious
      - The offset bench instantiates the drawn core.
-     - not yet: the time amplifier's benches still simulate the schematic core, and this stands
-       in signoff/pending (vernier_core_layout). A trial bench that instantiates the drawn core
-       ran (design notes, whole amplifier on the extracted core)
+     - offset row: benches/offset.sp instantiates the drawn core, which the sign-off extracts
+       from its layout key, with the branches of the first three grants
    * - 22
      - CI took 6340 s against a hard limit of 7200 s, before the extracted core.
      - serious
@@ -220,15 +219,17 @@ run. Nothing was simulated for the review.
      - 63.3 uW against the 60 uW row.
      - serious
      - A narrower fixed delay, a smaller input buffer and smaller reset devices in the line.
-     - power row; block-bench energies of the fixed delay and the skewed line buffer in the design notes
+     - power row; block-bench energies of the fixed delay and the skewed line buffer in the
+       design notes. Met on the schematic (55.85 uW), missed on the extracted core, where it
+       stands in signoff/pending with its attempts and the energy of each block
    * - 24
      - Tap 0 moves 2.1 to 2.7 ps with STOP present through the bench's 2 ohm supply, and VSS
        is ideal in every bench.
      - medium
      - VSS through 2 ohm in every bench, decoupling in the amplifier, level error under 1 ps.
-     - VSS fed through 2 ohm in the transfer, power, offset and core benches and the linearity
-       bench's whole-amplifier deck. Not yet in the linearity core deck, whose core VSS is ideal
-       (signoff/pending, linearity_ground), and no decoupling in the amplifier yet
+     - VSS fed through 2 ohm in every bench, with RANGE, START and STOP referred to the
+       amplifier's VSS (design notes, whole amplifier on the extracted core). No decoupling in
+       the amplifier yet (signoff/pending, vernier_core_decoupling)
    * - 25
      - Four bad-event rules have no test that fails when the rule is removed, and a level
        written as -1 reads as low.
@@ -330,6 +331,7 @@ This finding came from simulations of the extracted core, not from a review.
      - serious
      - The mutex is drawn under its stage's input, which has settled before it decides, and
        its tap reaches the output on a track of its own.
-     - not yet: on the redrawn core the trial's spread at tt fell to 0.087 to 0.121 ps, still
-       over the linearity bench's 0.1 ps rule, and 0.204 ps at ss_cold; it stands in
-       signoff/pending (vernier_core_layout). Coupling figures and runs in the design notes
+     - not yet: on the redrawn core, with the linearity core deck at trtol 0.25, the spread is
+       0.074 ps at tt but 0.159 ps at ss_cold (0.113 ps at trtol 0.1), over the linearity
+       bench's 0.1 ps rule, so the gain_ratio and dnl rows stand in signoff/pending. Coupling
+       figures and runs in the design notes

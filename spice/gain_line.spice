@@ -1,11 +1,12 @@
 .subckt gain_line LAUNCH TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VDD VSS
 
 * FIXED DELAY
-* 18 half-width buffers (fixed_buffer) and 2 full delay_buffers, which drive the rail splitter.
+* 24 half-width buffers (fixed_buffer) and 2 full delay_buffers, which drive the rail splitter.
 * The fixed delay only loads itself, so half width keeps the ratios and tracks the lines. The
 * count covers the latest select at range 1 and ss_cold with the slow mutex decision of a near
-* tie. The skewed line buffers bring stage 16 of the start line about 180 ps earlier at ss_cold
-* than balanced ones, so 20 buffers (about 2.0 ns at ss_cold) replace 25 full ones (2.15 ns).
+* tie. On the extracted core, stage 16 of the start line comes 0.53 ns later at ss_cold and
+* range 1 than on the schematic with its first wire estimates, so six half-width buffers (about
+* 0.1 ns each at ss_cold) were added to the 20 that the schematic needed.
 xdelay1 LAUNCH delay_mid1 delay1 VDD VSS fixed_buffer
 xdelay2 delay1 delay_mid2 delay2 VDD VSS fixed_buffer
 xdelay3 delay2 delay_mid3 delay3 VDD VSS fixed_buffer
@@ -24,13 +25,19 @@ xdelay15 delay14 delay_mid15 delay15 VDD VSS fixed_buffer
 xdelay16 delay15 delay_mid16 delay16 VDD VSS fixed_buffer
 xdelay17 delay16 delay_mid17 delay17 VDD VSS fixed_buffer
 xdelay18 delay17 delay_mid18 delay18 VDD VSS fixed_buffer
-xdelay19 delay18 delay_mid19 delay19 VDD VSS delay_buffer
-xdelay20 delay19 delay_mid20 delay20 VDD VSS delay_buffer
+xdelay19 delay18 delay_mid19 delay19 VDD VSS fixed_buffer
+xdelay20 delay19 delay_mid20 delay20 VDD VSS fixed_buffer
+xdelay21 delay20 delay_mid21 delay21 VDD VSS fixed_buffer
+xdelay22 delay21 delay_mid22 delay22 VDD VSS fixed_buffer
+xdelay23 delay22 delay_mid23 delay23 VDD VSS fixed_buffer
+xdelay24 delay23 delay_mid24 delay24 VDD VSS fixed_buffer
+xdelay25 delay24 delay_mid25 delay25 VDD VSS delay_buffer
+xdelay26 delay25 delay_mid26 delay26 VDD VSS delay_buffer
 
 * RAIL SPLITTER
 * Launches rail a falling and rail b rising together. The splitter outputs carry a unit
 * load like every gain-line node, so that stage 0 sees the usual edges.
-xsplit delay20 a_in b_in VDD VSS rail_splitter
+xsplit delay26 a_in b_in VDD VSS rail_splitter
 xload_in a_in b_in VDD VSS VDD VSS unit_load
 
 * GAIN STAGES

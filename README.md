@@ -26,9 +26,32 @@ STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
 
 ## Results
 
-The figures below are from the schematic, with estimated wire loads, in the clean-clone CI run
-of commit f70a07f (`bash .ci/run` with an empty HOME, exit 0 after 3314 s). The drawn core's step
-ratio is from its extracted layout, in the same run. Two values are gain 8 / gain 4.
+From this commit every bench of the time amplifier simulates the vernier core extracted from its
+layout. The figures of that state come from `signoff sim` runs of the same circuits and decks,
+one bench at a time, and are listed below with what was not run yet. The last clean-clone CI
+run with the schematic core is the one of commit f70a07f (`bash .ci/run` with an empty HOME,
+exit 0 after 3314 s); its figures are in the second table. Two values are gain 8 / gain 4.
+
+Extracted core (`signoff sim` runs):
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Reversals (monotonic) | 0 | not run | 0 / 0 | 0 / 0 | met where run |
+| Bad events (function) | 0 | not run | 0 / 0 | 0 / 0 | met where run |
+| Gain at range 0 (gain8) | 7.2 to 8.8 | not run | 8.569 | 7.258 | met where run |
+| Gain at range 1 (gain4) | 3.6 to 4.4 | not run | 4.363 | 3.648 | met where run |
+| Gain ratio | 1.94 to 2.06 | not run | no figure | 1.960 | pending: the linearity bench fails its 0.1 ps rule at ss_cold |
+| DNL (step) | at most 0.5 | not run | no figure | 0.027 | pending, as the gain ratio |
+| Power at 10 MHz (uW) | at most 60 | 69.42 | | | missed, pending |
+| Level error (goal, ps) | at most 1 | not run | 3.14 / 4.99 | 0.59 / 0.58 | missed, pending |
+
+The transfer figures were read from runs whose post-processing stopped on the pulse train's
+source times, which VSS moved by 0.1 ps before the deck took them against VSS (design notes,
+whole amplifier on the extracted core). The offset row on the extracted core has had two of its
+30 samples run.
+
+Schematic core, CI run of commit f70a07f (the drawn core's step ratio is from its extracted
+layout, in the same run):
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -46,46 +69,38 @@ ratio is from its extracted layout, in the same run. Two values are gain 8 / gai
 | Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.752 / 3.902 | 8.541 / 4.296 | 7.310 / 3.678 | missed at ss_cold and ff_hot |
 | Level error (goal, ps) | at most 1 | 1.44 / 1.44 | 3.17 / 3.17 | 0.59 / 0.58 | missed, pending |
 
-The gain is within 8.6% of nominal at the three locked corners (7.310 at ff_hot), and within
-8.5% at every crossed corner on the block benches (design notes, gain tracking). The step of
-the late-inverting unit load follows the gain stage far better than the first cut's
-early-inverting one, but no switched MOS unit tracks within 5%, so the stretch rows stay missed
-at ss_cold and ff_hot. The level error grows with the code and is largest at ss_cold. The tap
-stage that selection moves by under 3 ps and the amplifier's decoupling are not built yet.
+On the schematic the gain is within 8.6% of nominal at the three locked corners, and within
+8.5% at every crossed corner on the block benches (design notes, gain tracking). No switched MOS
+unit tracks within 5%, so the stretch rows stay missed at ss_cold and ff_hot. On the extracted
+core the gain at ff_hot is 0.8% inside its row.
 
-These rows are not signed off on the extracted core. In a first trial with the drawn core in
-every bench, the power bench read 68.99 uW at tt, and the linearity bench's transition
-estimates disagreed by 0.121 ps at tt and 0.204 ps at ss_cold against its 0.1 ps rule (design
-notes, whole amplifier on the extracted core). The drawn wiring is about four times the
-schematic's estimate on the line nodes.
-
-Only a last line of SIGNOFF PASS is signed off. In that run the time amplifier's sign-off ended
-SIGNOFF OPEN, with the model row and the level-error goal failing under their rows in
-signoff/pending, so it is not signed off. The vernier core's own sign-off (DRC, LVS, extraction,
-the step ratio on the extracted core and the planted layout fault) ended SIGNOFF PASS.
+Only a last line of SIGNOFF PASS is signed off. The time amplifier is not signed off: its power
+and linearity rows are missed on the extracted core and stand in signoff/pending with the model
+row and the level-error goal. The vernier core's own sign-off (DRC, LVS, extraction, the step
+ratio on the extracted core and the planted layout fault) ended SIGNOFF PASS in the f70a07f run.
 
 ## Status
 
-Every block is at transistor level. The vernier core is drawn in Magic and signed off extracted
-in its own configuration, but the time amplifier's benches still simulate the core from its
-schematic with wire estimates. On the drawn core the stop-line stage is 71 ps at tt, outside its
-50 to 60 ps budget, and the first trial of the whole amplifier on it missed the power row and
-the linearity bench's rule, so the line wiring and the arbiter's coupling to the lines must come
-down before the amplifier is signed off on the extracted core. What is not met or not built
-stands in signoff/pending, which CI prints: the real-number model and its comparison, the
-level-error goal, the two planted circuit faults, the use of the drawn core by the whole
-amplifier, and the linearity core deck's ideal ground (with VSS through 2 ohm its transition
-estimates spread 0.103 ps at ss_cold against the bench's 0.1 ps rule). The design notes (doc/design_notes.rst) record the block benches, the gain tracking
-study, the simulator tolerance study, the drawn core, the trial on it and each design failure,
-the design review (doc/design_review.rst) the faults found in the plan and what covers them, and
-the datasheet (doc/datasheet.rst) the ports and operating conditions.
+Every block is at transistor level. The vernier core is drawn in Magic, and every bench of the
+time amplifier simulates it extracted; the offset bench instantiates the whole drawn core. On the
+drawn core the stop-line stage is 71 ps at tt, outside its 50 to 60 ps budget, the power is
+69.42 uW against its 60 uW row, and at ss_cold the arbiters' coupling to the line nodes spreads
+the linearity bench's transition estimates by 0.159 ps against its 0.1 ps rule, so the gain
+ratio and DNL rows have no figure there. The line wiring and the arbiter's coupling to the lines
+must come down. What is not met or not built stands in signoff/pending, which CI prints: the
+real-number model and its comparison, the power, gain-ratio and DNL rows, the level-error goal,
+the two planted circuit faults and the core's decoupling. The design notes (doc/design_notes.rst)
+record the block benches, the gain tracking study, the simulator tolerance study, the drawn core,
+the runs on it and each design failure, the design review (doc/design_review.rst) the faults
+found in the plan and what covers them, and the datasheet (doc/datasheet.rst) the ports and
+operating conditions.
 
 Not run yet: the half-step run of each whole-circuit bench (one whole-circuit event was run at
 half the truncation tolerance in the tolerance study), the transfer run with 30 ps and 50 ps
-edges, and the transfer and offset benches on the extracted core. The mismatch run of the
-linearity bench (`make mismatch`) was stopped after five of its ten samples. Three of the five
-had a DNL over 0.5 step (worst 0.664), because the code widths at range 0 spread by 1.1 ps sigma
-from stage-delay mismatch between the lines (design notes, linearity over mismatch).
+edges, and the mismatch run on the extracted core (`make mismatch`). Its first run, on the
+schematic core, was stopped after five of its ten samples. Three of the five had a DNL over
+0.5 step (worst 0.664), because the code widths at range 0 spread by 1.1 ps sigma from
+stage-delay mismatch between the lines (design notes, linearity over mismatch).
 
 ## Ports
 
@@ -141,8 +156,15 @@ the linearity runs and the offset samples, whatever the order of the benches in 
 configuration. A second clean-clone run of the same circuits (commit 062214b, documentation
 changes only) took 4135 s (3962 s and 151 s), over the 60 minutes aimed at and under CI's
 120-minute limit, so the run time varies by about a fifth on this machine. These times are for
-the schematic core. In the trial on the extracted core the
-power run took about 1.5 times as long (design notes).
+the schematic core.
+
+On the extracted core, in `signoff sim` runs of this commit's circuits with eight to ten runs
+sharing the eight cores: a transfer run took 50 minutes at ff_hot and 62 minutes at ss_cold and
+gain 4, 65 minutes at ss_cold and gain 8, the power
+run 26 minutes, a linearity run at ff_hot 29 minutes (core deck at trtol 0.25) and an offset
+sample 3.8 to 4.6 minutes. From these the clean-clone CI run is expected to take about 80 to
+95 minutes, over the 60 minutes aimed at and under CI's 120-minute limit; the CI time of this
+state has not been measured yet.
 
 ## Files
 
