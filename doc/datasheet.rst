@@ -124,8 +124,8 @@ still covers. The step ratio of the drawn core, extracted, is 1.975, 1.977 and 1
 ss_cold and ff_hot.
 
 The amplifier is not signed off with its core extracted. Every bench now simulates the drawn
-core extracted, and in ``signoff sim`` runs of that state the power was 69.42 uW at tt, over
-the 60 uW limit, and at ss_cold the linearity bench's transition estimates disagreed by up to
+core extracted, and in the clean-clone CI run of commit 37d8343 the power was 69.42 uW at tt,
+over the 60 uW limit, the offset sigma 2.729 ps against 2.5 ps, and at ss_cold the linearity bench's transition estimates disagreed by up to
 0.159 ps against its 0.1 ps rule, from the arbiters' coupling to the lines (design notes, whole
 amplifier on the extracted core). The fixed delay has 24 half-width buffers and two full ones
 on the extracted core, which adds about 0.6 ns to the latency at ss_cold; the latency and reset

@@ -1060,7 +1060,12 @@ Whole amplifier on the extracted core
     taken against the bench's ground, and VSS moved them by about 0.1 ps against the deck's exact
     schedule (0.01 ps tolerance); the deck now takes the sources against VSS. The figures above
     were read from those runs with the schedule tolerance loosened in a copy of the script,
-    outside the project. The transfer run at tt had not ended when this was written.
+    outside the project. The clean-clone CI run of commit 37d8343, with the deck taking the
+    sources against VSS, gave the same figures at ss_cold and ff_hot, and at tt gains of 7.724
+    and 3.926 with a code error of 1. In the same run the offset sigma was 2.729 ps (30 samples)
+    against 2.134 ps on the schematic front of the core, which is not yet explained. The
+    extracted netlist draws the mismatch of every finger separately, and the 30 samples are a
+    new draw, whose sigma has about 13% sampling error.
 
 Linearity over mismatch
 -----------------------

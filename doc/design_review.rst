@@ -240,7 +240,8 @@ run. Nothing was simulated for the review.
      - The offset is 2.23 ps from 30 samples, about 13% sampling error from the 2.5 ps row.
      - medium
      - 2.0 ps on the schematic as a design target.
-     - offset row; the 2.0 ps target is not reached yet
+     - offset row; the 2.0 ps target is not reached yet, and on the extracted core the row
+       itself is missed (2.729 ps, signoff/pending)
    * - 27
      - The README and datasheet claimed more than was run, and called the mutex a NAND latch.
      - minor

@@ -26,29 +26,31 @@ STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
 
 ## Results
 
-From this commit every bench of the time amplifier simulates the vernier core extracted from its
-layout. The figures of that state come from `signoff sim` runs of the same circuits and decks,
-one bench at a time, and are listed below with what was not run yet. The last clean-clone CI
-run with the schematic core is the one of commit f70a07f (`bash .ci/run` with an empty HOME,
-exit 0 after 3314 s); its figures are in the second table. Two values are gain 8 / gain 4.
+Every bench of the time amplifier simulates the vernier core extracted from its layout. The
+figures below are from the clean-clone CI run of commit 37d8343 (`bash .ci/run` with an empty
+HOME), which had the same circuits and decks as this commit. That run ended SIGNOFF FAIL, because
+the offset row was missed and not yet listed in signoff/pending; it is listed now, with every
+other row that the extracted core misses. Two values are gain 8 / gain 4.
 
-Extracted core (`signoff sim` runs):
+Extracted core, CI run of commit 37d8343:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Reversals (monotonic) | 0 | not run | 0 / 0 | 0 / 0 | met where run |
-| Bad events (function) | 0 | not run | 0 / 0 | 0 / 0 | met where run |
-| Gain at range 0 (gain8) | 7.2 to 8.8 | not run | 8.569 | 7.258 | met where run |
-| Gain at range 1 (gain4) | 3.6 to 4.4 | not run | 4.363 | 3.648 | met where run |
-| Gain ratio | 1.94 to 2.06 | not run | no figure | 1.960 | pending: the linearity bench fails its 0.1 ps rule at ss_cold |
-| DNL (step) | at most 0.5 | not run | no figure | 0.027 | pending, as the gain ratio |
+| Reversals (monotonic) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| Bad events (function) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| Code error at typical (function_tt) | at most 1 | 1 / 1 | | | met |
+| Gain at range 0 (gain8) | 7.2 to 8.8 | 7.724 | 8.569 | 7.258 | met |
+| Gain at range 1 (gain4) | 3.6 to 4.4 | 3.926 | 4.363 | 3.648 | met |
+| Gain ratio | 1.94 to 2.06 | 1.962 | no figure | 1.960 | pending: the linearity bench fails its 0.1 ps rule at ss_cold (0.159 ps) |
+| DNL (step) | at most 0.5 | 0.020 | no figure | 0.027 | pending, as the gain ratio |
+| Offset sigma, 30 samples (ps) | at most 2.5 | 2.729 | | | missed, pending |
 | Power at 10 MHz (uW) | at most 60 | 69.42 | | | missed, pending |
-| Level error (goal, ps) | at most 1 | not run | 3.14 / 4.99 | 0.59 / 0.58 | missed, pending |
+| Model against transistors | at most 0.5 step | | | | not built, pending |
+| Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.724 / 3.926 | 8.569 / 4.363 | 7.258 / 3.648 | missed at ss_cold and ff_hot |
+| Level error (goal, ps) | at most 1 | 1.43 / 1.40 | 3.14 / 4.99 | 0.59 / 0.58 | missed, pending |
 
-The transfer figures were read from runs whose post-processing stopped on the pulse train's
-source times, which VSS moved by 0.1 ps before the deck took them against VSS (design notes,
-whole amplifier on the extracted core). The offset row on the extracted core has had two of its
-30 samples run.
+The step ratio of the drawn core, from its own configuration in the f70a07f run, is 1.975, 1.977
+and 1.983; the core's layout has not changed since.
 
 Schematic core, CI run of commit f70a07f (the drawn core's step ratio is from its extracted
 layout, in the same run):
@@ -74,9 +76,9 @@ On the schematic the gain is within 8.6% of nominal at the three locked corners,
 unit tracks within 5%, so the stretch rows stay missed at ss_cold and ff_hot. On the extracted
 core the gain at ff_hot is 0.8% inside its row.
 
-Only a last line of SIGNOFF PASS is signed off. The time amplifier is not signed off: its power
-and linearity rows are missed on the extracted core and stand in signoff/pending with the model
-row and the level-error goal. The vernier core's own sign-off (DRC, LVS, extraction, the step
+Only a last line of SIGNOFF PASS is signed off. The time amplifier is not signed off: its power,
+offset and linearity rows are missed on the extracted core and stand in signoff/pending with the
+model row and the level-error goal. The vernier core's own sign-off (DRC, LVS, extraction, the step
 ratio on the extracted core and the planted layout fault) ended SIGNOFF PASS in the f70a07f run.
 
 ## Status
@@ -84,11 +86,11 @@ ratio on the extracted core and the planted layout fault) ended SIGNOFF PASS in 
 Every block is at transistor level. The vernier core is drawn in Magic, and every bench of the
 time amplifier simulates it extracted; the offset bench instantiates the whole drawn core. On the
 drawn core the stop-line stage is 71 ps at tt, outside its 50 to 60 ps budget, the power is
-69.42 uW against its 60 uW row, and at ss_cold the arbiters' coupling to the line nodes spreads
+69.42 uW against its 60 uW row, the offset sigma 2.729 ps against 2.5 ps, and at ss_cold the arbiters' coupling to the line nodes spreads
 the linearity bench's transition estimates by 0.159 ps against its 0.1 ps rule, so the gain
 ratio and DNL rows have no figure there. The line wiring and the arbiter's coupling to the lines
 must come down. What is not met or not built stands in signoff/pending, which CI prints: the
-real-number model and its comparison, the power, gain-ratio and DNL rows, the level-error goal,
+real-number model and its comparison, the power, offset, gain-ratio and DNL rows, the level-error goal,
 the two planted circuit faults and the core's decoupling. The design notes (doc/design_notes.rst)
 record the block benches, the gain tracking study, the simulator tolerance study, the drawn core,
 the runs on it and each design failure, the design review (doc/design_review.rst) the faults
@@ -162,9 +164,8 @@ On the extracted core, in `signoff sim` runs of this commit's circuits with eigh
 sharing the eight cores: a transfer run took 50 minutes at ff_hot and 62 minutes at ss_cold and
 gain 4, 65 minutes at ss_cold and gain 8, the power
 run 26 minutes, a linearity run at ff_hot 29 minutes (core deck at trtol 0.25) and an offset
-sample 3.8 to 4.6 minutes. From these the clean-clone CI run is expected to take about 80 to
-95 minutes, over the 60 minutes aimed at and under CI's 120-minute limit; the CI time of this
-state has not been measured yet.
+sample 3.8 to 4.6 minutes. In the clean-clone CI run of commit 37d8343 the time amplifier's
+sign-off took 4726 s (79 minutes), over the 60 minutes aimed at and under CI's 120-minute limit.
 
 ## Files
 
