@@ -83,7 +83,7 @@ check: test signoff
 # The transfer bench at typical, then the output interval of every input at both gains
 TRANSFER_RUN := build/signoff/time_amplifier.sim.transfer/spec/transfer
 
-transfer: netlists
+transfer: netlists layout
 	signoff sim signoff/time_amplifier.toml transfer --corner tt
 	@for gain in 8 4; do \
 	    echo; echo "gain $$gain"; \

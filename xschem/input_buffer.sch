@@ -62,4 +62,4 @@ C {lab_pin.sym} 650 -410 0 1 {name=l3_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 650 -380 0 1 {name=l3_b sig_type=std_logic lab=VDD}
 T {sharp rising edge into stage 1 and the launch buffer} 570 -335 0 0 0.2 0.2 {}
 T {START and STOP each get one copy. Wide devices keep the delay, and with it the delay spread, short.} -400 -200 0 0 0.25 0.25 {}
-T {The pin is driven through 500 ohm in the benches, so the larger gate load costs about 10 ps of RC only.} -400 -170 0 0 0.25 0.25 {}
+T {The pin is driven through 500 ohm in the benches, so the larger gate load costs about 22 ps of RC (hand estimate).} -400 -170 0 0 0.25 0.25 {}

@@ -22,7 +22,7 @@ C {lab_pin.sym} -170 -380 0 0 {name=l0_g sig_type=std_logic lab=R1}
 C {lab_pin.sym} -130 -410 0 1 {name=l0_d sig_type=std_logic lab=RB1}
 C {lab_pin.sym} -130 -350 0 1 {name=l0_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -130 -380 0 1 {name=l0_b sig_type=std_logic lab=VSS}
-T {largest tap that keeps D under 60 ps} -210 -335 0 0 0.2 0.2 {}
+T {widest tap that kept the stage under 60 ps on the schematic} -210 -335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 110 -380 0 0 {name=MPT1
 l=0.13u
 w=0.2u
@@ -48,7 +48,7 @@ C {lab_pin.sym} 350 -380 0 0 {name=l2_g sig_type=std_logic lab=R2}
 C {lab_pin.sym} 390 -410 0 1 {name=l2_d sig_type=std_logic lab=RB2}
 C {lab_pin.sym} 390 -350 0 1 {name=l2_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 390 -380 0 1 {name=l2_b sig_type=std_logic lab=VSS}
-T {largest tap that keeps D under 60 ps} 310 -335 0 0 0.2 0.2 {}
+T {widest tap that kept the stage under 60 ps on the schematic} 310 -335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 630 -380 0 0 {name=MPT2
 l=0.13u
 w=0.2u
