@@ -52,4 +52,44 @@ xend_stop_b end_stop_mid end_stop VSS VDD VDD VSS unit_load
 cw_end_start_mid end_start_mid VSS 0.5f  $ 3 um inside the buffer
 cw_end_stop_mid end_stop_mid VSS 0.5f    $ 3 um inside the buffer
 
+* DECOUPLING
+* Gate capacitors between the rails in the free arbiter rows: eight under the front, six under
+* the end dummies and four under the control ties, on each side of the centre line.
+xdecap1 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap2 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap3 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap4 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap5 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap6 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap7 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap8 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap9 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap10 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap11 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap12 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap13 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap14 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap15 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap16 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap17 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap18 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap19 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap20 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap21 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap22 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap23 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap24 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap25 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap26 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap27 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap28 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap29 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap30 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap31 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap32 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap33 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap34 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap35 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap36 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+
 .ends vernier_core

@@ -12,7 +12,7 @@ C {iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 -380 0 0 {name=MCN
 l=1u
-w=0.285u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -24,7 +24,7 @@ C {lab_pin.sym} -130 -350 0 1 {name=l0_s sig_type=std_logic lab=PLATEN}
 C {lab_pin.sym} -130 -380 0 1 {name=l0_b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 110 -380 0 0 {name=MSN1
 l=0.13u
-w=1.6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -36,7 +36,7 @@ C {lab_pin.sym} 130 -350 0 1 {name=l1_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 130 -380 0 1 {name=l1_b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 370 -380 0 0 {name=MSN2
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -60,7 +60,7 @@ C {lab_pin.sym} 650 -410 0 1 {name=l3_s sig_type=std_logic lab=PLATEP}
 C {lab_pin.sym} 650 -380 0 1 {name=l3_b sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} -150 -200 0 0 {name=MSP1
 l=0.13u
-w=4.0u
+w=2.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -72,7 +72,7 @@ C {lab_pin.sym} -130 -230 0 1 {name=l4_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -130 -200 0 1 {name=l4_b sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 110 -200 0 0 {name=MSP2
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
