@@ -36,7 +36,7 @@ array set size {
 # GRID
 # Internal units of 5 nm
 set rail_half 48
-set column_gap 60
+set column_gap 48
 
 # Rows, each from its VSS rail (y = 0) to its VDD rail (y = top): top edge of the NMOS
 # diffusion, bottom edge of the PMOS diffusion and the levels of the gap between them
@@ -304,12 +304,14 @@ proc column {kind cursor spec} {
         }
         rect poly $x1 [expr {$y_pad - 30}] $x2 [expr {$y_pad + 30}]
 
-        # Both devices' fingers joined by a bar across the middle of the gap
+        # Both devices' fingers left of the drain joined by a bar across the middle of the gap,
+        # clear of the drain strap
         set middle [expr {($row($kind,n) + $row($kind,p)) / 2}]
         set x1 1e9
         set x2 -1e9
         foreach f $fingers {
             lassign $f side fx1 fx2
+            if {$fx2 > $xd - 26} continue
             if {$side eq "n"} {
                 rect poly $fx1 $row($kind,n) $fx2 [expr {$middle + 15}]
             } else {
@@ -451,8 +453,7 @@ proc decoupling {kind x count} {
 
 # LINE ROW
 # One line stage: the two inverters, the PMOS capacitors on the inner node right after them,
-# then the NMOS capacitors on the output, which runs on to the next stage. The NMOS row under
-# the PMOS capacitors is left free for the tap.
+# then the NMOS capacitors on the output, which runs on to the next stage past the tap.
 proc line_row {name} {
     global pad_y mid_y
     load $name
@@ -489,8 +490,8 @@ proc line_row {name} {
     foreach name_c {PA PB NA NB} {
         dict set plates $name_c [dict get $caps $name_c plate]
     }
-    set tap [expr {([lindex [dict get $caps PA pad] 0] + [lindex [dict get $caps PB pad] 0]) / 2}]
-    return [dict create right [expr {$x + 90}] out [dict get $inv2 straps OUT] \
+    set tap [expr {$x + 40}]
+    return [dict create right [expr {$x + 200}] out [dict get $inv2 straps OUT] \
         last [lindex [dict get $caps NB pad] 0] tap $tap plates $plates]
 }
 
@@ -635,7 +636,6 @@ proc finish_mutex {name x width decaps} {
     load $name
     set x [decoupling mutex $x $decaps]
     if {$x + 90 > $width} {error "$name: $decaps capacitors need [expr {$x + 90}], not $width"}
-    rails mutex $width {}
     save $name
 }
 
@@ -746,13 +746,20 @@ proc half {name mutex line switch wiring} {
     global row pad_y mid_y
     lassign [heights] shield vdd edge
     load $name
-    getcell $mutex v child 0 0 parent 0 $shield
+    if {[dict exists $wiring mutex_x]} {
+        # The stage's mutex is drawn with its tap first and placed mirrored, tap last
+        getcell $mutex 180 child 0 0 parent [dict get $wiring mutex_x] $shield
+    } else {
+        getcell $mutex v child 0 0 parent 0 $shield
+    }
     getcell $line child 0 0 parent 0 $shield
     getcell $switch v child 0 0 parent 0 $edge
+    set width [dict get $wiring width]
+    rect nwell 0 0 $width [expr {$shield - $row(mutex,p) + 62}]
 
     if {[dict exists $wiring tap]} {
-        lassign [dict get $wiring tap] x y
-        set y [expr {$shield - $y}]
+        set x [dict get $wiring tap]
+        set y [expr {$shield - [dict get $wiring tap_y]}]
         vline metal2 $x [expr {$y - 30}] $shield
         rect metal1 [expr {$x - 45}] [expr {$y - 21}] [expr {$x + 45}] [expr {$y + 21}]
         via via1 $x $y
@@ -820,20 +827,24 @@ lassign [heights] shield vdd edge
 
 # STAGE
 set line [line_row stage_line]
-set mutex [mutex_half stage_mutex [dict get $line tap]]
+set mutex [mutex_half stage_mutex 300]
+set mutex_x [expr {[dict get $line tap] + [lindex [dict get $mutex tap] 0]}]
 set switch [switch_row stage_switch [dict get $line plates]]
-set stage_width [expr {max([dict get $line right], [dict get $mutex right] + 90, \
+set stage_width [expr {max([dict get $line right], $mutex_x - 132 + 90, \
     [dict get $switch right] + 90)}]
+if {$mutex_x - [dict get $mutex right] < 90} {error "stage: the mutex runs past the stage's start"}
 finish_line stage_line $line $stage_width 1
 finish_mutex stage_mutex [dict get $mutex right] $stage_width 0
 finish_switch stage_switch $stage_width $controls
-half stage_half stage_mutex stage_line stage_switch [dict create tap [dict get $mutex tap] \
-    plates [dict get $switch plates] grant [dict get $mutex grant] grant_y $n_track]
+half stage_half stage_mutex stage_line stage_switch [dict create width $stage_width mutex_x $mutex_x \
+    tap [dict get $line tap] tap_y [lindex [dict get $mutex tap] 1] \
+    plates [dict get $switch plates] grant [expr {$mutex_x - [dict get $mutex grant]}] \
+    grant_y $n_track]
 pair stage stage_half $stage_width
 
 # The latch nodes cross the centre line on two metal2 jumpers of equal length
 load stage
-lassign [dict get $mutex jumpers] j1 j2
+lassign [lmap j [dict get $mutex jumpers] {expr {$mutex_x - $j}}] j1 j2
 set n_y [expr {$shield - $n_track}]
 set nx_y [expr {$shield - $nx_track}]
 foreach {x upper lower} [list $j1 $n_y [expr {-$nx_y}] $j2 $nx_y [expr {-$n_y}]] {
@@ -854,7 +865,8 @@ save end_mutex
 finish_line end_line $line $end_width 0
 finish_mutex end_mutex 0 $end_width 0
 finish_switch end_switch $end_width $controls
-half end_half end_mutex end_line end_switch [dict create plates [dict get $switch plates]]
+half end_half end_mutex end_line end_switch [dict create width $end_width \
+    plates [dict get $switch plates]]
 pair end end_half $end_width
 
 # FRONT
@@ -868,7 +880,8 @@ finish_mutex front_mutex 0 $front_width 0
 load front_switch
 rails switch $front_width VSS
 save front_switch
-half front_half front_mutex front_line front_switch [dict create launch [dict get $front launch]]
+half front_half front_mutex front_line front_switch [dict create width $front_width \
+    launch [dict get $front launch]]
 load front
 getcell front_half child 0 0 parent 0 0
 getcell front_half v child 0 0 parent 0 0
@@ -889,8 +902,8 @@ rails line $tail_width {VSS VDD}
 save tail_line
 set range [dict get [tail_switch tail_start start $tail_width] RANGE]
 tail_switch tail_stop stop $tail_width
-half tail_start_half tail_mutex tail_line tail_start {}
-half tail_stop_half tail_mutex tail_line tail_stop {}
+half tail_start_half tail_mutex tail_line tail_start [dict create width $tail_width]
+half tail_stop_half tail_mutex tail_line tail_stop [dict create width $tail_width]
 load tail
 getcell tail_start_half child 0 0 parent 0 0
 getcell tail_stop_half v child 0 0 parent 0 0
@@ -903,7 +916,6 @@ save tail
 # as at the end of the core, and set B's controls as pins
 set check_width 700
 load check_mutex
-rails mutex $check_width {}
 save check_mutex
 load check_line
 rails line $check_width {VSS VDD}
@@ -923,8 +935,8 @@ foreach {x net rail} {150 EN_A VSS 260 ENB_A VDD 370 EN_B VSS 480 ENB_B VDD} {
 }
 rails switch $check_width VSS
 save check_stop
-half check_start_half check_mutex check_line check_start {}
-half check_stop_half check_mutex check_line check_stop {}
+half check_start_half check_mutex check_line check_start [dict create width $check_width]
+half check_stop_half check_mutex check_line check_stop [dict create width $check_width]
 
 load vernier_stage
 getcell stage child 0 0 parent 0 0
@@ -942,7 +954,7 @@ foreach {name net} {EN EN_B ENB ENB_B} {
     set y [expr {$edge - [control_y $net]}]
     pin $name metal2 0 [expr {$y - 20}] 60 [expr {$y + 20}]
 }
-set gx [dict get $mutex grant]
+set gx [expr {$mutex_x - [dict get $mutex grant]}]
 pin WIN_START metal5 [expr {$gx - 20}] [expr {$edge - 60}] [expr {$gx + 20}] $edge
 pin WIN_STOP metal5 [expr {$gx - 20}] [expr {-$edge}] [expr {$gx + 20}] [expr {-$edge + 60}]
 pin VDD metal1 0 -40 60 40
@@ -962,7 +974,7 @@ pin VSS metal1 0 [expr {$shield - 40}] 60 [expr {$shield + 40}]
 set x $front_width
 for {set k 1} {$k <= 16} {incr k} {
     getcell stage child 0 0 parent $x 0
-    set gx [expr {$x + [dict get $mutex grant]}]
+    set gx [expr {$x + $mutex_x - [dict get $mutex grant]}]
     pin WIN_START$k metal5 [expr {$gx - 20}] [expr {$edge - 60}] [expr {$gx + 20}] $edge
     pin WIN_STOP$k metal5 [expr {$gx - 20}] [expr {-$edge}] [expr {$gx + 20}] [expr {-$edge + 60}]
     set x [expr {$x + $stage_width}]
