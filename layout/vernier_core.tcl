@@ -14,13 +14,13 @@ array set size {
     line_p1   {pmos 1.86  0.13 2}
     line_n2   {nmos 1.86  0.13 2}
     line_p2   {pmos 4.2   0.13 2}
-    cap_n     {nmos 0.3   1.0  1}
-    cap_p     {pmos 0.15  0.56 1}
+    cap_n     {nmos 0.33  1.0  1}
+    cap_p     {pmos 0.15  0.6  1}
     on_n      {nmos 0.8   0.13 2}
     off_p     {pmos 0.15  0.13 1}
     on_p      {pmos 2.0   0.13 2}
     off_n     {nmos 0.15  0.13 1}
-    tap_n     {nmos 1.2   0.13 2}
+    tap_n     {nmos 1.2   0.13 1}
     tap_p     {pmos 0.2   0.13 1}
     reset_n   {nmos 0.3   0.13 1}
     reset_p   {pmos 3.0   0.13 3}
@@ -41,14 +41,14 @@ set column_gap 48
 # Rows, each from its VSS rail (y = 0) to its VDD rail (y = top): top edge of the NMOS
 # diffusion, bottom edge of the PMOS diffusion and the levels of the gap between them
 array set row {
-    mutex,n 310   mutex,p 584   mutex,top 892
+    mutex,n 360   mutex,p 634   mutex,top 942
     line,n  294   line,p  490   line,top  1018
     switch,n 212  switch,p 570  switch,top 878
 }
-set pad_y(mutex) 366
-set n_track 452          ;# the latch nodes on metal3, own half and other half
-set nx_track 544
-set p_track 684          ;# latch supply node, metal2 over the PMOS row
+set pad_y(mutex) 416
+set n_track 502          ;# the latch nodes on metal3, own half and other half
+set nx_track 594
+set p_track 734          ;# latch supply node, metal2 over the PMOS row
 set pad_y(line) 344      ;# gate pads, line input and output on metal1
 set mid_y(line) 440      ;# inner node on metal2, pads of the PMOS capacitors
 set pad_y(switch) 270
@@ -104,6 +104,10 @@ proc gate_pad {x y} {
     rect metal1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
 }
 
+# The taps' drain contacts stand off from the gate, which keeps the line's coupling to the
+# request node, the tap's own output, small
+array set contact_reach {tap_n 0.3 tap_p 0.3}
+
 # DEVICE CELLS
 # Each size is drawn once by the kit's generator, without gate contacts, and read back from
 # its .mag for the contact columns and the gate fingers.
@@ -136,7 +140,7 @@ proc bounds {boxes} {
 }
 
 proc make_device {key} {
-    global size geometry
+    global size geometry contact_reach
     lassign $size($key) type width length fingers
     set finger [expr {$width / $fingers}]
     foreach value [list $finger $length] {
@@ -147,6 +151,9 @@ proc make_device {key} {
     }
     set parameters [dict create w $finger l $length nf $fingers m 1 guard 0 conn_gates 0 \
         full_metal 1 viagate 0 viadrn 0 viasrc 0 doports 0 topc 0 botc 0]
+    if {[info exists contact_reach($key)]} {
+        dict set parameters gate_to_diffcont $contact_reach($key)
+    }
     load scratch
     box values 0 0 0 0
     set instance [magic::gencell_create sg13_lv_$type sg13g2 $parameters]
@@ -238,6 +245,7 @@ proc column {kind cursor spec} {
     set where [expr {[dict exists $spec pad_x] ? [dict get $spec pad_x] : "left"}]
     set pitch 102
     if {$where eq "outside"} {set left [expr {$left + $pitch}]}
+    if {$where eq "outer"} {set left [expr {$left + 130}]}
     set xd [expr {$cursor + $left}]
     set result [dict create x_drain $xd right [expr {$xd + $right + $column_gap}]]
     set y_pad [expr {[dict exists $spec pad_y] ? [dict get $spec pad_y] : $pad_y($kind)}]
@@ -289,38 +297,37 @@ proc column {kind cursor spec} {
     }]]
     set x_pad [expr {$where eq "outside" ? $first - $pitch : $first}]
     if {$where eq "outer"} {
-        # Pad under the NMOS drain, on the rail side, for a gate reached from outside the row
-        set x_pad $xd
+        # Pad beside the NMOS source, on the rail side, for a gate reached from outside the row.
+        # The finger turns away from the drain below the diffusion.
+        set x_pad [expr {$first - 112}]
         set bottom [lindex [dict get $result n diff] 1]
-        set y_pad [expr {$bottom - 56}]
-        set x1 [expr {$x_pad - 30}]
-        set x2 [expr {$x_pad + 30}]
+        set y_pad [expr {$bottom + 10}]
+        set bar [expr {$bottom - 29}]
         foreach f $fingers {
             lassign $f side fx1 fx2
-            if {$side ne "n"} continue
-            rect poly $fx1 [expr {$y_pad - 30}] $fx2 $bottom
-            set x1 [expr {min($x1, $fx1)}]
-            set x2 [expr {max($x2, $fx2)}]
+            if {$side ne "n" || $fx2 > $xd - 26} continue
+            rect poly $fx1 [expr {$bar - 15}] $fx2 $bottom
+            rect poly [expr {$x_pad - 13}] [expr {$bar - 15}] $fx2 [expr {$bar + 15}]
         }
-        rect poly $x1 [expr {$y_pad - 30}] $x2 [expr {$y_pad + 30}]
-
-        # Both devices' fingers left of the drain joined by a bar across the middle of the gap,
-        # clear of the drain strap
-        set middle [expr {($row($kind,n) + $row($kind,p)) / 2}]
-        set x1 1e9
-        set x2 -1e9
+        rect poly [expr {$x_pad - 13}] [expr {$bar - 15}] [expr {$x_pad + 13}] $y_pad
+        # The fingers left of the drain are joined through the gap well clear of the drain
+        # strap, on a poly run beyond the first contact column, so that the request node sees
+        # little of the gate
+        set xs [expr {$first - 30}]
+        set low [expr {$row($kind,n) + 29}]
+        set high [expr {$row($kind,p) - 29}]
+        rect poly [expr {$xs - 13}] [expr {$low - 15}] [expr {$xs + 13}] [expr {$high + 15}]
         foreach f $fingers {
             lassign $f side fx1 fx2
             if {$fx2 > $xd - 26} continue
             if {$side eq "n"} {
-                rect poly $fx1 $row($kind,n) $fx2 [expr {$middle + 15}]
+                rect poly $fx1 $row($kind,n) $fx2 [expr {$low + 15}]
+                rect poly [expr {$xs - 13}] [expr {$low - 15}] $fx2 [expr {$low + 15}]
             } else {
-                rect poly $fx1 [expr {$middle - 15}] $fx2 $row($kind,p)
+                rect poly $fx1 [expr {$high - 15}] $fx2 $row($kind,p)
+                rect poly [expr {$xs - 13}] [expr {$high - 15}] $fx2 [expr {$high + 15}]
             }
-            set x1 [expr {min($x1, $fx1)}]
-            set x2 [expr {max($x2, $fx2)}]
         }
-        rect poly $x1 [expr {$middle - 15}] $x2 [expr {$middle + 15}]
         gate_pad $x_pad $y_pad
     } else {
         set x2 $x_pad

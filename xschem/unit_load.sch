@@ -12,7 +12,7 @@ C {iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 -380 0 0 {name=MCN
 l=1u
-w=0.3u
+w=0.33u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -47,7 +47,7 @@ C {lab_pin.sym} 390 -350 0 1 {name=l2_d sig_type=std_logic lab=PLATEN}
 C {lab_pin.sym} 390 -410 0 1 {name=l2_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 390 -380 0 1 {name=l2_b sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 630 -380 0 0 {name=MCP
-l=0.56u
+l=0.6u
 w=0.15u
 ng=1
 m=1
