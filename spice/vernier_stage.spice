@@ -16,11 +16,11 @@ xstop_b stop_mid STOP_OUT VSS VDD VDD VSS unit_load
 xmutex START_OUT STOP_OUT WIN_START WIN_STOP VDD VSS mutex
 
 * WIRE ESTIMATES
-* Extracted from the drawn core (stage 5). Every bench of the time amplifier simulates the
-* extracted core itself, so these serve the block benches only.
-cw_start_mid start_mid VSS 6.5f
-cw_start_out START_OUT VSS 10.9f
-cw_stop_mid stop_mid VSS 6.5f
-cw_stop_out STOP_OUT VSS 10.9f
+* Extracted wiring of stage 5 of the drawn core (make core_caps, capacitance only). Every bench
+* of the time amplifier simulates the extracted core itself, so these serve the block benches only.
+cw_start_mid start_mid VSS 2.39f
+cw_start_out START_OUT VSS 4.32f
+cw_stop_mid stop_mid VSS 2.39f
+cw_stop_out STOP_OUT VSS 4.32f
 
 .ends vernier_stage
