@@ -16,9 +16,9 @@ array set size {
     line_p2   {pmos 4.2   0.13 2}
     cap_n     {nmos 0.33  1.0  1}
     cap_p     {pmos 0.15  0.6  1}
-    on_n      {nmos 0.8   0.13 2}
+    on_n      {nmos 1.6   0.13 2}
     off_p     {pmos 0.15  0.13 1}
-    on_p      {pmos 2.0   0.13 2}
+    on_p      {pmos 1.2   0.13 2}
     off_n     {nmos 0.15  0.13 1}
     tap_n     {nmos 1.2   0.13 1}
     tap_p     {pmos 0.2   0.13 1}
@@ -43,7 +43,7 @@ set column_gap 48
 array set row {
     mutex,n 360   mutex,p 634   mutex,top 942
     line,n  294   line,p  490   line,top  1018
-    switch,n 212  switch,p 570  switch,top 878
+    switch,n 270  switch,p 630  switch,top 906
 }
 set pad_y(mutex) 416
 set n_track 502          ;# the latch nodes on metal3, own half and other half
@@ -51,7 +51,7 @@ set nx_track 594
 set p_track 734          ;# latch supply node, metal2 over the PMOS row
 set pad_y(line) 344      ;# gate pads, line input and output on metal1
 set mid_y(line) 440      ;# inner node on metal2, pads of the PMOS capacitors
-set pad_y(switch) 270
+set pad_y(switch) 328
 set control_pitch 82
 set controls {EN_A ENB_A EN_B ENB_B}
 

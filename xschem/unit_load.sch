@@ -24,7 +24,7 @@ C {lab_pin.sym} -130 -350 0 1 {name=l0_s sig_type=std_logic lab=PLATEN}
 C {lab_pin.sym} -130 -380 0 1 {name=l0_b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 110 -380 0 0 {name=MSN1
 l=0.13u
-w=0.8u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -60,7 +60,7 @@ C {lab_pin.sym} 650 -410 0 1 {name=l3_s sig_type=std_logic lab=PLATEP}
 C {lab_pin.sym} 650 -380 0 1 {name=l3_b sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} -150 -200 0 0 {name=MSP1
 l=0.13u
-w=2.0u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -82,10 +82,10 @@ C {lab_pin.sym} 90 -200 0 0 {name=l5_g sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 130 -230 0 1 {name=l5_d sig_type=std_logic lab=PLATEP}
 C {lab_pin.sym} 130 -170 0 1 {name=l5_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 130 -200 0 1 {name=l5_b sig_type=std_logic lab=VSS}
-T {NMOS capacitor on the rising node Y: it inverts only once Y passes Vtn, so the step follows the buffers over corners; sized with MCP for 3.75 ps} -170 -335 0 0 0.12 0.12 {}
-T {plate to VSS, source on the rail; MCN on the rising node lifts the plate 3 to 5% of VDD during the edge (stage bench), inside the simulated step} 90 -335 0 0 0.12 0.12 {}
-T {plate to VDD when off; small, only holds the plate} 350 -335 0 0 0.12 0.12 {}
+T {NMOS capacitor on the rising node Y: it inverts only once Y passes Vtn, so the step follows the buffers over corners; sized with MCP for a set-A step of 3.80 ps at tt on the extracted core (core bench)} -170 -335 0 0 0.12 0.12 {}
+T {plate to VSS, source on the rail. At ss_cold 1.12 kohm at 0.8 um, so 0.56 kohm here; x 2.95 fF (MCN over the swing) = 1.65 ps, 2.9% of the 56.7 ps line edge (stage bench, 10 to 90%); half the width would be 5.8%} 90 -335 0 0 0.12 0.12 {}
+T {plate to VDD when off, minimum width: both lines carry the same off loads, which cancel in the step, so it only holds the plate} 350 -335 0 0 0.12 0.12 {}
 T {PMOS capacitor on the falling node MID, inverts below VDD-|Vtp|; its share cancels the sf/fs drift of MCN} 610 -335 0 0 0.12 0.12 {}
-T {plate to VDD, source on the rail; holds the plate of MCP} -170 -155 0 0 0.12 0.12 {}
-T {plate to VSS when off; small, only holds the plate} 90 -155 0 0 0.12 0.12 {}
+T {plate to VDD, source on the rail. At ss_cold 1.28 kohm at 2.0 um, so 2.13 kohm here; x 0.68 fF (MCP over the swing) = 1.45 ps, 2.6% of the 56.7 ps line edge} -170 -155 0 0 0.12 0.12 {}
+T {plate to VSS when off, minimum width: both lines carry the same off loads, which cancel in the step, so it only holds the plate} 90 -155 0 0 0.12 0.12 {}
 T {Late-inverting unit. The early-inverting unit (NMOS on MID, PMOS on Y) left the gain 18% high at ss_cold.} -400 -120 0 0 0.25 0.25 {}
