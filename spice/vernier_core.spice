@@ -7,21 +7,21 @@
 * INPUT BUFFERS
 xin_start START start_in_mid start0 VDD VSS input_buffer
 xin_stop STOP stop_in_mid stop0 VDD VSS input_buffer
-cw_start_in_mid start_in_mid VSS 1f    $ 6 um inside the buffer
-cw_stop_in_mid stop_in_mid VSS 1f      $ 6 um inside the buffer
-cw_start0 start0 VSS 2.5f              $ 12 um to stage 1 plus 3 um to the launch buffer
-cw_stop0 stop0 VSS 2.5f                $ 12 um to stage 1 plus 3 um to the dummy
+cw_start_in_mid start_in_mid VSS 6.1f  $ every cw_ value here is the drawn core's extracted wiring
+cw_stop_in_mid stop_in_mid VSS 6.1f
+cw_start0 start0 VSS 6.4f
+cw_stop0 stop0 VSS 6.4f
 
 * LAUNCH BUFFER AND ITS DUMMY
 * The dummy gives stop0 the same load and Miller charge as start0.
 xlaunch start0 launch_mid LAUNCH VDD VSS delay_buffer
 xlaunch_dummy stop0 launch_dummy_mid launch_dummy VDD VSS delay_buffer
-cw_launch_dummy launch_dummy VSS 2f     $ 10 um stub, as the start of the LAUNCH route
+cw_launch_dummy launch_dummy VSS 2.2f  $ the same stub as LAUNCH's
 
 * RANGE DRIVER
 xrange RANGE enb en VDD VSS delay_buffer
-cw_en en VSS 35f                       $ 200 um along the core
-cw_enb enb VSS 35f                     $ 200 um along the core
+cw_en en VSS 109f                      $ 232 um along the core beside three other tracks
+cw_enb enb VSS 71f
 
 * STAGES
 xstage1 start0 stop0 start1 stop1 en enb WIN_START1 WIN_STOP1 VDD VSS vernier_stage
@@ -49,8 +49,8 @@ xend_start_b end_start_mid end_start en enb VDD VSS unit_load
 xend_stop stop16 end_stop_mid end_stop VDD VSS line_buffer
 xend_stop_a end_stop_mid end_stop VSS VDD VDD VSS unit_load
 xend_stop_b end_stop_mid end_stop VSS VDD VDD VSS unit_load
-cw_end_start_mid end_start_mid VSS 0.5f  $ 3 um inside the buffer
-cw_end_stop_mid end_stop_mid VSS 0.5f    $ 3 um inside the buffer
+cw_end_start_mid end_start_mid VSS 2.4f
+cw_end_stop_mid end_stop_mid VSS 2.4f
 
 * DECOUPLING
 * Gate capacitors between the rails in the free arbiter rows: eight under the front, six under
