@@ -52,7 +52,7 @@ layout_check: layout
 # Pictures of the core and of one stage for the design notes
 layout_png: build/layout/vernier_core.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/vernier_core.png -rd width=2000
-	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/vernier_stage.png -rd width=700 -rd cell=stage
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/vernier_stage.png -rd width=360 -rd cell=stage
 
 # Extracted wiring of every start-line node against its stop-line twin
 core_caps: layout

@@ -83,9 +83,9 @@ C {lab_pin.sym} 130 -230 0 1 {name=l5_d sig_type=std_logic lab=PLATEP}
 C {lab_pin.sym} 130 -170 0 1 {name=l5_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 130 -200 0 1 {name=l5_b sig_type=std_logic lab=VSS}
 T {NMOS capacitor on the rising node Y: it inverts only once Y passes Vtn, so the step follows the buffers over corners; sized with MCP for a set-A step of 3.80 ps at tt on the extracted core (core bench)} -170 -335 0 0 0.12 0.12 {}
-T {plate to VSS, source on the rail. At ss_cold 1.12 kohm at 0.8 um, so 0.56 kohm here; x 2.95 fF (MCN over the swing) = 1.65 ps, 2.9% of the 56.7 ps line edge (stage bench, 10 to 90%); half the width would be 5.8%} 90 -335 0 0 0.12 0.12 {}
+T {plate to VSS, source on the rail. At ss_cold 515 ohm x 2.78 fF (MCN over the swing) = 1.43 ps, 2.6% of the 55.9 ps line edge (stage bench, 10 to 90%); half the width gives 3.12 ps, 5.6%} 90 -335 0 0 0.12 0.12 {}
 T {plate to VDD when off, minimum width: both lines carry the same off loads, which cancel in the step, so it only holds the plate} 350 -335 0 0 0.12 0.12 {}
 T {PMOS capacitor on the falling node MID, inverts below VDD-|Vtp|; its share cancels the sf/fs drift of MCN} 610 -335 0 0 0.12 0.12 {}
-T {plate to VDD, source on the rail. At ss_cold 1.28 kohm at 2.0 um, so 2.13 kohm here; x 0.68 fF (MCP over the swing) = 1.45 ps, 2.6% of the 56.7 ps line edge} -170 -155 0 0 0.12 0.12 {}
+T {plate to VDD, source on the rail. At ss_cold 2.09 kohm x 0.68 fF (MCP over the swing) = 1.42 ps, 2.5% of the 55.9 ps line edge} -170 -155 0 0 0.12 0.12 {}
 T {plate to VSS when off, minimum width: both lines carry the same off loads, which cancel in the step, so it only holds the plate} 90 -155 0 0 0.12 0.12 {}
 T {Late-inverting unit. The early-inverting unit (NMOS on MID, PMOS on Y) left the gain 18% high at ss_cold.} -400 -120 0 0 0.25 0.25 {}
