@@ -347,39 +347,6 @@ proc column {kind cursor spec} {
     return $result
 }
 
-# A capacitor whose gate is a line node: single finger, its plate columns joined beyond the
-# diffusion on the side away from the gap, where the plate leaves on metal2
-proc capacitor {kind cursor key side y_pad} {
-    global row column_gap geometry
-    lassign [column_extent [list $key]] left right
-    set xd [expr {$cursor + $left}]
-    set placed [place_device $key $xd $kind]
-    lassign [dict get $placed diff] dx1 dy1 dx2 dy2
-    lassign [lindex [dict get $placed fingers] 0] fx1 fx2
-    set columns [dict get $placed columns]
-    set xs [lindex $columns 0 0]
-    if {$side eq "n"} {
-        set link [expr {$dy1 - 66}]
-        foreach c $columns {
-            lassign $c cx y1 y2
-            rect metal1 [expr {$cx - 20}] [expr {$link - 20}] [expr {$cx + 20}] $y2
-        }
-        rect poly $fx1 $dy2 $fx2 [expr {$y_pad + 30}]
-    } else {
-        set link [expr {$dy2 + 66}]
-        foreach c $columns {
-            lassign $c cx y1 y2
-            rect metal1 [expr {$cx - 20}] $y1 [expr {$cx + 20}] [expr {$link + 20}]
-        }
-        rect poly $fx1 [expr {$y_pad - 30}] $fx2 $dy1
-    }
-    rect metal1 [expr {$xs - 30}] [expr {$link - 30}] [expr {$xd + 20}] [expr {$link + 30}]
-    set x_pad [expr {($fx1 + $fx2) / 2}]
-    gate_pad $x_pad $y_pad
-    return [dict create right [expr {$xd + $right + $column_gap}] pad [list $x_pad $y_pad] \
-        plate [list $xs [expr {$xd - 10}] $link]]
-}
-
 # Rails of a row, width in internal units. A rail shared by two rows is drawn by one of them.
 proc rails {kind width which} {
     global row rail_half
@@ -396,14 +363,6 @@ proc rails {kind width which} {
         rect nsc 70 [expr {$top - 16}] [expr {$width - 70}] [expr {$top + 16}]
         rect metal1 0 [expr {$top - $rail_half}] $width [expr {$top + $rail_half}]
     }
-}
-
-proc hline {layer x1 x2 y} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - 20}] [expr {max($x1, $x2)}] [expr {$y + 20}]
-}
-
-proc vline {layer x y1 y2} {
-    rect $layer [expr {$x - 20}] [expr {min($y1, $y2)}] [expr {$x + 20}] [expr {max($y1, $y2)}]
 }
 
 # A capacitor whose gate is a line node: single finger, its plate columns joined beyond the
