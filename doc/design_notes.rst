@@ -713,51 +713,106 @@ Drawn vernier core
 ------------------
 
 The core is drawn by one Magic script, ``layout/vernier_core.tcl``, which ``make layout`` runs
-in batch into build/layout. The transistors come from Magic's IHP generator, and the script
-draws all wiring. The start line is the upper half and the stop line is the same half cell
-flipped about the VSS rail that they share, so every timing device keeps its source and drain on
-the same side in both lines. A half has one NMOS row along the VSS rail and one PMOS row under
-its own VDD rail. Seven metal3 tracks run over the NMOS row and carry the controls, the latch
-nodes and the NMOS plates. Three tracks lie in the channel between the rows: the line near the
-NMOS row, the buffer's inner node near the PMOS row, and the PMOS plates between them. NMOS
-terminals reach the tracks on metal2 and PMOS terminals on metal4.
+in batch into build/layout. The transistors come from Magic's IHP generator without gate
+contacts, and the script draws the rest. This is the second floorplan. Each half of the core
+holds one line and one request side of every mutex, and the stop half is the start half
+mirrored about the centre line, so every timing device keeps its source and drain on the same
+side in both lines. From the centre outwards a half has:
 
-Each stage starts with its mutex, under the stage's input, then the line buffer and the two unit
-loads. The mutex taps the stage's output through a track of its own (the NMOS plate track, which
-is free there) and a metal2 jumper after the buffer's first inverter. The mutex's nodes share
-the tracks of the inner node and the plates ahead of the buffer. The two halves of each mutex
-are joined by two metal2 jumpers before the devices, and the grants leave on metal5 at the
-outer edges, WIN_START at the top and WIN_STOP at the bottom.
+- the arbiter row, one side of every mutex, on a VDD rail that lies on the centre line;
+- the shield, a grounded metal1 rail with its substrate ties, shared by the arbiter row and the
+  line row;
+- the line row, NMOS along the shield and PMOS under the next VDD rail;
+- the switch row, with the plate switches and the four control tracks (EN_A, ENB_A, EN_B and
+  ENB_B on metal2), and a VSS rail at the core's edge.
+
+Every row is drawn like a standard cell. The NMOS diffusion hangs from the lower edge of a
+short gap and the PMOS stands on its upper edge, the gate fingers run through the gap to one
+poly contact, and drains on the same net are joined by a metal1 strap across the gap. Contact
+columns alternate source and drain from the left, so each line buffer's two-finger devices are
+source-drain-source with the drain inside.
+
+A stage is 11.87 um long. In the line row the two inverters come first, then the PMOS
+capacitors on the inner node and the NMOS capacitors on the output. The inner node reaches the
+second gate on metal1 and the PMOS capacitors on metal2. The output runs on metal1 along the gap
+to the next stage's gate, over the contacts of its own NMOS capacitors. At the end of the stage
+a metal2 drop takes the output across the shield to the tap gate, which is contacted beside the
+tap's source on the shield side. Nothing else crosses the shield. The mutex is drawn tap first
+and placed mirrored left to right, so that its tap lies under the drop and the rest of it under
+the stage's own inverters and capacitors. Its latch nodes run on metal3 inside the arbiter row
+and cross the centre line on two metal2 jumpers of equal length. Each grant leaves on metal5
+over its own half to the core's edge, WIN_START at the top and WIN_STOP at the bottom.
+
+The plate nodes are static, so the switches sit in the outer row, each over the plate it drives,
+with a metal2 drop to its capacitor. On the start side set A's tracks are tied to the rails past
+the end dummies, and set B's come from the RANGE driver there. On the stop side all four tracks
+are tied in the same place, so the stop loads see the same wiring as the start loads. The front
+holds the input buffers and the launch buffer, whose dummy takes the same place on the stop
+side. The arbiter rows of the front, of the end dummies and of the control ties carry 36 NMOS
+gate capacitors of 1 by 1 um between the rails as decoupling, and spice/vernier_core.spice lists
+them so that LVS matches. Metal3 straps at both ends join the rails of the two halves.
+
+The core is 232.4 um by 28.7 um. Device sizes are named values at the top of the script, with
+separate keys for line_buffer and delay_buffer and finger counts that fit the rows (ten fingers
+for each input buffer device, four and five for the delay buffer's inverters). Every finger
+width and length must lie on the 10 nm grid, because the generator draws an odd number of 5 nm
+steps one step large.
 
 .. image:: vernier_core.png
 
 .. image:: vernier_stage.png
-
-Every control track runs the whole length on both sides. On the start side, set B is driven by
-the RANGE driver at the far end and set A is tied to the rails there. On the stop side, all
-four tracks are tied in the same column, so the stop loads see the same wiring as the start
-loads. The launch buffer's output leaves at the top and its dummy has the same stub at the
-bottom. There is no decoupling yet.
-
-The core is 434.6 um by 25.7 um, with a stage pitch of 25.03 um. Device sizes are named values
-at the top of the script, with separate keys for line_buffer and delay_buffer. The generator grows a gate by half its size each way, so
-the script trims a gate whose width or length is an odd number of grid steps (the 0.285 um
-capacitor). At 0.15 um width the generator puts the gate bar of the PMOS capacitor 0.12 um from
-its contact pads (metal1 needs 0.18 um), so that device is drawn with its poly contact 0.29 um
-away instead of 0.22 um.
 
 Checks
     ``make layout_check`` runs the kit's KLayout DRC and the LVS match on one stage alone
     (layout/vernier_stage.toml) and on the whole core (signoff/vernier_core.toml). Both have
     no DRC error and match. The schematic for the match is the core and stage SPICE with the
     leaf netlists and without the ``cw_`` wire estimates, which the layout replaces. The
-    planted layout fault removes the gate via of the NMOS tap in the stage cell, so every
-    mutex loses it (tests/faults/missing_tap_via.patch), and lvs catches it in the sign-off
-    run of the core.
+    planted layout fault (tests/faults/missing_tap_via.patch) removes the via that joins the
+    line's drop to every tap gate, and lvs catches it in the sign-off run of the core.
+
+Wiring budgets
+    Every timing node had its budget before drawing. The stage cell is drawn once and matched
+    alone (layout/vernier_stage.toml), and its nodes were read from the first extraction of the
+    array built from it. ``make core_caps`` extracts the core (capacitance only) and
+    prints, for every line node, its wiring, its twin, their difference and its largest
+    coupling to any arbiter node (a mutex node or a grant), each beside its budget, and it
+    fails when a budget is missed. The budgets cover the stages and the end dummies. The input
+    buffer's nodes are listed with no wiring budget, since the plan budgets only the stage
+    nodes. On the second drawing:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Node
+         - Budget (fF)
+         - Extracted (fF)
+       * - Stage output, stages 1 to 16
+         - 5.0
+         - 4.303 to 4.315
+       * - Inner node, stages 1 to 16
+         - 2.5
+         - 2.392 to 2.394
+       * - End dummy output and inner node
+         - 5.0 and 2.5
+         - 2.619 and 2.379
+       * - Input buffer output (stage 0) and inner node
+         - none
+         - 6.360 and 6.063
+       * - Start against stop twin, any node
+         - 0.01
+         - 0.001
+       * - Line node to arbiter node, any pair
+         - 0.05
+         - 0.036
+
+    The largest coupling is from each stage output to its own tap's output, the request node.
+    With the tap's gate contacted under its drain it was 0.10 fF. The contact now sits beside
+    the source and the single finger turns away from the drain below the diffusion. Every other
+    mutex node couples less than 0.013 fF to a line node, and a grant at most 0.022 fF where its
+    metal5 crosses the line row.
 
 Start and stop twins
-    ``make core_caps`` extracts the core (capacitance only) and sums every capacitance on each
-    line node. Stages 1 to 15 read the same to 0.001 fF.
+    Stages 2 to 15 read the same to 0.001 fF.
 
     .. list-table::
        :header-rows: 1
@@ -767,54 +822,46 @@ Start and stop twins
          - Stop line (fF)
          - Difference (fF)
        * - Input buffer inner node
-         - 9.343
-         - 9.343
+         - 6.063
+         - 6.063
          - 0.000
        * - Input buffer output (stage 0)
-         - 11.726
-         - 11.728
-         - -0.001
+         - 6.360
+         - 6.360
+         - 0.000
        * - Stages 1 to 16, inner node
-         - 6.444
-         - 6.443
-         - 0.001
-       * - Stages 1 to 15, output
-         - 10.793
-         - 10.792
-         - 0.001
+         - 2.392 to 2.394
+         - 2.392 to 2.394
+         - 0.000
+       * - Stage 1 output
+         - 4.313
+         - 4.313
+         - 0.000
+       * - Stages 2 to 15, output
+         - 4.314
+         - 4.315
+         - 0.000
        * - Stage 16 output
-         - 9.257
-         - 9.256
-         - 0.001
+         - 4.303
+         - 4.304
+         - 0.000
        * - End dummy inner node
-         - 6.132
-         - 6.129
-         - 0.003
+         - 2.378
+         - 2.379
+         - 0.000
        * - End dummy output
-         - 5.382
-         - 5.369
-         - 0.013
+         - 2.618
+         - 2.619
+         - -0.001
 
-    The end dummy output is the one line node beside the RANGE driver, which has no twin on
-    the stop side, and it differs most. Every pair is within the 0.05 fF that the gain ratio
-    allows. Stage 16's output is 1.5 fF lighter than the others, because the end dummy has no
-    mutex under its input. Both lines carry the same difference.
-
-Wiring against the estimates
-    The extracted wiring is well above the schematic's estimates: 10.9 fF on a stage output
-    against 2.5 fF, and 6.5 fF on a stage's inner node against 0.5 fF. With the capacitor gates
-    swapped, the first inverter's drains and the second inverter's gate need long metal2 stubs
-    across the channel. Of fifteen channel orders tried on the first drawing, the chosen one had
-    the lowest sum of the two nodes (15.60 fF, against 16.54 fF for the earlier order). A denser
-    layout would join each inverter's drains across a short gap instead of through the channel.
-    The stage's schematic (spice/vernier_stage.spice) now carries the extracted figures of
-    stage 5 as its estimates, for the block benches. The time amplifier's benches simulate the
-    extracted core itself.
+    The differences are rounding, under 0.001 fF, except at the end dummy's output, which runs
+    past the RANGE driver on the start side and the ties on the stop side. Stage 16's output is
+    0.01 fF lighter than the others because the end dummy has no tap after it.
 
 Core bench on the extracted core
     The core bench (benches/core.sp) runs one event a range through all 16 stages, with both
-    edges starting together, on the core with the selector's branches as its grant loads. On
-    the present drawing (``signoff sim signoff/vernier_core.toml core``) it read:
+    edges starting together, on the core with the selector's branches as its grant loads.
+    On the second drawing (``signoff sim signoff/vernier_core.toml core``) it read:
 
     .. list-table::
        :header-rows: 1
@@ -824,42 +871,47 @@ Core bench on the extracted core
          - ss_cold
          - ff_hot
        * - Stop-line stage delay (ps)
-         - 70.85
-         - 114.73
-         - 49.52
+         - 50.08
+         - 80.31
+         - 35.39
        * - Unit-load step, set A (ps)
-         - 3.650
-         - 5.018
-         - 2.841
+         - 3.826
+         - 5.335
+         - 2.963
        * - Unit-load step, sets A and B (ps)
-         - 7.208
-         - 9.920
-         - 5.633
+         - 7.660
+         - 10.653
+         - 5.944
        * - Step ratio (row 1.94 to 2.06)
-         - 1.975
-         - 1.977
-         - 1.983
+         - 2.002
+         - 1.997
+         - 2.006
 
-    On the schematic with its wire estimates the stage bench reads 51.9 ps and 3.824 ps at tt.
-    The wiring slows the stage by more than a third, outside the 50 to 60 ps budget. The first
-    drawing read 68.34 ps, 3.608 ps and a ratio of 1.991 at tt.
+    The first drawing read 70.85 ps, 3.650 ps and a ratio of 1.975 at tt. The line buffer is
+    unchanged. The unit load is 0.31 by 1.0 um (NMOS) and 0.15 by 0.6 um (PMOS), sized on the
+    set-A step of this bench. With 0.3 by 1.0 um and 0.15 by 0.56 um it read 3.526 ps, and with
+    0.33 by 1.0 um and 0.15 by 0.6 um 3.822 ps with the halved switches and 4.000 ps with the
+    present ones. The stop-line stage moved with them from 49.99 to 50.20 ps and is now 50.08
+    ps at tt, at the bottom of its 50 to 60 ps budget, with the line buffer's schematic sizes.
 
-Arbiter nodes beside the line
-    In the first drawing each mutex sat after its stage's loads, so the stage output ran past
-    the latch on its way to the next stage. The extracted output of a stage coupled 0.22 fF to
-    its own latch node, 0.35 fF to the filter output and 0.41 fF to the latch supply node, with
-    0.79 fF to the tap output. The latch and filter nodes swing only on the side that wins, so a
-    line was slowed at every stage where its edge won. The whole amplifier on that drawing
-    (trial below) gave code widths at tt of 3.99 to 4.22 ps in the linearity events, growing
-    along the line, where START wins every mutex before the transition, against a step of
-    3.787 ps in the core bench, where STOP wins every mutex. The transition estimates of
-    neighbouring events disagreed by up to 0.224 ps against the bench's 0.1 ps rule. Two runs of
-    the linearity core deck at tt told the causes apart: with every line-to-mutex capacitor moved
-    to ground the spread fell to 0.056 ps, while with VSS tied straight to ground it stayed at
-    0.221 ps. The mutex now comes first in its stage, under the stage's input, which has settled
-    before the mutex decides, and the tap reaches the output on its own track. The output's
-    coupling to its own latch and filter nodes fell to 0.06 and 0.002 fF, for 1.4 fF more on the
-    output. In the same deck, with the first trial sizes, the spread at tt fell to 0.087 ps.
+Stage pitch
+    With the mutex placed tap first under the PMOS capacitors, it ran past the stage's end and
+    set a pitch of 14.9 um (core 281 um long). Drawn tap first and placed mirrored, with the tap
+    after the NMOS capacitors, it lies under its own stage, and the pitch is 11.87 um. The
+    output track runs about 10 um of that. A pitch of about 10 um would need a narrower mutex.
+
+Plate switches
+    The switch resistance times the unit capacitance must stay under 3% of the line's edge at
+    ss_cold. That edge (stage bench, 10 to 90%, with the extracted wiring as its estimates) is
+    55.9 ps, so the bar is 1.68 ps. A run of the devices alone with the kit's ss models at
+    1.08 V and -20 C (ngspice, not a project bench) gave 2.78 fF for the NMOS capacitor and
+    0.68 fF for the PMOS one over the swing, 515 ohm for a 1.6 um NMOS switch and 2.09 kohm for
+    a 1.2 um PMOS switch, so 1.43 ps (2.6%) and 1.42 ps (2.5%). The plan expected both switches
+    to be twice what the rule needs. That held for the PMOS switch (4.0 um), but halving the NMOS switch to 0.8 um
+    gave 3.12 ps, because the second drawing's edge is faster and its capacitor larger than the
+    figures the plan used, so the NMOS switch stays at 1.6 um. The off devices are 0.15 um,
+    the minimum: both lines carry the same off loads, which cancel in the step, so they only
+    hold the plates.
 
 Whole amplifier on the extracted core, first trial
     We ran the time amplifier's sign-off with the core taken from its layout in every bench
