@@ -77,6 +77,8 @@ test core-caps-garbled {a capacitor with no value fails} -setup {
     close $channel
 } -body {
     read_caps $path
+} -cleanup {
+    file delete $path
 } -returnCodes error -match glob -result {*: bad value four}
 
 test core-caps-missing-node {a line node that the netlist lacks fails} -body {
