@@ -748,9 +748,10 @@ with a metal2 drop to its capacitor. On the start side set A's tracks are tied t
 the end dummies, and set B's come from the RANGE driver there. On the stop side all four tracks
 are tied in the same place, so the stop loads see the same wiring as the start loads. The front
 holds the input buffers and the launch buffer, whose dummy takes the same place on the stop
-side. The arbiter rows of the front, of the end dummies and of the control ties carry 36 NMOS
-gate capacitors of 1 by 1 um between the rails as decoupling, and spice/vernier_core.spice lists
-them so that LVS matches. Metal3 straps at both ends join the rails of the two halves.
+side. The free rows carry NMOS gate capacitors between the rails as decoupling: 36 of 1 by 1
+um in the arbiter rows of the front, of the end dummies and of the control ties, and 24 of 0.8
+by 1 um in the front's switch rows and the line rows beside the control ties.
+spice/vernier_core.spice lists them so that LVS matches. Metal3 straps at both ends join the rails of the two halves.
 
 The core is 232.4 um by 28.7 um. Device sizes are named values at the top of the script, with
 separate keys for line_buffer and delay_buffer and finger counts that fit the rows (ten fingers

@@ -31,6 +31,7 @@ array set size {
     out_n     {nmos 0.4   0.13 1}
     out_p     {pmos 0.8   0.13 1}
     decap     {nmos 1.0   1.0  1}
+    decap_low {nmos 0.8   1.0  1}
 }
 
 # GRID
@@ -406,10 +407,10 @@ proc vline {layer x y1 y2} {
     rect $layer [expr {$x - 20}] [expr {min($y1, $y2)}] [expr {$x + 20}] [expr {max($y1, $y2)}]
 }
 
-proc decoupling {kind x count} {
+proc decoupling {kind x count {key decap}} {
     global row
     for {set i 0} {$i < $count} {incr i} {
-        set c [column $kind $x {n {decap VDD VSS VSS}}]
+        set c [column $kind $x [dict create n [list $key VDD VSS VSS]]]
         lassign [dict get $c pad] px py
         rect metal1 [expr {$px - 20}] $py [expr {$px + 20}] $row($kind,top)
         set x [dict get $c right]
@@ -837,6 +838,7 @@ pair end end_half $end_width
 
 # FRONT
 set front_decaps 8
+set front_low_decaps 8
 set front [front_line front_line]
 set front_width [dict get $front width]
 load front_mutex
@@ -844,6 +846,9 @@ set front_width [expr {max($front_width, [decoupling mutex 150 $front_decaps] + 
 save front_mutex
 finish_mutex front_mutex 0 $front_width 0
 load front_switch
+if {[decoupling switch 300 $front_low_decaps decap_low] + 90 > $front_width} {
+    error "front: $front_low_decaps capacitors do not fit in the switch row"
+}
 rails switch $front_width VSS
 save front_switch
 half front_half front_mutex front_line front_switch [dict create width $front_width \
@@ -858,12 +863,16 @@ save front
 # TAIL
 # Control ties and the RANGE driver, with the rails' straps
 set tail_decaps 4
+set tail_low_decaps 4
 load tail_mutex
 set tail_width [expr {[decoupling mutex 150 $tail_decaps] + 90}]
 save tail_mutex
 set tail_width [expr {max($tail_width, 2200)}]
 finish_mutex tail_mutex 0 $tail_width 0
 load tail_line
+if {[decoupling line 150 $tail_low_decaps decap_low] + 90 > $tail_width - 250} {
+    error "tail: $tail_low_decaps capacitors do not fit in the line row"
+}
 rails line $tail_width {VSS VDD}
 save tail_line
 set range [dict get [tail_switch tail_start start $tail_width] RANGE]

@@ -53,8 +53,9 @@ cw_end_start_mid end_start_mid VSS 2.4f
 cw_end_stop_mid end_stop_mid VSS 2.4f
 
 * DECOUPLING
-* Gate capacitors between the rails in the free arbiter rows: eight under the front, six under
-* the end dummies and four under the control ties, on each side of the centre line.
+* Gate capacitors between the rails in the free rows, on each side of the centre line: in the
+* arbiter row eight under the front, six under the end dummies and four under the control ties,
+* then eight in the front's switch row and four in the line row beside the control ties.
 xdecap1 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdecap2 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdecap3 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
@@ -91,5 +92,29 @@ xdecap33 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdecap34 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdecap35 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdecap36 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap37 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap38 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap39 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap40 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap41 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap42 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap43 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap44 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap45 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap46 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap47 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap48 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap49 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap50 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap51 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap52 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap53 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap54 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap55 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap56 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap57 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap58 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap59 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap60 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
 
 .ends vernier_core
