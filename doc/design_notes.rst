@@ -753,11 +753,11 @@ um in the arbiter rows of the front, of the end dummies and of the control ties,
 by 1 um in the front's switch rows and the line rows beside the control ties.
 spice/vernier_core.spice lists them so that LVS matches. Metal3 straps at both ends join the rails of the two halves.
 
-The core is 232.4 um by 28.7 um. Device sizes are named values at the top of the script, with
-separate keys for line_buffer and delay_buffer and finger counts that fit the rows (ten fingers
-for each input buffer device, four and five for the delay buffer's inverters). Every finger
-width and length must lie on the 10 nm grid, because the generator draws an odd number of 5 nm
-steps one step large.
+The core is 232.4 um by 29.3 um, 28.7 um between the centres of its outer rails. Device sizes
+are named values at the top of the script, with separate keys for line_buffer and delay_buffer
+and finger counts that fit the rows (ten fingers for each input buffer device, four and five for
+the delay buffer's inverters). Every finger width and length must lie on the 10 nm grid,
+because the generator draws an odd number of 5 nm steps one step large.
 
 .. image:: vernier_core.png
 

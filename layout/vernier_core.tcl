@@ -963,5 +963,5 @@ set x [expr {$x + $tail_width}]
 pin RANGE metal2 [expr {$x - 60}] [expr {$ry - 20}] $x [expr {$ry + 20}]
 save vernier_core
 gds write vernier_core.gds
-puts "core [expr {$x / 200.0}] um by [expr {2 * $edge / 200.0}] um, stage pitch [expr {$stage_width / 200.0}] um"
+puts "core [expr {$x / 200.0}] um long, [expr {2 * $edge / 200.0}] um between its outer rails, stage pitch [expr {$stage_width / 200.0}] um"
 quit -noprompt
