@@ -7,21 +7,21 @@
 * INPUT BUFFERS
 xin_start START start_in_mid start0 VDD VSS input_buffer
 xin_stop STOP stop_in_mid stop0 VDD VSS input_buffer
-cw_start_in_mid start_in_mid VSS 1f    $ 6 um inside the buffer
-cw_stop_in_mid stop_in_mid VSS 1f      $ 6 um inside the buffer
-cw_start0 start0 VSS 2.5f              $ 12 um to stage 1 plus 3 um to the launch buffer
-cw_stop0 stop0 VSS 2.5f                $ 12 um to stage 1 plus 3 um to the dummy
+cw_start_in_mid start_in_mid VSS 6.1f  $ every cw_ value here is the drawn core's extracted wiring
+cw_stop_in_mid stop_in_mid VSS 6.1f
+cw_start0 start0 VSS 6.4f
+cw_stop0 stop0 VSS 6.4f
 
 * LAUNCH BUFFER AND ITS DUMMY
 * The dummy gives stop0 the same load and Miller charge as start0.
 xlaunch start0 launch_mid LAUNCH VDD VSS delay_buffer
 xlaunch_dummy stop0 launch_dummy_mid launch_dummy VDD VSS delay_buffer
-cw_launch_dummy launch_dummy VSS 2f     $ 10 um stub, as the start of the LAUNCH route
+cw_launch_dummy launch_dummy VSS 2.2f  $ the same stub as LAUNCH's
 
 * RANGE DRIVER
 xrange RANGE enb en VDD VSS delay_buffer
-cw_en en VSS 35f                       $ 200 um along the core
-cw_enb enb VSS 35f                     $ 200 um along the core
+cw_en en VSS 109f                      $ 232 um along the core beside three other tracks
+cw_enb enb VSS 71f
 
 * STAGES
 xstage1 start0 stop0 start1 stop1 en enb WIN_START1 WIN_STOP1 VDD VSS vernier_stage
@@ -49,7 +49,72 @@ xend_start_b end_start_mid end_start en enb VDD VSS unit_load
 xend_stop stop16 end_stop_mid end_stop VDD VSS line_buffer
 xend_stop_a end_stop_mid end_stop VSS VDD VDD VSS unit_load
 xend_stop_b end_stop_mid end_stop VSS VDD VDD VSS unit_load
-cw_end_start_mid end_start_mid VSS 0.5f  $ 3 um inside the buffer
-cw_end_stop_mid end_stop_mid VSS 0.5f    $ 3 um inside the buffer
+cw_end_start_mid end_start_mid VSS 2.4f
+cw_end_stop_mid end_stop_mid VSS 2.4f
+
+* DECOUPLING
+* Gate capacitors between the rails in the free rows, on each side of the centre line: in the
+* arbiter row eight under the front, six under the end dummies and four under the control ties,
+* then eight in the front's switch row and four in the line row beside the control ties.
+xdecap1 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap2 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap3 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap4 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap5 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap6 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap7 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap8 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap9 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap10 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap11 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap12 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap13 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap14 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap15 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap16 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap17 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap18 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap19 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap20 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap21 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap22 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap23 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap24 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap25 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap26 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap27 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap28 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap29 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap30 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap31 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap32 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap33 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap34 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap35 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap36 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdecap37 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap38 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap39 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap40 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap41 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap42 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap43 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap44 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap45 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap46 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap47 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap48 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap49 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap50 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap51 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap52 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap53 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap54 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap55 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap56 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap57 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap58 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap59 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
+xdecap60 VSS VDD VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1 m=1
 
 .ends vernier_core
