@@ -113,6 +113,11 @@ crossings: netlists
 mismatch: netlists layout
 	signoff sim benches/mismatch.toml linearity -j $(SIGNOFF_JOBS) --out build/signoff/mismatch
 
+# Energy of each block per event on the extracted core, at tt, outside CI
+.PHONY: energy
+energy: netlists layout
+	signoff sim benches/energy.toml energy --corner tt --out build/signoff/energy
+
 # The transfer plot of the datasheet, from a finished sign-off run
 plots:
 	tclsh scripts/plot_transfer.tcl build/signoff/time_amplifier/spec/transfer doc/transfer.png

@@ -102,8 +102,8 @@ cwire16 tap16 0 1.5f
 
 .control
 save v(launch) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16)
-+ v(xgain.a0) v(xgain.a1) v(xgain.a2) v(xgain.a3) v(xgain.a4) v(xgain.a5) v(xgain.a6) v(xgain.a7) v(xgain.a8) v(xgain.a9) v(xgain.a10) v(xgain.a11) v(xgain.a12) v(xgain.a13) v(xgain.a14) v(xgain.a15) v(xgain.a16)
-+ v(xgain.b0) v(xgain.b1) v(xgain.b2) v(xgain.b3) v(xgain.b4) v(xgain.b5) v(xgain.b6) v(xgain.b7) v(xgain.b8) v(xgain.b9) v(xgain.b10) v(xgain.b11) v(xgain.b12) v(xgain.b13) v(xgain.b14) v(xgain.b15) v(xgain.b16) v(xgain.a_in) v(xgain.b_in) i(vsupply)
++ v(xgain.xline.a0) v(xgain.xline.a1) v(xgain.xline.a2) v(xgain.xline.a3) v(xgain.xline.a4) v(xgain.xline.a5) v(xgain.xline.a6) v(xgain.xline.a7) v(xgain.xline.a8) v(xgain.xline.a9) v(xgain.xline.a10) v(xgain.xline.a11) v(xgain.xline.a12) v(xgain.xline.a13) v(xgain.xline.a14) v(xgain.xline.a15) v(xgain.xline.a16)
++ v(xgain.xline.b0) v(xgain.xline.b1) v(xgain.xline.b2) v(xgain.xline.b3) v(xgain.xline.b4) v(xgain.xline.b5) v(xgain.xline.b6) v(xgain.xline.b7) v(xgain.xline.b8) v(xgain.xline.b9) v(xgain.xline.b10) v(xgain.xline.b11) v(xgain.xline.b12) v(xgain.xline.b13) v(xgain.xline.b14) v(xgain.xline.b15) v(xgain.xline.b16) v(xgain.xline.a_in) v(xgain.xline.b_in) i(vsupply)
 tran 50p 7.5n
 let points = length(time)
 
@@ -126,42 +126,42 @@ meas tran tap13_at when v(tap13)=$&half rise=1
 meas tran tap14_at when v(tap14)=$&half rise=1
 meas tran tap15_at when v(tap15)=$&half rise=1
 meas tran tap16_at when v(tap16)=$&half rise=1
-meas tran a0_at when v(xgain.a0)=$&half rise=1
-meas tran b0_at when v(xgain.b0)=$&half fall=1
-meas tran a1_at when v(xgain.a1)=$&half fall=1
-meas tran b1_at when v(xgain.b1)=$&half rise=1
-meas tran a2_at when v(xgain.a2)=$&half rise=1
-meas tran b2_at when v(xgain.b2)=$&half fall=1
-meas tran a3_at when v(xgain.a3)=$&half fall=1
-meas tran b3_at when v(xgain.b3)=$&half rise=1
-meas tran a4_at when v(xgain.a4)=$&half rise=1
-meas tran b4_at when v(xgain.b4)=$&half fall=1
-meas tran a5_at when v(xgain.a5)=$&half fall=1
-meas tran b5_at when v(xgain.b5)=$&half rise=1
-meas tran a6_at when v(xgain.a6)=$&half rise=1
-meas tran b6_at when v(xgain.b6)=$&half fall=1
-meas tran a7_at when v(xgain.a7)=$&half fall=1
-meas tran b7_at when v(xgain.b7)=$&half rise=1
-meas tran a8_at when v(xgain.a8)=$&half rise=1
-meas tran b8_at when v(xgain.b8)=$&half fall=1
-meas tran a9_at when v(xgain.a9)=$&half fall=1
-meas tran b9_at when v(xgain.b9)=$&half rise=1
-meas tran a10_at when v(xgain.a10)=$&half rise=1
-meas tran b10_at when v(xgain.b10)=$&half fall=1
-meas tran a11_at when v(xgain.a11)=$&half fall=1
-meas tran b11_at when v(xgain.b11)=$&half rise=1
-meas tran a12_at when v(xgain.a12)=$&half rise=1
-meas tran b12_at when v(xgain.b12)=$&half fall=1
-meas tran a13_at when v(xgain.a13)=$&half fall=1
-meas tran b13_at when v(xgain.b13)=$&half rise=1
-meas tran a14_at when v(xgain.a14)=$&half rise=1
-meas tran b14_at when v(xgain.b14)=$&half fall=1
-meas tran a15_at when v(xgain.a15)=$&half fall=1
-meas tran b15_at when v(xgain.b15)=$&half rise=1
-meas tran a16_at when v(xgain.a16)=$&half rise=1
-meas tran b16_at when v(xgain.b16)=$&half fall=1
-meas tran a_in_at when v(xgain.a_in)=$&half fall=1
-meas tran b_in_at when v(xgain.b_in)=$&half rise=1
+meas tran a0_at when v(xgain.xline.a0)=$&half rise=1
+meas tran b0_at when v(xgain.xline.b0)=$&half fall=1
+meas tran a1_at when v(xgain.xline.a1)=$&half fall=1
+meas tran b1_at when v(xgain.xline.b1)=$&half rise=1
+meas tran a2_at when v(xgain.xline.a2)=$&half rise=1
+meas tran b2_at when v(xgain.xline.b2)=$&half fall=1
+meas tran a3_at when v(xgain.xline.a3)=$&half fall=1
+meas tran b3_at when v(xgain.xline.b3)=$&half rise=1
+meas tran a4_at when v(xgain.xline.a4)=$&half rise=1
+meas tran b4_at when v(xgain.xline.b4)=$&half fall=1
+meas tran a5_at when v(xgain.xline.a5)=$&half fall=1
+meas tran b5_at when v(xgain.xline.b5)=$&half rise=1
+meas tran a6_at when v(xgain.xline.a6)=$&half rise=1
+meas tran b6_at when v(xgain.xline.b6)=$&half fall=1
+meas tran a7_at when v(xgain.xline.a7)=$&half fall=1
+meas tran b7_at when v(xgain.xline.b7)=$&half rise=1
+meas tran a8_at when v(xgain.xline.a8)=$&half rise=1
+meas tran b8_at when v(xgain.xline.b8)=$&half fall=1
+meas tran a9_at when v(xgain.xline.a9)=$&half fall=1
+meas tran b9_at when v(xgain.xline.b9)=$&half rise=1
+meas tran a10_at when v(xgain.xline.a10)=$&half rise=1
+meas tran b10_at when v(xgain.xline.b10)=$&half fall=1
+meas tran a11_at when v(xgain.xline.a11)=$&half fall=1
+meas tran b11_at when v(xgain.xline.b11)=$&half rise=1
+meas tran a12_at when v(xgain.xline.a12)=$&half rise=1
+meas tran b12_at when v(xgain.xline.b12)=$&half fall=1
+meas tran a13_at when v(xgain.xline.a13)=$&half fall=1
+meas tran b13_at when v(xgain.xline.b13)=$&half rise=1
+meas tran a14_at when v(xgain.xline.a14)=$&half rise=1
+meas tran b14_at when v(xgain.xline.b14)=$&half fall=1
+meas tran a15_at when v(xgain.xline.a15)=$&half fall=1
+meas tran b15_at when v(xgain.xline.b15)=$&half rise=1
+meas tran a16_at when v(xgain.xline.a16)=$&half rise=1
+meas tran b16_at when v(xgain.xline.b16)=$&half fall=1
+meas tran a_in_at when v(xgain.xline.a_in)=$&half fall=1
+meas tran b_in_at when v(xgain.xline.b_in)=$&half rise=1
 meas tran charge integ i(vsupply) from=0.1n to=7.5n
 
 * FIGURES

@@ -1,4 +1,9 @@
 .subckt gain_line LAUNCH TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VDD VSS
+xdelay LAUNCH delayed VDD VSS fixed_delay
+xline delayed TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VDD VSS gain_stages
+.ends gain_line
+
+.subckt fixed_delay A Y VDD VSS
 
 * FIXED DELAY
 * 24 half-width buffers (fixed_buffer) and 2 full delay_buffers, which drive the rail splitter.
@@ -7,7 +12,7 @@
 * tie. On the extracted core, stage 16 of the start line comes 0.53 ns later at ss_cold and
 * range 1 than on the schematic with its first wire estimates, so six half-width buffers (about
 * 0.1 ns each at ss_cold) were added to the 20 that the schematic needed.
-xdelay1 LAUNCH delay_mid1 delay1 VDD VSS fixed_buffer
+xdelay1 A delay_mid1 delay1 VDD VSS fixed_buffer
 xdelay2 delay1 delay_mid2 delay2 VDD VSS fixed_buffer
 xdelay3 delay2 delay_mid3 delay3 VDD VSS fixed_buffer
 xdelay4 delay3 delay_mid4 delay4 VDD VSS fixed_buffer
@@ -32,12 +37,15 @@ xdelay22 delay21 delay_mid22 delay22 VDD VSS fixed_buffer
 xdelay23 delay22 delay_mid23 delay23 VDD VSS fixed_buffer
 xdelay24 delay23 delay_mid24 delay24 VDD VSS fixed_buffer
 xdelay25 delay24 delay_mid25 delay25 VDD VSS delay_buffer
-xdelay26 delay25 delay_mid26 delay26 VDD VSS delay_buffer
+xdelay26 delay25 delay_mid26 Y VDD VSS delay_buffer
+.ends fixed_delay
+
+.subckt gain_stages A TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VDD VSS
 
 * RAIL SPLITTER
 * Launches rail a falling and rail b rising together. The splitter outputs carry a unit
 * load like every gain-line node, so that stage 0 sees the usual edges.
-xsplit delay26 a_in b_in VDD VSS rail_splitter
+xsplit A a_in b_in VDD VSS rail_splitter
 xload_in a_in b_in VDD VSS VDD VSS unit_load
 
 * GAIN STAGES
@@ -82,4 +90,4 @@ xload16 b16 a16 VDD VSS VDD VSS unit_load
 xstage17 a16 b16 a17 b17 tap_dummy_a17 tap_dummy_b17 VDD VSS gain_stage
 xload17 a17 b17 VDD VSS VDD VSS unit_load
 xstage18 a17 b17 a18 b18 tap_dummy_a18 tap_dummy_b18 VDD VSS gain_stage
-.ends
+.ends gain_stages

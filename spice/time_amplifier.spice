@@ -18,6 +18,19 @@ xsel tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 t
 + launch OUT_START OUT_STOP VDD VSS selector
 
 * WIRE ESTIMATES
+xwires launch
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ win_start1 win_start2 win_start3 win_start4 win_start5 win_start6 win_start7 win_start8 win_start9 win_start10 win_start11 win_start12 win_start13 win_start14 win_start15 win_start16
++ win_stop1 win_stop2 win_stop3 win_stop4 win_stop5 win_stop6 win_stop7 win_stop8 win_stop9 win_stop10 win_stop11 win_stop12 win_stop13 win_stop14 win_stop15 win_stop16
++ VSS amplifier_wires
+.ends time_amplifier
+
+* The wiring between the blocks, apart from them so that a bench can feed each block alone
+.subckt amplifier_wires launch
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ win_start1 win_start2 win_start3 win_start4 win_start5 win_start6 win_start7 win_start8 win_start9 win_start10 win_start11 win_start12 win_start13 win_start14 win_start15 win_start16
++ win_stop1 win_stop2 win_stop3 win_stop4 win_stop5 win_stop6 win_stop7 win_stop8 win_stop9 win_stop10 win_stop11 win_stop12 win_stop13 win_stop14 win_stop15 win_stop16
++ VSS
 * The selector sits beside the core, so each grant runs about 15 um (0.1 fF/um).
 cws1 win_start1 VSS 1.5f
 cwp1 win_stop1 VSS 1.5f
@@ -71,4 +84,4 @@ ctap15 tap15 VSS 1.5f
 ctap16 tap16 VSS 1.5f
 * LAUNCH runs the length of the core to the fixed delay and to ARM, about 100 um.
 claunch launch VSS 10f
-.ends
+.ends amplifier_wires
