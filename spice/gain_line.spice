@@ -1,17 +1,19 @@
 .subckt gain_line LAUNCH TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VDD VSS
 xdelay LAUNCH delayed VDD VSS fixed_delay
 xline delayed TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VDD VSS gain_stages
+cw_delayed delayed VSS 0.5f         $ 5 um to the splitter
 .ends gain_line
 
 .subckt fixed_delay A Y VDD VSS
 
-* FIXED DELAY
-* 24 half-width buffers (fixed_buffer) and 2 full delay_buffers, which drive the rail splitter.
-* The fixed delay only loads itself, so half width keeps the ratios and tracks the lines. The
-* count covers the latest select at range 1 and ss_cold with the slow mutex decision of a near
-* tie. On the extracted core, stage 16 of the start line comes 0.53 ns later at ss_cold and
-* range 1 than on the schematic with its first wire estimates, so six half-width buffers (about
-* 0.1 ns each at ss_cold) were added to the 20 that the schematic needed.
+* STAGES
+* Eight fixed_buffer stages, then a delay_buffer that gives the splitter a sharp edge. The count
+* is set by the latest select, at range 1 and ss_cold. On the present drawn core stage 16 of the
+* start line is 2064 ps after START, a 0.05 ps tie at mutex 16 takes 931 ps and the select
+* 134 ps, so with 150 ps of margin tap 16 must come 3279 ps after START. LAUNCH is 245 ps after
+* START and tap 16 is 735 ps after tap 0, so LAUNCH to tap 0 needs 2299 ps. A stage is about
+* 270 ps at ss_cold and the delay_buffer, splitter and stage 0 about 210 ps, so the count is
+* ceil((2299 - 210) / 270) = 8, which gives 2371 ps. The fall is about 1.03 times the rise.
 xdelay1 A delay_mid1 delay1 VDD VSS fixed_buffer
 xdelay2 delay1 delay_mid2 delay2 VDD VSS fixed_buffer
 xdelay3 delay2 delay_mid3 delay3 VDD VSS fixed_buffer
@@ -20,24 +22,26 @@ xdelay5 delay4 delay_mid5 delay5 VDD VSS fixed_buffer
 xdelay6 delay5 delay_mid6 delay6 VDD VSS fixed_buffer
 xdelay7 delay6 delay_mid7 delay7 VDD VSS fixed_buffer
 xdelay8 delay7 delay_mid8 delay8 VDD VSS fixed_buffer
-xdelay9 delay8 delay_mid9 delay9 VDD VSS fixed_buffer
-xdelay10 delay9 delay_mid10 delay10 VDD VSS fixed_buffer
-xdelay11 delay10 delay_mid11 delay11 VDD VSS fixed_buffer
-xdelay12 delay11 delay_mid12 delay12 VDD VSS fixed_buffer
-xdelay13 delay12 delay_mid13 delay13 VDD VSS fixed_buffer
-xdelay14 delay13 delay_mid14 delay14 VDD VSS fixed_buffer
-xdelay15 delay14 delay_mid15 delay15 VDD VSS fixed_buffer
-xdelay16 delay15 delay_mid16 delay16 VDD VSS fixed_buffer
-xdelay17 delay16 delay_mid17 delay17 VDD VSS fixed_buffer
-xdelay18 delay17 delay_mid18 delay18 VDD VSS fixed_buffer
-xdelay19 delay18 delay_mid19 delay19 VDD VSS fixed_buffer
-xdelay20 delay19 delay_mid20 delay20 VDD VSS fixed_buffer
-xdelay21 delay20 delay_mid21 delay21 VDD VSS fixed_buffer
-xdelay22 delay21 delay_mid22 delay22 VDD VSS fixed_buffer
-xdelay23 delay22 delay_mid23 delay23 VDD VSS fixed_buffer
-xdelay24 delay23 delay_mid24 delay24 VDD VSS fixed_buffer
-xdelay25 delay24 delay_mid25 delay25 VDD VSS delay_buffer
-xdelay26 delay25 delay_mid26 Y VDD VSS delay_buffer
+xsharpen delay8 sharpen_mid Y VDD VSS delay_buffer
+
+* WIRE ESTIMATES
+cw_delay_mid1 delay_mid1 VSS 0.3f   $ 3 um inside the stage
+cw_delay1 delay1 VSS 0.5f           $ 5 um to the next stage
+cw_delay_mid2 delay_mid2 VSS 0.3f   $ 3 um inside the stage
+cw_delay2 delay2 VSS 0.5f           $ 5 um to the next stage
+cw_delay_mid3 delay_mid3 VSS 0.3f   $ 3 um inside the stage
+cw_delay3 delay3 VSS 0.5f           $ 5 um to the next stage
+cw_delay_mid4 delay_mid4 VSS 0.3f   $ 3 um inside the stage
+cw_delay4 delay4 VSS 0.5f           $ 5 um to the next stage
+cw_delay_mid5 delay_mid5 VSS 0.3f   $ 3 um inside the stage
+cw_delay5 delay5 VSS 0.5f           $ 5 um to the next stage
+cw_delay_mid6 delay_mid6 VSS 0.3f   $ 3 um inside the stage
+cw_delay6 delay6 VSS 0.5f           $ 5 um to the next stage
+cw_delay_mid7 delay_mid7 VSS 0.3f   $ 3 um inside the stage
+cw_delay7 delay7 VSS 0.5f           $ 5 um to the next stage
+cw_delay_mid8 delay_mid8 VSS 0.3f        $ 3 um inside the stage
+cw_delay8 delay8 VSS 0.5f            $ 5 um to the next stage
+cw_sharpen_mid sharpen_mid VSS 0.3f $ 3 um inside the buffer
 .ends fixed_delay
 
 .subckt gain_stages A TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VDD VSS
@@ -90,4 +94,87 @@ xload16 b16 a16 VDD VSS VDD VSS unit_load
 xstage17 a16 b16 a17 b17 tap_dummy_a17 tap_dummy_b17 VDD VSS gain_stage
 xload17 a17 b17 VDD VSS VDD VSS unit_load
 xstage18 a17 b17 a18 b18 tap_dummy_a18 tap_dummy_b18 VDD VSS gain_stage
+
+* WIRE ESTIMATES
+* Each rail node runs one stage pitch to the next stage's gates, with stubs to the
+* cross-coupling, the tap buffer and the unit load, about 25 um. A tap runs 15 um across the
+* selector row to its branch. A dummy tap goes nowhere and keeps only its stub inside the stage.
+cw_a_in a_in VSS 2.5f
+cw_b_in b_in VSS 2.5f
+cw_a0 a0 VSS 2.5f
+cw_b0 b0 VSS 2.5f
+cw_a1 a1 VSS 2.5f
+cw_b1 b1 VSS 2.5f
+cw_a2 a2 VSS 2.5f
+cw_b2 b2 VSS 2.5f
+cw_a3 a3 VSS 2.5f
+cw_b3 b3 VSS 2.5f
+cw_a4 a4 VSS 2.5f
+cw_b4 b4 VSS 2.5f
+cw_a5 a5 VSS 2.5f
+cw_b5 b5 VSS 2.5f
+cw_a6 a6 VSS 2.5f
+cw_b6 b6 VSS 2.5f
+cw_a7 a7 VSS 2.5f
+cw_b7 b7 VSS 2.5f
+cw_a8 a8 VSS 2.5f
+cw_b8 b8 VSS 2.5f
+cw_a9 a9 VSS 2.5f
+cw_b9 b9 VSS 2.5f
+cw_a10 a10 VSS 2.5f
+cw_b10 b10 VSS 2.5f
+cw_a11 a11 VSS 2.5f
+cw_b11 b11 VSS 2.5f
+cw_a12 a12 VSS 2.5f
+cw_b12 b12 VSS 2.5f
+cw_a13 a13 VSS 2.5f
+cw_b13 b13 VSS 2.5f
+cw_a14 a14 VSS 2.5f
+cw_b14 b14 VSS 2.5f
+cw_a15 a15 VSS 2.5f
+cw_b15 b15 VSS 2.5f
+cw_a16 a16 VSS 2.5f
+cw_b16 b16 VSS 2.5f
+cw_a17 a17 VSS 2.5f
+cw_b17 b17 VSS 2.5f
+cw_a18 a18 VSS 2.5f
+cw_b18 b18 VSS 2.5f
+cw_tap0 TAP0 VSS 1.5f
+cw_tap1 TAP1 VSS 1.5f
+cw_tap2 TAP2 VSS 1.5f
+cw_tap3 TAP3 VSS 1.5f
+cw_tap4 TAP4 VSS 1.5f
+cw_tap5 TAP5 VSS 1.5f
+cw_tap6 TAP6 VSS 1.5f
+cw_tap7 TAP7 VSS 1.5f
+cw_tap8 TAP8 VSS 1.5f
+cw_tap9 TAP9 VSS 1.5f
+cw_tap10 TAP10 VSS 1.5f
+cw_tap11 TAP11 VSS 1.5f
+cw_tap12 TAP12 VSS 1.5f
+cw_tap13 TAP13 VSS 1.5f
+cw_tap14 TAP14 VSS 1.5f
+cw_tap15 TAP15 VSS 1.5f
+cw_tap16 TAP16 VSS 1.5f
+cw_tap_dummy_b0 tap_dummy_b0 VSS 0.2f
+cw_tap_dummy_a1 tap_dummy_a1 VSS 0.2f
+cw_tap_dummy_b2 tap_dummy_b2 VSS 0.2f
+cw_tap_dummy_a3 tap_dummy_a3 VSS 0.2f
+cw_tap_dummy_b4 tap_dummy_b4 VSS 0.2f
+cw_tap_dummy_a5 tap_dummy_a5 VSS 0.2f
+cw_tap_dummy_b6 tap_dummy_b6 VSS 0.2f
+cw_tap_dummy_a7 tap_dummy_a7 VSS 0.2f
+cw_tap_dummy_b8 tap_dummy_b8 VSS 0.2f
+cw_tap_dummy_a9 tap_dummy_a9 VSS 0.2f
+cw_tap_dummy_b10 tap_dummy_b10 VSS 0.2f
+cw_tap_dummy_a11 tap_dummy_a11 VSS 0.2f
+cw_tap_dummy_b12 tap_dummy_b12 VSS 0.2f
+cw_tap_dummy_a13 tap_dummy_a13 VSS 0.2f
+cw_tap_dummy_b14 tap_dummy_b14 VSS 0.2f
+cw_tap_dummy_a15 tap_dummy_a15 VSS 0.2f
+cw_tap_dummy_b16 tap_dummy_b16 VSS 0.2f
+cw_tap_dummy_a17 tap_dummy_a17 VSS 0.2f
+cw_tap_dummy_b17 tap_dummy_b17 VSS 0.2f
+cw_tap_dummy_a18 tap_dummy_a18 VSS 0.2f
+cw_tap_dummy_b18 tap_dummy_b18 VSS 0.2f
 .ends gain_stages
