@@ -26,76 +26,76 @@ rarm arm_src arm 500
 xgain launch tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vdd 0 gain_line
 
 * TAP LOADS
-* Every tap carries what the selected tap carries: a closed branch into an OR gate input,
-* the dummy of an open branch and its wire.
+* Every tap carries what the selected tap carries: a closed branch with its output wire into an
+* OR gate input, and the dummy of an open branch. The tap wires are in the gain line.
 xclosed0 tap0 vdd_load vdd_load arm pass0 vdd_load 0 select_branch
 xor0 pass0 0 0 0 0 arm or0 vdd_load 0 or_gate5
+cpass0 pass0 0 2.3f
 xopen0 tap0 vdd_load 0 branch_dummy
-cwire0 tap0 0 1.5f
 xclosed1 tap1 vdd_load vdd_load arm pass1 vdd_load 0 select_branch
 xor1 pass1 0 0 0 0 arm or1 vdd_load 0 or_gate5
+cpass1 pass1 0 2.3f
 xopen1 tap1 vdd_load 0 branch_dummy
-cwire1 tap1 0 1.5f
 xclosed2 tap2 vdd_load vdd_load arm pass2 vdd_load 0 select_branch
 xor2 pass2 0 0 0 0 arm or2 vdd_load 0 or_gate5
+cpass2 pass2 0 2.3f
 xopen2 tap2 vdd_load 0 branch_dummy
-cwire2 tap2 0 1.5f
 xclosed3 tap3 vdd_load vdd_load arm pass3 vdd_load 0 select_branch
 xor3 pass3 0 0 0 0 arm or3 vdd_load 0 or_gate5
+cpass3 pass3 0 2.3f
 xopen3 tap3 vdd_load 0 branch_dummy
-cwire3 tap3 0 1.5f
 xclosed4 tap4 vdd_load vdd_load arm pass4 vdd_load 0 select_branch
 xor4 pass4 0 0 0 0 arm or4 vdd_load 0 or_gate5
+cpass4 pass4 0 2.3f
 xopen4 tap4 vdd_load 0 branch_dummy
-cwire4 tap4 0 1.5f
 xclosed5 tap5 vdd_load vdd_load arm pass5 vdd_load 0 select_branch
 xor5 pass5 0 0 0 0 arm or5 vdd_load 0 or_gate5
+cpass5 pass5 0 2.3f
 xopen5 tap5 vdd_load 0 branch_dummy
-cwire5 tap5 0 1.5f
 xclosed6 tap6 vdd_load vdd_load arm pass6 vdd_load 0 select_branch
 xor6 pass6 0 0 0 0 arm or6 vdd_load 0 or_gate5
+cpass6 pass6 0 2.3f
 xopen6 tap6 vdd_load 0 branch_dummy
-cwire6 tap6 0 1.5f
 xclosed7 tap7 vdd_load vdd_load arm pass7 vdd_load 0 select_branch
 xor7 pass7 0 0 0 0 arm or7 vdd_load 0 or_gate5
+cpass7 pass7 0 2.3f
 xopen7 tap7 vdd_load 0 branch_dummy
-cwire7 tap7 0 1.5f
 xclosed8 tap8 vdd_load vdd_load arm pass8 vdd_load 0 select_branch
 xor8 pass8 0 0 0 0 arm or8 vdd_load 0 or_gate5
+cpass8 pass8 0 2.3f
 xopen8 tap8 vdd_load 0 branch_dummy
-cwire8 tap8 0 1.5f
 xclosed9 tap9 vdd_load vdd_load arm pass9 vdd_load 0 select_branch
 xor9 pass9 0 0 0 0 arm or9 vdd_load 0 or_gate5
+cpass9 pass9 0 2.3f
 xopen9 tap9 vdd_load 0 branch_dummy
-cwire9 tap9 0 1.5f
 xclosed10 tap10 vdd_load vdd_load arm pass10 vdd_load 0 select_branch
 xor10 pass10 0 0 0 0 arm or10 vdd_load 0 or_gate5
+cpass10 pass10 0 2.3f
 xopen10 tap10 vdd_load 0 branch_dummy
-cwire10 tap10 0 1.5f
 xclosed11 tap11 vdd_load vdd_load arm pass11 vdd_load 0 select_branch
 xor11 pass11 0 0 0 0 arm or11 vdd_load 0 or_gate5
+cpass11 pass11 0 2.3f
 xopen11 tap11 vdd_load 0 branch_dummy
-cwire11 tap11 0 1.5f
 xclosed12 tap12 vdd_load vdd_load arm pass12 vdd_load 0 select_branch
 xor12 pass12 0 0 0 0 arm or12 vdd_load 0 or_gate5
+cpass12 pass12 0 2.3f
 xopen12 tap12 vdd_load 0 branch_dummy
-cwire12 tap12 0 1.5f
 xclosed13 tap13 vdd_load vdd_load arm pass13 vdd_load 0 select_branch
 xor13 pass13 0 0 0 0 arm or13 vdd_load 0 or_gate5
+cpass13 pass13 0 2.3f
 xopen13 tap13 vdd_load 0 branch_dummy
-cwire13 tap13 0 1.5f
 xclosed14 tap14 vdd_load vdd_load arm pass14 vdd_load 0 select_branch
 xor14 pass14 0 0 0 0 arm or14 vdd_load 0 or_gate5
+cpass14 pass14 0 2.3f
 xopen14 tap14 vdd_load 0 branch_dummy
-cwire14 tap14 0 1.5f
 xclosed15 tap15 vdd_load vdd_load arm pass15 vdd_load 0 select_branch
 xor15 pass15 0 0 0 0 arm or15 vdd_load 0 or_gate5
+cpass15 pass15 0 2.3f
 xopen15 tap15 vdd_load 0 branch_dummy
-cwire15 tap15 0 1.5f
 xclosed16 tap16 vdd_load vdd_load arm pass16 vdd_load 0 select_branch
 xor16 pass16 0 0 0 0 arm or16 vdd_load 0 or_gate5
+cpass16 pass16 0 2.3f
 xopen16 tap16 vdd_load 0 branch_dummy
-cwire16 tap16 0 1.5f
 
 .csparam half = {vdd/2}
 .csparam supply = {vdd}
