@@ -61,4 +61,38 @@ xorstart start_group VSS VSS VSS VSS ARM start_or VDD VSS or_gate5
 * OUTPUT DRIVERS
 xdrvstop stop_or OUT_STOP VDD VSS output_driver
 xdrvstart start_or OUT_START VDD VSS output_driver
-.ends
+
+* WIRE ESTIMATES
+* Branch k sits beside gain stage k at the core's stage pitch (10 um), and the copy one pitch
+* before branch 0. A first-level gate sits under the middle branch of its group, the start gates
+* beside the copy, and both second-level gates under branch 7 with the output drivers. Every
+* input of a level is routed to the length of its longest (first level 20 um and a 3 um stub,
+* second level 80 um and the stub), because 0.4 fF of difference between two branch outputs is
+* a 1 ps level error. Each line gives the direct length.
+cw_stop0 stop0 VSS 2.3f             $ 20 um direct, routed at 23 um
+cw_stop1 stop1 VSS 2.3f             $ 10 um direct, routed at 23 um
+cw_stop2 stop2 VSS 2.3f             $ 0 um direct, routed at 23 um
+cw_stop3 stop3 VSS 2.3f             $ 10 um direct, routed at 23 um
+cw_stop4 stop4 VSS 2.3f             $ 20 um direct, routed at 23 um
+cw_stop5 stop5 VSS 2.3f             $ 20 um direct, routed at 23 um
+cw_stop6 stop6 VSS 2.3f             $ 10 um direct, routed at 23 um
+cw_stop7 stop7 VSS 2.3f             $ 0 um direct, routed at 23 um
+cw_stop8 stop8 VSS 2.3f             $ 10 um direct, routed at 23 um
+cw_stop9 stop9 VSS 2.3f             $ 20 um direct, routed at 23 um
+cw_stop10 stop10 VSS 2.3f           $ 20 um direct, routed at 23 um
+cw_stop11 stop11 VSS 2.3f           $ 10 um direct, routed at 23 um
+cw_stop12 stop12 VSS 2.3f           $ 0 um direct, routed at 23 um
+cw_stop13 stop13 VSS 2.3f           $ 10 um direct, routed at 23 um
+cw_stop14 stop14 VSS 2.3f           $ 20 um direct, routed at 23 um
+cw_stop15 stop15 VSS 2.3f           $ 0 um direct, routed at 23 um
+cw_stop16 stop16 VSS 2.3f           $ 10 um direct, routed at 23 um
+cw_start0 start0 VSS 2.3f           $ 0 um direct, routed at 23 um
+cw_stop_group0 stop_group0 VSS 8.3f $ 50 um direct, routed at 83 um
+cw_stop_group1 stop_group1 VSS 8.3f $ 0 um direct, routed at 83 um
+cw_stop_group2 stop_group2 VSS 8.3f $ 50 um direct, routed at 83 um
+cw_stop_group3 stop_group3 VSS 8.3f $ 80 um direct, routed at 83 um
+cw_start_group start_group VSS 8.3f $ 80 um direct, routed at 83 um
+cw_stop_or stop_or VSS 0.3f         $ 3 um to its driver
+cw_start_or start_or VSS 0.3f       $ 3 um to its driver
+cw_arm ARM VSS 19f                  $ 190 um along the selector, copy to branch 16
+.ends selector

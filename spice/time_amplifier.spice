@@ -31,7 +31,8 @@ xwires launch
 + win_start1 win_start2 win_start3 win_start4 win_start5 win_start6 win_start7 win_start8 win_start9 win_start10 win_start11 win_start12 win_start13 win_start14 win_start15 win_start16
 + win_stop1 win_stop2 win_stop3 win_stop4 win_stop5 win_stop6 win_stop7 win_stop8 win_stop9 win_stop10 win_stop11 win_stop12 win_stop13 win_stop14 win_stop15 win_stop16
 + VSS
-* The selector sits beside the core, so each grant runs about 15 um (0.1 fF/um).
+* The selector row lies between the core and the gain line, branch k beside stage k, so each
+* grant runs about 15 um (0.1 fF/um).
 cws1 win_start1 VSS 1.5f
 cwp1 win_stop1 VSS 1.5f
 cws2 win_start2 VSS 1.5f
@@ -64,24 +65,7 @@ cws15 win_start15 VSS 1.5f
 cwp15 win_stop15 VSS 1.5f
 cws16 win_start16 VSS 1.5f
 cwp16 win_stop16 VSS 1.5f
-* Taps cross from the gain line to the selector, about 15 um each.
-ctap0 tap0 VSS 1.5f
-ctap1 tap1 VSS 1.5f
-ctap2 tap2 VSS 1.5f
-ctap3 tap3 VSS 1.5f
-ctap4 tap4 VSS 1.5f
-ctap5 tap5 VSS 1.5f
-ctap6 tap6 VSS 1.5f
-ctap7 tap7 VSS 1.5f
-ctap8 tap8 VSS 1.5f
-ctap9 tap9 VSS 1.5f
-ctap10 tap10 VSS 1.5f
-ctap11 tap11 VSS 1.5f
-ctap12 tap12 VSS 1.5f
-ctap13 tap13 VSS 1.5f
-ctap14 tap14 VSS 1.5f
-ctap15 tap15 VSS 1.5f
-ctap16 tap16 VSS 1.5f
-* LAUNCH runs the length of the core to the fixed delay and to ARM, about 100 um.
-claunch launch VSS 10f
+* LAUNCH leaves the core at its input end, where ARM enters the selector, and crosses the
+* selector row to the fixed delay, about 25 um. ARM itself is wired in the selector.
+claunch launch VSS 2.5f
 .ends amplifier_wires
