@@ -99,9 +99,12 @@ while event lt 3
 end
 let sum = sum + energy
 let core_pj = mean(energy)
-echo "core_pj_1 = $&energy[0]"
-echo "core_pj_2 = $&energy[1]"
-echo "core_pj_3 = $&energy[2]"
+let value = energy[0]
+echo "core_pj_1 = $&value"
+let value = energy[1]
+echo "core_pj_2 = $&value"
+let value = energy[2]
+echo "core_pj_3 = $&value"
 echo "core_pj = $&core_pj"
 unlet charge
 meas tran charge integ i(vcore) from=37n to=40n
@@ -121,9 +124,12 @@ while event lt 3
 end
 let sum = sum + energy
 let delay_pj = mean(energy)
-echo "delay_pj_1 = $&energy[0]"
-echo "delay_pj_2 = $&energy[1]"
-echo "delay_pj_3 = $&energy[2]"
+let value = energy[0]
+echo "delay_pj_1 = $&value"
+let value = energy[1]
+echo "delay_pj_2 = $&value"
+let value = energy[2]
+echo "delay_pj_3 = $&value"
 echo "delay_pj = $&delay_pj"
 unlet charge
 meas tran charge integ i(vdelay) from=37n to=40n
@@ -143,9 +149,12 @@ while event lt 3
 end
 let sum = sum + energy
 let gain_pj = mean(energy)
-echo "gain_pj_1 = $&energy[0]"
-echo "gain_pj_2 = $&energy[1]"
-echo "gain_pj_3 = $&energy[2]"
+let value = energy[0]
+echo "gain_pj_1 = $&value"
+let value = energy[1]
+echo "gain_pj_2 = $&value"
+let value = energy[2]
+echo "gain_pj_3 = $&value"
 echo "gain_pj = $&gain_pj"
 unlet charge
 meas tran charge integ i(vgain) from=37n to=40n
@@ -165,9 +174,12 @@ while event lt 3
 end
 let sum = sum + energy
 let sel_pj = mean(energy)
-echo "sel_pj_1 = $&energy[0]"
-echo "sel_pj_2 = $&energy[1]"
-echo "sel_pj_3 = $&energy[2]"
+let value = energy[0]
+echo "sel_pj_1 = $&value"
+let value = energy[1]
+echo "sel_pj_2 = $&value"
+let value = energy[2]
+echo "sel_pj_3 = $&value"
 echo "sel_pj = $&sel_pj"
 unlet charge
 meas tran charge integ i(vsel) from=37n to=40n
@@ -176,9 +188,12 @@ echo "sel_static_uw = $&sel_static_uw"
 
 * WHOLE AMPLIFIER
 let total_pj = mean(sum)
-echo "total_pj_1 = $&sum[0]"
-echo "total_pj_2 = $&sum[1]"
-echo "total_pj_3 = $&sum[2]"
+let value = sum[0]
+echo "total_pj_1 = $&value"
+let value = sum[1]
+echo "total_pj_2 = $&value"
+let value = sum[2]
+echo "total_pj_3 = $&value"
 echo "total_pj = $&total_pj"
 .endc
 
