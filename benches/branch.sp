@@ -2,6 +2,10 @@ Selector branch: select set time, tap to output delay, branch against start copy
 
 .include ../spice/selector.spice
 
+* The default truncation tolerance (trtol=7) puts crossing times up to 0.9 ps off, so it is
+* tightened here. The step is still set by the truncation error.
+.option trtol=0.1
+
 * SUPPLY
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 2

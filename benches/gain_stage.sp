@@ -2,6 +2,10 @@ Gain stage in its line: stage delay, rail skew and the first tap intervals
 
 .include ../spice/gain_line.spice
 
+* The default truncation tolerance (trtol=7) puts crossing times up to 0.9 ps off, so it is
+* tightened here. The step is still set by the truncation error.
+.option trtol=0.1
+
 * SUPPLIES
 * The tap loads have their own supply, so that the line's energy is read alone.
 vsupply vdd_src 0 {vdd}
