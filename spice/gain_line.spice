@@ -1,7 +1,6 @@
 .subckt gain_line LAUNCH TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VDD VSS
 xdelay LAUNCH delayed VDD VSS fixed_delay
 xline delayed TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VDD VSS gain_stages
-cw_delayed delayed VSS 0.5f         $ 5 um to the splitter
 .ends gain_line
 
 .subckt fixed_delay A Y VDD VSS
@@ -41,6 +40,7 @@ cw_delay_mid7 delay_mid7 VSS 0.3f   $ 3 um inside the stage
 cw_delay7 delay7 VSS 0.5f           $ 5 um to the next stage
 cw_delay_mid8 delay_mid8 VSS 0.3f        $ 3 um inside the stage
 cw_delay8 delay8 VSS 0.5f            $ 5 um to the next stage
+cw_y Y VSS 0.5f                     $ 5 um to the splitter
 cw_sharpen_mid sharpen_mid VSS 0.3f $ 3 um inside the buffer
 .ends fixed_delay
 
