@@ -400,6 +400,264 @@ Power, input buffer and tap stage
     from 9.7 to 4.4 ps at tt and from 13.0 to 5.6 ps at ss_cold, still above the 3 ps budget,
     for 0.69 pJ more an event. It was not applied, and the amplifier has no decoupling yet.
 
+Energy and wire estimates
+-------------------------
+
+The blocks outside the vernier core are the fixed delay, the rail splitter and gain line, and the
+selector with its output drivers. ``make energy`` runs three events of the power deck (6.5 and
+10.5 steps at range 0, 6.5 steps at range 1) on the extracted core, with each block on its own
+supply source, 2 ohm and 20 pF, and prints the energy of each block per event over the power
+deck's window (benches/energy.sp and benches/energy.toml). A run takes about 10 CPU-minutes.
+
+Floorplan of the blocks not drawn
+    The selector is a row between the core and the gain line, and the gain line is a row beyond
+    it, both at the core's stage pitch (about 10 um). Stage k of the core, branch k and gain
+    stage k share one column, so every grant and every tap crosses one row (15 um). The copy
+    branch sits one pitch before branch 0, and the fixed delay at the input end of the gain-line
+    row, before the splitter. A first-level OR gate sits under the middle branch of its five,
+    the start gates beside the copy, and both second-level gates with the output drivers under
+    branch 7. Every input of an OR level is routed to the length of the longest one, because
+    0.4 fF of difference between two branch outputs is a 1 ps level error. The estimates use
+    0.1 fF/um.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Nets
+         - Length (um)
+         - Estimate (fF)
+       * - Gain-line rail nodes, splitter outputs included
+         - 25 (one pitch and stubs)
+         - 2.5
+       * - Taps, to their branch
+         - 15
+         - 1.5
+       * - Dummy tap outputs, which go nowhere
+         - 2
+         - 0.2
+       * - Fixed-delay stage output and inner node
+         - 5 and 3
+         - 0.5 and 0.3
+       * - Grants, to their branch
+         - 15
+         - 1.5
+       * - Branch outputs and the copy's, to their OR gate
+         - 0 to 20 direct, routed at 23
+         - 2.3
+       * - First-level OR outputs, to the second level
+         - 0 to 80 direct, routed at 83
+         - 8.3
+       * - OR outputs, to their drivers
+         - 3
+         - 0.3
+       * - ARM, along the selector
+         - 190
+         - 19
+       * - LAUNCH, from the core across the selector row
+         - 25
+         - 2.5
+
+Fixed delay
+    The 24 half-width and 2 full buffers are now eight fixed_buffer stages of minimum width at
+    L = 0.3 um and one delay_buffer that drives the splitter. In a scratch chain of six stages,
+    longer channels tracked the lines worse (L = 0.6 um moved 1.23 times from tt to ss_cold,
+    0.3 um 1.40 times, the lines 1.58 times) and made each stage too coarse to set the count.
+    The reset PMOS is 0.24 um against 0.28 um for the event PMOS, so the fall of the scratch
+    chain is 1.02 to 1.03 times its rise at the three corners. The count and its arithmetic are in gain_line.spice.
+    Whole-amplifier events on the present drawn core (range 1, STOP missing, a second START
+    after 4 ns low, gain stage at 1.65 times) gave:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Figure
+         - tt
+         - ss_cold
+         - ff_hot
+       * - LAUNCH after START (ps)
+         - 162
+         - 245
+         - 118
+       * - Stage 16 of the start line after START (ps)
+         - 1296
+         - 2064
+         - 917
+       * - Select 16 after its grant (ps)
+         - 83
+         - 134
+         - 59
+       * - LAUNCH to tap 0 (ps)
+         - 1678
+         - 2371
+         - 1347
+       * - Tap 16 after START (ps)
+         - 2319
+         - 3350
+         - 1814
+       * - Select to tap 16 beyond a 0.05 ps tie (362, 931, 219 ps), against 150 ps
+         - 578
+         - 220
+         - 619
+       * - Tap 16 low before the next ARM (ps), against 500 ps
+         - 1831
+         - 877
+         - 2280
+       * - Stage 16 low before the next ARM (ps), against 500 ps
+         - 2377
+         - 1404
+         - 2856
+       * - START to OUT_STOP, code 16 (ns)
+         - 2.64
+         - 3.88
+         - 2.03
+
+    The gain-stage bench reads LAUNCH to tap 0 as 1639, 2295 and 1326 ps at tt, ss_cold and
+    ff_hot, against 1604, 2535 and 1158 ps before. The long channels track less than the lines,
+    so the fixed delay is 35 ps longer at tt and 168 ps longer at ff_hot, and the latency with
+    it. With the redrawn core the count is set again from its measured stage-16 arrival.
+
+Gain stage
+    With 2.5 fF on every rail node and the old sizes the stage read 53.3 ps at ss_cold (45.8 ps
+    before, both at the default truncation tolerance). The rail inverters are now 1.69 times
+    wider (3.05 and 5.25 um), the P/N ratio 1.72 instead of 1.66, the cross-coupling 1.55 times
+    wider, and every device of the splitter 1.55 times its size. Growing the rail inverters
+    alone left odd and even steps 0.9 ps apart at tt, and growing the splitter with them turned
+    that to -0.5 ps at tt and -1.6 ps at ss_cold, until the cross-coupling and the P/N ratio
+    followed. The width was chosen to give the delays of before at all three corners, because
+    at 30.0 ps the extracted-core gain 4 at ss_cold would move from 4.363 to about 4.39, against
+    4.4. Gain-stage bench (schematic, trtol 0.1):
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Figure
+         - tt before / after
+         - ss_cold before / after
+         - ff_hot before / after
+       * - Gain-stage delay (ps)
+         - 29.61 / 29.60
+         - 45.37 / 45.35
+         - 21.59 / 21.59
+       * - Odd minus even step (ps)
+         - -0.03 / 0.03
+         - -0.39 / -0.79
+         - 0.23 / 0.37
+       * - Rail skew, worst (ps)
+         - 0.18 / 0.16
+         - 2.18 / 2.10
+         - 0.62 / 0.66
+       * - Tap 16 - tap 0 (ps)
+         - 473.7 / 473.6
+         - 725.7 / 725.5
+         - 345.4 / 345.5
+       * - Bench energy, fixed delay and line (pJ)
+         - 2.199 / 2.420
+         - 1.671 / 1.874
+         - 2.809 / 3.112
+
+    The delays at the three corners are those of before within 0.02 ps, so the gains of the
+    extracted-core transfer runs (7.724, 8.569, 7.258 and 3.926, 4.363, 3.648) should hold. The
+    transfer bench was not run. Read at the default truncation tolerance the same stage is
+    29.97 ps at tt, which is how the crossings table above was taken.
+
+OR gates and tap dummies
+    The OR gates had no foot, so after ARM fell the precharge fought the selected tap until its
+    select cleared. Each gate now has a 2 um foot on ARM below its five pull-downs. The tap-buffer
+    dummy must load its rail exactly as the real buffer does, so it keeps its first inverter and
+    the gates of its second, whose output goes nowhere and carries only its stub. By hand a dummy
+    costs about 5 fJ an event (0.1 pJ on the line), and no more of it can go without changing its
+    rail load. Branch bench (schematic, trtol 0.1):
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Figure
+         - tt before / after
+         - ss_cold before / after
+       * - Select set after its grant (ps)
+         - 78.8 / 78.2
+         - 115.6 / 114.6
+       * - Select set after ARM, code-0 hand-over (ps)
+         - 66.0 / 93.3
+         - 154.3 / not set
+       * - Select cleared after ARM falls (ps)
+         - 115.7 / 131.1
+         - 178.4 / 199.7
+       * - OUT_STOP low after ARM falls (ps)
+         - 470.5 / 304.0
+         - 750.2 / 465.4
+       * - Tap to OUT_STOP (ps)
+         - 219.9 / 290.9
+         - 348.2 / 467.2
+       * - Branch 8 against the copy (ps)
+         - -0.25 / -0.21
+         - -0.04 / 0.03
+       * - Event energy (pJ)
+         - 0.416 / 0.353
+         - 0.335 / 0.278
+
+    The tap-to-output delay grows with the routed OR wiring and the foot, and it is the same on
+    both outputs. The output now falls soon after ARM, since the precharge no longer waits for
+    the select to clear.
+
+Energy by block
+    ``make energy`` at tt on the extracted first drawing of the core, mean of the three events:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Block
+         - Before (pJ)
+         - After (pJ)
+       * - Vernier core
+         - 4.399
+         - 4.443
+       * - Fixed delay
+         - 0.706
+         - 0.130
+       * - Splitter and gain line
+         - 1.378
+         - 2.141
+       * - Selector and output drivers
+         - 0.395
+         - 0.332
+       * - Whole amplifier
+         - 6.879
+         - 7.045
+
+    The three events agree within 0.04 pJ in every block, and the static power is about 1 uW,
+    nearly all of it in the core. The core takes 0.044 pJ more because its launch buffer now
+    drives the ARM wire and the feet. The gain line's wire estimates, and the wider stage that
+    keeps its delay with them, cost 0.76 pJ, more than the fixed delay saves. The stage is
+    mostly self-loaded, so 2.5 fF more on a rail node of about 15 fF needs 1.69 times the width. None of the gain line's capacitance can go without moving the stage delay or its
+    tracking (the unit load), and it is now the largest block outside the core. The blocks
+    outside the core take 2.60 pJ, so 50 uW needs the redrawn core at about 2.3 pJ, against the
+    3.1 pJ expected of it. The next saving that the plan names is in the plate switches of the
+    unit loads, which are part of the core.
+
+    The power bench (``signoff sim`` at tt, the present drawn core) reads 71.16 uW (7.056 pJ an
+    event, 0.59 uW static), against 69.42 uW before these changes and the 60 uW row. With the
+    gain stage at 1.65 times it read 70.86 uW.
+
+Faults met
+    ARM too slow for a code-0 hand-over
+        In event 2 of the branch bench (STOP already granted at ARM and handed over about 55 ps
+        after it) the select of branch 0 no longer sets at ss_cold, and the output reads tap 2.
+        The 19 fF ARM wire alone does it, with or without the feet, and a 1 um foot did not
+        help. The port rule holds STOP for the hold time after START, several times longer, so
+        the whole-amplifier events should not meet it, but the margin that the static select
+        latch was chosen for is gone at ss_cold. Not yet fixed.
+
+    Path differences from the time step
+        The branch and gain-stage benches ran at ngspice's default truncation tolerance. At
+        ss_cold the branch bench read branch 8 1.9 ps behind the copy with the foot and 0.8 ps
+        without it, and a shorter run of the same deck read -0.4 ps. Both benches now set
+        trtol=0.1, as the stage bench does, and the difference reads 0.03 ps.
+
+    No per-event figures from the energy deck
+        ngspice's echo does not expand an indexed vector (``$&energy[0]``), so the first run
+        printed only the means. The deck copies each value to a scalar first.
+
 Design failures
 ---------------
 
