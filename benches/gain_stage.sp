@@ -2,6 +2,10 @@ Gain stage in its line: stage delay, rail skew and the first tap intervals
 
 .include ../spice/gain_line.spice
 
+* The default truncation tolerance (trtol=7) puts crossing times up to 0.9 ps off, so it is
+* tightened here. The step is still set by the truncation error.
+.option trtol=0.1
+
 * SUPPLIES
 * The tap loads have their own supply, so that the line's energy is read alone.
 vsupply vdd_src 0 {vdd}
@@ -26,84 +30,84 @@ rarm arm_src arm 500
 xgain launch tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vdd 0 gain_line
 
 * TAP LOADS
-* Every tap carries what the selected tap carries: a closed branch into an OR gate input,
-* the dummy of an open branch and its wire.
+* Every tap carries what the selected tap carries: a closed branch with its output wire into an
+* OR gate input, and the dummy of an open branch. The tap wires are in the gain line.
 xclosed0 tap0 vdd_load vdd_load arm pass0 vdd_load 0 select_branch
 xor0 pass0 0 0 0 0 arm or0 vdd_load 0 or_gate5
+cpass0 pass0 0 2.3f
 xopen0 tap0 vdd_load 0 branch_dummy
-cwire0 tap0 0 1.5f
 xclosed1 tap1 vdd_load vdd_load arm pass1 vdd_load 0 select_branch
 xor1 pass1 0 0 0 0 arm or1 vdd_load 0 or_gate5
+cpass1 pass1 0 2.3f
 xopen1 tap1 vdd_load 0 branch_dummy
-cwire1 tap1 0 1.5f
 xclosed2 tap2 vdd_load vdd_load arm pass2 vdd_load 0 select_branch
 xor2 pass2 0 0 0 0 arm or2 vdd_load 0 or_gate5
+cpass2 pass2 0 2.3f
 xopen2 tap2 vdd_load 0 branch_dummy
-cwire2 tap2 0 1.5f
 xclosed3 tap3 vdd_load vdd_load arm pass3 vdd_load 0 select_branch
 xor3 pass3 0 0 0 0 arm or3 vdd_load 0 or_gate5
+cpass3 pass3 0 2.3f
 xopen3 tap3 vdd_load 0 branch_dummy
-cwire3 tap3 0 1.5f
 xclosed4 tap4 vdd_load vdd_load arm pass4 vdd_load 0 select_branch
 xor4 pass4 0 0 0 0 arm or4 vdd_load 0 or_gate5
+cpass4 pass4 0 2.3f
 xopen4 tap4 vdd_load 0 branch_dummy
-cwire4 tap4 0 1.5f
 xclosed5 tap5 vdd_load vdd_load arm pass5 vdd_load 0 select_branch
 xor5 pass5 0 0 0 0 arm or5 vdd_load 0 or_gate5
+cpass5 pass5 0 2.3f
 xopen5 tap5 vdd_load 0 branch_dummy
-cwire5 tap5 0 1.5f
 xclosed6 tap6 vdd_load vdd_load arm pass6 vdd_load 0 select_branch
 xor6 pass6 0 0 0 0 arm or6 vdd_load 0 or_gate5
+cpass6 pass6 0 2.3f
 xopen6 tap6 vdd_load 0 branch_dummy
-cwire6 tap6 0 1.5f
 xclosed7 tap7 vdd_load vdd_load arm pass7 vdd_load 0 select_branch
 xor7 pass7 0 0 0 0 arm or7 vdd_load 0 or_gate5
+cpass7 pass7 0 2.3f
 xopen7 tap7 vdd_load 0 branch_dummy
-cwire7 tap7 0 1.5f
 xclosed8 tap8 vdd_load vdd_load arm pass8 vdd_load 0 select_branch
 xor8 pass8 0 0 0 0 arm or8 vdd_load 0 or_gate5
+cpass8 pass8 0 2.3f
 xopen8 tap8 vdd_load 0 branch_dummy
-cwire8 tap8 0 1.5f
 xclosed9 tap9 vdd_load vdd_load arm pass9 vdd_load 0 select_branch
 xor9 pass9 0 0 0 0 arm or9 vdd_load 0 or_gate5
+cpass9 pass9 0 2.3f
 xopen9 tap9 vdd_load 0 branch_dummy
-cwire9 tap9 0 1.5f
 xclosed10 tap10 vdd_load vdd_load arm pass10 vdd_load 0 select_branch
 xor10 pass10 0 0 0 0 arm or10 vdd_load 0 or_gate5
+cpass10 pass10 0 2.3f
 xopen10 tap10 vdd_load 0 branch_dummy
-cwire10 tap10 0 1.5f
 xclosed11 tap11 vdd_load vdd_load arm pass11 vdd_load 0 select_branch
 xor11 pass11 0 0 0 0 arm or11 vdd_load 0 or_gate5
+cpass11 pass11 0 2.3f
 xopen11 tap11 vdd_load 0 branch_dummy
-cwire11 tap11 0 1.5f
 xclosed12 tap12 vdd_load vdd_load arm pass12 vdd_load 0 select_branch
 xor12 pass12 0 0 0 0 arm or12 vdd_load 0 or_gate5
+cpass12 pass12 0 2.3f
 xopen12 tap12 vdd_load 0 branch_dummy
-cwire12 tap12 0 1.5f
 xclosed13 tap13 vdd_load vdd_load arm pass13 vdd_load 0 select_branch
 xor13 pass13 0 0 0 0 arm or13 vdd_load 0 or_gate5
+cpass13 pass13 0 2.3f
 xopen13 tap13 vdd_load 0 branch_dummy
-cwire13 tap13 0 1.5f
 xclosed14 tap14 vdd_load vdd_load arm pass14 vdd_load 0 select_branch
 xor14 pass14 0 0 0 0 arm or14 vdd_load 0 or_gate5
+cpass14 pass14 0 2.3f
 xopen14 tap14 vdd_load 0 branch_dummy
-cwire14 tap14 0 1.5f
 xclosed15 tap15 vdd_load vdd_load arm pass15 vdd_load 0 select_branch
 xor15 pass15 0 0 0 0 arm or15 vdd_load 0 or_gate5
+cpass15 pass15 0 2.3f
 xopen15 tap15 vdd_load 0 branch_dummy
-cwire15 tap15 0 1.5f
 xclosed16 tap16 vdd_load vdd_load arm pass16 vdd_load 0 select_branch
 xor16 pass16 0 0 0 0 arm or16 vdd_load 0 or_gate5
+cpass16 pass16 0 2.3f
 xopen16 tap16 vdd_load 0 branch_dummy
-cwire16 tap16 0 1.5f
 
 .csparam half = {vdd/2}
 .csparam supply = {vdd}
 
 .control
 save v(launch) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16)
-+ v(xgain.a0) v(xgain.a1) v(xgain.a2) v(xgain.a3) v(xgain.a4) v(xgain.a5) v(xgain.a6) v(xgain.a7) v(xgain.a8) v(xgain.a9) v(xgain.a10) v(xgain.a11) v(xgain.a12) v(xgain.a13) v(xgain.a14) v(xgain.a15) v(xgain.a16)
-+ v(xgain.b0) v(xgain.b1) v(xgain.b2) v(xgain.b3) v(xgain.b4) v(xgain.b5) v(xgain.b6) v(xgain.b7) v(xgain.b8) v(xgain.b9) v(xgain.b10) v(xgain.b11) v(xgain.b12) v(xgain.b13) v(xgain.b14) v(xgain.b15) v(xgain.b16) v(xgain.a_in) v(xgain.b_in) i(vsupply)
++ v(xgain.xline.a0) v(xgain.xline.a1) v(xgain.xline.a2) v(xgain.xline.a3) v(xgain.xline.a4) v(xgain.xline.a5) v(xgain.xline.a6) v(xgain.xline.a7) v(xgain.xline.a8) v(xgain.xline.a9) v(xgain.xline.a10) v(xgain.xline.a11) v(xgain.xline.a12) v(xgain.xline.a13) v(xgain.xline.a14) v(xgain.xline.a15) v(xgain.xline.a16)
++ v(xgain.xline.b0) v(xgain.xline.b1) v(xgain.xline.b2) v(xgain.xline.b3) v(xgain.xline.b4) v(xgain.xline.b5) v(xgain.xline.b6) v(xgain.xline.b7) v(xgain.xline.b8) v(xgain.xline.b9) v(xgain.xline.b10) v(xgain.xline.b11) v(xgain.xline.b12) v(xgain.xline.b13) v(xgain.xline.b14) v(xgain.xline.b15) v(xgain.xline.b16) v(xgain.xline.a_in) v(xgain.xline.b_in) i(vsupply)
 tran 50p 7.5n
 let points = length(time)
 
@@ -126,42 +130,42 @@ meas tran tap13_at when v(tap13)=$&half rise=1
 meas tran tap14_at when v(tap14)=$&half rise=1
 meas tran tap15_at when v(tap15)=$&half rise=1
 meas tran tap16_at when v(tap16)=$&half rise=1
-meas tran a0_at when v(xgain.a0)=$&half rise=1
-meas tran b0_at when v(xgain.b0)=$&half fall=1
-meas tran a1_at when v(xgain.a1)=$&half fall=1
-meas tran b1_at when v(xgain.b1)=$&half rise=1
-meas tran a2_at when v(xgain.a2)=$&half rise=1
-meas tran b2_at when v(xgain.b2)=$&half fall=1
-meas tran a3_at when v(xgain.a3)=$&half fall=1
-meas tran b3_at when v(xgain.b3)=$&half rise=1
-meas tran a4_at when v(xgain.a4)=$&half rise=1
-meas tran b4_at when v(xgain.b4)=$&half fall=1
-meas tran a5_at when v(xgain.a5)=$&half fall=1
-meas tran b5_at when v(xgain.b5)=$&half rise=1
-meas tran a6_at when v(xgain.a6)=$&half rise=1
-meas tran b6_at when v(xgain.b6)=$&half fall=1
-meas tran a7_at when v(xgain.a7)=$&half fall=1
-meas tran b7_at when v(xgain.b7)=$&half rise=1
-meas tran a8_at when v(xgain.a8)=$&half rise=1
-meas tran b8_at when v(xgain.b8)=$&half fall=1
-meas tran a9_at when v(xgain.a9)=$&half fall=1
-meas tran b9_at when v(xgain.b9)=$&half rise=1
-meas tran a10_at when v(xgain.a10)=$&half rise=1
-meas tran b10_at when v(xgain.b10)=$&half fall=1
-meas tran a11_at when v(xgain.a11)=$&half fall=1
-meas tran b11_at when v(xgain.b11)=$&half rise=1
-meas tran a12_at when v(xgain.a12)=$&half rise=1
-meas tran b12_at when v(xgain.b12)=$&half fall=1
-meas tran a13_at when v(xgain.a13)=$&half fall=1
-meas tran b13_at when v(xgain.b13)=$&half rise=1
-meas tran a14_at when v(xgain.a14)=$&half rise=1
-meas tran b14_at when v(xgain.b14)=$&half fall=1
-meas tran a15_at when v(xgain.a15)=$&half fall=1
-meas tran b15_at when v(xgain.b15)=$&half rise=1
-meas tran a16_at when v(xgain.a16)=$&half rise=1
-meas tran b16_at when v(xgain.b16)=$&half fall=1
-meas tran a_in_at when v(xgain.a_in)=$&half fall=1
-meas tran b_in_at when v(xgain.b_in)=$&half rise=1
+meas tran a0_at when v(xgain.xline.a0)=$&half rise=1
+meas tran b0_at when v(xgain.xline.b0)=$&half fall=1
+meas tran a1_at when v(xgain.xline.a1)=$&half fall=1
+meas tran b1_at when v(xgain.xline.b1)=$&half rise=1
+meas tran a2_at when v(xgain.xline.a2)=$&half rise=1
+meas tran b2_at when v(xgain.xline.b2)=$&half fall=1
+meas tran a3_at when v(xgain.xline.a3)=$&half fall=1
+meas tran b3_at when v(xgain.xline.b3)=$&half rise=1
+meas tran a4_at when v(xgain.xline.a4)=$&half rise=1
+meas tran b4_at when v(xgain.xline.b4)=$&half fall=1
+meas tran a5_at when v(xgain.xline.a5)=$&half fall=1
+meas tran b5_at when v(xgain.xline.b5)=$&half rise=1
+meas tran a6_at when v(xgain.xline.a6)=$&half rise=1
+meas tran b6_at when v(xgain.xline.b6)=$&half fall=1
+meas tran a7_at when v(xgain.xline.a7)=$&half fall=1
+meas tran b7_at when v(xgain.xline.b7)=$&half rise=1
+meas tran a8_at when v(xgain.xline.a8)=$&half rise=1
+meas tran b8_at when v(xgain.xline.b8)=$&half fall=1
+meas tran a9_at when v(xgain.xline.a9)=$&half fall=1
+meas tran b9_at when v(xgain.xline.b9)=$&half rise=1
+meas tran a10_at when v(xgain.xline.a10)=$&half rise=1
+meas tran b10_at when v(xgain.xline.b10)=$&half fall=1
+meas tran a11_at when v(xgain.xline.a11)=$&half fall=1
+meas tran b11_at when v(xgain.xline.b11)=$&half rise=1
+meas tran a12_at when v(xgain.xline.a12)=$&half rise=1
+meas tran b12_at when v(xgain.xline.b12)=$&half fall=1
+meas tran a13_at when v(xgain.xline.a13)=$&half fall=1
+meas tran b13_at when v(xgain.xline.b13)=$&half rise=1
+meas tran a14_at when v(xgain.xline.a14)=$&half rise=1
+meas tran b14_at when v(xgain.xline.b14)=$&half fall=1
+meas tran a15_at when v(xgain.xline.a15)=$&half fall=1
+meas tran b15_at when v(xgain.xline.b15)=$&half rise=1
+meas tran a16_at when v(xgain.xline.a16)=$&half rise=1
+meas tran b16_at when v(xgain.xline.b16)=$&half fall=1
+meas tran a_in_at when v(xgain.xline.a_in)=$&half fall=1
+meas tran b_in_at when v(xgain.xline.b_in)=$&half rise=1
 meas tran charge integ i(vsupply) from=0.1n to=7.5n
 
 * FIGURES
