@@ -1130,28 +1130,39 @@ Core bench on the extracted core
          - ss_cold
          - ff_hot
        * - Stop-line stage delay (ps)
-         - 50.08
-         - 80.31
-         - 35.39
+         - 50.07
+         - 80.30
+         - 35.38
        * - Unit-load step, set A (ps)
-         - 3.826
-         - 5.335
-         - 2.963
+         - 3.769
+         - 5.247
+         - 2.927
        * - Unit-load step, sets A and B (ps)
-         - 7.660
-         - 10.653
-         - 5.944
+         - 7.549
+         - 10.484
+         - 5.876
        * - Step ratio (row 1.94 to 2.06)
-         - 2.002
-         - 1.997
-         - 2.006
+         - 2.003
+         - 1.998
+         - 2.008
 
-    The first drawing read 70.85 ps, 3.650 ps and a ratio of 1.975 at tt. The line buffer is
-    unchanged. The unit load is 0.31 by 1.0 um (NMOS) and 0.15 by 0.6 um (PMOS), sized on the
-    set-A step of this bench. With 0.3 by 1.0 um and 0.15 by 0.56 um it read 3.526 ps, and with
-    0.33 by 1.0 um and 0.15 by 0.6 um 3.822 ps with the halved switches and 4.000 ps with the
-    present ones. The stop-line stage moved with them from 49.99 to 50.20 ps and is now 50.08
-    ps at tt, at the bottom of its 50 to 60 ps budget, with the line buffer's schematic sizes.
+    These figures are from ``signoff run signoff/vernier_core.toml`` on the final sizes. The
+    first drawing read 70.85 ps, 3.650 ps and a ratio of 1.975 at tt. The line buffer is
+    unchanged. The unit load was first sized on the set-A step of this bench: with 0.3 by
+    1.0 um and 0.15 by 0.56 um it read 3.526 ps, with 0.31 by 1.0 um and 0.15 by 0.6 um
+    3.826 ps, and with 0.33 by 1.0 um and 0.15 by 0.6 um 3.822 ps with the halved switches and
+    4.000 ps with the present ones. The stop-line stage moved with them from 49.99 to 50.20 ps.
+
+    The code widths of the linearity events are wider than this bench's step, as on the first
+    drawing. With the 0.31 by 1.0 um unit (``signoff sim`` of the linearity bench on this
+    drawing, with the gain line of the first cut) the stage-to-stage difference of arrivals in
+    the events where START leads read 3.95 to 4.02 ps at tt and 3.05 to 3.09 ps at ff_hot,
+    about 4% over the bench's 3.826 and 2.963 ps, and the gain of range 0 read 7.476 at tt and
+    7.174 at ff_hot, under the 7.2 of the gain row. The bench reads its step with STOP winning
+    every mutex, the linearity events with START winning the mutexes before the transition.
+    The unit is now 0.30 by 1.0 um and 0.15 by 0.62 um, which takes the step down by 1.5% at
+    tt and 1.2% at ff_hot and moves the gain of range 0 at ff_hot to about 7.26 by scaling. The
+    stop-line stage is 50.07 ps at tt, at the bottom of its 50 to 60 ps budget.
 
 Stage pitch
     With the mutex placed tap first under the PMOS capacitors, it ran past the stage's end and
@@ -1165,7 +1176,8 @@ Plate switches
     55.9 ps, so the bar is 1.68 ps. A run of the devices alone with the kit's ss models at
     1.08 V and -20 C (ngspice, not a project bench) gave 2.78 fF for the NMOS capacitor and
     0.68 fF for the PMOS one over the swing, 515 ohm for a 1.6 um NMOS switch and 2.09 kohm for
-    a 1.2 um PMOS switch, so 1.43 ps (2.6%) and 1.42 ps (2.5%). The plan expected both switches
+    a 1.2 um PMOS switch, so 1.43 ps (2.6%) and 1.42 ps (2.5%) with the 0.31 by 1.0 um and
+    0.15 by 0.6 um capacitors, and about 1.39 and 1.47 ps with the final ones. The plan expected both switches
     to be twice what the rule needs. That held for the PMOS switch (4.0 um), but halving the NMOS switch to 0.8 um
     gave 3.12 ps, because the second drawing's edge is faster and its capacitor larger than the
     figures the plan used, so the NMOS switch stays at 1.6 um. The off devices are 0.15 um,

@@ -6,13 +6,15 @@ xline delayed TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP1
 .subckt fixed_delay A Y VDD VSS
 
 * STAGES
-* Eight fixed_buffer stages, then a delay_buffer that gives the splitter a sharp edge. The count
-* is set by the latest select, at range 1 and ss_cold. On the present drawn core stage 16 of the
-* start line is 2064 ps after START, a 0.05 ps tie at mutex 16 takes 931 ps and the select
-* 134 ps, so with 150 ps of margin tap 16 must come 3279 ps after START. LAUNCH is 245 ps after
-* START and tap 16 is 735 ps after tap 0, so LAUNCH to tap 0 needs 2299 ps. A stage is about
-* 270 ps at ss_cold and the delay_buffer, splitter and stage 0 about 210 ps, so the count is
-* ceil((2299 - 210) / 270) = 8, which gives 2371 ps. The fall is about 1.03 times the rise.
+* Seven fixed_buffer stages, then a delay_buffer that gives the splitter a sharp edge. The count
+* is set by the latest select, at range 1 and ss_cold. On the redrawn core stage 16 of the start
+* line comes about 1525 ps after START (16 stages of 80.31 + 10.65 ps from the core bench, plus
+* about 70 ps of input buffer), a 0.05 ps tie at mutex 16 takes 931 ps and the select 134 ps, so
+* with 150 ps of margin tap 16 must come 2740 ps after START. LAUNCH is 245 ps after START and
+* tap 16 is 735 ps after tap 0, so LAUNCH to tap 0 needs 1760 ps. A stage is about 270 ps at
+* ss_cold and the delay_buffer, splitter and stage 0 about 210 ps, so six stages would do
+* (1830 ps). The seventh covers the error of the estimated arrival, because a late select is a
+* wrong code while a later tap costs only latency. The fall is about 1.03 times the rise.
 xdelay1 A delay_mid1 delay1 VDD VSS fixed_buffer
 xdelay2 delay1 delay_mid2 delay2 VDD VSS fixed_buffer
 xdelay3 delay2 delay_mid3 delay3 VDD VSS fixed_buffer
@@ -20,8 +22,7 @@ xdelay4 delay3 delay_mid4 delay4 VDD VSS fixed_buffer
 xdelay5 delay4 delay_mid5 delay5 VDD VSS fixed_buffer
 xdelay6 delay5 delay_mid6 delay6 VDD VSS fixed_buffer
 xdelay7 delay6 delay_mid7 delay7 VDD VSS fixed_buffer
-xdelay8 delay7 delay_mid8 delay8 VDD VSS fixed_buffer
-xsharpen delay8 sharpen_mid Y VDD VSS delay_buffer
+xsharpen delay7 sharpen_mid Y VDD VSS delay_buffer
 
 * WIRE ESTIMATES
 cw_delay_mid1 delay_mid1 VSS 0.3f   $ 3 um inside the stage
@@ -38,8 +39,6 @@ cw_delay_mid6 delay_mid6 VSS 0.3f   $ 3 um inside the stage
 cw_delay6 delay6 VSS 0.5f           $ 5 um to the next stage
 cw_delay_mid7 delay_mid7 VSS 0.3f   $ 3 um inside the stage
 cw_delay7 delay7 VSS 0.5f           $ 5 um to the next stage
-cw_delay_mid8 delay_mid8 VSS 0.3f        $ 3 um inside the stage
-cw_delay8 delay8 VSS 0.5f            $ 5 um to the next stage
 cw_y Y VSS 0.5f                     $ 5 um to the splitter
 cw_sharpen_mid sharpen_mid VSS 0.3f $ 3 um inside the buffer
 .ends fixed_delay

@@ -12,7 +12,7 @@ C {iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 -380 0 0 {name=MCN
 l=1u
-w=0.31u
+w=0.30u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -47,7 +47,7 @@ C {lab_pin.sym} 390 -350 0 1 {name=l2_d sig_type=std_logic lab=PLATEN}
 C {lab_pin.sym} 390 -410 0 1 {name=l2_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 390 -380 0 1 {name=l2_b sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 630 -380 0 0 {name=MCP
-l=0.6u
+l=0.62u
 w=0.15u
 ng=1
 m=1
@@ -82,10 +82,10 @@ C {lab_pin.sym} 90 -200 0 0 {name=l5_g sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 130 -230 0 1 {name=l5_d sig_type=std_logic lab=PLATEP}
 C {lab_pin.sym} 130 -170 0 1 {name=l5_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 130 -200 0 1 {name=l5_b sig_type=std_logic lab=VSS}
-T {NMOS capacitor on the rising node Y: it inverts only once Y passes Vtn, so the step follows the buffers over corners; sized with MCP for a set-A step of 3.80 ps at tt on the extracted core (core bench)} -170 -335 0 0 0.12 0.12 {}
-T {plate to VSS, source on the rail. At ss_cold 515 ohm x 2.78 fF (MCN over the swing) = 1.43 ps, 2.6% of the 55.9 ps line edge (stage bench, 10 to 90%); half the width gives 3.12 ps, 5.6%} 90 -335 0 0 0.12 0.12 {}
+T {NMOS capacitor on the rising node Y: it inverts only once Y passes Vtn, so the step follows the buffers over corners; sized with MCP for gain 8 near 7.8 at tt: the code widths of the linearity events on the extracted core run about 4% above the core bench's set-A step (3.77 ps at tt)} -170 -335 0 0 0.12 0.12 {}
+T {plate to VSS, source on the rail. At ss_cold 515 ohm x about 2.7 fF (MCN over the swing) = 1.39 ps, 2.5% of the 55.9 ps line edge (stage bench, 10 to 90%); half the width gives 3.12 ps, 5.6%} 90 -335 0 0 0.12 0.12 {}
 T {plate to VDD when off, minimum width: both lines carry the same off loads, which cancel in the step, so it only holds the plate} 350 -335 0 0 0.12 0.12 {}
 T {PMOS capacitor on the falling node MID, inverts below VDD-|Vtp|; its share cancels the sf/fs drift of MCN} 610 -335 0 0 0.12 0.12 {}
-T {plate to VDD, source on the rail. At ss_cold 2.09 kohm x 0.68 fF (MCP over the swing) = 1.42 ps, 2.5% of the 55.9 ps line edge} -170 -155 0 0 0.12 0.12 {}
+T {plate to VDD, source on the rail. At ss_cold 2.09 kohm x about 0.70 fF (MCP over the swing) = 1.47 ps, 2.6% of the 55.9 ps line edge} -170 -155 0 0 0.12 0.12 {}
 T {plate to VSS when off, minimum width: both lines carry the same off loads, which cancel in the step, so it only holds the plate} 90 -155 0 0 0.12 0.12 {}
 T {Late-inverting unit. The early-inverting unit (NMOS on MID, PMOS on Y) left the gain 18% high at ss_cold.} -400 -120 0 0 0.25 0.25 {}
