@@ -54,7 +54,8 @@ First review
      - Bottom-plate switch with its source on a rail, MOS capacitors flat before the crossing,
        each unit split over both nodes of the buffer, the same capacitors on the gain line.
      - stage bench at tt, ss_cold and ff_hot (design notes); gain8, gain4 and gain_ratio rows.
-       The gain still moves over corners, so gain8 and gain4 stand in signoff/pending
+       The gain still moves over corners by more than the 5% target, so the stretch rows are
+       missed at ss_cold and ff_hot
    * - 6
      - With every timing device at the matching floor the energy is 5.3 to 5.8 pJ an event,
        58 uW against 60 uW.
@@ -336,3 +337,171 @@ This finding came from simulations of the extracted core, not from a review.
        0.074 ps at tt but 0.159 ps at ss_cold (0.113 ps at trtol 0.1), over the linearity
        bench's 0.1 ps rule, so the gain_ratio and dnl rows stand in signoff/pending. Coupling
        figures and runs in the design notes
+
+Review of the first drawn core
+------------------------------
+
+The landing with every bench on the extracted first drawing was read against its netlists,
+layout script, decks, scripts and notes, by hand arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The line nodes run about 23 um of metal3 over the next mutex: 10.9 fF on a stage output
+       and 6.5 fF on an inner node, a 71 ps stage, 4.39 pJ in the core, and arbiter coupling
+       that spreads the transition estimates by 0.159 ps at ss_cold.
+     - serious
+     - Second floorplan: lines mirrored about a shielded arbiter row, line buffers drawn as
+       standard cells, plate switches in outer rows, budgets per line node.
+     - ``make core_caps`` (every budget printed and checked, tests core-caps-*), the core bench
+       in signoff/vernier_core.toml (stage 50.07 ps at tt); the linearity rows on the new
+       drawing in the CI run
+   * - 37
+     - The gain line, fixed delay and selector carry no wire estimates, so the gain stage reads
+       about 34.5 ps with 2.5 fF on its rails.
+     - serious
+     - Wire estimates on every net of those blocks from a stated floorplan, gain stage
+       re-centred.
+     - wire estimates in spice/gain_line.spice, spice/selector.spice and
+       spice/time_amplifier.spice (design notes, energy and wire estimates); gain-stage bench at
+       three corners; gain rows in CI
+   * - 38
+     - The fixed delay (0.6 pJ), the 3 um mutex latches and the unfooted OR gates spend energy
+       that no figure needs, and the OR precharge fights the selected tap after ARM falls.
+     - serious
+     - A few long-channel fixed-delay stages, footed OR gates, an energy table by block.
+     - ``make energy`` (energy by block, before and after, design notes); power row, still
+       missed and pending. The mutex keeps its width (finding 49)
+   * - 39
+     - The offset rose from 2.13 to 2.73 ps on the extracted core with no known cause, and the
+       pending reason blamed the per-finger mismatch draws, which can only lower it.
+     - serious
+     - Offset runs with mismatch in one group at a time, then size the group that dominates.
+     - not yet: the split runs are not built; the offset row stands in signoff/pending with its
+       present figure and a corrected reason
+   * - 40
+     - A mutex 8 with a 3 ps decision offset moves no printed figure, while codes 7 and 8 are
+       0.75 and 6.75 ps wide.
+     - serious
+     - In every event each mutex's grant must agree with its own transition estimate wherever
+       the input lies more than half a step from it.
+     - FIGURES_40
+   * - 41
+     - At ss_cold transition 15 is estimated from events four stages away.
+     - serious
+     - Each transition bracketed at the run's own estimate.
+     - FIGURES_41
+   * - 42
+     - The transfer and linearity gain ratios differ by 1.5% at ff_hot, and only one bench
+       gates its spread.
+     - serious
+     - One estimator and one 0.1 ps rule in both benches, the difference explained.
+     - FIGURES_42
+   * - 43
+     - A mutex that grants both sides reads as STOP winning and moves the offset bisection.
+     - serious
+     - Both grants high is a bad event.
+     - FIGURES_43
+   * - 44
+     - Events stop at the first needed edge, so a select that drops or a late decision passes.
+     - serious
+     - Transition events run 1 ns past their last needed edge and read there.
+     - FIGURES_44
+   * - 45
+     - Three of five seeds on the schematic had a DNL over 0.5 step, with the mutex offsets not
+       separated from the line delays.
+     - serious
+     - Split the code-width sigma into its causes, size the event devices and the mutex tap
+       for matching, target 0.7 ps at range 0.
+     - not yet: ``make mismatch`` has not been run on the second drawing
+   * - 46
+     - Comments and claims that no longer held (fixed buffer count, mutex tap, delay buffer
+       fingers, input buffer RC, the transfer deck's step at ss_cold, review rows 5 and 7, the
+       datasheet's START high time, the run named for the 0.159 ps spread).
+     - medium
+     - Each reworded to what was run.
+     - the reworded cell comments, deck comment, review rows and datasheet (read against this
+       list; no test)
+   * - 47
+     - A listed test miss passes on any failure, and step_ratio passes two negative steps.
+     - medium
+     - A listed miss must fail in its recorded way, step_ratio needs both steps positive.
+     - FIGURES_47
+   * - 48
+     - ARM is the LAUNCH node and drives about 80 fF, and the plate switch is twice what the 3%
+       rule needs.
+     - minor
+     - Both checked against the energy budget.
+     - plate switches sized by the 3% rule at ss_cold (PMOS 4.0 to 1.2 um; NMOS kept at 1.6 um,
+       half of it gives 5.6%), design notes; ARM now carries its 19 fF wire estimate
+
+Review of the second revision of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - Half the latch width gives sqrt(2) more offset, a code-width sigma of at least 1.35 ps,
+       and a 1.1 to 1.25 ns decision of a 0.05 ps tie at ss_cold.
+     - serious
+     - The mutex sized from the mismatch runs and its resolution, the fixed delay from the
+       measured resolution.
+     - the mutex keeps its width; the fixed delay count is set from the 931 ps decision at
+       ss_cold (spice/gain_line.spice); the mismatch runs that would size the mutex are not run
+   * - 50
+     - A grant check at 0.1 ps either side of the estimate fails a correct circuit whose flip
+       lies 0.12 ps off.
+     - serious
+     - The grant check applies only more than half a step from the estimate.
+     - FIGURES_50
+   * - 51
+     - Two dedicated bracketing events for each of 32 transitions add about 110 CPU-minutes.
+     - serious
+     - Neighbouring events that the next transition shares bracket each transition.
+     - FIGURES_51
+   * - 52
+     - The blocks add up to about 5.5 pJ against the 5.0 pJ budget.
+     - serious
+     - Gain line budgeted at 1.8 pJ, the last 0.5 pJ from the plate switches and tap-buffer
+       dummies.
+     - ``make energy`` table (design notes); power row, missed and pending
+   * - 53
+     - Twins within 0.05 fF cost 0.9% of the gain ratio.
+     - serious
+     - Twins within 0.01 fF.
+     - ``make core_caps`` (worst twin difference 0.001 fF, checked against 0.01 fF)
+
+Mismatch on the first drawn core
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - Over ten seeds the first drawing gave a DNL of 0.54 to 1.01 step, a gain ratio of 1.79
+       to 2.10 and a gain at range 0 of 6.35 to 9.00, from a code-width sigma of 1.46 ps.
+     - serious
+     - Shorter stage, event devices and mutex tap sized for matching, code-width sigma held to
+       1.0 ps (target 0.7 ps), the calibration stated in the datasheet.
+     - not yet: ``make mismatch`` has not been run on the second drawing, and the event devices
+       are not resized

@@ -57,7 +57,7 @@ C {lab_pin.sym} 610 -380 0 0 {name=l3_g sig_type=std_logic lab=MID}
 C {lab_pin.sym} 650 -350 0 1 {name=l3_d sig_type=std_logic lab=Y}
 C {lab_pin.sym} 650 -410 0 1 {name=l3_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 650 -380 0 1 {name=l3_b sig_type=std_logic lab=VDD}
-T {sets the fall of MID, with MP1 gives D of 50 to 60 ps; two fingers cut drain junction} -170 -335 0 0 0.12 0.12 {}
+T {sets the fall of MID, with MP1 gives D of 50 to 60 ps} -170 -335 0 0 0.12 0.12 {}
 T {P/N about 1.6 for equal edges} 90 -335 0 0 0.12 0.12 {}
 T {output stage drives the next stage, the tap and two unit loads} 350 -335 0 0 0.12 0.12 {}
 T {rising output edge, the one the mutex and unit load see} 610 -335 0 0 0.12 0.12 {}
