@@ -105,7 +105,8 @@ claunch launch vss 11f
 
 .save v(xcore.start0) v(xcore.start1) v(xcore.start2) v(xcore.start3) v(xcore.start4) v(xcore.start5) v(xcore.start6) v(xcore.start7) v(xcore.start8) v(xcore.start9) v(xcore.start10) v(xcore.start11) v(xcore.start12) v(xcore.start13) v(xcore.start14) v(xcore.start15) v(xcore.start16)
 .save v(xcore.stop0) v(xcore.stop1) v(xcore.stop2) v(xcore.stop3) v(xcore.stop4) v(xcore.stop5) v(xcore.stop6) v(xcore.stop7) v(xcore.stop8) v(xcore.stop9) v(xcore.stop10) v(xcore.stop11) v(xcore.stop12) v(xcore.stop13) v(xcore.stop14) v(xcore.stop15) v(xcore.stop16)
-.save v(ws1) v(wp1)
+.save v(ws1) v(ws2) v(ws3) v(ws4) v(ws5) v(ws6) v(ws7) v(ws8) v(ws9) v(ws10) v(ws11) v(ws12) v(ws13) v(ws14) v(ws15) v(ws16)
+.save v(wp1) v(wp2) v(wp3) v(wp4) v(wp5) v(wp6) v(wp7) v(wp8) v(wp9) v(wp10) v(wp11) v(wp12) v(wp13) v(wp14) v(wp15) v(wp16)
 
 .control
 set width=10000
@@ -120,21 +121,33 @@ setplot const
 let range_now = 0
 let step_now = 3.75e-12
 let event = 0
-let stages = 16
+let kind_now = 0
+let tin_now = 0
 let window = 12e-9
+let tend = 0
+let tstep = 0
 let node = 0
-let reach = 0
-let start_lag = vector(17) * 0
-let stop_lag = vector(17) * 0
+let last = 0
+let start_high = 0
+let stop_high = 0
+let t_tail = 0
 let grant_level = 1.8 * vhalf
+let est = vector(17) * 0
+let ev_input = vector(17) * 0
+let offset = 0
+let half = 0
 let flo = 0
 let fhi = 0
+let fdlo = 0
+let fdhi = 0
 let fphase = 0
 let fruns = 0
 let fdone = 0
+let fneed = 0
 let fnext = 0
 let fwinner = 0
-let crossed = 0
+let g_start = 0
+let g_stop = 0
 
 let bench = vector(3) * 0
 let bench[1] = supply
@@ -146,58 +159,65 @@ while range_now lt 2
   alterparam range_level = $&range_now
 
   * EVENTS FROM REST
-  * Event 16 (16.5 steps) comes first and runs until both edges have left stage 16: it gives
-  * the arrival time of every stage. Event k then runs only until both edges have reached
-  * stage k + 1, the last stage whose transition it measures.
-  let event = 16
-  while event ge 0
-    let tin_now = (event + 0.5) * step_now
+  * Event -1 (16.5 nominal steps) places the transitions of the range from its arrival
+  * differences. Events 0 to 16 then sit at the middle of each code between those places,
+  * below transition 1 and above transition 16, so that each bracketing event serves the
+  * transitions on both sides of it. Every event runs until both edges have left stage 16
+  * and then 1 ns more, so that all 16 grants are read after a slow decision has settled.
+  let event = -1
+  while event le 16
+    if event lt 0
+      let kind_now = 1
+      let tin_now = 16.5 * step_now
+    else
+      let kind_now = 2
+      let tin_now = ev_input[event]
+    end
     alterparam tin = $&tin_now
     reset
-    if event = 16
-      stop when v(xcore.start16) > $&grant_level
-      stop when v(xcore.stop16) > $&grant_level
-      let tend = t0_now + window
-      let stages = 16
-    else
-      let stages = event + 1
-      let reach = start_lag[stages]
-      if tin_now + stop_lag[stages] gt reach
-        let reach = tin_now + stop_lag[stages]
-      end
-      let tend = t0_now + 1.1 * reach + 0.1e-9
-    end
+    stop when v(xcore.start16) > $&grant_level
+    stop when v(xcore.stop16) > $&grant_level
+    let tend = t0_now + window
     let tstep = tend / 50
     tran $&tstep $&tend
-    if event = 16
-      * The first stop is the earlier of the two edges. Its condition still holds, so it is
-      * deleted before the run goes on to the later edge.
-      let start_high = v(xcore.start16)[length(time) - 1] gt vhalf
-      let stop_high = v(xcore.stop16)[length(time) - 1] gt vhalf
-      delete all
-      if start_high + stop_high = 1
-        if start_high = 0
-          stop when v(xcore.start16) > $&grant_level
-        else
-          stop when v(xcore.stop16) > $&grant_level
-        end
-        resume
-      end
-    end
+    * The first stop is the earlier of the two edges. Its condition still holds, so it is
+    * deleted before the run goes on to the later edge.
+    let last = length(time) - 1
+    let start_high = v(xcore.start16)[$&last] gt vhalf
+    let stop_high = v(xcore.stop16)[$&last] gt vhalf
     delete all
+    if start_high + stop_high = 1
+      if start_high = 0
+        stop when v(xcore.start16) > $&grant_level
+      else
+        stop when v(xcore.stop16) > $&grant_level
+      end
+      resume
+      delete all
+    end
+    let last = length(time) - 1
+    if time[last] lt tend - 1e-9
+      let t_tail = time[last] + 1e-9
+      stop when time > $&t_tail
+      resume
+      delete all
+    end
 
-    let ev = vector(66) * 0 - 1
-    let ev[0] = 1
+    let last = length(time) - 1
+    let ev = vector(100) * 0 - 1
+    let ev[0] = kind_now
     let ev[1] = range_now
     let ev[2] = tin_now
     let ev[3] = 1
     let ev[4] = t0_now
-    let ev[5] = stages
+    let ev[5] = 16
     let ev[40] = 0
     let ev[58] = 0
-    let ev[65] = time[length(time) - 1]
+    let ev[63] = 0
+    let ev[64] = 0
+    let ev[65] = time[last]
     let node = 0
-    while node le stages
+    while node le 16
       unlet tm
       meas tran tm when v(xcore.start$&node)=vhalf rise=1
       let ev[6 + node] = tm
@@ -206,100 +226,166 @@ while range_now lt 2
       let ev[23 + node] = tm
       let node = node + 1
     end
-    if event = 16
-      let node = 0
-      while node le 16
-        let start_lag[node] = ev[6 + node] - t0_now
-        let stop_lag[node] = ev[23 + node] - t0_now - tin_now
-        let node = node + 1
-      end
+    * every grant at the end, and how many are high on each side
+    let node = 1
+    while node le 16
+      let ev[67 + node] = v(ws$&node)[$&last]
+      let ev[83 + node] = v(wp$&node)[$&last]
+      let ev[63] = ev[63] + (ev[67 + node] gt vhalf)
+      let ev[64] = ev[64] + (ev[83 + node] gt vhalf)
+      let node = node + 1
     end
     print line ev >> linearity.txt
-    let event = event - 1
-  end
 
-  * DECISION OFFSET OF MUTEX 1
-  * Both ends of the bracket are checked first and widened by a step if needed, then the
-  * bracket is halved to 0.02 ps. Each run ends once mutex 1 has granted either side.
-  let flo = 0.5 * step_now
-  let fhi = 1.5 * step_now
-  let fphase = 0
-  let fruns = 0
-  let fdone = 0
-  while fdone = 0
-    if fphase = 0
-      let fnext = flo
-    else
-      if fphase = 1
-        let fnext = fhi
-      else
-        let fnext = (flo + fhi) / 2
+    if event lt 0
+      * PLACES OF THE TRANSITIONS
+      * Transition k lies at input - (stop k - start k) plus the decision offset. est holds
+      * it without the offset.
+      let node = 1
+      while node le 16
+        let est[node] = tin_now - ev[23 + node] + ev[6 + node]
+        let node = node + 1
       end
-    end
-    alterparam tin = $&fnext
-    reset
-    stop when v(ws1) > $&grant_level
-    stop when v(wp1) > $&grant_level
-    let tend = t0_now + 3e-9
-    let tstep = tend / 50
-    tran $&tstep $&tend
-    delete all
 
-    let flip = vector(7) * 0 - 1
-    let flip[0] = range_now
-    let flip[1] = fnext
-    let flip[2] = t0_now
-    unlet tm
-    meas tran tm when v(xcore.start1)=vhalf rise=1
-    let flip[3] = tm
-    unlet tm
-    meas tran tm when v(xcore.stop1)=vhalf rise=1
-    let flip[4] = tm
-    let last = length(time) - 1
-    let flip[6] = time[$&last]
-    let fwinner = -1
-    if v(ws1)[$&last] gt vhalf
-      let fwinner = 1
-    end
-    if v(wp1)[$&last] gt vhalf
-      let fwinner = 0
-    end
-    let flip[5] = fwinner
-    print line flip >> linearity.txt
-    if fphase = 0
-      if fwinner = 0
-        let fphase = 1
-      else
-        let flo = flo - step_now
-      end
-    else
-      if fphase = 1
-        if fwinner = 1
-          let fphase = 2
+      * DECISION OFFSET OF MUTEX 1
+      * The bracket starts a quarter step either side of transition 1 as the full event
+      * places it. Both ends are checked first and widened by half a step if needed, then the
+      * bracket is halved to 0.02 ps. Each run ends once mutex 1 has granted either side and
+      * both arrivals at it are in. Both grants high is written as winner 2 and ends the search.
+      let flo = est[1] - 0.25 * step_now
+      let fhi = est[1] + 0.25 * step_now
+      let fphase = 0
+      let fruns = 0
+      let fdone = 0
+      while fdone = 0
+        if fphase = 0
+          let fnext = flo
         else
-          let fhi = fhi + step_now
-        end
-      else
-        if fwinner = 1
-          let fhi = fnext
-        else
-          if fwinner = 0
-            let flo = fnext
+          if fphase = 1
+            let fnext = fhi
           else
+            let fnext = (flo + fhi) / 2
+          end
+        end
+        alterparam tin = $&fnext
+        reset
+        stop when v(ws1) > $&grant_level
+        stop when v(wp1) > $&grant_level
+        let tend = t0_now + 3e-9
+        let tstep = tend / 50
+        tran $&tstep $&tend
+        let fneed = 1
+        while fneed gt 0.5
+          let fneed = 0
+          let last = length(time) - 1
+          if time[last] lt tend - 1e-13
+            let start_high = vecmax(v(xcore.start1))
+            let stop_high = vecmax(v(xcore.stop1))
+            if start_high le vhalf
+              let fneed = 1
+              delete all
+              stop when v(xcore.start1) > $&grant_level
+              resume
+            else
+              if stop_high le vhalf
+                let fneed = 1
+                delete all
+                stop when v(xcore.stop1) > $&grant_level
+                resume
+              end
+            end
+          end
+        end
+        delete all
+
+        let flip = vector(7) * 0 - 1
+        let flip[0] = range_now
+        let flip[1] = fnext
+        let flip[2] = t0_now
+        unlet tm
+        meas tran tm when v(xcore.start1)=vhalf rise=1
+        let flip[3] = tm
+        unlet tm
+        meas tran tm when v(xcore.stop1)=vhalf rise=1
+        let flip[4] = tm
+        let last = length(time) - 1
+        let flip[6] = time[$&last]
+        let g_start = v(ws1)[$&last] gt vhalf
+        let g_stop = v(wp1)[$&last] gt vhalf
+        let fwinner = -1
+        if g_start + g_stop = 2
+          let fwinner = 2
+        else
+          if g_start = 1
+            let fwinner = 1
+          end
+          if g_stop = 1
+            let fwinner = 0
+          end
+        end
+        let flip[5] = fwinner
+        print line flip >> linearity.txt
+        if fphase = 0
+          if fwinner = 0
+            let fphase = 1
+            let fdlo = flip[4] - flip[3]
+          else
+            if fwinner = 1
+              let flo = flo - 0.5 * step_now
+            else
+              let fdone = 1
+            end
+          end
+        else
+          if fphase = 1
+            if fwinner = 1
+              let fphase = 2
+              let fdhi = flip[4] - flip[3]
+            else
+              if fwinner = 0
+                let fhi = fhi + 0.5 * step_now
+              else
+                let fdone = 1
+              end
+            end
+          else
+            if fwinner = 1
+              let fhi = fnext
+              let fdhi = flip[4] - flip[3]
+            else
+              if fwinner = 0
+                let flo = fnext
+                let fdlo = flip[4] - flip[3]
+              else
+                let fdone = 1
+              end
+            end
+          end
+        end
+        if fphase = 2
+          if fhi - flo lt 0.0201e-12
             let fdone = 1
           end
         end
+        let fruns = fruns + 1
+        if fruns ge 30
+          let fdone = 1
+        end
       end
-    end
-    if fphase = 2
-      if fhi - flo lt 0.0201e-12
-        let fdone = 1
+      let offset = (fdlo + fdhi) / 2
+
+      * BRACKETING EVENTS
+      * Half a step is half the mean code width of the range as the full event places it.
+      let half = (est[16] - est[1]) / 30
+      let ev_input[0] = est[1] + offset - half
+      let node = 1
+      while node lt 16
+        let ev_input[node] = (est[node] + est[node + 1]) / 2 + offset
+        let node = node + 1
       end
+      let ev_input[16] = est[16] + offset + half
     end
-    let fruns = fruns + 1
-    if fruns ge 30
-      let fdone = 1
-    end
+    let event = event + 1
   end
   let range_now = range_now + 1
 end

@@ -97,7 +97,7 @@ while range_now lt 2
   tran $&tstep $&tend
   delete all
 
-  let ev = vector(66) * 0 - 1
+  let ev = vector(100) * 0 - 1
   let ev[0] = 7
   let ev[1] = range_now
   let ev[2] = tin_now
@@ -121,7 +121,7 @@ while range_now lt 2
     let node = node + 1
   end
 
-  * rising crossings of each output, and the grants held at the end
+  * rising crossings of each output, and the outputs and grants held at the end
   let last = length(time) - 1
   let before = last - 1
   let high = v(out_start) gt vhalf
@@ -142,10 +142,14 @@ while range_now lt 2
   end
   let ev[63] = 0
   let ev[64] = 0
+  let ev[66] = v(out_start)[$&last]
+  let ev[67] = v(out_stop)[$&last]
   let node = 1
   while node le 16
-    let ev[63] = ev[63] + (v(xamp.win_start$&node)[$&last] gt vhalf)
-    let ev[64] = ev[64] + (v(xamp.win_stop$&node)[$&last] gt vhalf)
+    let ev[67 + node] = v(xamp.win_start$&node)[$&last]
+    let ev[83 + node] = v(xamp.win_stop$&node)[$&last]
+    let ev[63] = ev[63] + (ev[67 + node] gt vhalf)
+    let ev[64] = ev[64] + (ev[83 + node] gt vhalf)
     let node = node + 1
   end
   print line ev >> linearity.txt

@@ -129,33 +129,34 @@ set numdgt=12
 * RUN STATE
 * Vectors made in the const plot outlive each run's own plot.
 setplot const
-let events = 23
-let ev_kind = vector(23) * 0
-let ev_input = vector(23) * 0
-let ev_stop = vector(23) * 0 + 1
-let ev_stage = vector(23) * 0
+let events = 24
+let ev_kind = vector(24) * 0
+let ev_input = vector(24) * 0
+let ev_stop = vector(24) * 0 + 1
+let ev_stage = vector(24) * 0
 let ev_kind[0] = 6
 let ev_stop[0] = 0
-let i = 1
-while i le 16
+let ev_kind[1] = 3
+let ev_kind[2] = 4
+let ev_input[2] = -20e-12
+* Twice the range lies beyond the last transition at every corner, and this event places the
+* transitions
+let ev_kind[3] = 5
+let ev_input[3] = 32 * step_now
+* The code centres and the transition events get their inputs once the event at twice the
+* range and the offset search have run
+let i = 4
+while i le 20
   let ev_kind[i] = 1
-  let ev_input[i] = (i - 0.5) * step_now
   let i = i + 1
 end
-let ev_kind[17] = 3
-let ev_kind[18] = 4
-let ev_input[18] = -20e-12
-* Twice the range lies beyond the last transition at every corner (16 steps of 4.8 ps at ss_cold)
-let ev_kind[19] = 5
-let ev_input[19] = 32 * step_now
-* The transition events get their inputs once the code centres and the offset search have run
-let ev_kind[20] = 2
-let ev_stage[20] = 1
 let ev_kind[21] = 2
-let ev_stage[21] = 8
+let ev_stage[21] = 1
 let ev_kind[22] = 2
-let ev_stage[22] = 15
-let pass_end = 20
+let ev_stage[22] = 8
+let ev_kind[23] = 2
+let ev_stage[23] = 15
+let pass_end = 4
 let pass = 0
 let event = 0
 let attempt = 0
@@ -163,9 +164,8 @@ let window = 5e-9
 let latency = 0
 let node = 0
 let grant_level = 1.8 * vhalf
-let c_input = vector(16) * 0
-let c_diff = vector(272) * 0
 let est = vector(17) * 0
+let half = 0
 let offset = 0
 let tie_limit = 0.025e-12
 let flo = 0
@@ -177,6 +177,10 @@ let fruns = 0
 let fdone = 0
 let fnext = 0
 let fwinner = 0
+let g_start = 0
+let g_stop = 0
+let t_last = 0
+let t_tail = 0
 let c12_input = 0
 let tie_input = 0
 * scalars of the loops below, made here so that every run's plot shares them
@@ -200,18 +204,11 @@ let keep = 0
 let stage_now = 0
 let miss = 0
 let fdiff = 0
-let rough = 0
-let n1 = 0
-let n2 = 0
-let d1 = 0
-let d2 = 0
-let ce = 0
 let kk = 0
 let pulse = 0
 let count = 0
 let p_end = 0
 let a_next = 0
-let c12_middle = 0
 let first_rise = 0
 let last_fall = 0
 let next_rise = 0
@@ -233,12 +230,15 @@ let bench[2] = edge_now
 print line bench > transfer.txt
 
 * EVENTS FROM REST
-* Pass 0: the missing STOP, the code centres, 0 ps, -20 ps and twice the range. Pass 1: the
-* events at the corner's own transitions 1, 8 and 15, placed from the arrival differences of
-* the code centres and the offset search of mutex 1 that runs between the passes.
+* Pass 0: the missing STOP, 0 ps, -20 ps and twice the range. Pass 1: the centres of the
+* corner's own codes 0 to 16 and the events at its own transitions 1, 8 and 15, all placed from
+* the arrival differences of the event at twice the range and the offset search of mutex 1
+* that runs between the passes. Each code centre brackets the transitions on both sides of it.
 * The first event, a missing STOP, has the latest output edge, and its latency bounds every
 * later event. Each event ends once the last edge that its figures need has passed; an edge
-* that never comes leaves the event at that bound, and the edge is written as -1.
+* that never comes leaves the event at that bound, and the edge is written as -1. A transition
+* event then runs 1 ns more, so that a select that drops or a late decision shows in the
+* grants, rises and levels read at its end.
 while pass lt 2
   while event lt pass_end
     let tin_now = ev_input[event]
@@ -353,8 +353,33 @@ while pass lt 2
       end
     end
     delete all
+    if kind_now = 2
+      let last = length(time) - 1
+      if time[last] lt tend - 1e-13
+        let t_last = vecmax(tap_at)
+        let tm = -1
+        meas tran tm when v(out_stop)=vhalf rise=1
+        if tm gt t_last
+          let t_last = tm
+        end
+        let tm = -1
+        meas tran tm when v(xamp.xcore.start16)=vhalf rise=1
+        if tm gt t_last
+          let t_last = tm
+        end
+        let tm = -1
+        meas tran tm when v(xamp.xcore.stop16)=vhalf rise=1
+        if tm gt t_last
+          let t_last = tm
+        end
+        let t_tail = t_last + 1e-9
+        stop when time > $&t_tail
+        resume
+        delete all
+      end
+    end
 
-    let ev = vector(66) * 0 - 1
+    let ev = vector(100) * 0 - 1
     let ev[0] = kind_now
     let ev[1] = range_now
     let ev[2] = tin_now
@@ -403,13 +428,17 @@ while pass lt 2
       let ev[60] = tm
     end
 
-    * grants held at the end of the event
+    * outputs and grants held at the end of the event
     let ev[63] = 0
     let ev[64] = 0
+    let ev[66] = v(out_start)[$&last]
+    let ev[67] = v(out_stop)[$&last]
     let node = 1
     while node le 16
-      let ev[63] = ev[63] + (v(xamp.win_start$&node)[$&last] gt vhalf)
-      let ev[64] = ev[64] + (v(xamp.win_stop$&node)[$&last] gt vhalf)
+      let ev[67 + node] = v(xamp.win_start$&node)[$&last]
+      let ev[83 + node] = v(xamp.win_stop$&node)[$&last]
+      let ev[63] = ev[63] + (ev[67 + node] gt vhalf)
+      let ev[64] = ev[64] + (ev[83 + node] gt vhalf)
       let node = node + 1
     end
 
@@ -447,11 +476,10 @@ while pass lt 2
         let target[1] = tin_now
         print line target >> transfer.txt
       end
-      if kind_now = 1
-        let c_input[event - 1] = tin_now
+      if kind_now = 5
         let node = 1
         while node le 16
-          let c_diff[17 * (event - 1) + node] = ev[23 + node] - ev[6 + node]
+          let est[node] = tin_now - ev[23 + node] + ev[6 + node]
           let node = node + 1
         end
       end
@@ -473,47 +501,11 @@ while pass lt 2
   end
 
   if pass = 0
-    * PLACES OF THE TRANSITIONS
-    * Transition k lies at input - (stop k - start k) + offset, from the two code-centre
-    * events nearest to it (the mean over all sixteen chooses them). est holds it without
-    * the offset.
-    let kk = 1
-    while kk le 16
-      let rough = 0
-      let ce = 0
-      while ce lt 16
-        let rough = rough + c_input[ce] - c_diff[17 * ce + kk]
-        let ce = ce + 1
-      end
-      let rough = rough / 16
-      let n1 = 0
-      let n2 = 0
-      let d1 = 1
-      let d2 = 1
-      let ce = 0
-      while ce lt 16
-        let distance = abs(c_input[ce] - rough)
-        if distance lt d1
-          let n2 = n1
-          let d2 = d1
-          let n1 = ce
-          let d1 = distance
-        else
-          if distance lt d2
-            let n2 = ce
-            let d2 = distance
-          end
-        end
-        let ce = ce + 1
-      end
-      let est[kk] = (c_input[n1] - c_diff[17 * n1 + kk] + c_input[n2] - c_diff[17 * n2 + kk]) / 2
-      let kk = kk + 1
-    end
-
     * DECISION OFFSET OF MUTEX 1
-    * The bracket starts a quarter step either side of transition 1 as the code centres place
-    * it. Both ends are checked first and widened by half a step if needed, then the bracket is
-    * halved to 0.02 ps. Each run ends once mutex 1 has granted either side.
+    * The bracket starts a quarter step either side of transition 1 as the event at twice the
+    * range places it. Both ends are checked first and widened by half a step if needed, then
+    * the bracket is halved to 0.02 ps. Each run ends once mutex 1 has granted either side.
+    * Both grants high is written as winner 2 and ends the search.
     let flo = est[1] - 0.25 * step_now
     let fhi = est[1] + 0.25 * step_now
     while fdone = 0
@@ -573,12 +565,18 @@ while pass lt 2
       let flip[4] = tm
       let last = length(time) - 1
       let flip[6] = time[last]
+      let g_start = v(xamp.win_start1)[$&last] gt vhalf
+      let g_stop = v(xamp.win_stop1)[$&last] gt vhalf
       let fwinner = -1
-      if v(xamp.win_start1)[$&last] gt vhalf
-        let fwinner = 1
-      end
-      if v(xamp.win_stop1)[$&last] gt vhalf
-        let fwinner = 0
+      if g_start + g_stop = 2
+        let fwinner = 2
+      else
+        if g_start = 1
+          let fwinner = 1
+        end
+        if g_stop = 1
+          let fwinner = 0
+        end
       end
       let flip[5] = fwinner
       print line flip >> transfer.txt
@@ -595,7 +593,11 @@ while pass lt 2
           let fphase = 1
           let fdlo = fdiff
         else
-          let flo = flo - 0.5 * step_now
+          if fwinner = 1
+            let flo = flo - 0.5 * step_now
+          else
+            let fdone = 1
+          end
         end
       else
         if fphase = 1
@@ -603,7 +605,11 @@ while pass lt 2
             let fphase = 2
             let fdhi = fdiff
           else
-            let fhi = fhi + 0.5 * step_now
+            if fwinner = 0
+              let fhi = fhi + 0.5 * step_now
+            else
+              let fdone = 1
+            end
           end
         else
           if fwinner = 1
@@ -631,10 +637,20 @@ while pass lt 2
     end
     let offset = (fdlo + fdhi) / 2
 
-    let ev_input[20] = est[1] + offset
-    let ev_input[21] = est[8] + offset
-    let ev_input[22] = est[15] + offset
-    let pass_end = 23
+    * The middle of each code between the places of its transitions, and half a mean code
+    * width below transition 1 and above transition 16
+    let half = (est[16] - est[1]) / 30
+    let ev_input[4] = est[1] + offset - half
+    let kk = 1
+    while kk lt 16
+      let ev_input[4 + kk] = (est[kk] + est[kk + 1]) / 2 + offset
+      let kk = kk + 1
+    end
+    let ev_input[20] = est[16] + offset + half
+    let ev_input[21] = est[1] + offset
+    let ev_input[22] = est[8] + offset
+    let ev_input[23] = est[15] + offset
+    let pass_end = 24
   end
   let pass = pass + 1
 end
@@ -645,19 +661,9 @@ end
 * Both edges reach mutex 1 before STOP falls, and until then the train's sources set the same
 * time points as the event from rest, so the tie is the same too. A STOP request at any
 * mutex is high for the hold limit alone, since both of its edges run down the same line.
-* Event 2 takes the code-centre input nearest to the middle of the corner's own code 12.
-let tie_input = ev_input[20]
-let c12_middle = (est[12] + est[13]) / 2 + offset
-let d1 = 1
-let ce = 0
-while ce lt 16
-  let distance = abs(c_input[ce] - c12_middle)
-  if distance lt d1
-    let d1 = distance
-    let c12_input = c_input[ce]
-  end
-  let ce = ce + 1
-end
+* Event 2 takes the input of the centre of the corner's own code 12.
+let tie_input = ev_input[21]
+let c12_input = ev_input[16]
 let tr_input[0] = tie_input
 let tr_input[1] = -100e-12
 let tr_input[2] = c12_input

@@ -10,7 +10,10 @@ namespace eval staircase {
     lappend layout(ev) taps_on
     for {set k 0} {$k <= 16} {incr k} { lappend layout(ev) tap$k }
     lappend layout(ev) outs_on out_start out_stop rises_start rises_stop \
-        grants_start grants_stop t_end
+        grants_start grants_stop t_end level_start level_stop
+    # Both grants of every mutex at the end of the event, in volts
+    for {set k 1} {$k <= 16} {incr k} { lappend layout(ev) win_start$k }
+    for {set k 1} {$k <= 16} {incr k} { lappend layout(ev) win_stop$k }
     # A pulse-train event: the 50 % crossings of its inputs, the next event's earlier rising
     # edge, the hold limit of the deck, the taps and outputs, the grants as START starts to
     # fall, the output levels 4 ns after START has fallen, the arrivals at the mutex of its near
@@ -38,6 +41,10 @@ namespace eval staircase {
 
     # Transitions taken from different events must agree within this
     variable spread_limit 0.1e-12
+
+    # A transition event runs this long past its last needed edge before its grants, rises
+    # and output levels are read
+    variable tail 1e-9
 
     # Bisection resolution, with room for rounding of the printed inputs
     variable flip_resolution 0.02e-12
@@ -285,6 +292,8 @@ proc staircase::flip_point {flips} {
             if {$high eq "" || $input < [dict get $high input]} { set high $flip }
         } elseif {$winner == 0} {
             if {$low eq "" || $input > [dict get $low input]} { set low $flip }
+        } elseif {$winner == 2} {
+            error "mutex 1 granted both sides at an input of [format %.4f [expr {$input * 1e12}]] ps"
         } else {
             error "mutex 1 did not decide at an input of [format %.4f [expr {$input * 1e12}]] ps"
         }
@@ -315,32 +324,204 @@ proc staircase::flip_point {flips} {
 
 # TRANSITIONS
 
-# Transition k from every event whose input lies within one step of it, from the line
-# arrival differences. Returns {means spreads}, transitions 1..16.
+# Transition k from the two events nearest to it, one on each side, each placed by its own
+# arrival difference at mutex k: an event lies above the transition where START leads there
+# by more than the decision offset. Each event's estimate is input - (stop k - start k) +
+# offset, and the transition is the mean of its two. Neither may lie further from the
+# transition than half a step, or the middle of the code on its side where that code is wider
+# (half the mean code width beyond the first and last transitions, where that is more).
+# Returns {means spreads}, transitions 1..16.
 proc staircase::transitions {events offset step} {
     variable codes
-    set means {}
-    set spreads {}
+    variable spread_limit
+    set pairs {}
     for {set k 1} {$k <= $codes} {incr k} {
-        set found {}
+        set below ""
+        set above ""
         foreach event $events {
             if {[dict get $event stop_on] < 0.5} continue
             set input [dict get $event input]
-            if {abs($input / $step - $k) >= 1 - 1e-6} continue
             set what "event at [format %.3f [expr {$input * 1e12}]] ps"
-            if {$k > [dict get $event stages]} {
-                error "$what: stage $k not measured"
+            if {[dict get $event stages] < $codes} {
+                error "$what: stage $codes not measured"
             }
-            set difference [expr {[time_of $event stop$k $what] - [time_of $event start$k $what]}]
-            lappend found [expr {$input - $difference + $offset}]
+            set lead [expr {[time_of $event stop$k $what] - [time_of $event start$k $what]}]
+            set side [expr {$lead - $offset}]
+            set found [list $input [expr {$input - $lead + $offset}] [expr {abs($side)}]]
+            if {$side >= 0} {
+                if {$above eq "" || abs($side) < [lindex $above 2]} { set above $found }
+            } elseif {$below eq "" || abs($side) < [lindex $below 2]} {
+                set below $found
+            }
         }
-        if {[llength $found] == 0} {
-            error "no event lies within one step of transition $k"
+        if {$below eq "" || $above eq ""} {
+            error "transition $k is not bracketed: no event [expr {$below eq "" ? "below" : "above"}] it"
         }
-        lappend means [expr {[tcl::mathop::+ {*}$found] / double([llength $found])}]
-        lappend spreads [expr {[tcl::mathfunc::max {*}$found] - [tcl::mathfunc::min {*}$found]}]
+        lappend pairs [list $below $above]
+    }
+    set means {}
+    set spreads {}
+    foreach pair $pairs {
+        lassign $pair below above
+        lappend means [expr {([lindex $below 1] + [lindex $above 1]) / 2.0}]
+        lappend spreads [expr {abs([lindex $below 1] - [lindex $above 1])}]
+    }
+
+    # Brackets within half a step, or the middle of the code next to the transition where that
+    # code is wider. A code lies between neighbouring transitions by number or by place,
+    # whichever is wider, so that transitions out of order, as the deck places its events
+    # between them, still have their neighbours.
+    set half [expr {$step / 2.0}]
+    set outer [expr {max($half, [mean_half_width $means])}]
+    for {set k 1} {$k <= $codes} {incr k} {
+        lassign [lindex $pairs [expr {$k - 1}]] below above
+        set here [lindex $means [expr {$k - 1}]]
+        set lower ""
+        set upper ""
+        foreach other [lreplace $means [expr {$k - 1}] [expr {$k - 1}]] {
+            if {$other <= $here && ($lower eq "" || $other > $lower)} { set lower $other }
+            if {$other > $here && ($upper eq "" || $other < $upper)} { set upper $other }
+        }
+        if {$k > 1} {
+            set previous [lindex $means [expr {$k - 2}]]
+            if {$lower eq "" || $previous < $lower} { set lower $previous }
+        }
+        set reach [expr {$lower eq "" || $lower > $here ? $outer : max($half, ($here - $lower) / 2.0)}]
+        if {$here - [lindex $below 0] > $reach + $spread_limit} {
+            error "transition $k: the nearest event below lies [format %.3f [expr {($here - [lindex $below 0]) * 1e12}]] ps\
+                from it, more than half a step"
+        }
+        if {$k < $codes} {
+            set next [lindex $means $k]
+            if {$upper eq "" || $next > $upper} { set upper $next }
+        }
+        set reach [expr {$upper eq "" || $upper < $here ? $outer : max($half, ($upper - $here) / 2.0)}]
+        if {[lindex $above 0] - $here > $reach + $spread_limit} {
+            error "transition $k: the nearest event above lies [format %.3f [expr {([lindex $above 0] - $here) * 1e12}]] ps\
+                from it, more than half a step"
+        }
     }
     return [list $means $spreads]
+}
+
+# Half the mean code width of a range, from transitions 1..16
+proc staircase::mean_half_width {transitions} {
+    set width [expr {([lindex $transitions end] - [lindex $transitions 0]) / ([llength $transitions] - 1.0)}]
+    if {$width <= 0} {
+        error "transition 16 does not lie above transition 1"
+    }
+    return [expr {$width / 2.0}]
+}
+
+# The 0.1 ps rule: a failure message when the transitions' two estimates differ by more
+# than the limit, or the empty string
+proc staircase::spread_failure {spreads} {
+    variable spread_limit
+    set worst [tcl::mathfunc::max {*}$spreads]
+    if {$worst > $spread_limit} {
+        return "the two estimates of a transition differ by [format %.4f [expr {$worst * 1e12}]] ps,\
+            more than [format %.2f [expr {$spread_limit * 1e12}]] ps"
+    }
+    return ""
+}
+
+# GRANTS
+
+# Events whose mutexes do not decide as their own transitions say. A mutex whose transition
+# lies more than half a step below the input must grant START alone, one more than half a
+# step above it STOP alone, and no mutex may grant both sides. Without a STOP every mutex must
+# grant START. Returns a list of {index what reason}, one for each bad event, index counting
+# from 0 in events.
+proc staircase::grant_faults {events transitions step supply} {
+    variable codes
+    set half [expr {$step / 2.0}]
+    set faults {}
+    set index -1
+    foreach event $events {
+        incr index
+        set input [dict get $event input]
+        set what "[kind_name $event] event at [format %.3f [expr {$input * 1e12}]] ps"
+        set reasons {}
+        for {set k 1} {$k <= $codes} {incr k} {
+            set start [level_of $event win_start$k $supply $what]
+            set stop [level_of $event win_stop$k $supply $what]
+            set transition [lindex $transitions [expr {$k - 1}]]
+            if {$start && $stop} {
+                lappend reasons "mutex $k granted both sides"
+            } elseif {[dict get $event stop_on] < 0.5 || $input > $transition + $half} {
+                if {!$start || $stop} { lappend reasons "mutex $k did not grant START" }
+            } elseif {$input < $transition - $half} {
+                if {$start || !$stop} { lappend reasons "mutex $k did not grant STOP" }
+            }
+        }
+        if {$reasons ne {}} {
+            lappend faults [list $index $what [join $reasons {, }]]
+        }
+    }
+    return $faults
+}
+
+# A level read at the end of an event, as high (1) or low (0). A level outside the rails by
+# more than a fifth of the supply was not read, which fails.
+proc staircase::level_of {record name supply what} {
+    if {![dict exists $record $name]} {
+        error "$what: no field $name"
+    }
+    set level [dict get $record $name]
+    if {$level < -0.2 * $supply || $level > 1.2 * $supply} {
+        error "$what: $name was not read ([format %.3g $level] V)"
+    }
+    return [expr {$level > 0.5 * $supply}]
+}
+
+# The last edge that an event's figures need: stage 16 of each running line, the outputs
+# and every tap measured in it
+proc staircase::last_edge {event what} {
+    variable codes
+    set last [time_of $event start$codes $what]
+    if {[dict get $event stop_on] > 0.5} {
+        set last [expr {max($last, [time_of $event stop$codes $what])}]
+    }
+    if {[dict get $event outs_on] > 0.5} {
+        foreach name {out_start out_stop} {
+            set last [expr {max($last, [time_of $event $name $what])}]
+        }
+    }
+    if {[dict get $event taps_on] > 0.5} {
+        for {set k 0} {$k <= $codes} {incr k} {
+            set last [expr {max($last, [dict get $event tap$k])}]
+        }
+    }
+    return $last
+}
+
+# Transition events must run the tail past their last needed edge, so that a select that
+# drops or a late decision shows in the grants, rises and levels read at their end. An event
+# cut short fails. Returns {index what reason} for each event whose outputs are not both high
+# at its end.
+proc staircase::tail_faults {events supply} {
+    variable tail
+    set faults {}
+    set index -1
+    foreach event $events {
+        incr index
+        if {[kind_name $event] ne "transition"} continue
+        set what "transition event at [format %.3f [expr {[dict get $event input] * 1e12}]] ps"
+        set past [expr {[dict get $event t_end] - [last_edge $event $what]}]
+        if {$past < $tail * 0.999} {
+            error "$what ended [format %.3f [expr {$past * 1e9}]] ns past its last edge,\
+                not [format %.1f [expr {$tail * 1e9}]] ns"
+        }
+        if {[dict get $event outs_on] < 0.5} continue
+        set low {}
+        foreach name {level_start level_stop} {
+            if {![level_of $event $name $supply $what]} { lappend low $name }
+        }
+        if {$low ne {}} {
+            lappend faults [list $index $what "[join $low { and }] low at its end"]
+        }
+    }
+    return $faults
 }
 
 # REVERSALS

@@ -58,8 +58,8 @@ proc transfer_figures {records} {
     set trains [staircase::select $records train]
     set targets [staircase::select $records target]
     set costs [staircase::select $records cost]
-    if {[llength $events] != 23} {
-        error "[llength $events] events from rest, 23 expected"
+    if {[llength $events] != 24} {
+        error "[llength $events] events from rest, 24 expected"
     }
     if {[llength $trains] != 4} {
         error "[llength $trains] pulse-train events, 4 expected"
@@ -73,6 +73,14 @@ proc transfer_figures {records} {
     # Figures that cannot be measured while the others can are left out, with the reason in
     # failures, and the bench fails once the others are printed.
     set failures {}
+    set message [staircase::spread_failure $spreads]
+    if {$message ne ""} { lappend failures $message }
+
+    # events whose mutexes decide against their own transitions, or whose outputs are not
+    # both high after the tail of a transition event
+    set faults [concat [staircase::grant_faults $events $transitions $step $supply] \
+        [staircase::tail_faults $events $supply]]
+    set faulty_events [lsort -unique -integer [lmap fault $faults {lindex $fault 0}]]
 
     # events from rest
     set bad 0
@@ -85,7 +93,9 @@ proc transfer_figures {records} {
     set readings {}
     set no_stop {}
     set zero {}
+    set index -1
     foreach event $events {
+        incr index
         set kind [staircase::kind_name $event]
         set input [dict get $event input]
         set what "$kind event at [format %.3f [expr {$input * 1e12}]] ps"
@@ -97,7 +107,7 @@ proc transfer_figures {records} {
         if {$kind eq "zero"} { set zero $event }
         set rises_start [staircase::count_of $event rises_start]
         set rises_stop [staircase::count_of $event rises_stop]
-        set faulty [expr {$rises_start != 1 || $rises_stop != 1}]
+        set faulty [expr {$rises_start != 1 || $rises_stop != 1 || $index in $faulty_events}]
         if {$rises_start == 0 || $rises_stop == 0} {
             lappend unreadable $what
             incr bad
@@ -193,7 +203,7 @@ proc transfer_figures {records} {
     # two events at the same input whose outputs differ, in either order
     incr bad [staircase::same_input $points]
 
-    set result [dict create bad_events $bad]
+    set result [dict create bad_events $bad faults $faults]
     if {[llength $unreadable] > 0} {
         dict set result unreadable $unreadable
         if {$failures ne {}} { dict set result failures $failures }
@@ -235,7 +245,10 @@ proc transfer_figures {records} {
     }
     dict set result reversals [staircase::reversals $points]
     dict set result code_error $worst
-    dict set result gain [staircase::slope $transitions $levels 0 $window]
+    # the gain rows judge no run whose transitions break the 0.1 ps rule
+    if {$message eq ""} {
+        dict set result gain [staircase::slope $transitions $levels 0 $window]
+    }
     dict set result reset_margin_ns [expr {$margin * 1e9}]
     dict set result reset_margins $margins
     dict set result time_points $time_points
@@ -370,13 +383,18 @@ if {[info script] eq $argv0} {
     staircase::guard transfer {
         set result [transfer_figures [staircase::read_records [staircase::run_file transfer.txt]]]
     }
+    foreach fault [dict get $result faults] {
+        puts "bad event, [join [lrange $fault 1 end] {: }]"
+    }
     staircase::figure bad_events [dict get $result bad_events] %d
     if {[dict exists $result unreadable]} {
         staircase::fail transfer "no output edge, so no code, in: [join [dict get $result unreadable] {; }]"
     }
     staircase::figure reversals [dict get $result reversals] %d
     staircase::figure code_error [dict get $result code_error] %d
-    staircase::figure gain [dict get $result gain]
+    if {[dict exists $result gain]} {
+        staircase::figure gain [dict get $result gain]
+    }
     # each event's level against its reference and each near tie, as lines without figures
     # (and without the word that the sign-off tool takes for a complaint)
     if {[dict exists $result level_errors]} {

@@ -20,13 +20,52 @@ proc edit_range {records range script} {
     return $edited
 }
 
-# Make transition 5 of a range late by the given time: the start line's stage 5 arrives later
-proc late_transition {records range late} {
-    edit_range $records $range [string map [list LATE $late] {
-        if {[dict get $record start5] >= 0} {
-            dict set record start5 [expr {[dict get $record start5] + LATE}]
+# Places of the events that bracket transitions 1..16, as the core deck sets them
+proc placements {transitions} {
+    set half [expr {([lindex $transitions 15] - [lindex $transitions 0]) / 30.0}]
+    set places [list [expr {[lindex $transitions 0] - $half}]]
+    for {set k 0} {$k < 15} {incr k} {
+        lappend places [expr {([lindex $transitions $k] + [lindex $transitions [expr {$k + 1}]]) / 2.0}]
+    }
+    lappend places [expr {[lindex $transitions 15] + $half}]
+}
+
+# Move the transitions of a range by a list of 16 times: the start line's stage k arrives
+# later by the k-th time in every event, and each bracketing event moves with the middle of
+# its code, as the deck would place it
+proc move_transitions {records range shifts} {
+    set step [expr {3.75e-12 * (1 + $range)}]
+    set old {}
+    set new {}
+    for {set k 1} {$k <= 16} {incr k} {
+        lappend old [expr {$k * $step + 0.3e-12}]
+        lappend new [expr {$k * $step + 0.3e-12 + [lindex $shifts [expr {$k - 1}]]}]
+    }
+    set ::moves {}
+    foreach from [placements $old] to [placements $new] { lappend ::moves $from [expr {$to - $from}] }
+    set ::shifts $shifts
+    edit_range $records $range {
+        for {set k 1} {$k <= 16} {incr k} {
+            dict set record start$k [expr {[dict get $record start$k] + [lindex $::shifts [expr {$k - 1}]]}]
         }
-    }]
+        if {[dict get $record kind] == 2} {
+            set moved 0
+            foreach {from by} $::moves {
+                if {abs([dict get $record input] - $from) > 1e-18} continue
+                dict set record input [expr {$from + $by}]
+                for {set k 0} {$k <= 16} {incr k} {
+                    dict set record stop$k [expr {[dict get $record stop$k] + $by}]
+                }
+                set moved 1
+            }
+            if {!$moved} { error "no placement at [dict get $record input]" }
+        }
+    }
+}
+
+# Make transition 5 of a range late by the given time
+proc late_transition {records range late} {
+    move_transitions $records $range [lreplace [lrepeat 16 0] 4 4 $late]
 }
 
 # Transitions k steps plus 0.3 ps and ideal 30 ps taps
@@ -99,20 +138,15 @@ test linearity-dnl-taps-first {an uneven first tap step counts the same way} -bo
 } -result [format %.6f [expr {33.0 / (483.0 / 16) - 1}]]
 
 test linearity-ratio-moves {a slower start line at range 1 lowers its gain and raises the ratio} -body {
-    set records [edit_range [load_linearity] 1 {
-        for {set k 1} {$k <= 16} {incr k} {
-            if {[dict get $record start$k] >= 0} {
-                dict set record start$k [expr {[dict get $record start$k] + $k * 0.375e-12}]
-            }
-        }
-    }]
-    set result [linearity_figures $records]
+    set shifts {}
+    for {set k 1} {$k <= 16} {incr k} { lappend shifts [expr {$k * 0.375e-12}] }
+    set result [linearity_figures [move_transitions [load_linearity] 1 $shifts]]
     list [expr {abs([dict get $result gain_ratio] - 2.1) < 0.01}] [expr {[dict get $result dnl_steps] < 1e-6}]
 } -result {1 1}
 
 test linearity-spread {a stage that differs between events shows as spread} -body {
     set records [edit_range [load_linearity] 0 {
-        if {abs([dict get $record input] - 5.5 * 3.75e-12) < 1e-18} {
+        if {abs([dict get $record input] - (5.5 * 3.75e-12 + 0.3e-12)) < 1e-18} {
             dict set record stop6 [expr {[dict get $record stop6] + 0.15e-12}]
         }
     }]
@@ -123,7 +157,7 @@ test linearity-spread-fails {a spread above 0.1 ps fails the linearity run} -bod
     set channel [open [file join $::cases linearity_ideal.txt]]
     set lines [split [read $channel] \n]
     close $channel
-    set index [lsearch -regexp $lines {^ev = \(  1\.0+e\+00\s+0\.0+e\+00\s+2\.0625}]
+    set index [lsearch -regexp $lines {^ev = \(  2\.0+e\+00\s+0\.0+e\+00\s+2\.0925}]
     set fields [regexp -all -inline {\S+} [lindex $lines $index]]
     set values [lrange $fields 3 end-1]
     lset values 29 [expr {[lindex $values 29] + 0.2e-12}]
@@ -135,8 +169,9 @@ test linearity-spread-fails {a spread above 0.1 ps fails the linearity run} -bod
     close $channel
     set env(SIGNOFF_DIR) $folder
     set code [catch {exec tclsh [file join $::root scripts linearity_post.tcl] 2>@1} output]
-    list $code [string match "*transition_spread_ps = 0.2000*" $output] [string match "*differ by more*" $output]
-} -result {1 1 1}
+    list $code [string match "*transition_spread_ps = 0.2000*" $output] \
+        [string match "*differ by 0.2000 ps, more than 0.10 ps*" $output] [string match "*gain_ratio*" $output]
+} -result {1 1 1 0}
 
 test linearity-no-full {a range with no full event fails} -body {
     set records {}
@@ -148,14 +183,14 @@ test linearity-no-full {a range with no full event fails} -body {
     linearity_figures $records
 } -returnCodes error -match glob -result {range 1 has 0 full events*}
 
-test linearity-unmeasured-stage {an event that needs a stage it did not measure fails} -body {
+test linearity-unmeasured-stage {an event that did not reach stage 16 fails} -body {
     set records [edit_range [load_linearity] 0 {
-        if {abs([dict get $record input] - 3.5 * 3.75e-12) < 1e-18} {
+        if {abs([dict get $record input] - (3.5 * 3.75e-12 + 0.3e-12)) < 1e-18} {
             dict set record stages 3
         }
     }]
     linearity_figures $records
-} -returnCodes error -match glob -result {*stage 4 not measured}
+} -returnCodes error -match glob -result {*stage 16 not measured}
 
 test linearity-no-flips {a range without its offset search fails} -body {
     set records {}

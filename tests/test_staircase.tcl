@@ -198,60 +198,223 @@ test flip-point-out-of-order {a decision against the input order fails} -body {
 
 # TRANSITIONS
 
-# An event whose stage-k arrival difference puts transition k at the given place
-proc line_event {input step places} {
-    set event [dict create kind 1 range 0 input $input stop_on 1 t0 200e-12 stages 16]
+# An event whose stage-k arrival difference puts transition k at the given place (without the
+# offset), read 1 ns after both edges have left stage 16, with the grants of an ideal mutex
+# of the given offset
+proc line_event {input step places {offset 0}} {
+    set event [dict create kind 2 range 0 input $input stop_on 1 t0 200e-12 stages 16 \
+        taps_on 0 outs_on 0 level_start -1 level_stop -1]
     for {set k 0} {$k <= 16} {incr k} {
         set start [expr {260e-12 + $k * 58.75e-12}]
         set place [expr {[dict exists $places $k] ? [dict get $places $k] : $k * $step}]
         dict set event start$k $start
         dict set event stop$k [expr {$start + $input - $place}]
+        dict set event tap$k -1
+        if {$k > 0} {
+            set lead [expr {$input - $place > $offset}]
+            dict set event win_start$k [expr {$lead ? 1.2 : 0.0}]
+            dict set event win_stop$k [expr {$lead ? 0.0 : 1.2}]
+        }
     }
+    dict set event t_end [expr {max([dict get $event start16], [dict get $event stop16]) + 1.001e-9}]
     return $event
 }
 
-test transitions-mean {transitions from the events within one step} -body {
+# The events that bracket transitions k steps plus the offset: the middle of every code
+proc centre_events {step offset {places {}}} {
     set events {}
-    for {set k 0} {$k < 16} {incr k} {
-        lappend events [line_event [expr {($k + 0.5) * 3.75e-12}] 3.75e-12 {}]
+    for {set k 0} {$k <= 16} {incr k} {
+        lappend events [line_event [expr {($k + 0.5) * $step + $offset}] $step $places $offset]
     }
-    lassign [staircase::transitions $events 0.3e-12 3.75e-12] means spreads
+    return $events
+}
+
+test transitions-mean {each transition from the events on either side of it} -body {
+    lassign [staircase::transitions [centre_events 3.75e-12 0.3e-12] 0.3e-12 3.75e-12] means spreads
     list [near [lindex $means 0] 4.05e-12 1e-18] [near [lindex $means 15] 60.3e-12 1e-18] \
         [near [tcl::mathfunc::max {*}$spreads] 0 1e-18]
 } -result {1 1 1}
 
+test transitions-factor {transitions two steps apart are found two steps apart} -body {
+    lassign [staircase::transitions [centre_events 7.5e-12 0] 0 7.5e-12] means
+    list [near [lindex $means 0] 7.5e-12 1e-18] [near [lindex $means 15] 120e-12 1e-18]
+} -result {1 1}
+
+test transitions-offset-sign {a larger decision offset moves every transition up by it} -body {
+    lassign [staircase::transitions [centre_events 3.75e-12 1e-12] 1e-12 3.75e-12] means
+    near [lindex $means 7] 31e-12 1e-18
+} -result 1
+
 test transitions-spread-orders {a spread of 0.2 ps is found in either order} -body {
+    set events [centre_events 3.75e-12 0]
     set low [line_event 28.125e-12 3.75e-12 {8 30.0e-12}]
     set high [line_event 31.875e-12 3.75e-12 {8 30.2e-12}]
-    set others {}
-    foreach k {0 1 2 3 4 5 6 9 10 11 12 13 14 15} {
-        lappend others [line_event [expr {($k + 0.5) * 3.75e-12}] 3.75e-12 {}]
-    }
+    set others [lreplace $events 7 8]
     lassign [staircase::transitions [concat $others [list $low $high]] 0 3.75e-12] means one
     lassign [staircase::transitions [concat [list $high $low] $others] 0 3.75e-12] means two
     list [near [lindex $one 7] 0.2e-12 1e-18] [near [lindex $two 7] 0.2e-12 1e-18] \
         [near [lindex $means 7] 30.1e-12 1e-18]
 } -result {1 1 1}
 
-test transitions-far-event {an event two steps away is not used} -body {
-    set events {}
-    for {set k 0} {$k < 16} {incr k} {
-        lappend events [line_event [expr {($k + 0.5) * 3.75e-12}] 3.75e-12 {}]
-    }
+test transitions-nearest {an event two codes away does not count} -body {
+    set events [centre_events 3.75e-12 0]
     lappend events [line_event 37.5e-12 3.75e-12 {8 35e-12}]
     lassign [staircase::transitions $events 0 3.75e-12] means spreads
     near [tcl::mathfunc::max {*}$spreads] 0 1e-18
 } -result 1
 
-test transitions-missing {a transition with no event near it fails} -body {
+test transitions-rule {the spread rule fails above 0.1 ps, in either order, and not below} -body {
+    list [staircase::spread_failure {0.02e-12 0.15e-12}] [staircase::spread_failure {0.15e-12 0.02e-12}] \
+        [staircase::spread_failure {0.02e-12 0.09e-12}]
+} -match glob -result {{*differ by 0.1500 ps*} {*differ by 0.1500 ps*} {}}
+
+test transitions-far-corner {code centres of the nominal step do not bracket a slow corner} -body {
+    # 1.36 times the step, as at ss_cold: transition 16 lies beyond the last nominal centre
+    set events {}
+    for {set k 0} {$k <= 16} {incr k} {
+        lappend events [line_event [expr {($k + 0.5) * 3.75e-12}] 5.1e-12 {}]
+    }
+    staircase::transitions $events 0 3.75e-12
+} -returnCodes error -result {transition 13 is not bracketed: no event above it}
+
+test transitions-neighbours {an event a code and a half away does not bracket} -body {
+    staircase::transitions [lreplace [centre_events 3.75e-12 0] 7 7] 0 3.75e-12
+} -returnCodes error -result {transition 7: the nearest event above lies 5.625 ps from it, more than half a step}
+
+test transitions-neighbours-below {nor from below} -body {
+    staircase::transitions [lreplace [centre_events 3.75e-12 0] 0 0] 0 3.75e-12
+} -returnCodes error -result {transition 1 is not bracketed: no event below it}
+
+test transitions-half-step {an event 0.9 step above its transition is too far} -body {
+    set events [lreplace [centre_events 3.75e-12 0] 4 4 [line_event [expr {4.9 * 3.75e-12}] 3.75e-12 {}]]
+    staircase::transitions $events 0 3.75e-12
+} -returnCodes error -match glob -result {transition 4: the nearest event above lies 3.375 ps from it, more than half a step}
+
+test transitions-half-step-below {or 0.9 step below} -body {
+    set events [lreplace [centre_events 3.75e-12 0] 4 4 [line_event [expr {4.1 * 3.75e-12}] 3.75e-12 {}]]
+    staircase::transitions $events 0 3.75e-12
+} -returnCodes error -match glob -result {transition 5: the nearest event below lies 3.375 ps from it, more than half a step}
+
+test transitions-wide-code {a code 1.4 steps wide is bracketed from its middle} -body {
+    set places {}
+    for {set k 9} {$k <= 16} {incr k} { dict set places $k [expr {($k + 0.4) * 3.75e-12}] }
+    set events {}
+    for {set k 0} {$k <= 16} {incr k} {
+        set low [expr {$k == 0 ? 0 : [expr {[dict exists $places $k] ? [dict get $places $k] : $k * 3.75e-12}]}]
+        set k1 [expr {$k + 1}]
+        set high [expr {$k == 16 ? $low + 3.75e-12 : [expr {[dict exists $places $k1] ? [dict get $places $k1] : $k1 * 3.75e-12}]}]
+        lappend events [line_event [expr {($low + $high) / 2}] 3.75e-12 $places]
+    }
+    lassign [staircase::transitions $events 0 3.75e-12] means
+    near [lindex $means 8] 35.25e-12 1e-18
+} -result 1
+
+test transitions-missing {a transition with no event above it fails} -body {
     staircase::transitions [list [line_event 1.875e-12 3.75e-12 {}]] 0 3.75e-12
-} -returnCodes error -match glob -result {*within one step of transition 2*}
+} -returnCodes error -match glob -result {transition 1 is not bracketed: no event above it}
 
 test transitions-unmeasured {a needed crossing written as -1 fails} -body {
     set event [line_event 1.875e-12 3.75e-12 {}]
     dict set event stop1 -1
     staircase::transitions [list $event] 0 3.75e-12
 } -returnCodes error -match glob -result {*stop1 was not measured*}
+
+test transitions-short-event {an event that did not reach stage 16 fails} -body {
+    set events [centre_events 3.75e-12 0]
+    lset events 3 [dict replace [lindex $events 3] stages 4]
+    staircase::transitions $events 0 3.75e-12
+} -returnCodes error -match glob -result {*stage 16 not measured}
+
+# GRANTS
+
+proc ideal_transitions {step offset} {
+    set transitions {}
+    for {set k 1} {$k <= 16} {incr k} { lappend transitions [expr {$k * $step + $offset}] }
+    return $transitions
+}
+
+# Set mutex k of an event to grant START (1), STOP (0) or both (2)
+proc grant {event k side} {
+    dict set event win_start$k [expr {$side >= 1 ? 1.2 : 0.0}]
+    dict set event win_stop$k [expr {$side != 1 ? 1.2 : 0.0}]
+    return $event
+}
+
+# The grant faults of the centre events with one mutex deciding at its own place
+proc late_mutex {k late} {
+    set events {}
+    foreach event [centre_events 3.75e-12 0] {
+        set lead [expr {[dict get $event input] - $k * 3.75e-12 > $late}]
+        lappend events [grant $event $k $lead]
+    }
+    staircase::grant_faults $events [ideal_transitions 3.75e-12 0] 3.75e-12 1.2
+}
+
+test grants-ideal {ideal mutexes give no bad event} -body {
+    staircase::grant_faults [centre_events 3.75e-12 0.3e-12] [ideal_transitions 3.75e-12 0.3e-12] 3.75e-12 1.2
+} -result {}
+
+test grants-late {a mutex deciding 6 ps late is a bad event, one 1.5 ps late is not} -body {
+    list [llength [late_mutex 8 6e-12]] [llength [late_mutex 8 1.5e-12]]
+} -result {1 0}
+
+test grants-early {a mutex deciding 6 ps early is a bad event too} -body {
+    lindex [late_mutex 8 -6e-12] 0
+} -result {6 {transition event at 24.375 ps} {mutex 8 did not grant STOP}}
+
+test grants-late-reason {the late mutex is named with the side it missed} -body {
+    lindex [late_mutex 8 6e-12] 0
+} -result {9 {transition event at 35.625 ps} {mutex 8 did not grant START}}
+
+test grants-both {a mutex granting both sides is a bad event, even at its tie} -body {
+    set events [centre_events 3.75e-12 0]
+    lset events 4 [grant [lindex $events 4] 5 2]
+    lset events 10 [grant [lindex $events 10] 2 2]
+    lmap fault [staircase::grant_faults $events [ideal_transitions 3.75e-12 0] 3.75e-12 1.2] {lindex $fault 2}
+} -result {{mutex 5 granted both sides} {mutex 2 granted both sides}}
+
+test grants-none {a mutex far from its tie that grants neither side is a bad event} -body {
+    set events [centre_events 3.75e-12 0]
+    set event [lindex $events 12]
+    dict set event win_start3 0.0
+    lset events 12 $event
+    llength [staircase::grant_faults $events [ideal_transitions 3.75e-12 0] 3.75e-12 1.2]
+} -result 1
+
+test grants-no-stop {without a STOP every mutex must grant START} -body {
+    set event [dict replace [line_event 0 3.75e-12 {}] stop_on 0 kind 6]
+    for {set k 1} {$k <= 16} {incr k} { set event [grant $event $k 1] }
+    set good [staircase::grant_faults [list $event] [ideal_transitions 3.75e-12 0] 3.75e-12 1.2]
+    set bad [staircase::grant_faults [list [grant $event 16 0]] [ideal_transitions 3.75e-12 0] 3.75e-12 1.2]
+    list [llength $good] [llength $bad]
+} -result {0 1}
+
+test grants-unread {a grant written as -1 fails} -body {
+    set event [lindex [centre_events 3.75e-12 0] 3]
+    dict set event win_stop7 -1
+    staircase::grant_faults [list $event] [ideal_transitions 3.75e-12 0] 3.75e-12 1.2
+} -returnCodes error -match glob -result {*win_stop7 was not read*}
+
+# TAIL
+
+test tail-short {a transition event read less than 1 ns past its last edge fails} -body {
+    set event [lindex [centre_events 3.75e-12 0] 3]
+    dict set event t_end [expr {[dict get $event stop16] + 0.5e-9}]
+    staircase::tail_faults [list $event] 1.2
+} -returnCodes error -match glob -result {*ended 0.* ns past its last edge, not 1.0 ns}
+
+test tail-later-edge {the tail counts from the later of the two stage-16 edges} -body {
+    set event [lindex [centre_events 3.75e-12 0] 3]
+    # STOP leads, so its stage 16 is the earlier edge
+    dict set event t_end [expr {[dict get $event start16] + 0.9e-9}]
+    staircase::tail_faults [list $event] 1.2
+} -returnCodes error -match glob -result {*past its last edge*}
+
+test tail-kept {a transition event read after its tail passes, and other events are not held to it} -body {
+    set event [lindex [centre_events 3.75e-12 0] 3]
+    set short [dict replace $event kind 1 t_end [dict get $event start16]]
+    staircase::tail_faults [list $event $short] 1.2
+} -result {}
 
 # RECORDS
 

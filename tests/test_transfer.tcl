@@ -107,7 +107,7 @@ test transfer-code-error-orders {the worst code error is found in either order} 
     foreach pair {{3.5 6 9.5 10} {3.5 4 9.5 12}} {
         lassign $pair first first_code second second_code
         set records [edit [load_case transfer_gain8.txt] ev {
-            set steps [expr {[dict get $record input] / 3.75e-12}]
+            set steps [expr {([dict get $record input] - 0.3e-12) / 3.75e-12}]
             if {[dict get $record kind] == 1 && abs($steps - $::first) < 1e-6} {
                 set record [move_code $record $::first_code]
             }
@@ -171,16 +171,16 @@ test transfer-train-handover {a hand-over after STOP falls first is not a bad ev
     dict get [transfer_figures [load_case transfer_gain8.txt]] bad_events
 } -result 0
 
-test transfer-spread-printed {transfer prints the spread and leaves its limit to linearity} -body {
+test transfer-spread-gated {a spread over 0.1 ps fails the transfer run, which prints no gain} -body {
     set case [file join $::cases transfer_gain8.txt]
     set channel [open $case]
     set text [read $channel]
     close $channel
     set lines [split $text \n]
-    set index [lsearch -regexp $lines {^ev = \(  1\.0+e\+00\s+0\.0+e\+00\s+1\.875}]
+    set index [lsearch -regexp $lines {^ev = \(  1\.0+e\+00\s+0\.0+e\+00\s+1\.3425}]
     set fields [regexp -all -inline {\S+} [lindex $lines $index]]
     set values [lrange $fields 3 end-1]
-    lset values 24 [expr {[lindex $values 24] + 0.2e-12}]
+    lset values 27 [expr {[lindex $values 27] + 0.2e-12}]
     lset lines $index "ev = (  [join $values \t]\t)"
     set folder [file join [tcltest::temporaryDirectory] spread]
     file mkdir $folder
@@ -189,12 +189,13 @@ test transfer-spread-printed {transfer prints the spread and leaves its limit to
     close $channel
     set env(SIGNOFF_DIR) $folder
     set code [catch {exec tclsh [file join $::root scripts transfer_post.tcl] 2>@1} output]
-    list $code [string match "*transition_spread_ps = 0.2000*" $output] [string match "*gain = *" $output]
-} -result {0 1 1}
+    list $code [string match "*transition_spread_ps = 0.2000*" $output] [string match "*gain = *" $output] \
+        [string match "*differ by 0.2000 ps, more than 0.10 ps*" $output]
+} -result {1 1 0 1}
 
 test transfer-missing-event {a missing event fails} -body {
-    transfer_figures [lreplace [load_case transfer_gain8.txt] 5 5]
-} -returnCodes error -match glob -result {*events from rest, 23 expected}
+    transfer_figures [lreplace [load_case transfer_gain8.txt] 2 2]
+} -returnCodes error -match glob -result {*events from rest, 24 expected}
 
 test transfer-missing-measure {a tap written as -1 fails} -body {
     transfer_figures [edit [load_case transfer_gain8.txt] ev {
@@ -240,7 +241,7 @@ proc shift_two_centres {first first_field first_shift second second_field second
     foreach item [load_case transfer_gain8.txt] {
         lassign $item kind record
         if {$kind eq "ev" && [dict get $record kind] == 1} {
-            set steps [expr {[dict get $record input] / 3.75e-12}]
+            set steps [expr {([dict get $record input] - 0.3e-12) / 3.75e-12}]
             foreach {at field shift} [list $first $first_field $first_shift $second $second_field $second_shift] {
                 if {abs($steps - $at) < 1e-6} {
                     dict set record $field [expr {[dict get $record $field] + $shift}]
@@ -267,13 +268,13 @@ test output-points-known {the table gives each event its interval and code, in i
     set centres {}
     foreach point $points {
         lassign $point input interval code
-        set steps [expr {$input / 3.75e-12}]
+        set steps [expr {($input - 0.3e-12) / 3.75e-12}]
         if {abs($steps - floor($steps) - 0.5) < 1e-6 && $steps > 0} {
             lappend centres [format "%d %.3f" $code [expr {$interval * 1e12}]]
         }
     }
-    list [llength $points] [lindex $centres 0] [lindex $centres 7] [lindex $centres end]
-} -result {22 {0 0.000} {7 210.000} {15 450.000}}
+    list [llength $points] [llength $centres] [lindex $centres 0] [lindex $centres 7] [lindex $centres end]
+} -result {23 17 {0 0.000} {7 210.000} {16 480.000}}
 
 test output-points-order {events given in reverse input order come out in input order} -body {
     set records [load_case transfer_gain8.txt]
@@ -298,15 +299,27 @@ proc corner_case {stage_step tap_step} {
         set tap_step $::corner_tap
         set t0 [dict get $record t0]
         set input [dict get $record input]
+        set steps [expr {($input - 0.3e-12) / 3.75e-12}]
+        # the code centres and transition events sit at the corner's own places
+        if {round([dict get $record kind]) in {1 2}} {
+            set input [expr {$steps * $stage_step + 0.3e-12}]
+            dict set record input $input
+        }
         set stop_on [expr {[dict get $record stop_on] > 0.5}]
         set code 0
         for {set k 0} {$k <= 16} {incr k} {
             dict set record start$k [expr {$t0 + 60e-12 + $k * (55e-12 + $stage_step)}]
+            if {$stop_on} { dict set record stop$k [expr {$t0 + $input + 60e-12 + $k * 55e-12}] }
             dict set record tap$k [expr {$t0 + 1400e-12 + $k * $tap_step}]
             if {$k > 0 && (!$stop_on || $input - $k * $stage_step > 0.3e-12)} { set code $k }
         }
+        for {set k 1} {$k <= 16} {incr k} {
+            dict set record win_start$k [expr {$k <= $code ? 1.2 : 0.0}]
+            dict set record win_stop$k [expr {$k <= $code ? 0.0 : 1.2}]
+        }
         dict set record out_stop [expr {[dict get $record tap$code] + 100e-12}]
         dict set record out_start [expr {[dict get $record tap0] + 100e-12}]
+        dict set record t_end [expr {max([dict get $record out_stop], [dict get $record tap16]) + 1.02e-9}]
         dict set record grants_start $code
         dict set record grants_stop [expr {16 - $code}]
     }
@@ -327,9 +340,26 @@ test transfer-gain-slow-corner {levels follow the code each event reads, not its
     format "%.4f %.4f" [dict get $figures gain] [corner_reference 4.6875e-12 36e-12]
 } -match regexp -result {^(\S+) \1$}
 
-test transfer-gain-fast-corner {a code that no event reads takes its tap interval} -body {
+test transfer-gain-fast-corner {a fast corner reads its own staircase} -body {
     set figures [transfer_figures [corner_case 3.0e-12 24e-12]]
     format "%.4f %.4f" [dict get $figures gain] [corner_reference 3.0e-12 24e-12]
+} -match regexp -result {^(\S+) \1$}
+
+test transfer-gain-unread-code {a code that no event reads takes its tap interval} -body {
+    # the centre of code 9 reads code 10 with a level 6 ps long, so code 9 takes tap 9
+    set records [edit [load_case transfer_gain8.txt] ev {
+        if {[dict get $record kind] == 1 && abs([dict get $record input] - (9.5 * 3.75e-12 + 0.3e-12)) < 1e-18} {
+            set record [move_code $record 10]
+            dict set record out_stop [expr {[dict get $record out_stop] + 6e-12}]
+        }
+    }]
+    set levels {0.0}
+    set transitions {}
+    for {set k 1} {$k <= 16} {incr k} {
+        lappend transitions [expr {$k * 3.75e-12 + 0.3e-12}]
+        lappend levels [expr {$k == 10 ? 303e-12 : $k * 30e-12}]
+    }
+    format "%.4f %.4f" [dict get [transfer_figures $records] gain] [staircase::slope $transitions $levels 0 50e-12]
 } -match regexp -result {^(\S+) \1$}
 
 test transfer-gain-corner-value {a slow corner with 1.25 times the step and 1.2 times the taps reads about 7.6} -body {
@@ -373,7 +403,7 @@ test transfer-cut-taps {events that end at the tap after their code give the sam
 
 test transfer-cut-too-far {an event that ends before the tap after its code fails} -body {
     transfer_figures [edit [cut_taps [load_case transfer_gain8.txt]] ev {
-        if {abs([dict get $record input] - 7.5 * 3.75e-12) < 1e-18} { dict set record tap8 -1 }
+        if {abs([dict get $record input] - (7.5 * 3.75e-12 + 0.3e-12)) < 1e-18} { dict set record tap8 -1 }
     }]
 } -returnCodes error -match glob -result {*tap8 was not measured, so its code is not known}
 
@@ -394,7 +424,7 @@ test transfer-rule-no-stop {a missing STOP that reads code 15 is a bad event} -b
 } -result 1
 
 test transfer-rule-grants-centre {a code-centre event whose grants miss its code is a bad event} -body {
-    dict get [with_edit ev {abs([dict get $record input] - 9.5 * 3.75e-12) < 1e-18} {
+    dict get [with_edit ev {abs([dict get $record input] - (9.5 * 3.75e-12 + 0.3e-12)) < 1e-18} {
         dict set record grants_start 10
     }] bad_events
 } -result 1
@@ -404,7 +434,7 @@ test transfer-rule-grants-train {a train event whose STOP outlasts START and who
 } -result 1
 
 test transfer-rule-edges-start {two rising edges on OUT_START is a bad event} -body {
-    dict get [with_edit ev {abs([dict get $record input] - 2.5 * 3.75e-12) < 1e-18} {
+    dict get [with_edit ev {abs([dict get $record input] - (2.5 * 3.75e-12 + 0.3e-12)) < 1e-18} {
         dict set record rises_start 2
     }] bad_events
 } -result 1
@@ -466,9 +496,10 @@ test transfer-beyond-inside {an event at twice the range that lies inside the ra
             dict set record stop$k [expr {[dict get $record start$k] - 1e-12}]
         }
     }]
+    # its arrivals also place it 1.3 ps below every transition, so no gain is given
     list [dict exists $result gain] [string match "*beyond event at 120.000 ps lies inside the range*" \
         [dict get $result failures]]
-} -result {1 1}
+} -result {0 1}
 
 # LEVEL ERRORS
 

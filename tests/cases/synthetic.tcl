@@ -29,12 +29,32 @@ proc model {gain input stop_on} {
     return [list $t0 $starts $stops $taps $code]
 }
 
+# Both grants of every mutex at the end of an event, in volts: mutexes 1 to code grant START
+proc grants {code} {
+    set start {}; set stop {}
+    for {set k 1} {$k <= 16} {incr k} {
+        lappend start [expr {$k <= $code ? 1.2 : 0.0}]
+        lappend stop [expr {$k <= $code ? 0.0 : 1.2}]
+    }
+    return [concat $start $stop]
+}
+
+# A whole-amplifier event, read 1 ns after OUT_STOP, which is its last edge
 proc event {channel kind gain range input stop_on} {
     lassign [model $gain $input $stop_on] t0 starts stops taps code
     set out_start [expr {[lindex $taps 0] + 100e-12}]
     set out_stop [expr {[lindex $taps $code] + 100e-12}]
+    set t_end [expr {max($out_stop, [lindex $taps 16]) + 1.02e-9}]
     record $channel ev [concat $kind $range $input $stop_on $t0 16 $starts $stops 1 $taps \
-        1 $out_start $out_stop 1 1 $code [expr {16 - $code}] 3.2e-9]
+        1 $out_start $out_stop 1 1 $code [expr {16 - $code}] $t_end 1.2 1.2 [grants $code]]
+}
+
+# A core event, read 1 ns after both edges have left stage 16
+proc core_event {channel kind gain range input} {
+    lassign [model $gain $input 1] t0 starts stops taps code
+    set t_end [expr {max([lindex $starts 16], [lindex $stops 16]) + 1.02e-9}]
+    record $channel ev [concat $kind $range $input 1 $t0 16 $starts $stops 0 [lrepeat 17 -1] \
+        0 -1 -1 -1 -1 $code [expr {16 - $code}] $t_end -1 -1 [grants $code]]
 }
 
 # Inputs of the offset search as the decks run it: both ends, then halving to 0.02 ps around
@@ -51,7 +71,7 @@ proc search_inputs {low high step offset} {
 
 proc flips {channel gain range} {
     set step [expr {30e-12 / $gain}]
-    set inputs [search_inputs [expr {0.5 * $step}] [expr {1.5 * $step}] $step 0.3e-12]
+    set inputs [search_inputs [expr {0.75 * $step}] [expr {1.25 * $step}] $step 0.3e-12]
     foreach input $inputs {
         lassign [model $gain $input 1] t0 starts stops
         set winner [expr {$input - $step > 0.3e-12 ? 1 : 0}]
@@ -59,13 +79,21 @@ proc flips {channel gain range} {
     }
 }
 
+# Inputs of the events that bracket the transitions k steps plus the offset: half a step below
+# transition 1, the middle of every code between, and half a step above transition 16
+proc centres {step offset} {
+    set inputs {}
+    for {set k 0} {$k <= 16} {incr k} { lappend inputs [expr {($k + 0.5) * $step + $offset}] }
+    return $inputs
+}
+
 # TRANSFER, GAIN 8 AND 4
-# As the deck runs them: the missing STOP, the code centres, 0 ps, -20 ps and twice the range,
-# the offset search bracketed a quarter step either side of transition 1, the events at the
-# model's own transitions 1, 8 and 15 (k steps plus the 0.3 ps offset) with their targets, and
-# the pulse train at exactly 4 ns low with STOP at the 0.5 ns hold limit. Every event here
-# measures all its taps; the tests cut them back to the tap after the code. The cost records
-# of the runs come last, so that the events keep their places in the file.
+# As the deck runs them: the missing STOP, 0 ps, -20 ps and twice the range, the offset search
+# bracketed a quarter step either side of transition 1, the centres of the model's own codes 0
+# to 16, the events at its own transitions 1, 8 and 15 (k steps plus the 0.3 ps offset) with
+# their targets, and the pulse train at exactly 4 ns low with STOP at the 0.5 ns hold limit.
+# Every event here measures all its taps; the tests cut them back to the tap after the code.
+# The cost records of the runs come last, so that the events keep their places in the file.
 proc cost {channel kind input} { lappend ::costs [list $kind $input 1000 2.2e-9] }
 
 foreach gain {8 4} {
@@ -77,11 +105,6 @@ foreach gain {8 4} {
     record $channel bench [list $gain 1.2 40e-12]
     cost $channel 6 0
     event $channel 6 $gain $range 0 0
-    for {set k 0} {$k < 16} {incr k} {
-        set input [expr {($k + 0.5) * $step}]
-        cost $channel 1 $input
-        event $channel 1 $gain $range $input 1
-    }
     event $channel 3 $gain $range 0 1
     event $channel 4 $gain $range -20e-12 1
     event $channel 5 $gain $range [expr {32 * $step}] 1
@@ -93,6 +116,10 @@ foreach gain {8 4} {
         record $channel flip [list $range $input $t0 [lindex $starts 1] [lindex $stops 1] $winner 5e-10]
         cost $channel 8 $input
     }
+    foreach input [centres $step $delta] {
+        cost $channel 1 $input
+        event $channel 1 $gain $range $input 1
+    }
     foreach k {1 8 15} {
         set input [expr {$k * $step + $delta}]
         cost $channel 2 $input
@@ -102,7 +129,7 @@ foreach gain {8 4} {
     # pulse train: ramp starts a0..a3, 50 % points 20 ps later
     set hold 0.5e-9
     set tie [expr {$step + $delta}]
-    set c12 [expr {12.5 * $step}]
+    set c12 [expr {12.5 * $step + $delta}]
     set a0 200e-12
     set a1 [expr {$a0 + max(4e-9, $tie + $hold) + 4e-9 + 100e-12}]
     set a2 [expr {$a1 + 4e-9 + 4e-9}]
@@ -138,26 +165,23 @@ foreach gain {8 4} {
 }
 
 # LINEARITY, BOTH RANGES
+# As the decks run them: the core event at 16.5 steps that places the transitions, the offset
+# search, the 17 core events that bracket the transitions, and then the full events of the
+# whole amplifier at 17.5 steps.
 set channel [open [file join $out_dir linearity_ideal.txt] w]
 record $channel bench [list 0 1.2 40e-12]
 foreach range {0 1} {
     set gain [expr {$range ? 4 : 8}]
     set step [expr {30e-12 / $gain}]
-    for {set k 16} {$k >= 0} {incr k -1} {
-        set input [expr {($k + 0.5) * $step}]
-        lassign [model $gain $input 1] t0 starts stops taps code
-        set stages [expr {$k == 16 ? 16 : $k + 1}]
-        set kind [expr {$k == 16 ? 7 : 1}]
-        set s_list {}; set p_list {}
-        for {set j 0} {$j <= 16} {incr j} {
-            lappend s_list [expr {$j <= $stages ? [lindex $starts $j] : -1}]
-            lappend p_list [expr {$j <= $stages ? [lindex $stops $j] : -1}]
-        }
-        set tap_list [expr {$k == 16 ? $taps : [lrepeat 17 -1]}]
-        record $channel ev [concat $kind $range $input 1 $t0 $stages $s_list $p_list \
-            [expr {$k == 16}] $tap_list 0 -1 -1 -1 -1 -1 -1 1e-9]
-    }
+    core_event $channel 1 $gain $range [expr {16.5 * $step}]
     flips $channel $gain $range
+    foreach input [centres $step 0.3e-12] {
+        core_event $channel 2 $gain $range $input
+    }
+}
+foreach range {0 1} {
+    set gain [expr {$range ? 4 : 8}]
+    event $channel 7 $gain $range [expr {17.5 * 30e-12 / $gain}] 1
 }
 close $channel
 
