@@ -327,11 +327,12 @@ proc staircase::flip_point {flips} {
 # Transition k from the two events nearest to it, one on each side, each placed by its own
 # arrival difference at mutex k: an event lies above the transition where START leads there
 # by more than the decision offset. Each event's estimate is input - (stop k - start k) +
-# offset, and the transition is the mean of its two. Neither may lie further from the
-# transition than half a step, or the middle of the code on its side where that code is wider
+# offset, and the transition is the mean of its two. The events were placed from the
+# estimates of one event through all stages (placement), and neither may lie further from
+# that place than half a step, or the middle of the code on its side where that code is wider
 # (half the mean code width beyond the first and last transitions, where that is more).
 # Returns {means spreads}, transitions 1..16.
-proc staircase::transitions {events offset step} {
+proc staircase::transitions {events offset step placement} {
     variable codes
     variable spread_limit
     set pairs {}
@@ -367,38 +368,44 @@ proc staircase::transitions {events offset step} {
         lappend spreads [expr {abs([lindex $below 1] - [lindex $above 1])}]
     }
 
-    # Brackets within half a step, or the middle of the code next to the transition where that
-    # code is wider. A code lies between neighbouring transitions by number or by place,
-    # whichever is wider, so that transitions out of order, as the deck places its events
-    # between them, still have their neighbours.
+    # Brackets within half a step of their place, or the middle of the code next to it where
+    # that code is wider. A code lies between neighbouring places by number or by input,
+    # whichever is wider, so that places out of order, as the deck sets its events between
+    # them, still have their neighbours.
+    set places {}
+    for {set k 1} {$k <= $codes} {incr k} {
+        set what "placement event"
+        lappend places [expr {[dict get $placement input] - [time_of $placement stop$k $what]
+            + [time_of $placement start$k $what] + $offset}]
+    }
     set half [expr {$step / 2.0}]
-    set outer [expr {max($half, [mean_half_width $means])}]
+    set outer [expr {max($half, [mean_half_width $places])}]
     for {set k 1} {$k <= $codes} {incr k} {
         lassign [lindex $pairs [expr {$k - 1}]] below above
-        set here [lindex $means [expr {$k - 1}]]
+        set here [lindex $places [expr {$k - 1}]]
         set lower ""
         set upper ""
-        foreach other [lreplace $means [expr {$k - 1}] [expr {$k - 1}]] {
+        foreach other [lreplace $places [expr {$k - 1}] [expr {$k - 1}]] {
             if {$other <= $here && ($lower eq "" || $other > $lower)} { set lower $other }
             if {$other > $here && ($upper eq "" || $other < $upper)} { set upper $other }
         }
         if {$k > 1} {
-            set previous [lindex $means [expr {$k - 2}]]
+            set previous [lindex $places [expr {$k - 2}]]
             if {$lower eq "" || $previous < $lower} { set lower $previous }
         }
         set reach [expr {$lower eq "" || $lower > $here ? $outer : max($half, ($here - $lower) / 2.0)}]
         if {$here - [lindex $below 0] > $reach + $spread_limit} {
             error "transition $k: the nearest event below lies [format %.3f [expr {($here - [lindex $below 0]) * 1e12}]] ps\
-                from it, more than half a step"
+                from its place, more than half a step"
         }
         if {$k < $codes} {
-            set next [lindex $means $k]
+            set next [lindex $places $k]
             if {$upper eq "" || $next > $upper} { set upper $next }
         }
         set reach [expr {$upper eq "" || $upper < $here ? $outer : max($half, ($upper - $here) / 2.0)}]
         if {[lindex $above 0] - $here > $reach + $spread_limit} {
             error "transition $k: the nearest event above lies [format %.3f [expr {([lindex $above 0] - $here) * 1e12}]] ps\
-                from it, more than half a step"
+                from its place, more than half a step"
         }
     }
     return [list $means $spreads]

@@ -229,19 +229,24 @@ proc centre_events {step offset {places {}}} {
     return $events
 }
 
+# The event through all stages that places the transitions, at 16.5 steps
+proc placement {step {places {}} {offset 0}} {
+    dict replace [line_event [expr {16.5 * $step + $offset}] $step $places $offset] kind 1
+}
+
 test transitions-mean {each transition from the events on either side of it} -body {
-    lassign [staircase::transitions [centre_events 3.75e-12 0.3e-12] 0.3e-12 3.75e-12] means spreads
+    lassign [staircase::transitions [centre_events 3.75e-12 0.3e-12] 0.3e-12 3.75e-12 [placement 3.75e-12 {} 0.3e-12]] means spreads
     list [near [lindex $means 0] 4.05e-12 1e-18] [near [lindex $means 15] 60.3e-12 1e-18] \
         [near [tcl::mathfunc::max {*}$spreads] 0 1e-18]
 } -result {1 1 1}
 
 test transitions-factor {transitions two steps apart are found two steps apart} -body {
-    lassign [staircase::transitions [centre_events 7.5e-12 0] 0 7.5e-12] means
+    lassign [staircase::transitions [centre_events 7.5e-12 0] 0 7.5e-12 [placement 7.5e-12]] means
     list [near [lindex $means 0] 7.5e-12 1e-18] [near [lindex $means 15] 120e-12 1e-18]
 } -result {1 1}
 
 test transitions-offset-sign {a larger decision offset moves every transition up by it} -body {
-    lassign [staircase::transitions [centre_events 3.75e-12 1e-12] 1e-12 3.75e-12] means
+    lassign [staircase::transitions [centre_events 3.75e-12 1e-12] 1e-12 3.75e-12 [placement 3.75e-12 {} 1e-12]] means
     near [lindex $means 7] 31e-12 1e-18
 } -result 1
 
@@ -250,8 +255,8 @@ test transitions-spread-orders {a spread of 0.2 ps is found in either order} -bo
     set low [line_event 28.125e-12 3.75e-12 {8 30.0e-12}]
     set high [line_event 31.875e-12 3.75e-12 {8 30.2e-12}]
     set others [lreplace $events 7 8]
-    lassign [staircase::transitions [concat $others [list $low $high]] 0 3.75e-12] means one
-    lassign [staircase::transitions [concat [list $high $low] $others] 0 3.75e-12] means two
+    lassign [staircase::transitions [concat $others [list $low $high]] 0 3.75e-12 [placement 3.75e-12]] means one
+    lassign [staircase::transitions [concat [list $high $low] $others] 0 3.75e-12 [placement 3.75e-12]] means two
     list [near [lindex $one 7] 0.2e-12 1e-18] [near [lindex $two 7] 0.2e-12 1e-18] \
         [near [lindex $means 7] 30.1e-12 1e-18]
 } -result {1 1 1}
@@ -259,7 +264,7 @@ test transitions-spread-orders {a spread of 0.2 ps is found in either order} -bo
 test transitions-nearest {an event two codes away does not count} -body {
     set events [centre_events 3.75e-12 0]
     lappend events [line_event 37.5e-12 3.75e-12 {8 35e-12}]
-    lassign [staircase::transitions $events 0 3.75e-12] means spreads
+    lassign [staircase::transitions $events 0 3.75e-12 [placement 3.75e-12]] means spreads
     near [tcl::mathfunc::max {*}$spreads] 0 1e-18
 } -result 1
 
@@ -274,26 +279,26 @@ test transitions-far-corner {code centres of the nominal step do not bracket a s
     for {set k 0} {$k <= 16} {incr k} {
         lappend events [line_event [expr {($k + 0.5) * 3.75e-12}] 5.1e-12 {}]
     }
-    staircase::transitions $events 0 3.75e-12
+    staircase::transitions $events 0 3.75e-12 [placement 3.75e-12]
 } -returnCodes error -result {transition 13 is not bracketed: no event above it}
 
 test transitions-neighbours {an event a code and a half away does not bracket} -body {
-    staircase::transitions [lreplace [centre_events 3.75e-12 0] 7 7] 0 3.75e-12
-} -returnCodes error -result {transition 7: the nearest event above lies 5.625 ps from it, more than half a step}
+    staircase::transitions [lreplace [centre_events 3.75e-12 0] 7 7] 0 3.75e-12 [placement 3.75e-12]
+} -returnCodes error -result {transition 7: the nearest event above lies 5.625 ps from its place, more than half a step}
 
 test transitions-neighbours-below {nor from below} -body {
-    staircase::transitions [lreplace [centre_events 3.75e-12 0] 0 0] 0 3.75e-12
+    staircase::transitions [lreplace [centre_events 3.75e-12 0] 0 0] 0 3.75e-12 [placement 3.75e-12]
 } -returnCodes error -result {transition 1 is not bracketed: no event below it}
 
 test transitions-half-step {an event 0.9 step above its transition is too far} -body {
     set events [lreplace [centre_events 3.75e-12 0] 4 4 [line_event [expr {4.9 * 3.75e-12}] 3.75e-12 {}]]
-    staircase::transitions $events 0 3.75e-12
-} -returnCodes error -match glob -result {transition 4: the nearest event above lies 3.375 ps from it, more than half a step}
+    staircase::transitions $events 0 3.75e-12 [placement 3.75e-12]
+} -returnCodes error -match glob -result {transition 4: the nearest event above lies 3.375 ps from its place, more than half a step}
 
 test transitions-half-step-below {or 0.9 step below} -body {
     set events [lreplace [centre_events 3.75e-12 0] 4 4 [line_event [expr {4.1 * 3.75e-12}] 3.75e-12 {}]]
-    staircase::transitions $events 0 3.75e-12
-} -returnCodes error -match glob -result {transition 5: the nearest event below lies 3.375 ps from it, more than half a step}
+    staircase::transitions $events 0 3.75e-12 [placement 3.75e-12]
+} -returnCodes error -match glob -result {transition 5: the nearest event below lies 3.375 ps from its place, more than half a step}
 
 test transitions-wide-code {a code 1.4 steps wide is bracketed from its middle} -body {
     set places {}
@@ -305,24 +310,24 @@ test transitions-wide-code {a code 1.4 steps wide is bracketed from its middle} 
         set high [expr {$k == 16 ? $low + 3.75e-12 : [expr {[dict exists $places $k1] ? [dict get $places $k1] : $k1 * 3.75e-12}]}]
         lappend events [line_event [expr {($low + $high) / 2}] 3.75e-12 $places]
     }
-    lassign [staircase::transitions $events 0 3.75e-12] means
+    lassign [staircase::transitions $events 0 3.75e-12 [placement 3.75e-12 $places]] means
     near [lindex $means 8] 35.25e-12 1e-18
 } -result 1
 
 test transitions-missing {a transition with no event above it fails} -body {
-    staircase::transitions [list [line_event 1.875e-12 3.75e-12 {}]] 0 3.75e-12
+    staircase::transitions [list [line_event 1.875e-12 3.75e-12 {}]] 0 3.75e-12 [placement 3.75e-12]
 } -returnCodes error -match glob -result {transition 1 is not bracketed: no event above it}
 
 test transitions-unmeasured {a needed crossing written as -1 fails} -body {
     set event [line_event 1.875e-12 3.75e-12 {}]
     dict set event stop1 -1
-    staircase::transitions [list $event] 0 3.75e-12
+    staircase::transitions [list $event] 0 3.75e-12 [placement 3.75e-12]
 } -returnCodes error -match glob -result {*stop1 was not measured*}
 
 test transitions-short-event {an event that did not reach stage 16 fails} -body {
     set events [centre_events 3.75e-12 0]
     lset events 3 [dict replace [lindex $events 3] stages 4]
-    staircase::transitions $events 0 3.75e-12
+    staircase::transitions $events 0 3.75e-12 [placement 3.75e-12]
 } -returnCodes error -match glob -result {*stage 16 not measured}
 
 # GRANTS

@@ -77,7 +77,7 @@ test transfer-swapped-outputs {OUT_START and OUT_STOP exchanged is caught} -body
     list [expr {[dict get $result bad_events] > 10}] [expr {[dict get $result code_error] > 10}]
 } -result {1 1}
 
-test transfer-swapped-lines {start and stop lines exchanged spread the transitions} -body {
+test transfer-swapped-lines {start and stop lines exchanged reverse the staircase, which fails} -body {
     set swap {
         foreach name [dict keys $record] {
             if {[regexp {^start(\d+)$} $name -> k] && [dict exists $record stop$k]
@@ -89,10 +89,8 @@ test transfer-swapped-lines {start and stop lines exchanged spread the transitio
         }
     }
     set records [edit [edit [load_case transfer_gain8.txt] ev $swap] flip $swap]
-    catch {transfer_figures $records} result
-    expr {[string match *bracket* $result]
-        || ([dict exists $result transition_spread_ps] && [dict get $result transition_spread_ps] > 1)}
-} -result 1
+    transfer_figures $records
+} -returnCodes error -result {transition 16 does not lie above transition 1}
 
 test transfer-swapped-sign {inputs recorded with the wrong sign are caught} -body {
     set records [edit [load_case transfer_gain8.txt] ev {
@@ -491,15 +489,11 @@ test transfer-same-input-small {two events at one input within 1 ps are not bad}
 } -result 0
 
 test transfer-beyond-inside {an event at twice the range that lies inside the range fails} -body {
-    set result [with_edit ev {[dict get $record kind] == 5} {
-        for {set k 0} {$k <= 16} {incr k} {
-            dict set record stop$k [expr {[dict get $record start$k] - 1e-12}]
-        }
-    }]
-    # its arrivals also place it 1.3 ps below every transition, so no gain is given
+    # a start-line stage 7.6 ps slower than the stop line's puts transition 16 at 121.9 ps
+    set result [transfer_figures [corner_case 7.6e-12 30e-12]]
     list [dict exists $result gain] [string match "*beyond event at 120.000 ps lies inside the range*" \
         [dict get $result failures]]
-} -result {0 1}
+} -result {1 1}
 
 # LEVEL ERRORS
 
