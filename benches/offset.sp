@@ -118,6 +118,8 @@ let fruns = 0
 let fdone = 0
 let fnext = 0
 let fwinner = 0
+let g_start = 0
+let g_stop = 0
 
 let bench = vector(3) * 0
 let bench[0] = gain_now
@@ -128,7 +130,8 @@ print line bench > offset.txt
 * DECISION OF MUTEX 1
 * Both ends of the bracket are checked first and widened by a step if needed, then the
 * bracket is halved to 0.02 ps. Each run ends once mutex 1 has granted either side, or
-* after 3 ns if it never does.
+* after 3 ns if it never does. Both grants high is written as winner 2 and ends the search,
+* as an undecided mutex does.
 while fdone = 0
   if fphase = 0
     let fnext = flo
@@ -159,12 +162,18 @@ while fdone = 0
   let flip[4] = tm
   let last = length(time) - 1
   let flip[6] = time[$&last]
+  let g_start = v(win_start1)[$&last] gt vhalf
+  let g_stop = v(win_stop1)[$&last] gt vhalf
   let fwinner = -1
-  if v(win_start1)[$&last] gt vhalf
-    let fwinner = 1
-  end
-  if v(win_stop1)[$&last] gt vhalf
-    let fwinner = 0
+  if g_start + g_stop = 2
+    let fwinner = 2
+  else
+    if g_start = 1
+      let fwinner = 1
+    end
+    if g_stop = 1
+      let fwinner = 0
+    end
   end
   let flip[5] = fwinner
   print line flip >> offset.txt
@@ -173,14 +182,22 @@ while fdone = 0
     if fwinner = 0
       let fphase = 1
     else
-      let flo = flo - step_now
+      if fwinner = 1
+        let flo = flo - step_now
+      else
+        let fdone = 1
+      end
     end
   else
     if fphase = 1
       if fwinner = 1
         let fphase = 2
       else
-        let fhi = fhi + step_now
+        if fwinner = 0
+          let fhi = fhi + step_now
+        else
+          let fdone = 1
+        end
       end
     else
       if fwinner = 1

@@ -248,3 +248,94 @@ test linearity-full-unmeasured-stage {a full event without a stage has no code} 
         if {[dict get $record kind] == 7} { dict set record stop12 -1 }
     }]
 } -returnCodes error -match glob -result {*stop12 was not measured}
+
+# GRANTS, TAILS AND DOUBLE GRANTS
+
+# Figures and printed lines of the post script on edited records
+proc run_post {name records} {
+    set folder [file join [tcltest::temporaryDirectory] linearity_$name]
+    file mkdir $folder
+    set channel [open [file join $folder linearity.txt] w]
+    foreach item $records {
+        lassign $item type record
+        set values {}
+        foreach field $staircase::layout($type) { lappend values [format %.12e [dict get $record $field]] }
+        puts $channel "$type = (  [join $values \t]\t)"
+    }
+    close $channel
+    set ::env(SIGNOFF_DIR) $folder
+    set code [catch {exec tclsh [file join $::root scripts linearity_post.tcl] 2>@1} output]
+    list $code $output
+}
+
+# Make mutex k of the core events of a range decide at a given place
+proc mutex_at {records range k place} {
+    set ::mutex_k $k
+    set ::mutex_place $place
+    edit_range $records $range {
+        if {[dict get $record kind] != 7} {
+            set lead [expr {[dict get $record input] > $::mutex_place}]
+            dict set record win_start$::mutex_k [expr {$lead ? 1.2 : 0.0}]
+            dict set record win_stop$::mutex_k [expr {$lead ? 0.0 : 1.2}]
+        }
+    }
+}
+
+test linearity-grants-ideal {ideal grants give no bad event} -body {
+    dict get [linearity_figures [load_linearity]] bad_events
+} -result 0
+
+test linearity-grants-late {mutex 8 deciding 6 ps late is one bad event at range 0} -body {
+    set result [linearity_figures [mutex_at [load_linearity] 0 8 36.3e-12]]
+    list [dict get $result bad_events] [dict get $result faults]
+} -result {1 {{range 0 transition event at 35.925 ps: mutex 8 did not grant START}}}
+
+test linearity-grants-range1 {and 12 ps early at range 1} -body {
+    set faults [dict get [linearity_figures [mutex_at [load_linearity] 1 8 48.3e-12]] faults]
+    lsearch -inline -glob $faults {*49.050 ps*}
+} -result {range 1 transition event at 49.050 ps: mutex 8 did not grant STOP}
+
+test linearity-grants-full {the full event of the whole amplifier is checked too} -body {
+    set records [edit_range [load_linearity] 1 {
+        if {[dict get $record kind] == 7} { dict set record win_stop3 1.2 }
+    }]
+    dict get [linearity_figures $records] faults
+} -result {{range 1 full event at 131.250 ps: mutex 3 granted both sides}}
+
+test linearity-grants-fail {a bad event fails the run, which then prints no gain ratio} -body {
+    lassign [run_post grants [mutex_at [load_linearity] 0 8 36.3e-12]] code output
+    list $code [string match "*bad_events = 1*" $output] [string match "*gain_ratio*" $output] \
+        [string match "*mutex 8 did not grant START*" $output]
+} -result {1 1 0 1}
+
+test linearity-tail {a transition event read too soon after stage 16 fails} -body {
+    linearity_figures [edit_range [load_linearity] 0 {
+        if {[dict get $record kind] == 2 && [dict get $record input] > 39.6e-12 && [dict get $record input] < 39.7e-12} {
+            dict set record t_end [expr {[dict get $record start16] + 0.4e-9}]
+        }
+    }]
+} -returnCodes error -match glob -result {transition event at 39.675 ps ended 0.400 ns past its last edge, not 1.0 ns}
+
+test linearity-search-both {both grants high in the offset search fails the run} -body {
+    set records {}
+    set done 0
+    foreach item [load_linearity] {
+        lassign $item kind record
+        if {$kind eq "flip" && !$done && [dict get $record winner] == 0} {
+            dict set record winner 2
+            set done 1
+        }
+        lappend records [list $kind $record]
+    }
+    linearity_figures $records
+} -returnCodes error -match glob -result {mutex 1 granted both sides at an input of *}
+
+test linearity-placement {a range without its placing event fails} -body {
+    set records {}
+    foreach item [load_linearity] {
+        lassign $item kind record
+        if {$kind eq "ev" && [dict get $record kind] == 1 && [dict get $record range] == 0} continue
+        lappend records $item
+    }
+    linearity_figures $records
+} -returnCodes error -result {range 0 has 0 events that place its transitions, 1 expected}

@@ -61,3 +61,13 @@ test power-few-events {fewer than four events at a range fails} -body {
 test power-no-tail {a run without its quiet tail fails} -body {
     power_figures [lrange [load_power] 0 end-1]
 } -returnCodes error -match glob -result {expected one tail record*}
+
+test offset-both-grants {both grants high in the search fails rather than reading as STOP} -body {
+    set records {}
+    foreach item [staircase::read_records [file join $root tests cases offset_flips.txt]] {
+        lassign $item kind record
+        if {$kind eq "flip" && [dict get $record winner] == 0} { dict set record winner 2 }
+        lappend records [list $kind $record]
+    }
+    offset_figures $records
+} -returnCodes error -match glob -result {mutex 1 granted both sides at an input of *}

@@ -749,3 +749,67 @@ test transfer-script-no-complaint {a passing post prints no line that the sign-o
     set output [exec tclsh [file join $::root scripts transfer_post.tcl] 2>@1]
     list [regexp -nocase -line {\yerror\y|\yfatal\y} $output] [regexp -line {^level_error_ps = } $output]
 } -result {0 1}
+
+# GRANTS OF EVERY MUTEX AND THE TAIL OF THE TRANSITION EVENTS
+
+test transfer-grant-mutex {a mutex far from its transition that grants the wrong side is a bad event} -body {
+    # the centre of code 11 keeps its code and its grant count, but mutex 4 grants STOP
+    set result [with_edit ev {abs([dict get $record input] - (11.5 * 3.75e-12 + 0.3e-12)) < 1e-18} {
+        dict set record win_start4 0.0
+        dict set record win_stop4 1.2
+    }]
+    list [dict get $result bad_events] [lindex [dict get $result faults] 0 2]
+} -result {1 {mutex 4 did not grant START}}
+
+test transfer-grant-both {a mutex granting both sides is a bad event} -body {
+    set result [with_edit ev {[dict get $record kind] == 3} {dict set record win_start9 1.2}]
+    list [dict get $result bad_events] [lindex [dict get $result faults] 0 2]
+} -result {1 {mutex 9 granted both sides}}
+
+test transfer-grant-no-stop {without a STOP a mutex that grants STOP is a bad event} -body {
+    dict get [with_edit ev {[dict get $record kind] == 6} {
+        dict set record win_start16 0.0
+        dict set record win_stop16 1.2
+    }] bad_events
+} -result 1
+
+test transfer-grant-one-event {two faults in one event are one bad event} -body {
+    dict get [with_edit ev {[dict get $record kind] == 5} {
+        dict set record win_start2 0.0
+        dict set record win_stop7 1.2
+        dict set record rises_stop 2
+    }] bad_events
+} -result 1
+
+test transfer-grant-unread {a grant that was not read fails} -body {
+    with_edit ev {[dict get $record kind] == 4} {dict set record win_start12 -1}
+} -returnCodes error -match glob -result {*win_start12 was not read*}
+
+test transfer-tail-short {a transition event read less than 1 ns past OUT_STOP fails} -body {
+    with_edit ev {[dict get $record kind] == 2 && [dict get $record input] > 30e-12} {
+        dict set record t_end [expr {[dict get $record out_stop] + 0.6e-9}]
+    }
+} -returnCodes error -match glob -result {transition event at 30.300 ps ended 0.* ns past its last edge, not 1.0 ns}
+
+test transfer-tail-level {OUT_STOP low at the end of a transition event is a bad event} -body {
+    set result [with_edit ev {[dict get $record kind] == 2 && [dict get $record input] > 50e-12} {
+        dict set record level_stop 0.05
+    }]
+    list [dict get $result bad_events] [lindex [dict get $result faults] 0 2]
+} -result {1 {level_stop low at its end}}
+
+test transfer-tail-level-start {OUT_START low at the end counts the same} -body {
+    dict get [with_edit ev {[dict get $record kind] == 2 && [dict get $record input] < 5e-12} {
+        dict set record level_start 0.0
+    }] bad_events
+} -result 1
+
+test transfer-search-both {both grants high in the offset search fails} -body {
+    set ::done 0
+    transfer_figures [edit [load_case transfer_gain8.txt] flip {
+        if {!$::done && [dict get $record winner] == 0} {
+            dict set record winner 2
+            set ::done 1
+        }
+    }]
+} -returnCodes error -match glob -result {mutex 1 granted both sides at an input of *}
