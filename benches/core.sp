@@ -126,7 +126,14 @@ let value = steps[0]
 echo "step_a_ps = $&value"
 let value = steps[1]
 echo "step_ab_ps = $&value"
-echo "step_ratio = $&ratio"
+* Swapped lines make both steps negative and their ratio positive, so the ratio is given only
+* where both steps are positive
+let positive = (steps[0] gt 0) * (steps[1] gt 0)
+if positive gt 0.5
+  echo "step_ratio = $&ratio"
+else
+  echo "core: a unit-load step is not positive, so no step ratio is given"
+end
 .endc
 
 .end
