@@ -1119,3 +1119,119 @@ two lines rather than from the unit loads. Over the 75 code widths of range 0 th
 sample 4 moves because its 7.3 ps first transition cuts into the fit window of range 0 more
 than into that of range 1. Samples 6 to 10 were not run to the end.
 
+Transition figures
+------------------
+
+The transfer and linearity benches take their transitions the same way, through one procedure
+(``staircase::transitions`` in scripts/staircase.tcl):
+
+- One event through all 16 stages places the transitions. Each place is the input minus the
+  arrival difference at that mutex, plus the decision offset of mutex 1 from the offset search
+  of the same run. The transfer bench uses its event at twice the range, the linearity bench a
+  core event at 16.5 nominal steps.
+- One event is then placed in the middle of every code between neighbouring places, half a
+  mean code width below transition 1 and the same above transition 16, 17 events a range.
+- Each event lies above transition k when START leads at mutex k by more than the offset. Transition
+  k is the mean of the estimates of the nearest event on each side. The two must agree within
+  0.1 ps, and neither may lie further from its place than half a step (15 ps over the gain), or
+  the middle of the code on its side where that code is wider. A run that breaks either rule
+  prints no gain figure and fails.
+
+Every event saves both grants of all 16 mutexes at its end. An event is bad when a mutex whose
+transition lies more than half a step below the input does not grant START alone, one more than
+half a step above it does not grant STOP alone, or any mutex grants both sides. Without a STOP
+every mutex must grant START. The transfer bench counts these in bad_events with its other
+rules, and the linearity bench prints its own bad_events and fails on any. The offset searches
+write both grants high as winner 2, end there, and the run fails. Transition events (the
+bracketing events of the linearity bench, the events at transitions 1, 8 and 15 of the transfer
+bench) run 1 ns past the later stage-16 edge, OUT_STOP and the last tap they measure, and
+read their grants, output edges and output levels there. Both outputs must be high then.
+
+The step of these rules is the nominal one (30 ps over the gain), and half of it leaves room at
+every corner for the 0.1 ps rule, the 0.02 ps search and the simulator. With events in the middle of each code, the
+events next to a transition lie half a code from it. They check its mutex where the code is wider
+than a nominal step (at tt a code is about 3.85 ps against 3.75 ps at range 0), so a mutex that
+decides 3 ps away from its place is caught there. Where the code is narrower, the nearest check
+is one and a half codes away.
+
+The linearity bench at tt on the extracted core (``signoff sim`` of the time amplifier's
+linearity bench, the core deck at trtol 0.25) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Range 0
+     - Range 1
+   * - Gain
+     - 7.6313
+     - 3.8907
+   * - Decision offset of mutex 1 (ps)
+     - 1.616
+     - 3.230
+   * - Transition 1 and 16 (ps)
+     - 3.476 and 61.310
+     - 6.898 and 120.397
+   * - Largest difference of the two estimates of a transition (ps)
+     - 0.072
+     - 0.079
+   * - Code widths (ps)
+     - 3.78 to 3.90
+     - 7.46 to 7.61
+
+The gain ratio was 1.9614, dnl_steps 0.0185 and bad_events 0. Every bracketing event read its
+grants 1.02 to 1.07 ns after the later stage-16 edge, and the number of mutexes that granted
+START equalled the code of its place in every event. The run at ss_cold is given below where
+it was run. The transfer bench was not run whole with these changes. A copy of its deck cut
+down to the missing STOP, the event at twice the range, the offset search and three events at
+tt and gain 8 (the centres of codes 7 and 8 and the event at transition 8) ran outside the
+project. It placed the centres at 28.199 and 32.150 ps, which read codes 7 and 8 with exactly 7
+and 8 mutexes granting START, and its first run showed that a transition event could not run
+its tail past the end of the run that the missing STOP sets. The deck now extends the end of
+the transition events by 1 ns and keeps their largest step.
+
+Gain ratio of the two estimators
+    In the clean-clone CI run of commit 37d8343 the transfer gains gave a ratio of 1.990 at
+    ff_hot and the linearity bench 1.960. Before this change both benches took transition k as
+    the mean of the estimates of every event within one nominal step of k steps, on different
+    circuits (the whole amplifier against the core with its grant loads) and different sets
+    of events (the transfer bench also counted its three transition events). Their levels
+    differ too: the transfer bench took the output interval of the events that read each code,
+    the linearity bench the tap intervals of one full event, in which tap 0 is selected.
+
+    The gain ratio hardly depends on the levels or on a common shift of the transitions. At tt,
+    from the linearity records above, tap 0 is 9.7 ps late in the full event, which lowers both
+    gains by 1.0%, while the ratio moves by 0.03%, because the slope weights that first rise
+    by the place of transition 1 in its window, which is nearly the same at both ranges (3.48
+    of 50 ps and 6.90 of 100 ps). Moving every transition of a range by 0.1 ps moves its gain
+    by 0.10% at range 0 and 0.04% at range 1, so the ratio by 0.06%. Codes 1% wider at one range
+    move the ratio by 1.1%. The 1.5% is therefore a difference in the spacing of the transitions
+    of about 1.4% between the benches, about 0.6 ps over the 45 ps of the range-0 window.
+
+    The estimate of a transition depends on where its event lies, because the mutexes between
+    the event and the transition grant the other side and load the lines differently. At tt,
+    the single core event at 16.5 nominal steps places the transitions 0.24 ps low at transition
+    1 and up to 0.21 ps high near transition 10 at range 0 (0.46 ps low to 0.13 ps high at range
+    1) against the bracketing events, and a gain ratio of 1.9528 against 1.9614. The whole
+    amplifier's event at 17.5 steps gives 1.9548. These biases fall along the line, so they act
+    on the spacing. With estimates from events within one nominal step, the events sit at a
+    different place in their codes at each range and corner, and the two benches mixed
+    different events on different circuits. Biases of a few tenths of a ps that change along
+    the line are enough for the 1.5% at ff_hot. Neither bench was run again at ff_hot, so the
+    split of the 1.5% between the circuit, the extra transition events and the place of the
+    events is not measured.
+
+    With the shared estimator both benches take every transition from the events in the middle
+    of the codes on either side of it, at every range and corner, and hold them to one 0.1 ps
+    rule, so what remains between them is the circuit and the levels.
+
+Simulation cost
+    The linearity bench keeps 17 core events a range with one more that places them (36
+    against 34), about 11 offset-search runs a range and one full event a range. Each core
+    event now runs through stage 16 and 1 ns more, where an event of the first scheme stopped
+    at the stage after its transition, about 0.56 of the way on average. The core deck costs
+    about 1.7 times what it did, and a linearity run about 1.5 to 1.6 times, some 15 minutes
+    more a run and about 45 CPU-minutes more over the three corners. The run at tt above took
+    about 36 minutes of wall clock with five other simulations on the machine. The transfer
+    bench has 24 events from rest against 23 (centres of codes 0 to 16 in place of 16 nominal
+    centres), and its three transition events run 1 ns longer, about 4% more a run.
