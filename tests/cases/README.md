@@ -5,9 +5,15 @@ known transitions and levels, in the format that the benches write. Regenerate t
 `tclsh tests/cases/synthetic.tcl tests/cases` from the project root; the tests edit copies of
 them in memory to make each fault.
 
-The transfer cases hold what the transfer deck writes: the events from rest (with the
-transition events at the model's own transitions 1, 8 and 15 and a `target` record for each),
-the offset search, the pulse train at exactly 4 ns low with its near tie at transition 1 and
-STOP at the 0.5 ns hold limit, and a `cost` record for every simulation run (written last
-here, interleaved in the deck's own records). Every event here measures all its taps; the
-tests cut them back to the tap after the code, where the deck stops.
+The transfer cases hold what the transfer deck writes: the events from rest (the missing STOP,
+0 ps, -20 ps and twice the range, then the middle of each of the model's own codes 0 to 16 and
+the transition events at its own transitions 1, 8 and 15 with a `target` record for each), the
+offset search, the pulse train at exactly 4 ns low with its near tie at transition 1 and STOP at
+the 0.5 ns hold limit, and a `cost` record for every simulation run (written last here,
+interleaved in the deck's own records). Every event here measures all its taps; the tests cut
+them back to the tap after the code, where the deck stops. Every event also carries both grants
+of all 16 mutexes and the output levels at its end, read 1 ns after its last edge.
+
+The linearity case holds, for each range, the core event at 16.5 steps that places the
+transitions, the offset search and the 17 core events in the middle of the codes, and then the
+whole-amplifier event at 17.5 steps of each range.
