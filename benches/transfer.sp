@@ -361,7 +361,12 @@ while pass lt 2
     if kind_now = 2
       let last = length(time) - 1
       if time[last] lt tend - 1e-13
-        let t_last = vecmax(tap_at)
+        let t_last = tap_at[want]
+        let tm = -1
+        meas tran tm when v(out_start)=vhalf rise=1
+        if tm gt t_last
+          let t_last = tm
+        end
         let tm = -1
         meas tran tm when v(out_stop)=vhalf rise=1
         if tm gt t_last

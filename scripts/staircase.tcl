@@ -481,8 +481,9 @@ proc staircase::level_of {record name supply what} {
     return [expr {$level > 0.5 * $supply}]
 }
 
-# The last edge that an event's figures need: stage 16 of each running line, the outputs
-# and every tap measured in it
+# The last edge that an event's figures need: stage 16 of each running line, both outputs and
+# the tap after the code that the output reads. Taps that rise later, in the tail, are not
+# needed.
 proc staircase::last_edge {event what} {
     variable codes
     set last [time_of $event start$codes $what]
@@ -493,10 +494,11 @@ proc staircase::last_edge {event what} {
         foreach name {out_start out_stop} {
             set last [expr {max($last, [time_of $event $name $what])}]
         }
-    }
-    if {[dict get $event taps_on] > 0.5} {
-        for {set k 0} {$k <= $codes} {incr k} {
-            set last [expr {max($last, [dict get $event tap$k])}]
+        if {[dict get $event taps_on] > 0.5} {
+            set interval [expr {[dict get $event out_stop] - [dict get $event out_start]}]
+            set code [nearest_code $interval [measured_taps $event $what]]
+            set after [expr {min($codes, $code + 1)}]
+            set last [expr {max($last, [time_of $event tap$after $what])}]
         }
     }
     return $last

@@ -530,3 +530,15 @@ test reversals-group-next {a group whose lower output falls below the step befor
     set points {{26e-12 7 210e-12} {30e-12 8 240e-12} {30e-12 6 205e-12}}
     list [staircase::reversals $points] [staircase::reversals [lreverse $points]]
 } -result {1 1}
+
+test tail-needed-taps {taps that rise in the tail after the tap after the code do not count} -body {
+    set event [dict replace [lindex [centre_events 3.75e-12 0] 3] outs_on 1 taps_on 1 level_start 1.2 level_stop 1.2]
+    # code 3 at a 30 ps tap step, read 1 ns after tap 4, with taps 5 to 16 rising in the tail
+    for {set k 0} {$k <= 16} {incr k} { dict set event tap$k [expr {1.6e-9 + $k * 30e-12}] }
+    dict set event out_start 1.5e-9
+    dict set event out_stop [expr {1.5e-9 + 90e-12}]
+    dict set event t_end [expr {1.72e-9 + 1.0005e-9}]
+    set kept [staircase::tail_faults [list $event] 1.2]
+    dict set event t_end [expr {1.72e-9 + 0.9e-9}]
+    list $kept [catch {staircase::tail_faults [list $event] 1.2}]
+} -result {{} 1}
