@@ -252,8 +252,8 @@ while pass lt 2
     stop when v(out_stop) > $&grant_level
     let tend = t0_now + window
     let tstep = tend / 50
-    * A transition event may run 1 ns past the latest edge; its largest step stays that of
-    * the other events, so that the pulse train's near tie follows the same time points.
+    * A transition event may run 1 ns past the latest edge. Its largest step stays that of the
+    * other events, so that the pulse train's near tie follows the same time points.
     if kind_now = 2
       let tend = tend + 1e-9
     end
