@@ -5,8 +5,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts linearity_post.tcl]
 set cases [file join $root tests cases]
 
+# The case is read once; the tests edit copies of it
 proc load_linearity {} {
-    staircase::read_records [file join $::cases linearity_ideal.txt]
+    if {![info exists ::linearity_case]} {
+        set ::linearity_case [staircase::read_records [file join $::cases linearity_ideal.txt]]
+    }
+    return $::linearity_case
 }
 
 # Apply a script to every ev record of one range; the record is in the variable record

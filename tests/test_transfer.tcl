@@ -5,8 +5,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts transfer_post.tcl]
 set cases [file join $root tests cases]
 
+# Each case is read once; the tests edit copies of it
 proc load_case {name} {
-    staircase::read_records [file join $::cases $name]
+    if {![info exists ::loaded($name)]} {
+        set ::loaded($name) [staircase::read_records [file join $::cases $name]]
+    }
+    return $::loaded($name)
 }
 
 # Apply a script to every record of a type; the record is in the variable record
