@@ -82,8 +82,8 @@ let node = 0
 let window = 12e-9
 
 * FULL EVENTS
-* 17.5 nominal steps lie beyond one step of every transition, so this event gives the tap
-* intervals alone and no transition is taken from the whole amplifier. It runs until tap 16
+* The event at 17.5 nominal steps gives the tap intervals and its grants. No transition is
+* taken from the whole amplifier, which lies inside the range at ss_cold. It runs until tap 16
 * has risen.
 while range_now lt 2
   let step_now = 3.75e-12 * (1 + range_now)
