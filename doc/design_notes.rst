@@ -1181,14 +1181,23 @@ linearity bench, the core deck at trtol 0.25) gave:
 
 The gain ratio was 1.9614, dnl_steps 0.0185 and bad_events 0. Every bracketing event read its
 grants 1.02 to 1.07 ns after the later stage-16 edge, and the number of mutexes that granted
-START equalled the code of its place in every event. The run at ss_cold is given below where
-it was run. The transfer bench was not run whole with these changes. A copy of its deck cut
-down to the missing STOP, the event at twice the range, the offset search and three events at
-tt and gain 8 (the centres of codes 7 and 8 and the event at transition 8) ran outside the
-project. It placed the centres at 28.199 and 32.150 ps, which read codes 7 and 8 with exactly 7
-and 8 mutexes granting START, and its first run showed that a transition event could not run
-its tail past the end of the run that the missing STOP sets. The deck now extends the end of
-the transition events by 1 ns and keeps their largest step.
+START equalled the code of its place in every event.
+
+The transfer bench was not run whole with these changes. Copies of its deck cut down by hand
+to the missing STOP, the event at twice the range, the offset search and one to three events,
+at tt and gain 8, ran outside the project (three runs, the last on this deck):
+
+- The centres of codes 7 and 8 lay at 28.199 and 32.150 ps and read codes 7 and 8, with exactly
+  7 and 8 mutexes granting START. The offset search gave a first transition of 3.471 ps and an
+  offset of 1.613 ps, against 3.484 and 1.616 ps on the core deck.
+- The event at transition 8 first read its grants only 0.46 ns after its last edge, because a
+  run ends at the bound that the missing STOP sets, and the post script refused it. The deck
+  now ends a transition event 1 ns later with the largest step of the other events, and the
+  same event then read its grants 1.02 ns after OUT_STOP with both outputs high. The tail
+  added 11 time points to 723.
+- The event at transition 1 missed its tie by more than 0.025 ps at 3.157 ps, ran again at
+  3.474 ps (0.003 ps from its tie, one mutex granting START) and read its end 1.006 ns after
+  its last edge.
 
 Gain ratio of the two estimators
     In the clean-clone CI run of commit 37d8343 the transfer gains gave a ratio of 1.990 at
