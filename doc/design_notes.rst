@@ -1183,6 +1183,22 @@ The gain ratio was 1.9614, dnl_steps 0.0185 and bad_events 0. Every bracketing e
 grants 1.02 to 1.07 ns after the later stage-16 edge, and the number of mutexes that granted
 START equalled the code of its place in every event.
 
+The same bench at ss_cold (46 minutes of wall clock with five other simulations on the
+machine) gave no bad event, grants read 1.02 to 1.07 ns after the later stage-16 edge, code
+widths of 5.25 to 5.42 ps at range 0 and 10.40 to 10.58 ps at range 1, and decision offsets
+of 2.897 and 5.824 ps. It failed its 0.1 ps rule, so it printed no gain ratio or DNL.
+
+Spread of transition 11 at ss_cold
+    The two events that bracket transition 11 at range 0 (the middle of codes 10 and 11) place
+    it 0.134 ps apart, against 0.1 ps. Every other transition agrees within 0.091 ps at range 0
+    and 0.099 ps at range 1. The two events differ only in the grant of mutex 11, so the spread
+    is the coupling of the arbiter's grant-dependent nodes into the line nodes that the first
+    drawing shows at ss_cold, now seen on events half a code from the transition rather than a
+    step from its nominal place (0.159 ps in the clean-clone run of commit 37d8343). The fix is
+    the shielded second floorplan of the core. With the rule set aside, in a copy of the
+    script outside the project, the run gives a gain ratio of 1.972 and a DNL of 0.016 step,
+    which no row judges.
+
 The transfer bench was not run whole with these changes. Copies of its deck cut down by hand
 to the missing STOP, the event at twice the range, the offset search and one to three events,
 at tt and gain 8, ran outside the project (three runs, the last on this deck):
