@@ -1256,7 +1256,8 @@ Simulation cost
     event now runs through stage 16 and 1 ns more, where an event of the first scheme stopped
     at the stage after its transition, about 0.56 of the way on average. The core deck costs
     about 1.7 times what it did, and a linearity run about 1.5 to 1.6 times, some 15 minutes
-    more a run and about 45 CPU-minutes more over the three corners. The run at tt above took
-    about 36 minutes of wall clock with five other simulations on the machine. The transfer
+    more a run and about 45 CPU-minutes more over the three corners. The runs above took about
+    36 minutes at tt and 46 minutes at ss_cold of wall clock with five other simulations on the
+    machine, against 29 minutes at ff_hot for a run of the first scheme on the extracted core. The transfer
     bench has 24 events from rest against 23 (centres of codes 0 to 16 in place of 16 nominal
     centres), and its three transition events run 1 ns longer, about 4% more a run.
