@@ -82,8 +82,8 @@ let node = 0
 let window = 12e-9
 
 * FULL EVENTS
-* 17.5 nominal steps lie beyond one step of every transition, so this event gives the tap
-* intervals alone and no transition is taken from the whole amplifier. It runs until tap 16
+* The event at 17.5 nominal steps gives the tap intervals and its grants. No transition is
+* taken from the whole amplifier, which lies inside the range at ss_cold. It runs until tap 16
 * has risen.
 while range_now lt 2
   let step_now = 3.75e-12 * (1 + range_now)
@@ -97,7 +97,7 @@ while range_now lt 2
   tran $&tstep $&tend
   delete all
 
-  let ev = vector(66) * 0 - 1
+  let ev = vector(100) * 0 - 1
   let ev[0] = 7
   let ev[1] = range_now
   let ev[2] = tin_now
@@ -121,7 +121,7 @@ while range_now lt 2
     let node = node + 1
   end
 
-  * rising crossings of each output, and the grants held at the end
+  * rising crossings of each output, and the outputs and grants held at the end
   let last = length(time) - 1
   let before = last - 1
   let high = v(out_start) gt vhalf
@@ -142,10 +142,14 @@ while range_now lt 2
   end
   let ev[63] = 0
   let ev[64] = 0
+  let ev[66] = v(out_start)[$&last]
+  let ev[67] = v(out_stop)[$&last]
   let node = 1
   while node le 16
-    let ev[63] = ev[63] + (v(xamp.win_start$&node)[$&last] gt vhalf)
-    let ev[64] = ev[64] + (v(xamp.win_stop$&node)[$&last] gt vhalf)
+    let ev[67 + node] = v(xamp.win_start$&node)[$&last]
+    let ev[83 + node] = v(xamp.win_stop$&node)[$&last]
+    let ev[63] = ev[63] + (ev[67 + node] gt vhalf)
+    let ev[64] = ev[64] + (ev[83 + node] gt vhalf)
     let node = node + 1
   end
   print line ev >> linearity.txt
