@@ -68,8 +68,9 @@ First review
      - serious
      - Stage delay at most 60 ps. The fixed delay is built from the vernier buffer so that it
        tracks, sized for range 1 at ss_cold with the mutex allowance.
-     - mutex bench at three corners (design notes); transfer events at the nominal transitions
-       of codes 1, 8 and 15, every corner
+     - mutex bench at three corners (design notes); the fixed delay's stage count, set from the
+       931 ps decision at ss_cold (spice/gain_line.spice); transfer events at the corner's own
+       transitions 1, 8 and 15, with every grant checked and a 1 ns tail, every corner
    * - 8
      - START falling first with STOP held makes mutex 1 hand over about 120 ps later. A slow ARM
        would let the select move.
@@ -392,28 +393,28 @@ layout script, decks, scripts and notes, by hand arithmetic.
      - serious
      - In every event each mutex's grant must agree with its own transition estimate wherever
        the input lies more than half a step from it.
-     - FIGURES_40
+     - staircase::grant_faults in both benches, every grant of every event saved; tests grants-*, linearity-grants-* and transfer-grant-* (each failed with the rule removed)
    * - 41
      - At ss_cold transition 15 is estimated from events four stages away.
      - serious
      - Each transition bracketed at the run's own estimate.
-     - FIGURES_41
+     - one full event places the 16 transitions, one event in the middle of each code brackets them; tests transitions-half-step(-below), transitions-neighbours(-below), transitions-far-corner, transitions-missing
    * - 42
      - The transfer and linearity gain ratios differ by 1.5% at ff_hot, and only one bench
        gates its spread.
      - serious
      - One estimator and one 0.1 ps rule in both benches, the difference explained.
-     - FIGURES_42
+     - both benches call staircase::transitions and gate its 0.1 ps rule (tests transitions-rule, transfer-spread-gated, linearity-spread-fails); the 1.5% is traced to the spacing of the old estimators' events in the design notes (transition figures), not split by measurement
    * - 43
      - A mutex that grants both sides reads as STOP winning and moves the offset bisection.
      - serious
      - Both grants high is a bad event.
-     - FIGURES_43
+     - both grants high is a bad event and stops every offset search; tests grants-both, transfer-grant-both, linearity-grants-full, offset-both-grants, linearity-search-both, transfer-search-both
    * - 44
      - Events stop at the first needed edge, so a select that drops or a late decision passes.
      - serious
      - Transition events run 1 ns past their last needed edge and read there.
-     - FIGURES_44
+     - transition events run 1 ns past their last needed edge, and a shorter event fails the run; tests tail-short, tail-later-edge, tail-needed-taps, linearity-tail, transfer-tail-short, transfer-tail-level(-start)
    * - 45
      - Three of five seeds on the schematic had a DNL over 0.5 step, with the mutex offsets not
        separated from the line delays.
@@ -433,7 +434,7 @@ layout script, decks, scripts and notes, by hand arithmetic.
      - A listed test miss passes on any failure, and step_ratio passes two negative steps.
      - medium
      - A listed miss must fail in its recorded way, step_ratio needs both steps positive.
-     - FIGURES_47
+     - tests/listed.tcl holds each listed miss to its recorded result (tests listed-recorded, listed-other-result, listed-error, listed-passes); the core deck prints step_ratio only for two positive steps (tests core-ratio-swapped, core-ratio-one-negative, run on a stub core)
    * - 48
      - ARM is the LAUNCH node and drives about 80 fF, and the plate switch is twice what the 3%
        rule needs.
@@ -467,12 +468,12 @@ Review of the second revision of the plan
        lies 0.12 ps off.
      - serious
      - The grant check applies only more than half a step from the estimate.
-     - FIGURES_50
+     - the grant check uses half the nominal step (staircase::grant_faults; tests grants-late, grants-early)
    * - 51
      - Two dedicated bracketing events for each of 32 transitions add about 110 CPU-minutes.
      - serious
      - Neighbouring events that the next transition shares bracket each transition.
-     - FIGURES_51
+     - 17 events a range share the brackets (36 core events a linearity run against 34, 24 transfer events against 23); run times in the README
    * - 52
      - The blocks add up to about 5.5 pJ against the 5.0 pJ budget.
      - serious
