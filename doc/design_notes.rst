@@ -400,6 +400,93 @@ Power, input buffer and tap stage
     from 9.7 to 4.4 ps at tt and from 13.0 to 5.6 ps at ss_cold, still above the 3 ps budget,
     for 0.69 pJ more an event. It was not applied, and the amplifier has no decoupling yet.
 
+Crossings on the second drawing
+    ``make crossings`` was run again after the second drawing, with the stage's wire
+    estimates taken from its extraction (4.32 fF on the output, 2.39 fF on the inner node), the
+    final unit load (0.30 by 1.0 um and 0.15 by 0.62 um) and the gain line with its wire
+    estimates. Schematic block benches, gain as gain-stage delay over step A:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner
+         - Stage D (ps)
+         - Step A (ps)
+         - Gain stage (ps)
+         - Gain 8
+         - Against tt
+       * - tt
+         - 58.18
+         - 4.061
+         - 29.70
+         - 7.314
+         - 1.000
+       * - ss_cold (and with typical or bcs MIM)
+         - 92.15
+         - 5.647
+         - 45.50
+         - 8.056
+         - 1.101
+       * - ff_hot (and with typical or wcs MIM)
+         - 41.55
+         - 3.160
+         - 21.66
+         - 6.855
+         - 0.937
+       * - ss at 1.32 V, 85 C
+         - 60.77
+         - 4.063
+         - 31.03
+         - 7.638
+         - 1.044
+       * - ff at 1.08 V, -20 C
+         - 58.26
+         - 4.183
+         - 29.66
+         - 7.091
+         - 0.970
+       * - ss at 1.08 V, 85 C
+         - 92.25
+         - 5.827
+         - 46.07
+         - 7.907
+         - 1.081
+       * - sf
+         - 57.92
+         - 3.793
+         - 29.17
+         - 7.691
+         - 1.052
+       * - fs
+         - 58.70
+         - 4.343
+         - 30.31
+         - 6.979
+         - 0.954
+       * - sf at 1.08 V, -20 C
+         - 73.30
+         - 4.567
+         - 36.23
+         - 7.934
+         - 1.085
+       * - fs at 1.08 V, -20 C
+         - 73.95
+         - 5.292
+         - 37.62
+         - 7.110
+         - 0.972
+
+    The spread over the corners is that of the first cut (ss_cold 1.101 and ff_hot 0.937 of tt,
+    against 1.103 and 0.941), and the step ratio lies between 1.986 and 1.995 at every crossing.
+    The centre is not: the stage bench reads 58.18 ps and a step of 4.061 ps at tt, where the
+    extracted core reads 50.07 ps and 3.769 ps on its own bench. The second drawing gives each
+    line device a source-drain-source finger order, with one shared drain, while the schematic
+    takes the drain junction of two separate fingers from w and ng, so the lumped schematic
+    carries more drain capacitance than the drawing. The block benches therefore give the
+    gain 6 to 8% low against the extracted core, and their absolute gains (14.3% worst error, at
+    ff_hot) do not stand for the drawn core. The whole amplifier on the extracted core gives
+    the gain rows' figures. Nothing stopped working at any crossing.
+
 Energy and wire estimates
 -------------------------
 
@@ -514,7 +601,15 @@ Fixed delay
     The gain-stage bench reads LAUNCH to tap 0 as 1639, 2295 and 1326 ps at tt, ss_cold and
     ff_hot, against 1604, 2535 and 1158 ps before. The long channels track less than the lines,
     so the fixed delay is 35 ps longer at tt and 168 ps longer at ff_hot, and the latency with
-    it. With the redrawn core the count is set again from its measured stage-16 arrival.
+    it. These runs were on the first drawing. On the second drawing the core bench puts stage
+    16 of the start line at range 1 and ss_cold 1453 ps after stage 0 (1531 ps after the
+    START source's 50% point), about 530 ps earlier, so six stages would meet the 150 ps
+    select margin by hand arithmetic (spice/gain_line.spice). The fixed delay has seven, because
+    the arithmetic takes the select time and the decision of a tie from the first drawing, and a
+    late select is a wrong code while a late tap costs only latency. With seven stages the
+    code-16 latency at ss_cold is about 3.6 ns by the same arithmetic, over the 3.2 ns budget
+    and inside the 4 ns that START stays high. The whole amplifier has not been run with seven
+    stages outside the CI run.
 
 Gain stage
     With 2.5 fF on every rail node and the old sizes the stage read 53.3 ps at ss_cold (45.8 ps
@@ -1037,7 +1132,7 @@ Wiring budgets
     coupling to any arbiter node (a mutex node or a grant), each beside its budget, and it
     fails when a budget is missed. The budgets cover the stages and the end dummies. The input
     buffer's nodes are listed with no wiring budget, since the plan budgets only the stage
-    nodes. On the second drawing:
+    nodes. On the second drawing, with the final unit load:
 
     .. list-table::
        :header-rows: 1
@@ -1047,16 +1142,16 @@ Wiring budgets
          - Extracted (fF)
        * - Stage output, stages 1 to 16
          - 5.0
-         - 4.303 to 4.315
+         - 4.305 to 4.317
        * - Inner node, stages 1 to 16
          - 2.5
-         - 2.392 to 2.394
+         - 2.404 to 2.407
        * - End dummy output and inner node
          - 5.0 and 2.5
-         - 2.619 and 2.379
+         - 2.619 and 2.391
        * - Input buffer output (stage 0) and inner node
          - none
-         - 6.360 and 6.063
+         - 6.356 and 6.062
        * - Start against stop twin, any node
          - 0.01
          - 0.001
@@ -1081,35 +1176,35 @@ Start and stop twins
          - Stop line (fF)
          - Difference (fF)
        * - Input buffer inner node
-         - 6.063
-         - 6.063
+         - 6.062
+         - 6.062
          - 0.000
        * - Input buffer output (stage 0)
-         - 6.360
-         - 6.360
+         - 6.356
+         - 6.357
          - 0.000
        * - Stages 1 to 16, inner node
-         - 2.392 to 2.394
-         - 2.392 to 2.394
+         - 2.404 to 2.407
+         - 2.405 to 2.407
          - 0.000
        * - Stage 1 output
-         - 4.313
-         - 4.313
-         - 0.000
-       * - Stages 2 to 15, output
-         - 4.314
+         - 4.315
          - 4.315
          - 0.000
+       * - Stages 2 to 15, output
+         - 4.316
+         - 4.317
+         - 0.000
        * - Stage 16 output
-         - 4.303
-         - 4.304
+         - 4.305
+         - 4.306
          - 0.000
        * - End dummy inner node
-         - 2.378
-         - 2.379
+         - 2.391
+         - 2.391
          - 0.000
        * - End dummy output
-         - 2.618
+         - 2.619
          - 2.619
          - -0.001
 
