@@ -1572,8 +1572,8 @@ than a nominal step (at tt a code is about 3.85 ps against 3.75 ps at range 0), 
 decides 3 ps away from its place is caught there. Where the code is narrower, the nearest check
 is one and a half codes away.
 
-The linearity bench at tt on the extracted core (``signoff sim`` of the time amplifier's
-linearity bench, the core deck at trtol 0.25) gave:
+The linearity bench at tt on the extracted first drawing of the core (``signoff sim`` of the
+time amplifier's linearity bench, the core deck at trtol 0.25, before the second drawing) gave:
 
 .. list-table::
    :header-rows: 1
@@ -1601,7 +1601,7 @@ The gain ratio was 1.9614, dnl_steps 0.0185 and bad_events 0. Every bracketing e
 grants 1.02 to 1.07 ns after the later stage-16 edge, and the number of mutexes that granted
 START equalled the code of its place in every event.
 
-The same bench at ss_cold (46 minutes of wall clock with five other simulations on the
+The same bench at ss_cold, on the first drawing (46 minutes of wall clock with five other simulations on the
 machine) gave no bad event, grants read 1.02 to 1.07 ns after the later stage-16 edge, code
 widths of 5.25 to 5.42 ps at range 0 and 10.40 to 10.58 ps at range 1, and decision offsets
 of 2.897 and 5.824 ps. It failed its 0.1 ps rule, so it printed no gain ratio or DNL.
