@@ -36,14 +36,9 @@ proc linearity_figures {records} {
 
         # Transitions from the core events only, which bracket them; the full event of the
         # whole amplifier gives the levels
-        set placement {}
-        foreach event $core {
-            if {[staircase::kind_name $event] eq "centre"} { lappend placement $event }
-        }
-        if {[llength $placement] != 1} {
-            error "range $range has [llength $placement] events that place its transitions, 1 expected"
-        }
-        lassign [staircase::transitions $core $offset $step [lindex $placement 0]] transitions spreads
+        set placement [staircase::single_event $core centre \
+            "range $range has %d events that place its transitions"]
+        lassign [staircase::transitions $core $offset $step $placement] transitions spreads
         set message [staircase::spread_failure $spreads]
         if {$message ne ""} { lappend failures "range $range: $message" }
         foreach fault [concat [staircase::grant_faults [concat $core $full] $transitions $step $supply] \

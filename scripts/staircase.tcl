@@ -142,6 +142,18 @@ proc staircase::kind_name {record} {
     error "unknown event kind $number"
 }
 
+# The one event of a kind. The count goes into the message through %d.
+proc staircase::single_event {events kind message} {
+    set found {}
+    foreach event $events {
+        if {[kind_name $event] eq $kind} { lappend found $event }
+    }
+    if {[llength $found] != 1} {
+        error "[format $message [llength $found]], 1 expected"
+    }
+    return [lindex $found 0]
+}
+
 # CODES
 
 # Ideal code of an input; a missing STOP is given as the empty string. The small term

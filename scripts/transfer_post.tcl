@@ -68,14 +68,8 @@ proc transfer_figures {records} {
         error "no cost records, so no time points"
     }
     lassign [staircase::flip_point [staircase::select $records flip]] first offset
-    set beyond {}
-    foreach event $events {
-        if {[staircase::kind_name $event] eq "beyond"} { lappend beyond $event }
-    }
-    if {[llength $beyond] != 1} {
-        error "[llength $beyond] events at twice the range, 1 expected"
-    }
-    lassign [staircase::transitions $events $offset $step [lindex $beyond 0]] transitions spreads
+    set beyond [staircase::single_event $events beyond "%d events at twice the range"]
+    lassign [staircase::transitions $events $offset $step $beyond] transitions spreads
 
     # Figures that cannot be measured while the others can are left out, with the reason in
     # failures, and the bench fails once the others are printed.

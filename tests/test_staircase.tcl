@@ -542,3 +542,16 @@ test tail-needed-taps {taps that rise in the tail after the tap after the code d
     dict set event t_end [expr {1.72e-9 + 0.9e-9}]
     list $kept [catch {staircase::tail_faults [list $event] 1.2}]
 } -result {{} 1}
+
+test single-event-one {the one event of a kind is returned} -body {
+    set events [list {kind 1 input 1} {kind 5 input 2} {kind 1 input 3}]
+    dict get [staircase::single_event $events beyond "%d beyond"] input
+} -result 2
+
+test single-event-two {two events of the kind fail, with their count} -body {
+    staircase::single_event [list {kind 5 input 1} {kind 5 input 2}] beyond "%d events at twice the range"
+} -returnCodes error -result {2 events at twice the range, 1 expected}
+
+test single-event-none {no event of the kind fails} -body {
+    staircase::single_event [list {kind 1 input 1}] beyond "%d events at twice the range"
+} -returnCodes error -result {0 events at twice the range, 1 expected}
