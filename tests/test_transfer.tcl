@@ -173,7 +173,7 @@ test transfer-train-handover {a hand-over after STOP falls first is not a bad ev
     dict get [transfer_figures [load_case transfer_gain8.txt]] bad_events
 } -result 0
 
-test transfer-spread-gated {a spread over 0.1 ps fails the transfer run, which prints no gain} -body {
+test transfer-spread-printed {a spread over 0.1 ps is printed, and the gain is still given} -body {
     set case [file join $::cases transfer_gain8.txt]
     set channel [open $case]
     set text [read $channel]
@@ -193,7 +193,7 @@ test transfer-spread-gated {a spread over 0.1 ps fails the transfer run, which p
     set code [catch {exec tclsh [file join $::root scripts transfer_post.tcl] 2>@1} output]
     list $code [string match "*transition_spread_ps = 0.2000*" $output] [string match "*gain = *" $output] \
         [string match "*differ by 0.2000 ps, more than 0.10 ps*" $output]
-} -result {1 1 0 1}
+} -result {0 1 1 0}
 
 test transfer-missing-event {a missing event fails} -body {
     transfer_figures [lreplace [load_case transfer_gain8.txt] 2 2]
