@@ -1132,7 +1132,7 @@ Wiring budgets
     coupling to any arbiter node (a mutex node or a grant), each beside its budget, and it
     fails when a budget is missed. The budgets cover the stages and the end dummies. The input
     buffer's nodes are listed with no wiring budget, since the plan budgets only the stage
-    nodes. On the second drawing, with the final unit load:
+    nodes. On the second drawing, with the final unit load (``make core_caps``):
 
     .. list-table::
        :header-rows: 1
@@ -1142,13 +1142,13 @@ Wiring budgets
          - Extracted (fF)
        * - Stage output, stages 1 to 16
          - 5.0
-         - 4.305 to 4.317
+         - 4.317 to 4.327
        * - Inner node, stages 1 to 16
          - 2.5
-         - 2.404 to 2.407
+         - 2.405 to 2.408
        * - End dummy output and inner node
          - 5.0 and 2.5
-         - 2.619 and 2.391
+         - 2.627 and 2.391
        * - Input buffer output (stage 0) and inner node
          - none
          - 6.356 and 6.062
@@ -1181,32 +1181,32 @@ Start and stop twins
          - 0.000
        * - Input buffer output (stage 0)
          - 6.356
-         - 6.357
+         - 6.356
          - 0.000
        * - Stages 1 to 16, inner node
-         - 2.404 to 2.407
-         - 2.405 to 2.407
+         - 2.405 to 2.408
+         - 2.406 to 2.408
          - 0.000
        * - Stage 1 output
-         - 4.315
-         - 4.315
+         - 4.325
+         - 4.325
          - 0.000
        * - Stages 2 to 15, output
-         - 4.316
-         - 4.317
+         - 4.326
+         - 4.327
          - 0.000
        * - Stage 16 output
-         - 4.305
-         - 4.306
+         - 4.317
+         - 4.317
          - 0.000
        * - End dummy inner node
-         - 2.391
+         - 2.390
          - 2.391
          - 0.000
        * - End dummy output
-         - 2.619
-         - 2.619
-         - -0.001
+         - 2.627
+         - 2.627
+         - 0.000
 
     The differences are rounding, under 0.001 fF, except at the end dummy's output, which runs
     past the RANGE driver on the start side and the ties on the stop side. Stage 16's output is
@@ -1225,21 +1225,21 @@ Core bench on the extracted core
          - ss_cold
          - ff_hot
        * - Stop-line stage delay (ps)
-         - 50.07
-         - 80.30
-         - 35.38
+         - 50.03
+         - 80.23
+         - 35.36
        * - Unit-load step, set A (ps)
-         - 3.769
-         - 5.247
-         - 2.927
+         - 3.680
+         - 5.119
+         - 2.863
        * - Unit-load step, sets A and B (ps)
-         - 7.549
-         - 10.484
-         - 5.876
+         - 7.374
+         - 10.227
+         - 5.751
        * - Step ratio (row 1.94 to 2.06)
-         - 2.003
+         - 2.004
          - 1.998
-         - 2.008
+         - 2.009
 
     These figures are from ``signoff run signoff/vernier_core.toml`` on the final sizes. The
     first drawing read 70.85 ps, 3.650 ps and a ratio of 1.975 at tt. The line buffer is
@@ -1255,9 +1255,15 @@ Core bench on the extracted core
     about 4% over the bench's 3.826 and 2.963 ps, and the gain of range 0 read 7.476 at tt and
     7.174 at ff_hot, under the 7.2 of the gain row. The bench reads its step with STOP winning
     every mutex, the linearity events with START winning the mutexes before the transition.
-    The unit is now 0.30 by 1.0 um and 0.15 by 0.62 um, which takes the step down by 1.5% at
-    tt and 1.2% at ff_hot and moves the gain of range 0 at ff_hot to about 7.26 by scaling. The
-    stop-line stage is 50.07 ps at tt, at the bottom of its 50 to 60 ps budget.
+    A unit of 0.30 by 1.0 um and 0.15 by 0.62 um took the step down by 1.5% at tt and 1.2% at
+    ff_hot. A first clean-clone CI run on it (commit 743dce2, stopped after 43 minutes for the
+    fault under transition figures below) had its code-centre events at ff_hot done. From
+    those, gain 8 read 7.212 and gain 4 3.618 at ff_hot, 0.2% and 0.5% inside their rows,
+    while ss_cold, from its first 10 codes, lay near 8.33 and 4.17, well inside. The gain
+    stage with its wire estimates is 21.6 ps at ff_hot and 45.4 ps at ss_cold there. The NMOS
+    capacitor is now 0.29 um wide, which takes the step down 2.2 to 2.4% more at every corner
+    and should put gain 8 near 7.37 at ff_hot and 8.5 at ss_cold. The stop-line stage is
+    50.03 ps at tt, at the bottom of its 50 to 60 ps budget.
 
 Stage pitch
     With the mutex placed tap first under the PMOS capacitors, it ran past the stage's end and
@@ -1272,7 +1278,7 @@ Plate switches
     1.08 V and -20 C (ngspice, not a project bench) gave 2.78 fF for the NMOS capacitor and
     0.68 fF for the PMOS one over the swing, 515 ohm for a 1.6 um NMOS switch and 2.09 kohm for
     a 1.2 um PMOS switch, so 1.43 ps (2.6%) and 1.42 ps (2.5%) with the 0.31 by 1.0 um and
-    0.15 by 0.6 um capacitors, and about 1.39 and 1.47 ps with the final ones. The plan expected both switches
+    0.15 by 0.6 um capacitors, and about 1.34 and 1.47 ps with the final ones (scaled by area). The plan expected both switches
     to be twice what the rule needs. That held for the PMOS switch (4.0 um), but halving the NMOS switch to 0.8 um
     gave 3.12 ps, because the second drawing's edge is faster and its capacitor larger than the
     figures the plan used, so the NMOS switch stays at 1.6 um. The off devices are 0.15 um,
