@@ -1619,8 +1619,9 @@ Spread of transition 11 at ss_cold
     and 0.099 ps at range 1. The two events differ only in the grant of mutex 11, so the spread
     is the coupling of the arbiter's grant-dependent nodes into the line nodes that the first
     drawing shows at ss_cold, now seen on events half a code from the transition rather than a
-    step from its nominal place (0.159 ps in the clean-clone run of commit 37d8343). The fix is
-    the shielded second floorplan of the core. With the rule set aside, in a copy of the
+    step from its nominal place (0.159 ps in the clean-clone run of commit 37d8343). The
+    shielded second floorplan was drawn to remove it, and on it the spread stays (spread of the
+    transfer events, below). With the rule set aside, in a copy of the
     script outside the project, the run gives a gain ratio of 1.972 and a DNL of 0.016 step,
     which no row judges.
 
