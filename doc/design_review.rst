@@ -404,7 +404,7 @@ layout script, decks, scripts and notes, by hand arithmetic.
        gates its spread.
      - serious
      - One estimator and one 0.1 ps rule in both benches, the difference explained.
-     - both benches call staircase::transitions and gate its 0.1 ps rule (tests transitions-rule, transfer-spread-gated, linearity-spread-fails); the 1.5% is traced to the spacing of the old estimators' events in the design notes (transition figures), not split by measurement
+     - partly: both benches call staircase::transitions (test transitions-rule); the linearity bench gates the 0.1 ps rule (test linearity-spread-fails), the transfer bench prints its spread without gating it, because at trtol 0.5 its events spread up to 0.31 ps and a failed run leaves every row unmeasured (test transfer-spread-printed, design notes). The 1.5% is traced to the spacing of the old estimators' events, not split by measurement
    * - 43
      - A mutex that grants both sides reads as STOP winning and moves the offset bisection.
      - serious
