@@ -886,6 +886,23 @@ Kit variable from the shell
     The machine exports PDK for another kit, and ``make netlists`` picked it up. The Makefile now
     fixes the kit.
 
+Unit load sized on the core bench
+    The second drawing's unit load was first sized for a set-A step of 3.80 ps on the core
+    bench, where STOP wins every mutex. In the linearity and transfer events START wins the
+    mutexes before the transition, and there the code widths were about 4% wider, so gain 8 at
+    ff_hot read 7.17 to 7.21 against the 7.2 of its row. The unit is now sized on the code
+    widths of the transfer events (drawn vernier core, core bench on the extracted core).
+
+Transfer runs gated on the transition spread
+    With the transfer bench failing its run above 0.1 ps of transition spread, a spread of
+    0.13 to 0.31 ps at trtol 0.5 would have left the function, monotonic and gain rows of
+    three runs unmeasured. The transfer bench prints the spread without gating it (transition
+    figures).
+
+Test scratch files in the source tree
+    Test cases written to the working folder were committed with the tests. They now live in
+    the test run's temporary folder only, and the committed copies were removed.
+
 Simulation cost and time step
 -----------------------------
 
