@@ -899,10 +899,6 @@ Transfer runs gated on the transition spread
     three runs unmeasured. The transfer bench prints the spread without gating it (transition
     figures).
 
-Test scratch files in the source tree
-    Test cases written to the working folder were committed with the tests. They now live in
-    the test run's temporary folder only, and the committed copies were removed.
-
 Simulation cost and time step
 -----------------------------
 
