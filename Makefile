@@ -66,13 +66,19 @@ test: netlists
 # linearity, power and offset runs share the other two cores.
 SIGNOFF_JOBS ?= 8
 
-# Every configuration runs whole, and the pending list is printed even when one fails
+# Every configuration runs whole, all of them at once, because the drawn core's short run
+# would otherwise wait for the time amplifier's. Each prints when all are done, and the pending
+# list is printed even when one fails.
 signoff: netlists layout
-	@status=0; \
+	@mkdir -p build/signoff; status=0; pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	    start=$$(date +%s); signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
-	    echo "$$config: $$(( $$(date +%s) - start )) s"; \
+	    log=build/signoff/$$(basename $$config .toml).log; \
+	    ( start=$$(date +%s); signoff run -j $(SIGNOFF_JOBS) $$config >$$log 2>&1; code=$$?; \
+	      echo "$$config: $$(( $$(date +%s) - start )) s" >>$$log; exit $$code ) & \
+	    pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
