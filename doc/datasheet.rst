@@ -67,8 +67,8 @@ The output interval is 30 ps times the code. The code counts the vernier stages 
 edge still leads, so it is floor(input / 3.75 ps) at RANGE = 0 and floor(input / 7.5 ps) at
 RANGE = 1, clamped to 0 and 16. A missing STOP gives code 16. A missing START gives no output edge.
 
-The figures below are from the schematic, with estimated wire loads, in the clean-clone CI run
-of commit f70a07f. Two values are gain 8 / gain 4.
+The figures below are from the extracted core (second drawing) in the clean-clone CI run of
+commit e724625. Two values are gain 8 / gain 4.
 
 .. list-table::
    :header-rows: 1
@@ -79,63 +79,63 @@ of commit f70a07f. Two values are gain 8 / gain 4.
      - ff_hot
      - Limit
    * - Gain
-     - 7.752 / 3.902
-     - 8.541 / 4.296
-     - 7.310 / 3.678
+     - 7.793 / 3.920
+     - 8.529 / (4.285)
+     - 7.332 / 3.678
      - 8 and 4 within 10%
    * - Gain ratio
-     - 1.983
-     - 1.988
-     - 1.982
+     - no figure
+     - no figure
+     - 1.991
      - 2.00 within 3%
    * - DNL (step)
-     - 0.008
-     - 0.013
-     - 0.018
+     - no figure
+     - no figure
+     - 0.024
      - 0.5
    * - Offset of the first transition, sigma (ps)
-     - 2.13
+     - 1.55
      -
      -
      - 2.5
    * - Power at 10 MHz (uW)
-     - 55.85
+     - 59.15
      -
      -
      - 60
    * - Largest level error of an event (ps)
-     - 1.44 / 1.44
-     - 3.17 / 3.17
-     - 0.59 / 0.58
+     - 2.77 / 2.75
+     - 5.79 / (5.74)
+     - 1.18 / 1.17
      - 1 (project goal)
    * - START to OUT_STOP, missing STOP (ns)
-     - 2.19
-     - 3.42
-     - 1.58
+     - 2.48
+     - 3.66
+     - 1.91
      -
    * - Reset margin before the next event, 4 ns low (ns)
-     - 2.04
-     - 0.94
-     - 2.60
+     - 1.83
+     - 0.85
+     - 2.29
      -
 
-The latency at ss_cold is above the 3.2 ns that the plan allows, which START's 4 ns high time
-still covers. The step ratio of the drawn core, extracted, is 1.975, 1.977 and 1.983 at tt,
-ss_cold and ff_hot.
-
-The amplifier is not signed off with its core extracted. Every bench now simulates the drawn
-core extracted, and in the clean-clone CI run of commit 37d8343 the power was 69.42 uW at tt,
-over the 60 uW limit, the offset sigma 2.729 ps against 2.5 ps, and at ss_cold the linearity bench's transition estimates disagreed by up to
-0.159 ps against its 0.1 ps rule, from the arbiters' coupling to the lines (design notes, whole
-amplifier on the extracted core). The fixed delay has 24 half-width buffers and two full ones
-on the extracted core, which adds about 0.6 ns to the latency at ss_cold; the latency and reset
-figures above are from the schematic with 20 buffers.
+The linearity bench gives no gain ratio or DNL at tt and ss_cold, because its transition
+estimates there disagree by more than its 0.1 ps rule (0.106 and 0.199 ps). Read with the rule
+set aside, outside the project, those runs give a gain ratio of 1.987 and 1.986 and a DNL of
+0.010 and 0.019 step. At ss_cold one transfer event placed on a near tie at mutex 15 reads code
+15 while the mutex ends on STOP (design notes, transition figures), so the function row is
+missed there, and the transfer run at ss_cold and gain 4 stopped on its 0.05 ps tie rule after
+printing the figures in parentheses, which no row judges. The latency at ss_cold is above the 3.2 ns that the plan allows, which START's
+4 ns high time still covers. The step ratio of the drawn core, extracted, is 2.004, 1.998 and
+2.009 at tt, ss_cold and ff_hot (core bench). The amplifier is not signed off; the open rows
+are listed in signoff/pending.
 
 .. image:: transfer.png
 
 The plot shows OUT_STOP - OUT_START for every event from rest at tt, against the ideal
-staircase, from the schematic. It was made by scripts/plot_transfer.tcl (``make plots``) from
-the tt transfer records of the clean-clone CI run of commit c710a69.
+staircase, from the schematic of the first cut. It was made by scripts/plot_transfer.tcl
+(``make plots``) from the tt transfer records of the clean-clone CI run of commit c710a69, and
+has not been drawn again from the extracted core.
 
 Blocks
 ------
@@ -155,8 +155,8 @@ Blocks
        times narrower than its event devices
    * - delay_buffer, fixed_buffer
      - xschem
-     - Balanced two-inverter buffer of the launch, the RANGE driver and the last two fixed-delay
-       stages, and its half-width copy for the first 24 fixed-delay stages
+     - Balanced two-inverter buffer of the launch, the RANGE driver and the last fixed-delay
+       stage, and the long-channel (L = 0.3 um) stage of which the fixed delay has seven
    * - unit_load
      - xschem
      - One switched load: an NMOS-type capacitor on the rising output and a smaller PMOS-type
@@ -168,14 +168,15 @@ Blocks
        of the mutual-exclusion filter, grants active high. By De Morgan this is the NAND
        arbiter with its filter acting on the inverted requests
    * - vernier_stage, vernier_core
-     - SPICE
+     - SPICE, drawn
      - Start and stop buffers with their loads and a mutex; 16 stages, end dummies, RANGE driver,
-       LAUNCH buffer with its dummy
+       LAUNCH buffer with its dummy and decoupling. Drawn in Magic, 232.4 um by 29.3 um, with the
+       lines mirrored about a shielded row of mutexes
    * - rail_splitter, gain_stage, gain_line
      - xschem, SPICE
      - Complementary splitter, 30 ps single-inversion stages on two cross-coupled rails with a
        buffered tap, and the fixed delay
    * - select_branch, branch_dummy, or_gate5, output_driver, selector
      - xschem, SPICE
-     - Held selects with transmission gates, a two-level dynamic OR tree with equal paths, and
-       the output drivers
+     - Held selects with transmission gates, a two-level dynamic OR tree with equal paths,
+       footed on ARM, and the output drivers

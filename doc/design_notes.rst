@@ -1298,6 +1298,14 @@ Plate switches
     the minimum: both lines carry the same off loads, which cancel in the step, so they only
     hold the plates.
 
+Offset on the second drawing
+    In the clean-clone CI run of commit e724625 the offset bench read 1.55 ps sigma of 30
+    samples (mean 3.67 ps) on the second drawing, against 2.73 ps on the first drawing and
+    2.13 ps on the schematic. The group that dominates has not been found, because the runs
+    with mismatch in one group at a time are not built yet. The faster stage and the shorter
+    input edges of the second drawing fit the fall, as the design review expected, but this
+    was not split by measurement.
+
 Whole amplifier on the extracted core, first trial
     We ran the time amplifier's sign-off with the core taken from its layout in every bench
     (the layout key in both configurations, the decks without their own copy of the core). The
@@ -1669,6 +1677,19 @@ Spread of the transfer events
     already broke the rule as well, at tt (0.119 ps at transition 10 of range 1) and at
     ss_cold (0.121 ps at transition 7 of range 0), with the arbiters now shielded (largest
     coupling 0.036 fF), so at trtol 0.25 the spread is not the first drawing's coupling alone.
+
+Near tie at transition 15, ss_cold
+    In the clean-clone CI run of commit e724625 (second drawing) the transfer event placed on
+    transition 15 at ss_cold and gain 8 lay 0.03 ps from its tie (START leading mutex 15 by
+    3.527 ps against a decision offset of 3.503 ps). It read code 15, an output of 680.34 ps,
+    while 1 ns after OUT_STOP mutexes 1 to 14 granted START and mutex 15 granted STOP, so the
+    code differs from the count of START grants and the event is bad. Code 15 needs select 15,
+    which only WIN_START[15] sets, so mutex 15 granted START at some time before it ended on
+    STOP, or the reading was taken before a late decision was complete. The records hold the
+    grants at the end only, so the two are not told apart yet. The same event at gain 4 and
+    every other near tie of the run decided one way. Before this revision the grants were read
+    at OUT_STOP, and since it they are read 1 ns later. The function row stands in
+    signoff/pending until the cause is found and mended.
 
 Gain ratio of the two estimators
     In the clean-clone CI run of commit 37d8343 the transfer gains gave a ratio of 1.990 at

@@ -385,8 +385,8 @@ layout script, decks, scripts and notes, by hand arithmetic.
        pending reason blamed the per-finger mismatch draws, which can only lower it.
      - serious
      - Offset runs with mismatch in one group at a time, then size the group that dominates.
-     - not yet: the split runs are not built; the offset row stands in signoff/pending with its
-       present figure and a corrected reason
+     - offset row: 1.55 ps sigma of 30 samples on the second drawing (clean-clone CI run of
+       commit e724625), met. The split runs that would name the dominant group are not built
    * - 40
      - A mutex 8 with a 3 ps decision offset moves no printed figure, while codes 7 and 8 are
        0.75 and 6.75 ps wide.

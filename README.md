@@ -26,83 +26,75 @@ STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
 
 ## Results
 
-Every bench of the time amplifier simulates the vernier core extracted from its layout. The
-figures below are from the clean-clone CI run of commit 37d8343 (`bash .ci/run` with an empty
-HOME), which had the same circuits and decks as this commit. That run ended SIGNOFF FAIL, because
-the offset row was missed and not yet listed in signoff/pending; it is listed now, with every
-other row that the extracted core misses. Two values are gain 8 / gain 4.
+Every bench of the time amplifier simulates the vernier core extracted from its second drawing.
+The figures below are from the clean-clone CI run of commit e724625 (`bash .ci/run` with an
+empty HOME), which had the same circuits, decks and scripts as this commit. That run ended SIGNOFF FAIL
+for the time amplifier, because the pending list written before it still held the power and
+offset rows, which the second drawing now meets, and did not yet hold the rows that its transfer
+run at ss_cold and gain 4 left without a figure; signoff/pending now lists exactly what failed.
+Two values are gain 8 / gain 4.
 
-Extracted core, CI run of commit 37d8343:
-
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Reversals (monotonic) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| Bad events (function) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| Code error at typical (function_tt) | at most 1 | 1 / 1 | | | met |
-| Gain at range 0 (gain8) | 7.2 to 8.8 | 7.724 | 8.569 | 7.258 | met |
-| Gain at range 1 (gain4) | 3.6 to 4.4 | 3.926 | 4.363 | 3.648 | met |
-| Gain ratio | 1.94 to 2.06 | 1.962 | no figure | 1.960 | pending: the linearity bench fails its 0.1 ps rule at ss_cold (0.159 ps) |
-| DNL (step) | at most 0.5 | 0.020 | no figure | 0.027 | pending, as the gain ratio |
-| Offset sigma, 30 samples (ps) | at most 2.5 | 2.729 | | | missed, pending |
-| Power at 10 MHz (uW) | at most 60 | 69.42 | | | missed, pending |
-| Model against transistors | at most 0.5 step | | | | not built, pending |
-| Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.724 / 3.926 | 8.569 / 4.363 | 7.258 / 3.648 | missed at ss_cold and ff_hot |
-| Level error (goal, ps) | at most 1 | 1.43 / 1.40 | 3.14 / 4.99 | 0.59 / 0.58 | missed, pending |
-
-The step ratio of the drawn core, from its own configuration in the f70a07f run, is 1.975, 1.977
-and 1.983; the core's layout has not changed since.
-
-Schematic core, CI run of commit f70a07f (the drawn core's step ratio is from its extracted
-layout, in the same run):
+Extracted core, CI run of commit e724625:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Reversals (monotonic) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| Bad events (function) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| Reversals (monotonic) | 0 | 0 / 0 | 0 / no figure | 0 / 0 | pending: no figure at ss_cold, gain 4 |
+| Bad events (function) | 0 | 0 / 0 | 1 / no figure | 0 / 0 | missed at ss_cold, pending |
 | Code error at typical (function_tt) | at most 1 | 1 / 1 | | | met |
-| Gain at range 0 (gain8) | 7.2 to 8.8 | 7.752 | 8.541 | 7.310 | met |
-| Gain at range 1 (gain4) | 3.6 to 4.4 | 3.902 | 4.296 | 3.678 | met |
-| Gain ratio | 1.94 to 2.06 | 1.983 | 1.988 | 1.982 | met |
-| DNL (step) | at most 0.5 | 0.008 | 0.013 | 0.018 | met |
-| Offset sigma, 30 samples (ps) | at most 2.5 | 2.134 | | | met |
-| Power at 10 MHz (uW) | at most 60 | 55.85 | | | met |
+| Gain at range 0 (gain8) | 7.2 to 8.8 | 7.793 | 8.529 | 7.332 | met |
+| Gain at range 1 (gain4) | 3.6 to 4.4 | 3.920 | no figure (4.285) | 3.678 | pending: no figure at ss_cold |
+| Gain ratio | 1.94 to 2.06 | no figure (1.987) | no figure (1.986) | 1.991 | pending: the linearity bench fails its 0.1 ps rule at tt and ss_cold |
+| DNL (step) | at most 0.5 | no figure (0.010) | no figure (0.019) | 0.024 | pending, as the gain ratio |
+| Offset sigma, 30 samples (ps) | at most 2.5 | 1.546 | | | met |
+| Power at 10 MHz (uW) | at most 60 | 59.15 | | | met (target 50 missed) |
 | Model against transistors | at most 0.5 step | | | | not built, pending |
-| Step ratio of the drawn core, extracted | 1.94 to 2.06 | 1.975 | 1.977 | 1.983 | met |
-| Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.752 / 3.902 | 8.541 / 4.296 | 7.310 / 3.678 | missed at ss_cold and ff_hot |
-| Level error (goal, ps) | at most 1 | 1.44 / 1.44 | 3.17 / 3.17 | 0.59 / 0.58 | missed, pending |
+| Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.793 / 3.920 | 8.529 / (4.285) | 7.332 / 3.678 | missed at ss_cold and ff_hot |
+| Level error (goal, ps) | at most 1 | 2.77 / 2.75 | 5.79 / (5.74) | 1.18 / 1.17 | missed, pending |
 
-On the schematic the gain is within 8.6% of nominal at the three locked corners, and within
-8.5% at every crossed corner on the block benches (design notes, gain tracking). No switched MOS
-unit tracks within 5%, so the stretch rows stay missed at ss_cold and ff_hot. On the extracted
-core the gain at ff_hot is 0.8% inside its row.
+The figures in parentheses are not judged by any row: those of the linearity runs were read
+with the 0.1 ps rule set aside, in a copy of the post script outside the project, and those at
+ss_cold and gain 4 were printed by the transfer post before it stopped on its 0.05 ps tie rule,
+because the event placed on transition 15 lay 0.077 ps from the transition that the bracketing
+events give. The transfer bench prints the spread
+of its transition estimates without gating it: 0.073 / 0.137 ps at tt, 0.224 / 0.329 ps at
+ss_cold and 0.050 / 0.102 ps at ff_hot. The one bad event is the transfer event placed on
+transition 15 at ss_cold, 0.03 ps from its tie, which reads code 15 while mutex 15 grants STOP
+1 ns after the output edge (design notes, transition figures).
 
-Only a last line of SIGNOFF PASS is signed off. The time amplifier is not signed off: its power,
-offset and linearity rows are missed on the extracted core and stand in signoff/pending with the
-model row and the level-error goal. The vernier core's own sign-off (DRC, LVS, extraction, the step
-ratio on the extracted core and the planted layout fault) ended SIGNOFF PASS in the f70a07f run.
+The vernier core's own configuration (DRC, LVS, extraction, the step ratio on the extracted core
+and the planted layout fault) ended SIGNOFF PASS on this commit's layout (`signoff run
+signoff/vernier_core.toml`, 167 s): step ratio 2.004, 1.998 and 2.009 at tt, ss_cold and ff_hot,
+stop-line stage 50.03, 80.23 and 35.36 ps.
+
+Only a last line of SIGNOFF PASS is signed off. The time amplifier is not signed off: the rows
+marked pending above stand in signoff/pending with the model row, the level-error goal and the
+two planted circuit faults.
 
 ## Status
 
-Every block is at transistor level. The vernier core is drawn in Magic, and every bench of the
-time amplifier simulates it extracted; the offset bench instantiates the whole drawn core. On the
-drawn core the stop-line stage is 71 ps at tt, outside its 50 to 60 ps budget, the power is
-69.42 uW against its 60 uW row, the offset sigma 2.729 ps against 2.5 ps, and at ss_cold the arbiters' coupling to the line nodes spreads
-the linearity bench's transition estimates by 0.159 ps against its 0.1 ps rule, so the gain
-ratio and DNL rows have no figure there. The line wiring and the arbiter's coupling to the lines
-must come down. What is not met or not built stands in signoff/pending, which CI prints: the
-real-number model and its comparison, the power, offset, gain-ratio and DNL rows, the level-error goal,
-the two planted circuit faults and the core's decoupling. The design notes (doc/design_notes.rst)
-record the block benches, the gain tracking study, the simulator tolerance study, the drawn core,
-the runs on it and each design failure, the design review (doc/design_review.rst) the faults
-found in the plan and what covers them, and the datasheet (doc/datasheet.rst) the ports and
-operating conditions.
+Every block is at transistor level. The vernier core is drawn in Magic on its second floorplan:
+the two lines mirrored about a row of mutexes behind grounded shields, the line buffers drawn
+like standard cells, the plate switches in outer rows and decoupling in the free rows. Every
+bench of the time amplifier simulates it extracted. A stage output carries 4.33 fF of wiring
+and an inner node 2.41 fF (budgets 5 and 2.5 fF), no line node couples more than 0.036 fF to an
+arbiter node, start and stop twins agree within 0.001 fF (`make core_caps`), and the stop-line
+stage is 50.03 ps at tt. The fixed delay is seven long-channel stages, the OR gates are footed
+on ARM, and the gain line, fixed delay and selector carry wire estimates from a stated floorplan
+(design notes, energy and wire estimates). Every event of the transfer and linearity benches
+checks the grant of every mutex against its own transition, reads its grants 1 ns after its last
+needed edge, and the transitions of both benches come from one estimator.
 
-Not run yet: the half-step run of each whole-circuit bench (one whole-circuit event was run at
-half the truncation tolerance in the tolerance study), the transfer run with 30 ps and 50 ps
-edges, and the mismatch run on the extracted core (`make mismatch`). Its first run, on the
-schematic core, was stopped after five of its ten samples. Three of the five had a DNL over
-0.5 step (worst 0.664), because the code widths at range 0 spread by 1.1 ps sigma from
-stage-delay mismatch between the lines (design notes, linearity over mismatch).
+What is not met or not built stands in signoff/pending, which CI prints: the real-number model
+and its comparison, the rows that the extracted core misses (listed under Results with their
+figures), the level-error goal and the two planted circuit faults. Not built or not run yet:
+the offset runs with mismatch in one group at a time, `make mismatch` on the second drawing, the
+resizing of the event devices and the mutex tap for matching, the gating of the transfer
+bench's transition spread (it is printed), the half-step run of each whole-circuit bench and the
+transfer run with 30 ps and 50 ps edges. The design notes (doc/design_notes.rst) record the
+block benches, the gain tracking study and its crossings, the energy by block, the drawn core,
+the transition figures and each design failure, the design review (doc/design_review.rst) the
+faults found in the plan and what covers them, and the datasheet (doc/datasheet.rst) the ports
+and operating conditions.
 
 ## Ports
 
@@ -122,16 +114,19 @@ least 4 ns before the next event.
 
 Two commands do everything on a fresh machine with the tools below:
 
-    make transfer     # the transfer bench at typical: output interval for every input
+    make transfer     # draws the core, then the transfer bench at typical: output interval for every input
     make check        # builds the netlists, runs the tests, signs off, prints signoff/pending
     make layout_check # draws the vernier core and runs DRC and LVS on one stage and the core
 
-`make check` is the test command that CI (`.ci/run`) calls. `make netlists` alone turns the xschem
-cells into SPICE under build/. Outside CI, `make crossings` runs the block benches at the crossed
-corners and prints the gain of each (about 8 minutes on 8 cores), `make tolerance` repeats the
-simulator tolerance study (about an hour on 3 cores), `make mismatch` runs the linearity bench
-at tt for ten fixed mismatch seeds, and `make core_caps` prints the extracted capacitance of
-every start-line node against its stop-line twin.
+`make transfer` is the first look. Its two runs (tt, gain 8 and gain 4) took 80 and 79 minutes
+each in the CI run below, one core each with eight runs sharing eight cores. `make check` is the test command that CI
+(`.ci/run`) calls. `make netlists` alone turns the xschem cells into SPICE under build/. Outside
+CI, `make core_caps` prints the extracted wiring of every line node, its stop-line twin and its
+largest coupling to an arbiter node against their budgets, `make energy` the energy of each
+block per event at tt (about 10 CPU-minutes), `make crossings` runs the block benches at the
+crossed corners and prints the gain of each (about 8 minutes on 8 cores), `make tolerance`
+repeats the simulator tolerance study (about an hour on 3 cores), and `make mismatch` runs the
+linearity bench at tt for ten fixed mismatch seeds.
 
 The project needs `signoff`, the sign-off command installed on these machines. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in signoff/pending.
@@ -140,32 +135,22 @@ SG13G2 PDK under $PDK_ROOT. `make layout_png` draws the pictures of the layout w
 KLayout macro (scripts/layout_png.py), the one script that is not Tcl, because KLayout has no
 Tcl interface and Magic's PNM plot drew an empty picture without a display.
 
-Run times in the CI run of commit f70a07f, wall clock, one thread each and eight runs at a time on
-eight cores:
+Run times in the clean-clone CI run of commit e724625, wall clock of each one-thread run with
+eight runs at a time on eight cores, so about its CPU time:
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| transfer | 6 (3 corners, 2 gains) | 35 to 48 min (ss_cold the longest) |
-| linearity | 3 | 18 to 19 min |
-| power | 1 | 17 min |
-| offset | 30 samples | 25 to 49 s |
-| core (vernier_core.toml, with DRC, LVS, extraction and the fault) | 3 | 106 s for the whole configuration |
-| tests | 1 | under 10 s |
+| transfer | 6 (3 corners, 2 gains) | 63 to 83 min (ss_cold and tt the longest) |
+| linearity | 3 | 38 to 57 min (ss_cold the longest) |
+| power | 1 | 24 min (started last, after the offset samples) |
+| offset | 30 samples | 1.3 to 7.5 min, 132 min in all |
+| core (vernier_core.toml, with DRC, LVS, extraction and the fault) | 3 | 167 s for the whole configuration, run alone |
+| tests | 1 | about 11 s |
 
-The time amplifier's sign-off took 3188 s and the core's 106 s, 3314 s in all against the 60
-minutes aimed at. The transfer runs at ss_cold set the length. The power run started only after
-the linearity runs and the offset samples, whatever the order of the benches in the
-configuration. A second clean-clone run of the same circuits (commit 062214b, documentation
-changes only) took 4135 s (3962 s and 151 s), over the 60 minutes aimed at and under CI's
-120-minute limit, so the run time varies by about a fifth on this machine. These times are for
-the schematic core.
-
-On the extracted core, in `signoff sim` runs of this commit's circuits with eight to ten runs
-sharing the eight cores: a transfer run took 50 minutes at ff_hot and 62 minutes at ss_cold and
-gain 4, 65 minutes at ss_cold and gain 8, the power
-run 26 minutes, a linearity run at ff_hot 29 minutes (core deck at trtol 0.25) and an offset
-sample 3.8 to 4.6 minutes. In the clean-clone CI run of commit 37d8343 the time amplifier's
-sign-off took 4726 s (79 minutes), over the 60 minutes aimed at and under CI's 120-minute limit.
+The time amplifier's sign-off took 6818 s (114 minutes) and its runs about 760 CPU-minutes,
+against the 60 minutes on eight cores aimed at and under CI's 120-minute limit; the core's took
+about 170 s after it. The transfer runs at ss_cold and tt and the single power run, which
+started last, set the length. The configurations now run at the same time (`make signoff`).
 
 ## Files
 
@@ -173,9 +158,9 @@ sign-off took 4726 s (79 minutes), over the 60 minutes aimed at and under CI's 1
 |---|---|
 | xschem/ | Leaf cells (schematic and symbol) |
 | spice/ | The levels above, one block a file |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches, and the configurations of the runs outside CI |
 | layout/ | Magic script of the vernier core and the configuration that matches one stage |
-| scripts/ | Tcl measurement scripts that the benches run after ngspice, the linearity runner, the per-stage capacitance table and the KLayout macro that draws the layout pictures |
+| scripts/ | Tcl measurement scripts that the benches run after ngspice, the linearity runner, the per-node capacitance table and the KLayout macro that draws the layout pictures |
 | tests/ | Tests of the measurement scripts, with their inputs in tests/cases/ |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet, design notes and design review |
