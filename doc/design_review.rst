@@ -378,8 +378,9 @@ layout script, decks, scripts and notes, by hand arithmetic.
        that no figure needs, and the OR precharge fights the selected tap after ARM falls.
      - serious
      - A few long-channel fixed-delay stages, footed OR gates, an energy table by block.
-     - ``make energy`` (energy by block, before and after, design notes); power row, still
-       missed and pending. The mutex keeps its width (finding 49)
+     - ``make energy`` (energy by block, before and after, design notes); power row, 59.15 uW
+       on the second drawing (clean-clone CI run of commit e724625), met, the 50 uW target
+       missed. The mutex keeps its width (finding 49)
    * - 39
      - The offset rose from 2.13 to 2.73 ps on the extracted core with no known cause, and the
        pending reason blamed the per-finger mismatch draws, which can only lower it.
@@ -479,7 +480,7 @@ Review of the second revision of the plan
      - serious
      - Gain line budgeted at 1.8 pJ, the last 0.5 pJ from the plate switches and tap-buffer
        dummies.
-     - ``make energy`` table (design notes); power row, missed and pending
+     - ``make energy`` table (design notes); power row, 59.15 uW (met, 50 uW target missed)
    * - 53
      - Twins within 0.05 fF cost 0.9% of the gain ratio.
      - serious
