@@ -495,6 +495,10 @@ selector with its output drivers. ``make energy`` runs three events of the power
 10.5 steps at range 0, 6.5 steps at range 1) on the extracted core, with each block on its own
 supply source, 2 ohm and 20 pF, and prints the energy of each block per event over the power
 deck's window (benches/energy.sp and benches/energy.toml). A run takes about 10 CPU-minutes.
+The tables below were taken on the first drawing of the core. With the second drawing, the
+seven-stage fixed delay and the final unit load, the power bench read 59.15 uW at tt (5.87 pJ an
+event, 0.43 uW static) in the clean-clone CI run of commit e724625, inside the 60 uW row and
+above the 50 uW target. ``make energy`` has not been run on the second drawing.
 
 Floorplan of the blocks not drawn
     The selector is a row between the core and the gain line, and the gain line is a row beyond
