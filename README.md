@@ -30,8 +30,9 @@ Every bench of the time amplifier simulates the vernier core extracted from its 
 The figures below are from the clean-clone CI run of commit e724625 (`bash .ci/run` with an
 empty HOME), which had the same circuits, decks and scripts as this commit. That run ended SIGNOFF FAIL
 for the time amplifier, because the pending list written before it still held the power and
-offset rows, which the second drawing now meets, and did not yet hold the rows that its transfer
-run at ss_cold and gain 4 left without a figure; signoff/pending now lists exactly what failed.
+offset rows, which the second drawing now meets, and did not yet hold the monotonic, function
+and gain-4 rows that its transfer runs at ss_cold miss; signoff/pending now lists exactly what
+failed. The CI run took 6982 s in all.
 Two values are gain 8 / gain 4.
 
 Extracted core, CI run of commit e724625:
