@@ -28,7 +28,8 @@ STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
 
 Every bench of the time amplifier simulates the vernier core extracted from its second drawing.
 The figures below are from the clean-clone CI run of commit e724625 (`bash .ci/run` with an
-empty HOME), which had the same circuits, decks and scripts as this commit. That run ended SIGNOFF FAIL
+empty HOME), which had the same circuits, decks and scripts as this commit; only the Makefile's
+sign-off loop, which now runs both configurations at once, is newer. That run ended SIGNOFF FAIL
 for the time amplifier, because the pending list written before it still held the power and
 offset rows, which the second drawing now meets, and did not yet hold the monotonic, function
 and gain-4 rows that its transfer runs at ss_cold miss; signoff/pending now lists exactly what
@@ -56,8 +57,7 @@ The figures in parentheses are not judged by any row: those of the linearity run
 with the 0.1 ps rule set aside, in a copy of the post script outside the project, and those at
 ss_cold and gain 4 were printed by the transfer post before it stopped on its 0.05 ps tie rule,
 because the event placed on transition 15 lay 0.077 ps from the transition that the bracketing
-events give. The transfer bench prints the spread
-of its transition estimates without gating it: 0.073 / 0.137 ps at tt, 0.224 / 0.329 ps at
+events give. The transfer bench prints the spread of its transition estimates without gating it: 0.073 / 0.137 ps at tt, 0.224 / 0.329 ps at
 ss_cold and 0.050 / 0.102 ps at ff_hot. The one bad event is the transfer event placed on
 transition 15 at ss_cold, 0.03 ps from its tie, which reads code 15 while mutex 15 grants STOP
 1 ns after the output edge (design notes, transition figures).
