@@ -54,7 +54,8 @@ layout_png: build/layout/vernier_core.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/vernier_core.png -rd width=2000
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/vernier_stage.png -rd width=360 -rd cell=stage
 
-# Extracted wiring of every start-line node against its stop-line twin
+# Extracted wiring of every line node, its stop-line twin and its coupling to the arbiters,
+# against their budgets
 core_caps: layout
 	signoff extract signoff/vernier_core.toml vernier_core
 	tclsh scripts/core_caps.tcl build/extracted/vernier_core.spice
@@ -62,8 +63,8 @@ core_caps: layout
 test: netlists
 	tclsh tests/all.tcl
 
-# One run a core. The six transfer runs are the longest and start first, and the shorter
-# linearity, power and offset runs share the other two cores.
+# One run a core. The sign-off, not the configuration, sets the order in which runs start, and
+# in CI the single power run started last.
 SIGNOFF_JOBS ?= 8
 
 # Every configuration runs whole, all of them at once, because the drawn core's short run

@@ -246,7 +246,6 @@ proc transfer_figures {records} {
     }
     dict set result reversals [staircase::reversals $points]
     dict set result code_error $worst
-    # the gain rows judge no run whose transitions break the 0.1 ps rule
     dict set result gain [staircase::slope $transitions $levels 0 $window]
     dict set result reset_margin_ns [expr {$margin * 1e9}]
     dict set result reset_margins $margins
