@@ -120,6 +120,12 @@ crossings: netlists
 mismatch: netlists layout
 	signoff sim benches/mismatch.toml linearity -j $(SIGNOFF_JOBS) --out build/signoff/mismatch
 
+# The offset bench with mismatch in one group of the core at a time (input buffers, launch
+# buffers, stage 1 lines, mutex 1), thirty fixed seeds each at tt, outside CI
+.PHONY: offset_split
+offset_split: netlists layout
+	signoff sim benches/offset_split.toml offset_split -j $(SIGNOFF_JOBS) --out build/signoff/offset_split
+
 # Energy of each block per event on the extracted core, at tt, outside CI
 .PHONY: energy
 energy: netlists layout

@@ -148,6 +148,11 @@ let fnext = 0
 let fwinner = 0
 let g_start = 0
 let g_stop = 0
+* RANGE and STOP change by altering their sources, which keeps the parsed circuit; alterparam
+* would need a reset, which loads it again (about 4 s a run on the core).
+let range_volts = 0
+let in_rise = 0
+let in_top = 0
 
 let bench = vector(3) * 0
 let bench[1] = supply
@@ -156,7 +161,8 @@ print line bench > linearity.txt
 
 while range_now lt 2
   let step_now = 3.75e-12 * (1 + range_now)
-  alterparam range_level = $&range_now
+  let range_volts = range_now * supply
+  alter @vrange[dc] = $&range_volts
 
   * EVENTS FROM REST
   * Event -1 (16.5 nominal steps) places the transitions of the range from its arrival
@@ -173,8 +179,9 @@ while range_now lt 2
       let kind_now = 2
       let tin_now = ev_input[event]
     end
-    alterparam tin = $&tin_now
-    reset
+    let in_rise = t0_now + tin_now
+    let in_top = in_rise + edge_now
+    alter @vstop[pwl] = [ 0 0 $&in_rise 0 $&in_top $&supply ]
     stop when v(xcore.start16) > $&grant_level
     stop when v(xcore.stop16) > $&grant_level
     let tend = t0_now + window
@@ -267,8 +274,9 @@ while range_now lt 2
             let fnext = (flo + fhi) / 2
           end
         end
-        alterparam tin = $&fnext
-        reset
+        let in_rise = t0_now + fnext
+        let in_top = in_rise + edge_now
+        alter @vstop[pwl] = [ 0 0 $&in_rise 0 $&in_top $&supply ]
         stop when v(ws1) > $&grant_level
         stop when v(wp1) > $&grant_level
         let tend = t0_now + 3e-9

@@ -80,6 +80,11 @@ let range_now = 0
 let grant_level = 1.8 * vhalf
 let node = 0
 let window = 12e-9
+* RANGE and STOP change by altering their sources, which keeps the parsed circuit; alterparam
+* would need a reset, which loads it again (about 13 s a run on the whole amplifier).
+let range_volts = 0
+let in_rise = 0
+let in_top = 0
 
 * FULL EVENTS
 * The event at 17.5 nominal steps gives the tap intervals and its grants. No transition is
@@ -87,10 +92,12 @@ let window = 12e-9
 * has risen.
 while range_now lt 2
   let step_now = 3.75e-12 * (1 + range_now)
-  alterparam range_level = $&range_now
+  let range_volts = range_now * supply
+  alter @vrange[dc] = $&range_volts
   let tin_now = 17.5 * step_now
-  alterparam tin = $&tin_now
-  reset
+  let in_rise = t0_now + tin_now
+  let in_top = in_rise + edge_now
+  alter @vstop[pwl] = [ 0 0 $&in_rise 0 $&in_top $&supply ]
   stop when v(xamp.tap16) > $&grant_level
   let tend = t0_now + window
   let tstep = tend / 50

@@ -127,6 +127,11 @@ let bench[1] = supply
 let bench[2] = edge_now
 print line bench > offset.txt
 
+* Each run moves STOP by altering its source, which keeps the parsed circuit; alterparam would
+* need a reset, which loads it again (about 4 s a run on the core).
+let in_rise = 0
+let in_top = 0
+
 * DECISION OF MUTEX 1
 * Both ends of the bracket are checked first and widened by a step if needed, then the
 * bracket is halved to 0.02 ps. Each run ends once mutex 1 has granted either side, or
@@ -142,8 +147,9 @@ while fdone = 0
       let fnext = (flo + fhi) / 2
     end
   end
-  alterparam tin = $&fnext
-  reset
+  let in_rise = t0_now + fnext
+  let in_top = in_rise + edge_now
+  alter @vstop[pwl] = [ 0 0 $&in_rise 0 $&in_top $&supply ]
   stop when v(win_start1) > $&grant_level
   stop when v(win_stop1) > $&grant_level
   let tend = t0_now + 3e-9

@@ -222,6 +222,24 @@ let at_next = 0
 let tmax = 0
 let fneed = 0
 let tr_input = vector(4) * 0
+* STOP moves by altering its source, which keeps the parsed circuit; alterparam would need a
+* reset, which loads the whole amplifier again (about 13 s a run). Only the pulse train, whose
+* sources are set by parameters, is loaded again.
+let in_rise = 0
+let in_top = 0
+let top_now = 0
+* arrival difference at every mutex in each code-centre event: index 17 * code + mutex
+let centre_lead = vector(289) * 0
+let centre_has = vector(289) * 0
+let x_low = 0
+let x_high = 0
+let d_low = 0
+let d_high = 0
+let idx = 0
+let retries = 4
+let best_miss = 1
+let best_input = 0
+let best_ev = vector(100) * 0
 
 let bench = vector(3) * 0
 let bench[0] = gain_now
@@ -231,23 +249,25 @@ print line bench > transfer.txt
 
 * EVENTS FROM REST
 * Pass 0: the missing STOP, 0 ps, -20 ps and twice the range. Pass 1: the centres of the
-* corner's own codes 0 to 16 and the events at its own transitions 1, 8 and 15, all placed from
-* the arrival differences of the event at twice the range and the offset search of mutex 1
-* that runs between the passes. Each code centre brackets the transitions on both sides of it.
+* corner's own codes 0 to 16, placed from the arrival differences of the event at twice the
+* range and the offset search of mutex 1 that runs between the passes. Each code centre
+* brackets the transitions on both sides of it. Pass 2: the events at the corner's own
+* transitions 1, 8 and 15, each placed where the arrival difference at its mutex, taken
+* between the two code centres that bracket it, equals the decision offset.
 * The first event, a missing STOP, has the latest output edge, and its latency bounds every
 * later event. Each event ends once the last edge that its figures need has passed; an edge
 * that never comes leaves the event at that bound, and the edge is written as -1. A transition
 * event then runs 1 ns more, so that a select that drops or a late decision shows in the
 * grants, rises and levels read at its end.
-while pass lt 2
+while pass lt 3
   while event lt pass_end
     let tin_now = ev_input[event]
     let on_now = ev_stop[event]
     let kind_now = ev_kind[event]
-    alterparam tin = $&tin_now
-    alterparam stop_on = $&on_now
-    alterparam single = 1
-    reset
+    let in_rise = t0_now + tin_now
+    let in_top = in_rise + edge_now
+    let top_now = supply * on_now
+    alter @vstop[pwl] = [ 0 0 $&in_rise 0 $&in_top $&top_now ]
     delete all
     stop when v(out_stop) > $&grant_level
     let tend = t0_now + window
@@ -460,20 +480,49 @@ while pass lt 2
     print line cost >> transfer.txt
 
     * A transition event whose own arrival difference at its mutex misses the decision
-    * offset by more than tie_limit is run again at the corrected input, at most twice.
+    * offset by more than tie_limit is run again at the input corrected by that miss, at most
+    * four times. The attempt nearest its tie is kept: the arrival difference moves with the
+    * time points by several hundredths of a picosecond from one input to the next (0.077 ps
+    * left after two corrections at ss_cold), so a later attempt is not always the nearer.
     let keep = 1
     if kind_now = 2
       let stage_now = ev_stage[event]
       if ev[6 + stage_now] gt 0
         if ev[23 + stage_now] gt 0
           let miss = ev[23 + stage_now] - ev[6 + stage_now] - offset
-          if abs(miss) gt tie_limit
-            if attempt lt 2
+          if abs(miss) lt best_miss
+            let best_miss = abs(miss)
+            let best_input = tin_now
+            let best_ev = ev
+          end
+          if best_miss gt tie_limit
+            if attempt lt retries
               let keep = 0
               let attempt = attempt + 1
               let ev_input[event] = tin_now - miss
             end
           end
+          if keep gt 0.5
+            let tin_now = best_input
+            let ev_input[event] = best_input
+            let ev = best_ev
+          end
+        end
+      end
+    end
+    * the arrival differences of a code centre, for the transition events of pass 2
+    if keep gt 0.5
+      if kind_now = 1
+        let node = 1
+        while node le 16
+          let idx = 17 * (event - 4) + node
+          if ev[6 + node] gt 0
+            if ev[23 + node] gt 0
+              let centre_lead[idx] = ev[23 + node] - ev[6 + node]
+              let centre_has[idx] = 1
+            end
+          end
+          let node = node + 1
         end
       end
     end
@@ -506,6 +555,7 @@ while pass lt 2
         let window = latency + 0.2e-9
       end
       let attempt = 0
+      let best_miss = 1
       let event = event + 1
     end
   end
@@ -528,10 +578,9 @@ while pass lt 2
           let fnext = (flo + fhi) / 2
         end
       end
-      alterparam tin = $&fnext
-      alterparam stop_on = 1
-      alterparam single = 1
-      reset
+      let in_rise = t0_now + fnext
+      let in_top = in_rise + edge_now
+      alter @vstop[pwl] = [ 0 0 $&in_rise 0 $&in_top $&supply ]
       delete all
       stop when v(xamp.win_start1) > $&grant_level
       stop when v(xamp.win_stop1) > $&grant_level
@@ -657,9 +706,29 @@ while pass lt 2
       let kk = kk + 1
     end
     let ev_input[20] = est[16] + offset + half
-    let ev_input[21] = est[1] + offset
-    let ev_input[22] = est[8] + offset
-    let ev_input[23] = est[15] + offset
+    let pass_end = 21
+  end
+  if pass = 1
+    * Each transition event lies where the arrival difference at its mutex, interpolated
+    * between the code centres below and above the transition, equals the decision offset.
+    * Without both arrivals in both centres it falls back on the event at twice the range.
+    let kk = 21
+    while kk le 23
+      let stage_now = ev_stage[kk]
+      let ev_input[kk] = est[stage_now] + offset
+      if centre_has[17 * (stage_now - 1) + stage_now] gt 0.5
+        if centre_has[17 * stage_now + stage_now] gt 0.5
+          let x_low = ev_input[3 + stage_now]
+          let x_high = ev_input[4 + stage_now]
+          let d_low = centre_lead[17 * (stage_now - 1) + stage_now]
+          let d_high = centre_lead[17 * stage_now + stage_now]
+          if d_high - d_low gt 0
+            let ev_input[kk] = x_low + (offset - d_low) * (x_high - x_low) / (d_high - d_low)
+          end
+        end
+      end
+      let kk = kk + 1
+    end
     let pass_end = 24
   end
   let pass = pass + 1

@@ -498,7 +498,8 @@ deck's window (benches/energy.sp and benches/energy.toml). A run takes about 10 
 The tables below were taken on the first drawing of the core. With the second drawing, the
 seven-stage fixed delay and the final unit load, the power bench read 59.15 uW at tt (5.87 pJ an
 event, 0.43 uW static) in the clean-clone CI run of commit e724625, inside the 60 uW row and
-above the 50 uW target. ``make energy`` has not been run on the second drawing.
+above the 50 uW target. The energy by block on the second drawing is in the last table of
+this section.
 
 Floorplan of the blocks not drawn
     The selector is a row between the core and the gain line, and the gain line is a row beyond
@@ -700,29 +701,37 @@ OR gates and tap dummies
     the select to clear.
 
 Energy by block
-    ``make energy`` at tt on the extracted first drawing of the core, mean of the three events:
+    ``make energy`` at tt, mean of the three events. The first two columns are on the extracted
+    first drawing of the core, before and after the changes above. The last is on the extracted
+    second drawing with the final unit load (``make energy`` on this commit's core):
 
     .. list-table::
        :header-rows: 1
 
        * - Block
-         - Before (pJ)
-         - After (pJ)
+         - First drawing, before (pJ)
+         - First drawing, after (pJ)
+         - Second drawing (pJ)
        * - Vernier core
          - 4.399
          - 4.443
+         - 3.253
        * - Fixed delay
          - 0.706
          - 0.130
+         - 0.120
        * - Splitter and gain line
          - 1.378
+         - 2.141
          - 2.141
        * - Selector and output drivers
          - 0.395
          - 0.332
+         - 0.328
        * - Whole amplifier
          - 6.879
          - 7.045
+         - 5.842
 
     The three events agree within 0.04 pJ in every block, and the static power is about 1 uW,
     nearly all of it in the core. The core takes 0.044 pJ more because its launch buffer now
@@ -733,6 +742,11 @@ Energy by block
     outside the core take 2.60 pJ, so 50 uW needs the redrawn core at about 2.3 pJ, against the
     3.1 pJ expected of it. The next saving that the plan names is in the plate switches of the
     unit loads, which are part of the core.
+
+    The second drawing took 1.19 pJ off the core, to 3.25 pJ (3.1 pJ planned), with 0.61 uW
+    static in the core and 0.71 uW in all. At 10 MHz that is 59.1 uW, as the power bench reads.
+    The gain line is now two thirds of the core's energy and the largest block after it, so the
+    50 uW target needs about 0.84 pJ from the core and the gain line together.
 
     The power bench (``signoff sim`` at tt, the present drawn core) reads 71.16 uW (7.056 pJ an
     event, 0.59 uW static), against 69.42 uW before these changes and the 60 uW row. With the
@@ -1062,6 +1076,27 @@ Sign-off run time
     core. The clean-clone run of commit f70a07f, with the same circuits and decks, took 3314 s
     (3188 s and 106 s), with transfer runs of 35 to 48 minutes.
 
+Cost of one run on the second drawing
+    The clean-clone CI run of commit e724625 took 6982 s, of which 6818 s for the time
+    amplifier, about 760 CPU-minutes, close to CI's 120-minute limit. We split one whole-
+    amplifier run at tt by hand, on one thread with four other simulations on the machine.
+    Loading the circuit took 11 s, because the kit's device subcircuits expand it to about
+    310,000 lines, and each ``reset`` loaded it again in about 13 s. Each operating point took
+    893 Newton iterations at tt (about 11 s) and 433 at ss_cold, because the direct solution
+    fails and ngspice falls back on gmin stepping. A from-rest event (code 7 at gain 8) took
+    633 accepted and 261 rejected time points in 77 s, most of it in device evaluation. The
+    transfer run makes about 40 simulations, so reloading and operating points were about a
+    fifth of its time.
+
+    The benches now move STOP (and RANGE in the linearity decks) by altering the sources in
+    place, so the circuit is loaded once a run, and only the pulse train, whose sources are set
+    by parameters, is loaded again. One offset sample run both ways made the same decisions in
+    the same order, with arrival times within 0.0005 ps. Two ways of a cheaper operating point
+    failed. Source stepping alone (``gminsteps=0 srcsteps=1 noopiter``) found the same solution
+    at tt in 114 iterations, within 1.2 uV on every node, but failed at ss_cold. Starting from
+    the operating point as ``.nodeset`` stops every analysis with "out of memory" under KLU,
+    and the sparse solver took 72 s for the same point.
+
 Linearity events on the core
     Every linearity event but one ends before the fixed delay has launched the gain line, so
     the linearity bench is now a command (scripts/linearity_run.tcl) that runs two decks. The
@@ -1305,10 +1340,23 @@ Plate switches
 Offset on the second drawing
     In the clean-clone CI run of commit e724625 the offset bench read 1.55 ps sigma of 30
     samples (mean 3.67 ps) on the second drawing, against 2.73 ps on the first drawing and
-    2.13 ps on the schematic. The group that dominates has not been found, because the runs
-    with mismatch in one group at a time are not built yet. The faster stage and the shorter
-    input edges of the second drawing fit the fall, as the design review expected, but this
-    was not split by measurement.
+    2.13 ps on the schematic. The faster stage and the shorter input edges of the second
+    drawing fit the fall, as the design review expected, but this was not split by
+    measurement.
+
+    ``make offset_split`` runs the offset deck and its post script at tt with transistor
+    mismatch in one group of the extracted core at a time, 30 fixed seeds a group
+    (benches/offset_split.toml, scripts/offset_split.tcl). The groups are the input buffers,
+    the launch buffer with its dummy, the line buffers and unit loads of stage 1, and mutex 1.
+    Every MOS device outside the group gets mm_ok=0, which turns off the kit's mismatch for that
+    instance. Magic numbers the extracted devices, so a device is put in a group by the nets
+    that its channel reaches, and the unit loads, whose stop-line plates Magic leaves unnamed,
+    go with the line nets on their gates. Each run prints how many devices kept their mismatch:
+    80, 36, 48 and 32 on the second drawing. A smoke run of two seeds a group gave first
+    transitions of 2.13 and 2.72 ps with stage 1 alone and 4.12 and 3.68 ps with mutex 1 alone,
+    while the input and launch buffers stayed within 0.03 ps of 3.65 ps, about the resolution
+    of the search. Two seeds rank nothing. The full run of 120 samples (about 8 CPU-hours) has
+    not been made, so the dominant group is still not named and nothing was resized.
 
 Whole amplifier on the extracted core, first trial
     We ran the time amplifier's sign-off with the core taken from its layout in every bench
@@ -1682,18 +1730,41 @@ Spread of the transfer events
     ss_cold (0.121 ps at transition 7 of range 0), with the arbiters now shielded (largest
     coupling 0.036 fF), so at trtol 0.25 the spread is not the first drawing's coupling alone.
 
+Transition events between their code centres
+    In the clean-clone CI run of commit e724625 the transfer post stopped at ss_cold and gain 4,
+    because the event on transition 15 ended 0.077 ps from its tie, over the 0.05 ps rule, and
+    so left the monotonic, function and gain-4 rows without a figure there. The deck placed
+    each transition event from the one event at twice the range, 0.6 ps from the tie at that
+    corner, and corrected it twice by the miss that it read. The arrival difference at a mutex
+    moves with the time points by a few hundredths of a picosecond from one input to the next,
+    so the second correction overshot (158.655 then 158.590 ps). The transition events now run
+    after the code centres, each placed where the arrival difference at its own mutex,
+    interpolated between the centres of the codes below and above it, equals the decision
+    offset. A miss over 0.025 ps is corrected up to four times, and the attempt nearest its tie
+    is kept. A ``signoff sim`` run of the transfer bench at ss_cold on this commit placed
+    transitions 8 and 15 at gain 4 on the first attempt and transition 1 on the second.
+
 Near tie at transition 15, ss_cold
     In the clean-clone CI run of commit e724625 (second drawing) the transfer event placed on
     transition 15 at ss_cold and gain 8 lay 0.03 ps from its tie (START leading mutex 15 by
     3.527 ps against a decision offset of 3.503 ps). It read code 15, an output of 680.34 ps,
     while 1 ns after OUT_STOP mutexes 1 to 14 granted START and mutex 15 granted STOP, so the
-    code differs from the count of START grants and the event is bad. Code 15 needs select 15,
-    which only WIN_START[15] sets, so mutex 15 granted START at some time before it ended on
-    STOP, or the reading was taken before a late decision was complete. The records hold the
-    grants at the end only, so the two are not told apart yet. The same event at gain 4 and
-    every other near tie of the run decided one way. Before this revision the grants were read
-    at OUT_STOP, and since it they are read 1 ns later. The function row stands in
-    signoff/pending until the cause is found and mended.
+    code differs from the count of START grants and the event is bad. The same event at gain 4
+    and every other near tie of the run decided one way.
+
+    We ran that input again as a single event at ss_cold with every node saved, from the CI
+    run's netlist (a fresh deck, so its time points differ from the CI run's). Mutex 15 stayed
+    metastable for 1.57 ns. Its requests arrived at 1.477 and 1.480 ns, both grants stayed
+    below 10 mV, and WIN_STOP[15] rose at 3.047 ns, 99 ps before tap 14. The latch difference
+    doubled every 100 ps, a time constant of about 144 ps on the extracted core, against 94 ps
+    on the mutex block bench (see Latch time constant at ss_cold). Branch 14 then fired 155 ps
+    after tap 14, where a settled branch fires in 58 ps (branch 0 in the same event), so
+    OUT_STOP came about 97 ps late and the interval (712 ps in this run) read a higher code.
+    No grant ever went the wrong way. The cause is a late decision against the select margin:
+    the seven-stage fixed delay was set with the decision time of a tie on the first drawing,
+    and the drawn core's latch is slower. A longer fixed delay at ss_cold, or a latch whose
+    nodes carry less wiring, would mend it, and neither is built yet. The function row stands
+    in signoff/pending.
 
 Gain ratio of the two estimators
     In the clean-clone CI run of commit 37d8343 the transfer gains gave a ratio of 1.990 at

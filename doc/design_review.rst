@@ -387,7 +387,9 @@ layout script, decks, scripts and notes, by hand arithmetic.
      - serious
      - Offset runs with mismatch in one group at a time, then size the group that dominates.
      - offset row: 1.55 ps sigma of 30 samples on the second drawing (clean-clone CI run of
-       commit e724625), met. The split runs that would name the dominant group are not built
+       commit e724625), met. ``make offset_split`` (one group at a time, 30 seeds each) is
+       built and was smoke-run on two seeds a group; its full run, which would name the
+       dominant group, has not been made
    * - 40
      - A mutex 8 with a 3 ps decision offset moves no printed figure, while codes 7 and 8 are
        0.75 and 6.75 ps wide.
@@ -507,3 +509,44 @@ Mismatch on the first drawn core
        1.0 ps (target 0.7 ps), the calibration stated in the datasheet.
      - not yet: ``make mismatch`` has not been run on the second drawing, and the event devices
        are not resized
+
+Found on the second drawing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 55
+     - The transfer event on transition 15 at ss_cold and gain 4 ended 0.077 ps from its tie
+       after two corrections, and the post stopped, so three rows had no figure at ss_cold.
+     - serious
+     - Transition events placed between the code centres that bracket them, up to four
+       corrections, the attempt nearest its tie kept.
+     - the transfer post's 0.05 ps tie rule at every corner in the CI sign-off run; design
+       notes, transition events between their code centres
+   * - 56
+     - A transfer event 0.03 ps from the tie of mutex 15 at ss_cold stays metastable for
+       1.57 ns on the extracted core (latch time constant about 144 ps, 94 ps on the block
+       bench). The select of branch 14 settles 99 ps before its tap, OUT_STOP comes about
+       97 ps late and the event reads a higher code.
+     - serious
+     - Not yet. The fixed delay must be set from the decision time on the drawn core, or the
+       latch nodes must carry less wiring.
+     - the transfer bench's transition events at ss_cold (function row, pending); design
+       notes, near tie at transition 15
+   * - 57
+     - CI took 6982 s on the clean-clone run of commit e724625 and 7062 s when it landed,
+       against CI's 7200 s limit. Every simulation of a run
+       loaded the circuit again on ``reset`` (about 13 s) and solved its operating point from
+       scratch (893 Newton iterations at tt).
+     - serious
+     - Sources altered in place, so each run loads the circuit once. A cheaper operating point
+       was tried two ways and failed.
+     - run times in the README from the clean-clone CI run; design notes, cost of one run on
+       the second drawing

@@ -17,3 +17,11 @@ of all 16 mutexes and the output levels at its end, read 1 ns after its last edg
 The linearity case holds, for each range, the core event at 16.5 steps that places the
 transitions, the offset search and the 17 core events in the middle of the codes, and then the
 whole-amplifier event at 17.5 steps of each range.
+
+The offset split case (`offset_split_core.spice`) is a vernier core of two stages, flat as Magic
+extracts it, with one finger for each device: both input buffers, the launch buffer and its
+dummy, the range driver, stage 1 with one unit load on each line, mutex 1, the line buffers of
+stage 2 with one stop unit load and the tap inverters of mutex 2, and one decoupling device. The
+stop-line unit loads have unnamed plates, as in the extracted core. Two devices of a select
+branch follow in a second subcircuit. Each group's devices are numbered in a block (input
+buffers X0 to X7, launch buffers X8 to X15, stage 1 X20 to X39, mutex 1 X40 to X59).
