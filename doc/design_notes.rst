@@ -1741,8 +1741,12 @@ Transition events between their code centres
     after the code centres, each placed where the arrival difference at its own mutex,
     interpolated between the centres of the codes below and above it, equals the decision
     offset. A miss over 0.025 ps is corrected up to four times, and the attempt nearest its tie
-    is kept. A ``signoff sim`` run of the transfer bench at ss_cold on this commit placed
-    transitions 8 and 15 at gain 4 on the first attempt and transition 1 on the second.
+    is kept. A ``signoff sim`` run of the transfer bench at ss_cold on commit 5bfe8df placed
+    transitions 8 and 15 at gain 4 on the first attempt and transition 1 on the second, and at
+    gain 8 transition 1 on the second attempt and transitions 8 and 15 on the third. Every tie
+    lay within 0.009 ps, and the post gave every figure at both gains (gain 8.528 and 4.284,
+    no reversal, no bad event). The runs took 12% fewer time points at gain 4 (26,983 against
+    30,577) and as many at gain 8 (30,042).
 
 Near tie at transition 15, ss_cold
     In the clean-clone CI run of commit e724625 (second drawing) the transfer event placed on
@@ -1763,8 +1767,15 @@ Near tie at transition 15, ss_cold
     No grant ever went the wrong way. The cause is a late decision against the select margin:
     the seven-stage fixed delay was set with the decision time of a tie on the first drawing,
     and the drawn core's latch is slower. A longer fixed delay at ss_cold, or a latch whose
-    nodes carry less wiring, would mend it, and neither is built yet. The function row stands
-    in signoff/pending.
+    nodes carry less wiring, would mend it, and neither is built yet.
+
+    With the transition events placed between their code centres (next note), the ``signoff
+    sim`` run of the transfer bench at ss_cold on commit 5bfe8df put every near tie within
+    0.0009 to 0.0087 ps of its transition, and every one of them decided in time, with no bad
+    event at either gain. Where a tie decides depends on the exact input and time points, not
+    on its measured distance alone (the CI event that failed lay 0.03 ps away), so these
+    events meet the function row by chance of placement, not by margin. The latch and the
+    fixed delay are unchanged, and the fault stays open in the design review.
 
 Gain ratio of the two estimators
     In the clean-clone CI run of commit 37d8343 the transfer gains gave a ratio of 1.990 at

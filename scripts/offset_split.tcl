@@ -230,22 +230,6 @@ proc split::header {text group} {
     join [lsearch -all -inline -not -regexp [split $text \n] {(?i)^\.param\s+group\s*=}] \n
 }
 
-# ngspice in batch mode can exit 0 after an error, so its log is read as well
-proc split::run_deck {deck} {
-    set log [file rootname [file tail $deck]].log
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "ngspice failed on $deck ($message), see $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)simulation\(s\) aborted}} {
-        if {[regexp -line $pattern $text line]} {
-            error "$deck: [string trim $line]"
-        }
-    }
-}
-
 proc split::read_file {path what} {
     if {![file readable $path]} {
         error "no $what $path"
@@ -283,7 +267,7 @@ if {[info script] eq $argv0} {
         split::write_file offset_split.sp [join [list \
             "vernier core offset with mismatch in group $group only" \
             ".include header_split.spice" ".include cells_split.spice" $body] \n]
-        split::run_deck offset_split.sp
+        staircase::run_deck offset_split.sp
     }
     cd $root
     staircase::figure mismatch_devices $kept %d

@@ -676,3 +676,20 @@ proc staircase::run_file {name} {
     }
     return [file join $env(SIGNOFF_DIR) $name]
 }
+
+# Run one deck in the run folder. ngspice in batch mode can exit 0 after an error, so its log
+# is read as well.
+proc staircase::run_deck {deck} {
+    set log [file rootname [file tail $deck]].log
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        error "ngspice failed on $deck ($message), see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)simulation\(s\) aborted}} {
+        if {[regexp -line $pattern $text line]} {
+            error "$deck: [string trim $line]"
+        }
+    }
+}

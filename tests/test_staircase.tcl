@@ -555,3 +555,40 @@ test single-event-two {two events of the kind fail, with their count} -body {
 test single-event-none {no event of the kind fails} -body {
     staircase::single_event [list {kind 1 input 1}] beyond "%d events at twice the range"
 } -returnCodes error -result {0 events at twice the range, 1 expected}
+
+# DECK RUNS
+
+proc deck_folder {name text} {
+    set folder [file join [tcltest::temporaryDirectory] run_deck_$name]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel $text
+    close $channel
+    return $folder
+}
+
+test run-deck-good {a clean deck runs and leaves its log beside it} -body {
+    set folder [deck_folder good "run deck test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end"]
+    cd $folder
+    staircase::run_deck [file join $folder good.sp]
+    file exists [file join $folder good.log]
+} -cleanup { cd $root } -result 1
+
+test run-deck-error {an error in the log fails the run although ngspice exits 0} -body {
+    set folder [deck_folder broken "run deck test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = nowhere + 1\n.endc\n.end"]
+    cd $folder
+    staircase::run_deck [file join $folder broken.sp]
+} -cleanup { cd $root } -returnCodes error -match glob -result {*broken.sp: *rror*}
+
+test run-deck-exit {ngspice stopping on an unknown cell fails the run} -body {
+    set folder [deck_folder unknown "run deck test\nv1 a 0 1\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end"]
+    cd $folder
+    staircase::run_deck [file join $folder unknown.sp]
+} -cleanup { cd $root } -returnCodes error -match glob -result {ngspice failed on *unknown.sp*}
+
+test run-deck-missing {a deck that is not there fails} -body {
+    set folder [deck_folder absent "run deck test\n.end"]
+    cd $folder
+    staircase::run_deck [file join $folder none.sp]
+} -cleanup { cd $root } -returnCodes error -match glob -result {*none.sp*}

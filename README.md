@@ -88,10 +88,15 @@ needed edge, and the transitions of both benches come from one estimator.
 What is not met or not built stands in signoff/pending, which CI prints: the real-number model
 and its comparison, the rows that the extracted core misses (listed under Results with their
 figures), the level-error goal and the two planted circuit faults. Not built or not run yet:
-the offset runs with mismatch in one group at a time, `make mismatch` on the second drawing, the
-resizing of the event devices and the mutex tap for matching, the gating of the transfer
-bench's transition spread (it is printed), the half-step run of each whole-circuit bench and the
-transfer run with 30 ps and 50 ps edges. The design notes (doc/design_notes.rst) record the
+the full run of `make offset_split` (built, smoke-run on two seeds a group), `make mismatch` on
+the second drawing, the resizing of the event devices and the mutex tap for matching, the
+gating of the transfer bench's transition spread (it is printed), the half-step run of each
+whole-circuit bench and the transfer run with 30 ps and 50 ps edges. At ss_cold the drawn
+core's mutex latch resolves a near tie slowly (a time constant of about 144 ps), and in the CI
+run of commit e724625 one transfer event 0.03 ps from its tie decided too late for its select.
+The present runs place their ties differently and decide in time, but neither the fixed delay
+nor the latch has been changed, so this stays an open fault of the design (design review,
+finding 56). The design notes (doc/design_notes.rst) record the
 block benches, the gain tracking study and its crossings, the energy by block, the drawn core,
 the transition figures and each design failure, the design review (doc/design_review.rst) the
 faults found in the plan and what covers them, and the datasheet (doc/datasheet.rst) the ports
@@ -126,8 +131,10 @@ CI, `make core_caps` prints the extracted wiring of every line node, its stop-li
 largest coupling to an arbiter node against their budgets, `make energy` the energy of each
 block per event at tt (about 10 CPU-minutes), `make crossings` runs the block benches at the
 crossed corners and prints the gain of each (about 8 minutes on 8 cores), `make tolerance`
-repeats the simulator tolerance study (about an hour on 3 cores), and `make mismatch` runs the
-linearity bench at tt for ten fixed mismatch seeds.
+repeats the simulator tolerance study (about an hour on 3 cores), `make mismatch` runs the
+linearity bench at tt for ten fixed mismatch seeds, and `make offset_split` runs the offset
+bench at tt with mismatch in one group of the core at a time (input buffers, launch buffers,
+stage 1, mutex 1), thirty seeds each, about four CPU-minutes a sample.
 
 The project needs `signoff`, the sign-off command installed on these machines. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in signoff/pending.
