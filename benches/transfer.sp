@@ -738,8 +738,10 @@ end
 * Event 0 is the near tie at mutex 1: the input of the event at transition 1 from rest, so
 * that the same input from rest and with STOP at the hold limit must give the same output.
 * Both edges reach mutex 1 before STOP falls, and until then the train's sources set the same
-* time points as the event from rest, so the tie is the same too. A STOP request at any
-* mutex is high for the hold limit alone, since both of its edges run down the same line.
+* time points as the event from rest, so the tie is nearly the same. The train alone runs on
+* a freshly loaded circuit, and its tie lay within 0.0005 ps of the event's at ss_cold. A
+* STOP request at any mutex is high for the hold limit alone, since both of its edges run
+* down the same line.
 * Event 2 takes the input of the centre of the corner's own code 12.
 let tie_input = ev_input[21]
 let c12_input = ev_input[16]

@@ -68,7 +68,8 @@ edge still leads, so it is floor(input / 3.75 ps) at RANGE = 0 and floor(input /
 RANGE = 1, clamped to 0 and 16. A missing STOP gives code 16. A missing START gives no output edge.
 
 The figures below are from the extracted core (second drawing) in the clean-clone CI run of
-commit e724625. Two values are gain 8 / gain 4.
+commit 5bfe8df, except the latency and reset margin, which are from that of commit e724625,
+whose circuit is the same. Two values are gain 8 / gain 4.
 
 .. list-table::
    :header-rows: 1
@@ -79,9 +80,9 @@ commit e724625. Two values are gain 8 / gain 4.
      - ff_hot
      - Limit
    * - Gain
-     - 7.793 / 3.920
-     - 8.529 / (4.285)
-     - 7.332 / 3.678
+     - 7.795 / 3.920
+     - 8.528 / 4.284
+     - 7.331 / 3.678
      - 8 and 4 within 10%
    * - Gain ratio
      - no figure
@@ -104,8 +105,8 @@ commit e724625. Two values are gain 8 / gain 4.
      -
      - 60
    * - Largest level error of an event (ps)
-     - 2.77 / 2.75
-     - 5.79 / (5.74)
+     - 2.78 / 2.75
+     - 5.79 / 5.75
      - 1.18 / 1.17
      - 1 (project goal)
    * - START to OUT_STOP, missing STOP (ns)
@@ -122,10 +123,11 @@ commit e724625. Two values are gain 8 / gain 4.
 The linearity bench gives no gain ratio or DNL at tt and ss_cold, because its transition
 estimates there disagree by more than its 0.1 ps rule (0.106 and 0.199 ps). Read with the rule
 set aside, outside the project, those runs give a gain ratio of 1.987 and 1.986 and a DNL of
-0.010 and 0.019 step. At ss_cold one transfer event placed on a near tie at mutex 15 reads code
-15 while the mutex ends on STOP (design notes, transition figures), so the function row is
-missed there, and the transfer run at ss_cold and gain 4 stopped on its 0.05 ps tie rule after
-printing the figures in parentheses, which no row judges. The latency at ss_cold is above the 3.2 ns that the plan allows, which START's
+0.010 and 0.019 step (CI run of commit e724625). Every transfer row is met at every corner. At
+ss_cold the mutex latch of the drawn core resolves a near tie slowly, and in the CI run of
+commit e724625 one event 0.03 ps from its tie decided too late for its select and read a higher
+code, so a near tie at ss_cold can still give a wrong code (design notes, transition figures).
+The latency at ss_cold is above the 3.2 ns that the plan allows, which START's
 4 ns high time still covers. The step ratio of the drawn core, extracted, is 2.004, 1.998 and
 2.009 at tt, ss_cold and ff_hot (core bench). The amplifier is not signed off; the open rows
 are listed in signoff/pending.

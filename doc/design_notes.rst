@@ -1097,6 +1097,16 @@ Cost of one run on the second drawing
     the operating point as ``.nodeset`` stops every analysis with "out of memory" under KLU,
     and the sparse solver took 72 s for the same point.
 
+    The clean-clone CI run of commit 5bfe8df, with the circuit loaded once a run, took 7059 s
+    (7038 s for the time amplifier, about 790 CPU-minutes), no shorter than before. Its transfer
+    runs took 70 to 89 minutes for 23,236 to 30,042 points, about 12% more time a point than
+    the run of commit e724625 (63 to 83 minutes), and the linearity runs 42 to 69 minutes
+    against 38 to 57. A transfer process grew to about 2 GB by its last events, where the offset
+    deck on the core stayed at 143 MB over four runs, so something in the whole-amplifier deck
+    keeps memory from run to run. Whether that or the machine made each point slower was not
+    split. The saving of the reloads did not show, and the CI time stays less than three
+    minutes under CI's limit.
+
 Linearity events on the core
     Every linearity event but one ends before the fixed delay has launched the gain line, so
     the linearity bench is now a command (scripts/linearity_run.tcl) that runs two decks. The

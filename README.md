@@ -27,44 +27,38 @@ STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
 ## Results
 
 Every bench of the time amplifier simulates the vernier core extracted from its second drawing.
-The figures below are from the clean-clone CI run of commit e724625 (`bash .ci/run` with an
-empty HOME), which had the same circuits, decks and scripts as this commit; only the Makefile's
-sign-off loop, which now runs both configurations at once, is newer. That run ended SIGNOFF FAIL
-for the time amplifier, because the pending list written before it still held the power and
-offset rows, which the second drawing now meets, and did not yet hold the monotonic, function
-and gain-4 rows that its transfer runs at ss_cold miss; signoff/pending now lists exactly what
-failed. The CI run took 6982 s in all.
-Two values are gain 8 / gain 4.
+The figures below are from the clean-clone CI run of commit 5bfe8df (`bash .ci/run` with an
+empty HOME), which ended SIGNOFF OPEN for the time amplifier (everything that failed stands in
+signoff/pending) and SIGNOFF PASS for the core, exit 0, in 7059 s. The commits after it move
+a shared deck runner into scripts/staircase.tcl (with tests) and change docs and comments
+only. Two values are gain 8 / gain 4.
 
-Extracted core, CI run of commit e724625:
+Extracted core, CI run of commit 5bfe8df:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Reversals (monotonic) | 0 | 0 / 0 | 0 / no figure | 0 / 0 | pending: no figure at ss_cold, gain 4 |
-| Bad events (function) | 0 | 0 / 0 | 1 / no figure | 0 / 0 | missed at ss_cold, pending |
+| Reversals (monotonic) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| Bad events (function) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | Code error at typical (function_tt) | at most 1 | 1 / 1 | | | met |
-| Gain at range 0 (gain8) | 7.2 to 8.8 | 7.793 | 8.529 | 7.332 | met |
-| Gain at range 1 (gain4) | 3.6 to 4.4 | 3.920 | no figure (4.285) | 3.678 | pending: no figure at ss_cold |
-| Gain ratio | 1.94 to 2.06 | no figure (1.987) | no figure (1.986) | 1.991 | pending: the linearity bench fails its 0.1 ps rule at tt and ss_cold |
-| DNL (step) | at most 0.5 | no figure (0.010) | no figure (0.019) | 0.024 | pending, as the gain ratio |
+| Gain at range 0 (gain8) | 7.2 to 8.8 | 7.795 | 8.528 | 7.331 | met |
+| Gain at range 1 (gain4) | 3.6 to 4.4 | 3.920 | 4.284 | 3.678 | met |
+| Gain ratio | 1.94 to 2.06 | no figure | no figure | 1.991 | pending: the linearity bench fails its 0.1 ps rule at tt (0.106 ps) and ss_cold (0.199 ps) |
+| DNL (step) | at most 0.5 | no figure | no figure | 0.024 | pending, as the gain ratio |
 | Offset sigma, 30 samples (ps) | at most 2.5 | 1.546 | | | met |
 | Power at 10 MHz (uW) | at most 60 | 59.15 | | | met (target 50 missed) |
 | Model against transistors | at most 0.5 step | | | | not built, pending |
-| Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.793 / 3.920 | 8.529 / (4.285) | 7.332 / 3.678 | missed at ss_cold and ff_hot |
-| Level error (goal, ps) | at most 1 | 2.77 / 2.75 | 5.79 / (5.74) | 1.18 / 1.17 | missed, pending |
+| Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.795 / 3.920 | 8.528 / 4.284 | 7.331 / 3.678 | missed at ss_cold and ff_hot |
+| Level error (goal, ps) | at most 1 | 2.78 / 2.75 | 5.79 / 5.75 | 1.18 / 1.17 | missed, pending |
 
-The figures in parentheses are not judged by any row: those of the linearity runs were read
-with the 0.1 ps rule set aside, in a copy of the post script outside the project, and those at
-ss_cold and gain 4 were printed by the transfer post before it stopped on its 0.05 ps tie rule,
-because the event placed on transition 15 lay 0.077 ps from the transition that the bracketing
-events give. The transfer bench prints the spread of its transition estimates without gating it: 0.073 / 0.137 ps at tt, 0.224 / 0.329 ps at
-ss_cold and 0.050 / 0.102 ps at ff_hot. The one bad event is the transfer event placed on
-transition 15 at ss_cold, 0.03 ps from its tie, which reads code 15 while mutex 15 grants STOP
-1 ns after the output edge (design notes, transition figures).
+Every near tie of the transfer runs lay within 0.024 ps of its transition. The transfer bench
+prints the spread of its transition estimates without gating it: 0.071 / 0.137 ps at tt,
+0.230 / 0.329 ps at ss_cold and 0.042 / 0.102 ps at ff_hot. With the linearity bench's 0.1 ps
+rule set aside in a copy of its post script outside the project, the CI run of commit e724625
+read a gain ratio of 1.987 and 1.986 and a DNL of 0.010 and 0.019 step at tt and ss_cold.
 
 The vernier core's own configuration (DRC, LVS, extraction, the step ratio on the extracted core
 and the planted layout fault) ended SIGNOFF PASS on this commit's layout (`signoff run
-signoff/vernier_core.toml`, 167 s): step ratio 2.004, 1.998 and 2.009 at tt, ss_cold and ff_hot,
+signoff/vernier_core.toml`, 274 s in the CI run of commit 5bfe8df): step ratio 2.004, 1.998 and 2.009 at tt, ss_cold and ff_hot,
 stop-line stage 50.03, 80.23 and 35.36 ps.
 
 Only a last line of SIGNOFF PASS is signed off. The time amplifier is not signed off: the rows
@@ -124,7 +118,7 @@ Two commands do everything on a fresh machine with the tools below:
     make check        # builds the netlists, runs the tests, signs off, prints signoff/pending
     make layout_check # draws the vernier core and runs DRC and LVS on one stage and the core
 
-`make transfer` is the first look. Its two runs (tt, gain 8 and gain 4) took 80 and 79 minutes
+`make transfer` is the first look. Its two runs (tt, gain 8 and gain 4) took 81 and 77 minutes
 each in the CI run below, one core each with eight runs sharing eight cores. `make check` is the test command that CI
 (`.ci/run`) calls. `make netlists` alone turns the xschem cells into SPICE under build/. Outside
 CI, `make core_caps` prints the extracted wiring of every line node, its stop-line twin and its
@@ -143,22 +137,25 @@ SG13G2 PDK under $PDK_ROOT. `make layout_png` draws the pictures of the layout w
 KLayout macro (scripts/layout_png.py), the one script that is not Tcl, because KLayout has no
 Tcl interface and Magic's PNM plot drew an empty picture without a display.
 
-Run times in the clean-clone CI run of commit e724625, wall clock of each one-thread run with
+Run times in the clean-clone CI run of commit 5bfe8df, wall clock of each one-thread run with
 eight runs at a time on eight cores, so about its CPU time:
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| transfer | 6 (3 corners, 2 gains) | 63 to 83 min (ss_cold and tt the longest) |
-| linearity | 3 | 38 to 57 min (ss_cold the longest) |
-| power | 1 | 24 min (started last, after the offset samples) |
-| offset | 30 samples | 1.3 to 7.5 min, 132 min in all |
-| core (vernier_core.toml, with DRC, LVS, extraction and the fault) | 3 | 167 s for the whole configuration, run alone |
-| tests | 1 | about 11 s |
+| transfer | 6 (3 corners, 2 gains) | 70 to 89 min (ss_cold the longest) |
+| linearity | 3 | 42 to 69 min (ss_cold the longest) |
+| power | 1 | 21 min (started last, after the offset samples) |
+| offset | 30 samples | 3.5 to 7.5 min, 134 min in all |
+| core (vernier_core.toml, with DRC, LVS, extraction and the fault) | 3 | 274 s for the whole configuration, beside the other |
+| tests | 1 | about 15 s |
 
-The time amplifier's sign-off took 6818 s (114 minutes) and its runs about 760 CPU-minutes,
-against the 60 minutes on eight cores aimed at and under CI's 120-minute limit; the core's took
-about 170 s after it. The transfer runs at ss_cold and tt and the single power run, which
-started last, set the length. The configurations now run at the same time (`make signoff`).
+The time amplifier's sign-off took 7038 s (117 minutes) and its runs about 790 CPU-minutes,
+against the 60 minutes on eight cores aimed at and under CI's 120-minute limit by less than
+three minutes. Loading each run's circuit once instead of on every event saved nothing here:
+the transfer runs took about 12% more time a point than in the run of commit e724625, whose
+sign-off took 6818 s, with fewer points at ss_cold. The transfer runs at ss_cold and the
+linearity run at ff_hot, which starts only when a core is free, set the length. CI time is the
+first open item of this design (design notes, cost of one run on the second drawing).
 
 ## Files
 
