@@ -131,6 +131,15 @@ offset_split: netlists layout
 energy: netlists layout
 	signoff sim benches/energy.toml energy --corner tt --out build/signoff/energy
 
+# Node sets of the rest operating point, which every event deck includes as its starting
+# guess. Rerun after a change of the circuit or the drawing, and commit the two files.
+.PHONY: nodeset
+NODESET_RUN := build/signoff/nodeset/spec/rest/tt
+
+nodeset: netlists layout
+	signoff sim benches/nodeset.toml rest --corner tt --out build/signoff/nodeset
+	cp $(NODESET_RUN)/rest_amplifier.spice $(NODESET_RUN)/rest_core.spice spice/
+
 # The transfer plot of the datasheet, from a finished sign-off run
 plots:
 	tclsh scripts/plot_transfer.tcl build/signoff/time_amplifier/spec/transfer doc/transfer.png

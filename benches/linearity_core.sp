@@ -108,6 +108,11 @@ claunch launch vss 11f
 .save v(ws1) v(ws2) v(ws3) v(ws4) v(ws5) v(ws6) v(ws7) v(ws8) v(ws9) v(ws10) v(ws11) v(ws12) v(ws13) v(ws14) v(ws15) v(ws16)
 .save v(wp1) v(wp2) v(wp3) v(wp4) v(wp5) v(wp6) v(wp7) v(wp8) v(wp9) v(wp10) v(wp11) v(wp12) v(wp13) v(wp14) v(wp15) v(wp16)
 
+* REST GUESS
+* Every event's operating point starts from the rest levels of the named nodes, which takes
+* about 2 s where gmin stepping from zero took about 10 s.
+.include ../spice/rest_core.spice
+
 .control
 set width=10000
 set numdgt=12
@@ -256,9 +261,10 @@ while range_now lt 2
 
       * DECISION OFFSET OF MUTEX 1
       * The bracket starts a quarter step either side of transition 1 as the full event
-      * places it. Both ends are checked first and widened by half a step if needed, then the
-      * bracket is halved to 0.02 ps. Each run ends once mutex 1 has granted either side and
-      * both arrivals at it are in. Both grants high is written as winner 2 and ends the search.
+      * places it. Both ends are checked first and widened by half a step if needed (a widened
+      * upper end keeps its old place as the lower end), then the bracket is halved to
+      * 0.02 ps. Each run ends once mutex 1 has granted either side and both arrivals at it are
+      * in. Both grants high is written as winner 2 and ends the search.
       let flo = est[1] - 0.25 * step_now
       let fhi = est[1] + 0.25 * step_now
       let fphase = 0
@@ -351,6 +357,8 @@ while range_now lt 2
               let fdhi = flip[4] - flip[3]
             else
               if fwinner = 0
+                let flo = fhi
+                let fdlo = flip[4] - flip[3]
                 let fhi = fhi + 0.5 * step_now
               else
                 let fdone = 1

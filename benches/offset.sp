@@ -100,6 +100,11 @@ claunch launch vss 48f
 
 .save v(xcore.start1) v(xcore.stop1) v(win_start1) v(win_stop1)
 
+* REST GUESS
+* Every event's operating point starts from the rest levels of the named nodes, which takes
+* about 2 s where gmin stepping from zero took about 10 s.
+.include ../spice/rest_core.spice
+
 .control
 set width=10000
 set numdgt=12
@@ -133,8 +138,8 @@ let in_rise = 0
 let in_top = 0
 
 * DECISION OF MUTEX 1
-* Both ends of the bracket are checked first and widened by a step if needed, then the
-* bracket is halved to 0.02 ps. Each run ends once mutex 1 has granted either side, or
+* Both ends of the bracket are checked first and widened by a step if needed (a widened
+* upper end keeps its old place as the lower end), then the bracket is halved to 0.1 ps. Each run ends once mutex 1 has granted either side, or
 * after 3 ns if it never does. Both grants high is written as winner 2 and ends the search,
 * as an undecided mutex does.
 while fdone = 0
@@ -200,6 +205,7 @@ while fdone = 0
         let fphase = 2
       else
         if fwinner = 0
+          let flo = fhi
           let fhi = fhi + step_now
         else
           let fdone = 1
@@ -218,7 +224,7 @@ while fdone = 0
     end
   end
   if fphase = 2
-    if fhi - flo lt 0.0201e-12
+    if fhi - flo lt 0.1001e-12
       let fdone = 1
     end
   end

@@ -87,6 +87,11 @@ xamp start stop range out_start out_stop vdd vss time_amplifier
 cout_start out_start 0 30f
 cout_stop out_stop 0 30f
 
+* REST GUESS
+* Every event's operating point starts from the rest levels of the named nodes, which takes
+* about 2 s where gmin stepping from zero took about 10 s.
+.include ../spice/rest_amplifier.spice
+
 .save v(out_start) v(out_stop)
 .save v(xamp.xcore.start0) v(xamp.xcore.start1) v(xamp.xcore.start2) v(xamp.xcore.start3)
 .save v(xamp.xcore.start4) v(xamp.xcore.start5) v(xamp.xcore.start6) v(xamp.xcore.start7)
@@ -563,9 +568,10 @@ while pass lt 3
   if pass = 0
     * DECISION OFFSET OF MUTEX 1
     * The bracket starts a quarter step either side of transition 1 as the event at twice the
-    * range places it. Both ends are checked first and widened by half a step if needed, then
-    * the bracket is halved to 0.02 ps. Each run ends once mutex 1 has granted either side.
-    * Both grants high is written as winner 2 and ends the search.
+    * range places it. Both ends are checked first and widened by half a step if needed (a
+    * widened upper end keeps its old place as the lower end), then the bracket is halved to
+    * 0.02 ps. Each run ends once mutex 1 has granted either side. Both grants high is written
+    * as winner 2 and ends the search.
     let flo = est[1] - 0.25 * step_now
     let fhi = est[1] + 0.25 * step_now
     while fdone = 0
@@ -665,6 +671,8 @@ while pass lt 3
             let fdhi = fdiff
           else
             if fwinner = 0
+              let flo = fhi
+              let fdlo = fdiff
               let fhi = fhi + 0.5 * step_now
             else
               let fdone = 1

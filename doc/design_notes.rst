@@ -1107,6 +1107,26 @@ Cost of one run on the second drawing
     split. The saving of the reloads did not show, and the CI time stays less than three
     minutes under CI's limit.
 
+    The "out of memory" came from two nodes alone, the ones between the two series sources of
+    each input (``start_train`` and ``stop_train``), which no node set may name. With every
+    other named node set to its rest level, the operating point of the whole amplifier took
+    about 2 s at each locked corner and both ranges, against 9.5 s of gmin stepping, and
+    reached the same solution within 30 nV. ``make nodeset`` now solves the rest point of the
+    extracted amplifier at tt at both ranges (benches/rest.sp) and writes, through
+    scripts/rest_nodeset.tcl, one ``.nodeset`` line for every named node whose rest level is the
+    same at both ranges, as ``{vdd}`` or 0, so that one file serves every corner. Device-internal
+    nodes and the names that extraction makes up are left out, because they change with every
+    drawing. The transfer, linearity and offset decks include the result
+    (spice/rest_amplifier.spice and spice/rest_core.spice, committed with their generator). A
+    stale file only slows the operating point, since each deck still solves its own.
+
+    The offset search now stops at a 0.1 ps bracket instead of 0.02 ps. Over 30 samples of about
+    1.5 ps sigma the coarser bracket adds about 0.03 ps, and the two last halvings were the
+    slowest runs of each sample, because a near tie takes the mutex longest to resolve. Two
+    samples at tt, both with the 0.1 ps bracket, gave the same first transitions (0.498 and
+    1.963 ps) with and without the node sets, in 175 s against 251 s of wall time, with no
+    gmin stepping left.
+
 Linearity events on the core
     Every linearity event but one ends before the fixed delay has launched the gain line, so
     the linearity bench is now a command (scripts/linearity_run.tcl) that runs two decks. The

@@ -293,8 +293,9 @@ proc staircase::steps {values} {
 
 # From the flip records of one range: the input at which mutex 1 flips and the decision
 # offset, which is its own arrival difference (stop1 - start1) at that input.
-proc staircase::flip_point {flips} {
+proc staircase::flip_point {flips {resolution {}}} {
     variable flip_resolution
+    if {$resolution eq ""} { set resolution $flip_resolution }
     set low {}
     set high {}
     foreach flip $flips {
@@ -322,7 +323,7 @@ proc staircase::flip_point {flips} {
         }
     }
     set gap [expr {[dict get $high input] - [dict get $low input]}]
-    if {$gap > $flip_resolution * 1.001} {
+    if {$gap > $resolution * 1.001} {
         error "the flip of mutex 1 is bracketed to [format %.4f [expr {$gap * 1e12}]] ps only"
     }
     set difference {}

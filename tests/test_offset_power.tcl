@@ -14,6 +14,22 @@ test offset-flip {first transition one step plus the 0.3 ps offset} -body {
         [expr {abs([dict get $result offset_ps] - 0.3) < 0.01}]
 } -result {1 1}
 
+# The first six runs bracket the flip to 0.117 ps, the first seven to 0.059 ps
+proc first_flips {count} {
+    lrange [staircase::read_records [file join $::cases offset_flips.txt]] 0 $count
+}
+
+test offset-bracket-wide {a bracket wider than 0.1 ps fails} -body {
+    offset_figures [first_flips 6]
+} -returnCodes error -match glob -result {*bracketed to 0.1172 ps only}
+
+test offset-bracket-enough {a 0.059 ps bracket is enough for the offset, not for a near tie} -body {
+    set result [offset_figures [first_flips 7]]
+    set flips [staircase::select [first_flips 7] flip]
+    list [format %.4f [dict get $result first_transition_ps]] \
+        [catch {staircase::flip_point $flips} message] $message
+} -result {4.0723 1 {the flip of mutex 1 is bracketed to 0.0586 ps only}}
+
 test offset-script-missing {the offset post fails without its file} -body {
     set folder [file join [tcltest::temporaryDirectory] offset_empty]
     file mkdir $folder
