@@ -290,7 +290,7 @@ The plan revised after the review of the first cut was read once more, by hand a
      - serious
      - A drawn-cell slip planted in both the schematic and the layout script, caught on the
        short core bench.
-     - not yet: the circuit faults stand in signoff/pending with the model
+     - rows 58 and 59; the model bench that is to catch the first is not built yet
    * - 32
      - A branch 0.4 fF heavier makes the output 1.0 ps long, but the tap interval of the same
        event is late too, so the level error cannot see it.
@@ -550,3 +550,24 @@ Found on the second drawing
        was tried two ways and failed.
      - run times in the README from the clean-clone CI run; design notes, cost of one run on
        the second drawing
+   * - 58
+     - Set B of stage 2 strapped on, its switch gates on the on rails in the schematic and the
+       layout script alike. LVS still matches, and stage 2 of the start line carries set B at
+       range 0 too. At tt the range-0 steps of stages 2 and 3 read 5.73 and 5.65 ps against
+       3.8 ps, because the slower edge out of stage 2 carries part of the extra delay into
+       stage 3.
+     - serious
+     - Planted as tests/faults/set_b_always_on.patch. The model takes one mean unit step per
+       range, so the early transitions of the transistors move by close to a whole step
+       against it.
+     - the model bench, once it exists (fault_set_b_always_on in signoff/pending); on the core
+       bench step_ratio moves to 1.883 at tt, 1.877 at ss_cold and 1.888 at ff_hot
+   * - 59
+     - Set B's NMOS capacitor drawn at 0.15 um in place of 0.29 um in every stage and in the
+       end dummy, along both lines, with the core's set B loads in the schematic at the same
+       width. LVS still matches, and the gain line keeps its own unit load.
+     - serious
+     - Planted as tests/faults/set_b_unit_size.patch, a fault of signoff/vernier_core.toml
+       that must fail step_ratio.
+     - the core bench in the faults check of signoff/vernier_core.toml; step_ratio reads
+       1.661 at tt, 1.641 at ss_cold and 1.688 at ff_hot
