@@ -131,9 +131,12 @@ offset_split: netlists layout
 energy: netlists layout
 	signoff sim benches/energy.toml energy --corner tt --out build/signoff/energy
 
-# The transfer plot of the datasheet, from a finished sign-off run
+# The plots of the datasheet from the last whole sign-off run, with the crossed corners when
+# CROSSINGS_TABLE names a saved output of scripts/crossings_table.tcl
+CROSSINGS_TABLE ?=
+
 plots:
-	tclsh scripts/plot_transfer.tcl build/signoff/time_amplifier/spec/transfer doc/transfer.png
+	tclsh scripts/plot_datasheet.tcl build/signoff/time_amplifier/spec doc $(CROSSINGS_TABLE)
 
 clean:
 	rm -rf build

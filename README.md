@@ -135,7 +135,10 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands
 It also needs ngspice, xschem, Magic, Netgen, KLayout, tclsh with tcllib, GNU make and the IHP
 SG13G2 PDK under $PDK_ROOT. `make layout_png` draws the pictures of the layout with a short
 KLayout macro (scripts/layout_png.py), the one script that is not Tcl, because KLayout has no
-Tcl interface and Magic's PNM plot drew an empty picture without a display.
+Tcl interface and Magic's PNM plot drew an empty picture without a display. `make plots` draws
+the transfer, DNL and gain plots of the datasheet from the last whole sign-off run with gnuplot
+(`apt-get install gnuplot-nox`), and `make plots CROSSINGS_TABLE=FILE` adds the crossed corners
+from a saved output of scripts/crossings_table.tcl.
 
 Run times in the clean-clone CI run of commit 5bfe8df, wall clock of each one-thread run with
 eight runs at a time on eight cores, so about its CPU time:
@@ -165,7 +168,7 @@ first open item of this design (design notes, cost of one run on the second draw
 | spice/ | The levels above, one block a file |
 | benches/ | ngspice testbenches, and the configurations of the runs outside CI |
 | layout/ | Magic script of the vernier core and the configuration that matches one stage |
-| scripts/ | Tcl measurement scripts that the benches run after ngspice, the linearity runner, the per-node capacitance table and the KLayout macro that draws the layout pictures |
+| scripts/ | Tcl measurement scripts that the benches run after ngspice, the linearity runner, the per-node capacitance table, the plots of the datasheet and the KLayout macro that draws the layout pictures |
 | tests/ | Tests of the measurement scripts, with their inputs in tests/cases/ |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet, design notes and design review |

@@ -25,3 +25,9 @@ stage 2 with one stop unit load and the tap inverters of mutex 2, and one decoup
 stop-line unit loads have unnamed plates, as in the extracted core. Two devices of a select
 branch follow in a second subcircuit. Each group's devices are numbered in a block (input
 buffers X0 to X7, launch buffers X8 to X15, stage 1 X20 to X39, mutex 1 X40 to X59).
+
+The crossings table (`crossings_table.txt`) is not generated. It holds, in the format that
+scripts/crossings_table.tcl prints, the figures of the table "Gain over corners, final design" of
+the design notes (section Gain tracking, schematic block benches), with the corners named as in
+benches/crossings.toml. The typical-passive and MIM corners repeat ss_cold and ff_hot, as they
+read there.
