@@ -1,15 +1,16 @@
 source [file join [file dirname [info script]] transfer_post.tcl]
 
 namespace eval datasheet {
-    variable limits_file [file join [file dirname [file dirname [file normalize [info script]]]] \
-        signoff time_amplifier.limits.toml]
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable limits_file [file join $root signoff time_amplifier.limits.toml]
+    variable crossings_file [file join $root benches crossings.toml]
     variable gains {8 4}
     variable colours {tt black ss_cold #1060c0 ff_hot #d04010}
 }
 
 # SPECIFICATION
 
-# Corner names and the min and max of each row, from the locked limits
+# Corner names and the min and max of each row of a configuration or limits file
 proc datasheet::specification {path} {
     if {![file exists $path]} { error "no limits file $path" }
     set channel [open $path r]
@@ -284,8 +285,10 @@ proc datasheet::gain_errors {rows} {
 
 # CROSSINGS
 
-# Gains of the corners of a crossings table: a list of {corner gain8 gain4}
-proc datasheet::crossings {path} {
+# Gains of the corners of a crossings table: a list of {corner gain8 gain4}. The table must
+# hold every corner of the crossings configuration, because scripts/crossings_table.tcl reports
+# a corner that it could not read on stderr alone.
+proc datasheet::crossings {path corners} {
     if {![file exists $path]} { error "no crossings table $path" }
     set channel [open $path r]
     set lines [split [read $channel] \n]
@@ -314,7 +317,11 @@ proc datasheet::crossings {path} {
         lappend rows [list [lindex $fields 0] [lindex $fields $gain8] [lindex $fields $gain4]]
     }
     if {!$ended} { error "$path: the table has no closing worst gain error line" }
-    if {$rows eq {}} { error "$path: the table has no corners" }
+    set missing [lmap corner $corners {
+        if {[lsearch -exact -index 0 $rows $corner] >= 0} continue
+        set corner
+    }]
+    if {$missing ne {}} { error "$path has no row for [join $missing {, }]" }
     return $rows
 }
 
@@ -487,7 +494,10 @@ if {[info script] eq $argv0} {
         }
         set netlist [datasheet::run_netlist $layout]
         set crossings {}
-        if {$table ne ""} { set crossings [datasheet::crossings $table] }
+        if {$table ne ""} {
+            set crossed [lindex [datasheet::specification $datasheet::crossings_file] 0]
+            set crossings [datasheet::crossings $table $crossed]
+        }
         if {![file isdirectory $out]} { error "no output folder $out" }
     } message]} {
         puts stderr "plot_datasheet: $message"

@@ -9,7 +9,10 @@ set cases [file join $root tests cases]
 array set printed_gain {8 7.96951 4 3.9889}
 
 # The head of the cells that signoff gives a bench with the core extracted
-set extracted_cells "* The cells of bench transfer\n* vernier_core, extracted by Magic\n.subckt vernier_core START STOP VDD VSS\n.ends\n"
+set extracted_cells [join {
+    "* The cells of bench transfer" "* vernier_core, extracted by Magic"
+    ".subckt vernier_core START STOP VDD VSS" ".ends"
+} \n]\n
 
 proc write_file {path text} {
     file mkdir [file dirname $path]
@@ -285,13 +288,18 @@ test plots-garbled-linearity {a garbled linearity record fails} -body {
 
 # CROSSINGS
 
+proc crossed_corners {} {
+    lindex [datasheet::specification $datasheet::crossings_file] 0
+}
+
 test plots-crossings {gains of each crossed corner from the printed table} -body {
-    set rows [datasheet::crossings [file join $::cases crossings_table.txt]]
+    set rows [datasheet::crossings [file join $::cases crossings_table.txt] [crossed_corners]]
     list [llength $rows] [lindex $rows 0] [lindex $rows 1] [lindex $rows end]
 } -result {14 {tt 7.836 3.943} {ss_cold 8.644 4.339} {ff_hot_mimwcs 7.375 3.707}}
 
 test plots-crossings-errors {the crossed corners' gain errors, both ranges} -body {
-    set rows [datasheet::gain_errors [datasheet::crossings [file join $::cases crossings_table.txt]]]
+    set table [file join $::cases crossings_table.txt]
+    set rows [datasheet::gain_errors [datasheet::crossings $table [crossed_corners]]]
     lmap row [lrange $rows 0 1] { lassign $row corner fast slow; list $corner [format %.3f $fast] [format %.3f $slow] }
 } -result {{tt -2.050 -1.425} {ss_cold 8.050 8.475}}
 
@@ -301,7 +309,7 @@ test plots-crossings-garbled {a table row cut short fails} -body {
     close $channel
     set path [file join [tcltest::temporaryDirectory] crossings_short.txt]
     write_file $path [string map {"   7.650   3.840     4.4" ""} $text]
-    datasheet::crossings $path
+    datasheet::crossings $path [crossed_corners]
 } -returnCodes error -match glob -result {*garbled row 'ff_cold_lv *}
 
 test plots-crossings-unfinished {a table without its closing line fails} -body {
@@ -310,5 +318,14 @@ test plots-crossings-unfinished {a table without its closing line fails} -body {
     close $channel
     set path [file join [tcltest::temporaryDirectory] crossings_open.txt]
     write_file $path [join [lrange $lines 0 end-1] \n]
-    datasheet::crossings $path
+    datasheet::crossings $path [crossed_corners]
 } -returnCodes error -match glob -result {*the table has no closing worst gain error line}
+
+test plots-crossings-missing {a table without a row for a crossed corner fails} -body {
+    set channel [open [file join $::cases crossings_table.txt]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set path [file join [tcltest::temporaryDirectory] crossings_missing.txt]
+    write_file $path [join [lsearch -all -inline -not -regexp $lines {^sf_cold }] \n]
+    datasheet::crossings $path [crossed_corners]
+} -returnCodes error -match glob -result {*crossings_missing.txt has no row for sf_cold}
