@@ -140,9 +140,12 @@ nodeset: netlists layout
 	signoff sim benches/nodeset.toml rest --corner tt --out build/signoff/nodeset
 	cp $(NODESET_RUN)/rest_amplifier.spice $(NODESET_RUN)/rest_core.spice spice/
 
-# The transfer plot of the datasheet, from a finished sign-off run
+# The plots of the datasheet from the last whole sign-off run, with the crossed corners when
+# CROSSINGS_TABLE names a saved output of scripts/crossings_table.tcl
+CROSSINGS_TABLE ?=
+
 plots:
-	tclsh scripts/plot_transfer.tcl build/signoff/time_amplifier/spec/transfer doc/transfer.png
+	tclsh scripts/plot_datasheet.tcl build/signoff/time_amplifier/spec doc $(CROSSINGS_TABLE)
 
 clean:
 	rm -rf build
