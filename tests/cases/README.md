@@ -30,6 +30,7 @@ The rest cases (`rest_range0.raw`, `rest_range1.raw`) are ascii operating-point 
 writes them, at a 1.2 V supply: a top-level node, a device-internal node, a name that extraction
 made up, a current, the core's EN (low at range 0, high at range 1), a line node just under the
 supply, a stack node at 0.189 V and a select node just above half the supply.
+
 The crossings table (`crossings_table.txt`) is not generated. It holds, in the format that
 scripts/crossings_table.tcl prints, the figures of the table "Gain over corners, final design" of
 the design notes (section Gain tracking, schematic block benches), with the corners named as in
