@@ -485,7 +485,17 @@ Crossings on the second drawing
     carries more drain capacitance than the drawing. The block benches therefore give the
     gain 6 to 8% low against the extracted core, and their absolute gains (14.3% worst error, at
     ff_hot) do not stand for the drawn core. The whole amplifier on the extracted core gives
-    the gain rows' figures. Nothing stopped working at any crossing.
+    the gain rows' figures.
+
+    A later run of ``make crossings`` on the second drawing (the four benches one by one on two
+    cores, 589 s) read 7.481 / 3.753 at tt, 8.244 / 4.143 at ss_cold and 6.996 / 3.511 at ff_hot
+    (12.6% worst), after the NMOS unit capacitor was narrowed. The stage, gain-stage and mutex
+    benches worked at every crossing. The branch bench did not: its code-0 hand-over (event 2,
+    STOP handed over about 55 ps after ARM) set no select at any crossing at 1.08 V (ss_cold
+    with each passive corner, ff, ss, sf and fs at 1.08 V), the fault at ss_cold under faults met
+    below (ARM too slow for a code-0 hand-over). The port rule holds STOP for 1.5 ns after the
+    later rising edge, so inputs that keep the port rule should not meet this case, and it stays
+    listed, not mended.
 
 Energy and wire estimates
 -------------------------
