@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test check signoff transfer tolerance crossings mismatch plots pending clean layout core_netlist layout_check layout_png core_caps
+.PHONY: all netlists test check signoff transfer tolerance crossings mismatch plots pending clean layout core_netlist layout_check layout_png core_caps model_transfer
 
 all: netlists
 
@@ -130,6 +130,23 @@ offset_split: netlists layout
 .PHONY: energy
 energy: netlists layout
 	signoff sim benches/energy.toml energy --corner tt --out build/signoff/energy
+
+# The model bench at each corner, outside CI, then the model's transfer at 0.05 ps steps of
+# input: gain, DNL and INL of its code widths at both ranges. The transfer is read from every
+# sweep that ran, even where a run failed on its transistor events.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model_transfer: netlists layout
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/time_amplifier.toml model --corner $$corner --out build/signoff/model_$$corner \
+	        >build/signoff/model_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(MODEL_CORNERS); do cat build/signoff/model_$$corner.log; done; \
+	tclsh scripts/model_transfer.tcl $(foreach corner,$(MODEL_CORNERS),build/signoff/model_$(corner)/spec/model/$(corner)) \
+	    >build/model_transfer.txt || status=1; \
+	cat build/model_transfer.txt; exit $$status
 
 # The transfer plot of the datasheet, from a finished sign-off run
 plots:
