@@ -137,6 +137,12 @@ let stop_high = 0
 let grant_level = 1.8 * vhalf
 let lag1 = 0
 let measured = 0
+let attempt = 0
+let lead16 = 0
+let a0 = 0
+let a16 = 0
+let b0 = 0
+let b16 = 0
 let flo = 0
 let fhi = 0
 let fphase = 0
@@ -163,29 +169,64 @@ while range_now lt 2
   alter @vrange[dc] = $&range_volts
 
   * EVENT THROUGH ALL STAGES
-  * STOP comes twice the range late, beyond the last transition at every corner, so the start
-  * edge leads at every mutex. The run ends once both edges have left stage 16.
-  let tin_now = 32 * nominal
-  let in_rise = t0_now + tin_now
-  let in_top = in_rise + edge_now
-  alter @vstop[pwl] = [ 0 0 $&in_rise 0 $&in_top $&supply ]
-  stop when v(xcore.start16) > $&grant_level
-  stop when v(xcore.stop16) > $&grant_level
-  let tend = t0_now + window
-  let tstep = tend / 50
-  tran $&tstep $&tend
-  let last = length(time) - 1
-  let start_high = v(xcore.start16)[$&last] gt vhalf
-  let stop_high = v(xcore.stop16)[$&last] gt vhalf
-  delete all
-  if start_high + stop_high = 1
-    if start_high = 0
-      stop when v(xcore.start16) > $&grant_level
-    else
-      stop when v(xcore.stop16) > $&grant_level
-    end
-    resume
+  * The start edge must lead at every mutex, and the arrival differences move by up to 0.9 ps
+  * between an input just beyond the range and one twice the range (tt), so STOP is placed
+  * just beyond the last transition, where the transistor events lie. The first run is at 17
+  * nominal steps. Where the start edge then leads mutex 16 by less than one measured step or by
+  * more than three, the event runs again with a lead of one and a half steps there.
+  let tin_now = 17 * nominal
+  let attempt = 0
+  while attempt lt 2
+    let in_rise = t0_now + tin_now
+    let in_top = in_rise + edge_now
+    alter @vstop[pwl] = [ 0 0 $&in_rise 0 $&in_top $&supply ]
+    stop when v(xcore.start16) > $&grant_level
+    stop when v(xcore.stop16) > $&grant_level
+    let tend = t0_now + window
+    let tstep = tend / 50
+    tran $&tstep $&tend
+    let last = length(time) - 1
+    let start_high = v(xcore.start16)[$&last] gt vhalf
+    let stop_high = v(xcore.stop16)[$&last] gt vhalf
     delete all
+    if start_high + stop_high = 1
+      if start_high = 0
+        stop when v(xcore.start16) > $&grant_level
+      else
+        stop when v(xcore.stop16) > $&grant_level
+      end
+      resume
+      delete all
+    end
+    let tm = -1
+    meas tran tm when v(xcore.start0)=vhalf rise=1
+    let a0 = tm
+    let tm = -1
+    meas tran tm when v(xcore.start16)=vhalf rise=1
+    let a16 = tm
+    let tm = -1
+    meas tran tm when v(xcore.stop0)=vhalf rise=1
+    let b0 = tm
+    let tm = -1
+    meas tran tm when v(xcore.stop16)=vhalf rise=1
+    let b16 = tm
+    let measured = (a16 - a0 - b16 + b0) / 16
+    let lead16 = b16 - a16
+    let attempt = attempt + 1
+    if lead16 gt measured
+      if lead16 lt 3 * measured
+        let attempt = 2
+      end
+    end
+    if attempt lt 2
+      let cost = vector(4) * 0
+      let cost[0] = 5
+      let cost[1] = tin_now
+      let cost[2] = length(time)
+      let cost[3] = time[length(time) - 1]
+      print line cost >> model_core.txt
+      let tin_now = tin_now - lead16 + 1.5 * measured
+    end
   end
 
   let last = length(time) - 1
@@ -235,7 +276,6 @@ while range_now lt 2
   * ends once mutex 1 has granted either side and both arrivals at it are in. Both grants high
   * is written as winner 2 and ends the search, as an undecided mutex does.
   let lag1 = tin_now - ev[24] + ev[7]
-  let measured = (ev[22] - ev[6] - ev[39] + ev[23]) / 16
   let flo = lag1 + 0.2 * measured
   let fhi = lag1 + 0.7 * measured
   let fphase = 0

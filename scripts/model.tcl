@@ -25,15 +25,15 @@ proc model::nominal_step {range} {
 # LINES
 
 # From one event through all 16 stages of both lines, with the start edge leading at every
-# mutex: the unit step and the input skew as the least-squares slope and intercept of the
-# arrival differences at the 16 mutexes against the stage number, and the stop-line stage
-# delay. The first stage is fed by identical input buffers, so it lacks the slower edge that
-# every loaded stage hands on to the next (1.48 against 3.78 ps at range 0 and tt), and the
-# differences grow by about 0.3 ps along the line. A mean from the input buffers would put the
-# first stage's shortfall into every transition (0.57 step at transition 1), and the chord from
-# mutex 1 to mutex 16 leaves 0.46 ps in the middle, where the fit leaves about half of that.
-# A stage with a wrong load still moves the fitted line by only a sixteenth of its error or
-# less, so about 0.45 of it stands against the model at the middle of the line.
+# mutex: the unit step, the input skew and the stop-line stage delay. The unit step is the mean
+# of the 15 stage delay differences from mutex 1 to mutex 16, and the skew puts transition 1 of
+# the line event exactly in place. The first stage is left out because identical input buffers
+# feed it, so it lacks the slower edge that every loaded stage hands on to the next (1.48
+# against 3.78 ps at range 0 and tt), and a mean from the input buffers would put that shortfall
+# into every transition (0.57 step at transition 1). A least-squares slope over the 16 mutexes
+# was tried as well and lay further from the transistors (0.095 against 0.054 step at tt). A
+# stage with a wrong load moves the step by a fifteenth of its error, so about half of the
+# error stands against the model in the middle of the line.
 proc model::line_parameters {event} {
     variable codes
     set what "line event at [format %.3f [expr {[dict get $event input] * 1e12}]] ps"
@@ -49,33 +49,13 @@ proc model::line_parameters {event} {
         }
         lappend lags [expr {$input - $lead}]
     }
-    lassign [fit_line $lags] step skew
+    set step [expr {([lindex $lags end] - [lindex $lags 0]) / ($codes - 1.0)}]
     if {$step <= 0} {
         error "$what: the start line is not slower than the stop line"
     }
     set stop_stage [expr {([staircase::time_of $event stop$codes $what]
         - [staircase::time_of $event stop0 $what]) / double($codes)}]
-    return [dict create step $step skew $skew stop_stage $stop_stage lags $lags]
-}
-
-# Least-squares slope and intercept of values at 1, 2, 3 ...
-proc model::fit_line {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "a line needs two points, $count given"
-    }
-    set middle [expr {($count + 1) / 2.0}]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set moment 0.0
-    set spread 0.0
-    set k 0
-    foreach value $values {
-        incr k
-        set moment [expr {$moment + ($k - $middle) * ($value - $mean)}]
-        set spread [expr {$spread + ($k - $middle) ** 2}]
-    }
-    set slope [expr {$moment / $spread}]
-    return [list $slope [expr {$mean - $slope * $middle}]]
+    return [dict create step $step skew [expr {[lindex $lags 0] - $step}] stop_stage $stop_stage lags $lags]
 }
 
 # DECISION OFFSET

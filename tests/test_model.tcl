@@ -51,9 +51,25 @@ test model-offset {the offset is the arrival difference of the two runs that bra
         [expr {abs([dict get $result offset_range1] - 3.5e-12) < 0.06e-12}]
 } -result {1 1}
 
-test model-fit {slope and intercept of a line through 1, 2, 3 ...} -body {
-    lmap value [model::fit_line {5 7 9 11}] { format %.6f $value }
-} -result {2.000000 3.000000}
+test model-first-stage {a short first stage moves the skew, not the step} -body {
+    set core [edit_events [model_case core] {
+        for {set k 1} {$k <= 16} {incr k} {
+            dict set record start$k [expr {[dict get $record start$k] - 2e-12}]
+        }
+    }]
+    set result [model::parameters $core [model_case gain]]
+    list [ps [dict get $result step_range0]] [ps [dict get $result skew_range0]]
+} -result {3.8000 -2.3000}
+
+test model-stage-load {a stage with one unit load too many moves the step by a fifteenth of it} -body {
+    set core [edit_events [model_case core] {
+        for {set k 9} {$k <= 16} {incr k} {
+            dict set record start$k [expr {[dict get $record start$k] + 3.8e-12}]
+        }
+    }]
+    set result [model::parameters $core [model_case gain]]
+    list [ps [dict get $result step_range0]] [ps [dict get $result skew_range0]]
+} -result [list [format %.4f [expr {3.8 * 16 / 15}]] [format %.4f [expr {-0.3 - 3.8 / 15}]]]
 
 test model-agrees {a model that is the amplifier meets the transistors within the sweep's step} -body {
     set result [compare_case]
