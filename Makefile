@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test check signoff transfer tolerance crossings mismatch plots pending clean layout core_netlist layout_check layout_png core_caps model_transfer
+.PHONY: all netlists test check signoff transfer tolerance crossings mismatch plots pending clean layout core_netlist layout_check layout_png core_caps model_transfer model_yield
 
 all: netlists
 
@@ -139,14 +139,22 @@ MODEL_CORNERS := tt ss_cold ff_hot
 model_transfer: netlists layout
 	@mkdir -p build/signoff; status=0; pids=""; \
 	for corner in $(MODEL_CORNERS); do \
-	    signoff sim signoff/time_amplifier.toml model --corner $$corner --out build/signoff/model_$$corner \
-	        >build/signoff/model_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	    signoff sim signoff/time_amplifier.toml model --corner $$corner --out build/signoff/model_transfer_$$corner \
+	        >build/signoff/model_transfer_$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for corner in $(MODEL_CORNERS); do cat build/signoff/model_$$corner.log; done; \
-	tclsh scripts/model_transfer.tcl $(foreach corner,$(MODEL_CORNERS),build/signoff/model_$(corner)/spec/model/$(corner)) \
+	for corner in $(MODEL_CORNERS); do cat build/signoff/model_transfer_$$corner.log; done; \
+	tclsh scripts/model_transfer.tcl $(foreach corner,$(MODEL_CORNERS),build/signoff/model_transfer_$(corner)/spec/model/$(corner)) \
 	    >build/model_transfer.txt || status=1; \
 	cat build/model_transfer.txt; exit $$status
+
+# The model over mismatch at tt, outside CI: the core's line events for thirty fixed seeds, the
+# model with each seed's own stage steps, and the yield of monotonicity and of DNL
+model_yield: netlists layout
+	@mkdir -p build; status=0; \
+	signoff sim benches/model_yield.toml model_lines -j $(SIGNOFF_JOBS) --out build/signoff/model_yield \
+	    >build/model_yield.txt 2>&1 || status=1; \
+	cat build/model_yield.txt; exit $$status
 
 # The transfer plot of the datasheet, from a finished sign-off run
 plots:

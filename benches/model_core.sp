@@ -20,6 +20,9 @@ time amplifier model parameters on the vernier core, arrivals at every stage and
 .csparam edge_now={tedge}
 .csparam t0_now={t0}
 
+* Whether the offset of mutex 1 is searched (offset_search, 1 or 0), written by the model bench
+.include model_core_mode.spice
+
 * SUPPLY
 vsupply vdd_pin 0 {vdd}
 rsupply vdd_pin vdd 2
@@ -146,6 +149,7 @@ let b16 = 0
 let flo = 0
 let fhi = 0
 let fphase = 0
+let fhi_known = 0
 let fruns = 0
 let fdone = 0
 let fneed = 0
@@ -272,15 +276,18 @@ while range_now lt 2
   * lag1 is the input at which both edges reach stage 1 together, and the measured step the
   * mean stage delay difference of this event. The offset lies near 0.4 of a step at tt and
   * 0.55 at ss_cold, so the bracket starts 0.2 and 0.7 of a step above lag1, and each end
-  * that does not hold moves out by half a step. The bracket is then halved to 0.1 ps. Each run
+  * that does not hold moves out by half a step, the other end taking its place. The bracket is
+  * then halved to 0.1 ps. Each run
   * ends once mutex 1 has granted either side and both arrivals at it are in. Both grants high
-  * is written as winner 2 and ends the search, as an undecided mutex does.
+  * is written as winner 2 and ends the search, as an undecided mutex does. Runs over
+  * mismatch take the line events alone.
   let lag1 = tin_now - ev[24] + ev[7]
   let flo = lag1 + 0.2 * measured
   let fhi = lag1 + 0.7 * measured
   let fphase = 0
+  let fhi_known = 0
   let fruns = 0
-  let fdone = 0
+  let fdone = 1 - offset_search
   while fdone = 0
     if fphase = 0
       let fnext = flo
@@ -359,9 +366,11 @@ while range_now lt 2
 
     if fphase = 0
       if fwinner = 0
-        let fphase = 1
+        let fphase = 1 + fhi_known
       else
         if fwinner = 1
+          let fhi = flo
+          let fhi_known = 1
           let flo = flo - 0.5 * measured
         else
           let fdone = 1
@@ -373,6 +382,7 @@ while range_now lt 2
           let fphase = 2
         else
           if fwinner = 0
+            let flo = fhi
             let fhi = fhi + 0.5 * measured
           else
             let fdone = 1

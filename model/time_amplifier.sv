@@ -6,7 +6,7 @@
 module time_amplifier #(
     parameter real STEP_RANGE0 = 3.75,     // unit-load step, start line against stop line
     parameter real STEP_RANGE1 = 7.5,
-    parameter real SKEW_RANGE0 = 0.0,      // input at which both edges leave the input buffers together
+    parameter real SKEW_RANGE0 = 0.0,      // both edges reach mutex 1 together at an input of SKEW + STEP
     parameter real SKEW_RANGE1 = 0.0,
     parameter real OFFSET_RANGE0 = 0.0,    // arrival difference at which mutex 1 flips
     parameter real OFFSET_RANGE1 = 0.0,
@@ -33,21 +33,59 @@ module time_amplifier #(
     reg     stop_seen;
     reg     range_now;
 
+    // Per-stage steps, for runs over mismatch only: +stages=FILE holds the stage delay
+    // differences of stages 1 to 16 at range 0, then at range 1, in ps
+    reg     per_stage;
+    real    stage_range0 [1:STAGES];
+    real    stage_range1 [1:STAGES];
+    reg [8*256-1:0] stage_file;
+    integer channel;
+    integer stage;
+    integer found;
+    real    value;
+
     initial begin
         OUT_START = 1'b0;
         OUT_STOP = 1'b0;
         stop_seen = 1'b0;
         code = 0;
+        per_stage = 1'b0;
+        if ($value$plusargs("stages=%s", stage_file)) begin
+            channel = $fopen(stage_file, "r");
+            if (channel == 0)
+                $fatal(1, "time_amplifier: cannot read %0s", stage_file);
+            for (stage = 1; stage <= STAGES; stage = stage + 1) begin
+                found = $fscanf(channel, "%f", value);
+                if (found != 1)
+                    $fatal(1, "time_amplifier: %0s ends before stage %0d of range 0", stage_file, stage);
+                stage_range0[stage] = value;
+            end
+            for (stage = 1; stage <= STAGES; stage = stage + 1) begin
+                found = $fscanf(channel, "%f", value);
+                if (found != 1)
+                    $fatal(1, "time_amplifier: %0s ends before stage %0d of range 1", stage_file, stage);
+                stage_range1[stage] = value;
+            end
+            $fclose(channel);
+            per_stage = 1'b1;
+        end
     end
 
     // LINES AND MUTEXES
     // Transition k: the input at which the start edge leads the stop edge at mutex k by exactly
     // the decision offset.
     function real transition(input integer k, input reg range_bit);
-        if (range_bit)
-            transition = SKEW_RANGE1 + k * STEP_RANGE1 + OFFSET_RANGE1;
-        else
-            transition = SKEW_RANGE0 + k * STEP_RANGE0 + OFFSET_RANGE0;
+        integer j;
+        if (!per_stage) begin
+            if (range_bit)
+                transition = SKEW_RANGE1 + k * STEP_RANGE1 + OFFSET_RANGE1;
+            else
+                transition = SKEW_RANGE0 + k * STEP_RANGE0 + OFFSET_RANGE0;
+        end else begin
+            transition = range_bit ? SKEW_RANGE1 + OFFSET_RANGE1 : SKEW_RANGE0 + OFFSET_RANGE0;
+            for (j = 1; j <= k; j = j + 1)
+                transition = transition + (range_bit ? stage_range1[j] : stage_range0[j]);
+        end
     endfunction
 
     function integer code_of(input real input_interval, input reg present, input reg range_bit);

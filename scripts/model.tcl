@@ -482,3 +482,37 @@ proc model::transfer_figures {transitions levels range} {
     return [dict create gain [staircase::slope $transitions $levels 0 $window] \
         dnl [staircase::worst_ratio $widths] inl $inl width $mean]
 }
+
+# MISMATCH
+
+# Stage delay differences of stages 1 to 16 from the arrival differences at the 16 mutexes and
+# the skew, so that their running sums from the skew give the mutexes' own places
+proc model::stage_steps {lags skew} {
+    set steps {}
+    set previous $skew
+    foreach lag $lags {
+        lappend steps [expr {$lag - $previous}]
+        set previous $lag
+    }
+    return $steps
+}
+
+# Code widths of one range over mismatch: the largest |width / mean width - 1| over codes 1 to
+# 15, the number of codes no wider than the sweep's resolution (missing codes) and the
+# standard deviation of the widths
+proc model::width_figures {transitions resolution} {
+    set widths [staircase::widths $transitions]
+    set count [llength $widths]
+    set mean [expr {[tcl::mathop::+ {*}$widths] / double($count)}]
+    if {$mean <= 0} {
+        error "transition 16 does not lie above transition 1"
+    }
+    set missing 0
+    set squares 0.0
+    foreach width $widths {
+        if {$width <= $resolution} { incr missing }
+        set squares [expr {$squares + ($width - $mean) ** 2}]
+    }
+    return [dict create dnl [staircase::worst_ratio $widths] missing $missing \
+        sigma [expr {sqrt($squares / ($count - 1))}]]
+}

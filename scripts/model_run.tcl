@@ -48,6 +48,9 @@ staircase::guard model {
     # delay and the latency come from one whole-amplifier event without STOP, which costs about
     # what the gain-line and branch block decks cost together and sees the taps and branches
     # with their real loads and wiring.
+    set channel [open model_core_mode.spice w]
+    puts $channel ".csparam offset_search=1"
+    close $channel
     timed_deck [file join $root benches model_core.sp] core
     set core [staircase::read_records model_core.txt]
 

@@ -353,4 +353,37 @@ test model-transfer-reversed {transitions in falling order fail} -body {
     model::transfer_figures $transitions $levels 0
 } -returnCodes error -result {transition 16 does not lie above transition 1}
 
+# MISMATCH
+
+test model-stage-steps {stage steps add up from the skew to each mutex's own place} -body {
+    lmap step [model::stage_steps {1e-12 5e-12 8e-12} -2e-12] { ps $step }
+} -result {3.0000 4.0000 3.0000}
+
+test model-widths-even {even widths have no DNL, no missing code and no spread} -body {
+    lassign [even_transitions 3.75e-12] transitions
+    set figures [model::width_figures $transitions 0.05e-12]
+    list [format %.4f [dict get $figures dnl]] [dict get $figures missing] [format %.4f [dict get $figures sigma]]
+} -result {0.0000 0 0.0000}
+
+test model-widths-missing {a code that closes is missing, early or late in the line} -body {
+    set results {}
+    foreach k {1 14} {
+        lassign [even_transitions 4e-12] transitions
+        lset transitions $k [lindex $transitions [expr {$k - 1}]]
+        set figures [model::width_figures $transitions 0.05e-12]
+        lappend results [dict get $figures missing] [format %.4f [dict get $figures dnl]]
+    }
+    set results
+} -result {1 1.0000 1 1.0000}
+
+test model-widths-sigma {widths of 3 and 5 ps in turn have a spread of about 1 ps} -body {
+    set transitions {0}
+    for {set k 1} {$k < 16} {incr k} {
+        lappend transitions [expr {[lindex $transitions end] + ($k % 2 ? 3e-12 : 5e-12)}]
+    }
+    set figures [model::width_figures $transitions 0.05e-12]
+    list [ps [dict get $figures sigma]] [format %.4f [dict get $figures dnl]]
+} -result [list [format %.4f [expr {sqrt((8 * (3 - 59 / 15.0) ** 2 + 7 * (5 - 59 / 15.0) ** 2) / 14)}]] \
+    [format %.4f [expr {5 / (59 / 15.0) - 1}]]]
+
 tcltest::cleanupTests
