@@ -1833,3 +1833,196 @@ Simulation cost
     machine, against 29 minutes at ff_hot for a run of the first scheme on the extracted core. The transfer
     bench has 24 events from rest against 23 (centres of codes 0 to 16 in place of 16 nominal
     centres), and its three transition events run 1 ns longer, about 4% more a run.
+
+Real-number model
+-----------------
+
+The model (model/time_amplifier.sv) is a SystemVerilog module with real parameters in ps and the
+amplifier's own ports. It runs in Icarus (``iverilog -g2012``) with a timescale of 1 ps / 1 fs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Model
+   * - START
+     - input
+     - Rising edge starts an event. Its fall ends the event and takes both outputs low
+   * - STOP
+     - input
+     - Rising edge ends the input interval. High at START's rise means a negative input
+   * - RANGE
+     - input
+     - Sampled at START's rise
+   * - OUT_START
+     - output
+     - Rises LATENCY after START
+   * - OUT_STOP
+     - output
+     - Rises level(code) after OUT_START
+
+For an input interval x (STOP rise minus START rise) at range r the model places transition k at
+
+    T(k) = SKEW_RANGEr + k x STEP_RANGEr + OFFSET_RANGEr, k = 1 to 16,
+
+and the code is the number of transitions below x, or 16 without a STOP. The output level is
+level(code) = code x GAIN_STAGE + BRANCH_DELAY. The code is taken when the start edge leaves the
+last stage, 16 x (STOP_STAGE + STEP_RANGEr) after START, and the model prints a warning if
+LATENCY is shorter than that. Nothing happens without a START. The parameters are set by
+overriding them at instantiation, or with ``iverilog -P`` on a top level that passes them down,
+as model/sweep.sv does. For runs over mismatch only, ``+stages=FILE`` replaces k x STEP_RANGEr by
+the running sum of 16 stage steps a range read from the file.
+
+Parameters from the model bench
+    The model bench (``model`` in signoff/time_amplifier.toml, scripts/model_run.tcl) takes every
+    parameter from simulations that it runs itself at the corner that sign-off gives, through the
+    sign-off header and netlist, with the drawn core extracted:
+
+    - The core deck (benches/model_core.sp, the core with its grant loads as in the linearity
+      bench) runs one event a range with STOP just beyond the last transition, so that the
+      start edge leads at every mutex. STEP_RANGEr is the mean of the 15 stage delay differences
+      from mutex 1 to mutex 16, and SKEW_RANGEr puts transition 1 of that event exactly in place.
+      STOP_STAGE is the mean stop-line stage delay.
+    - The same deck bisects the input to 0.1 ps for the flip of mutex 1, each run ending at its
+      grant. OFFSET_RANGEr is the arrival difference at mutex 1 at the flip.
+    - One whole-amplifier event without STOP (benches/model_full.sp) gives GAIN_STAGE as the mean
+      interval of the unselected taps 1 to 15, BRANCH_DELAY as OUT_STOP - OUT_START at code 16 less
+      16 gain stages, and LATENCY from the middle of the START ramp to OUT_START. It costs about
+      what the gain-line and branch block decks cost together and sees the taps and branches with
+      their real loads.
+
+    The first stage is left out of the step because identical input buffers feed both lines,
+    so its delay difference lacks the slower edge that every loaded stage hands on to the next
+    (1.48 against 3.78 ps at range 0 and tt). A mean from the input buffers put that shortfall
+    into every transition, 0.57 step at transition 1. A least-squares line over the 16 mutexes
+    lay 0.095 step from the transistors at tt, against 0.054 step for the mean over stages 2 to
+    16. A stage with a wrong load moves the model's step by a fifteenth of its error, so about
+    half of the error stands against the model at the middle of the line. One unit load too many
+    in stage 9 at range 0 is therefore estimated at about 0.47 step, close to the 0.5 step limit
+    of the model row. This was not simulated.
+
+Comparison with the transistors
+    The bench compiles the model once a run into its run folder and sweeps it with
+    model/sweep.sv from -2 ps to twice the range in 0.05 ps steps, at both ranges, with one event
+    without STOP a range. Each model transition lies halfway between the two inputs on either side
+    of it. The whole amplifier then runs three events from rest a range (benches/model_full.sp,
+    circuit loaded once, STOP moved with ``alter``), in the middle of the model's codes 1, 8 and
+    15. Transition k of the transistors is an event's input minus its arrival difference at mutex
+    k plus OFFSET_RANGEr, taken from the event whose input lies nearest to that estimate, at most
+    3.6 steps away. Every mutex must grant exactly as its own transition says wherever the input
+    lies more than half a step from it, or the run fails. An event's code is the number of
+    mutexes that grant START and its level its OUT_STOP - OUT_START.
+
+    ``transition_error_steps`` is the larger of the worst |model - transistor| transition over
+    both ranges in input steps (3.75 and 7.5 ps) and the worst level difference over the events
+    in 30 ps steps. Both parts are printed, with every parameter, and the bench writes its time
+    points and run times to model_cost.txt in its run folder.
+
+Arrival differences depend on the input
+    The first cut of the bench placed the line event at twice the range (120 and 240 ps). Its
+    transitions lay 0.5 to 1.0 ps below the transistors' at range 0 and up to 1.15 ps at range 1,
+    0.26 step, and the step was 1.2% short. The arrival differences at the mutexes move with the
+    distance between the two edges: at tt an event at 63.75 ps read them 0.07 to 0.86 ps later
+    than the event at 120 ps, growing along the line. The transition events of the whole
+    amplifier lie inside the range, so the line event now lies just beyond the last transition,
+    at 17 nominal steps, and is run again with STOP one and a half steps past mutex 16 where the
+    start edge leads there by less than one step or by more than three. The same effect remains
+    between transition 1 and the line event: the model's transition 1 lies 0.19 ps below the
+    transistors' and 0.20 ps below the flip found by the bisection at range 0.
+
+Branches 15 and 16 are faster
+    In the whole amplifier at tt the tap-to-output path of branches 0 to 8 is 322.3 to 322.5 ps,
+    as long as the OUT_START copy's, while branches 15 and 16 take 320.4 and 320.0 ps. Both share
+    the first-level OR gate whose three other inputs are tied low. BRANCH_DELAY is taken at code
+    16, so the model's levels lie 2.1 to 2.3 ps below the transistors' at codes 1 and 8, 0.077 of
+    an output step, which sets the figure at tt. It is the same effect as the level error of the
+    transfer bench, which grows with the code.
+
+Figures of the model bench
+    ``signoff sim signoff/time_amplifier.toml model --corner tt --out build/signoff/model_tt`` on
+    the tree of commit 94cfa3d gave these figures, from the model and the extracted core. The
+    ss_cold and ff_hot columns are from the runs of ``make model_transfer`` on the tree of commit
+    6163969, which differs only in the offset search (below) and in the model's per-stage mode,
+    which the bench does not use. The row is judged at tt.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Figure
+         - tt
+         - ss_cold
+         - ff_hot
+       * - Unit step, range 0 / range 1 (ps)
+         - 3.8204 / 7.5790
+         - 5.3523 / 10.607
+         - 2.9467 / 5.8630
+       * - Skew, range 0 / range 1 (ps)
+         - -2.3156 / -4.3090
+         - -3.8511 / -7.1917
+         - -1.4515 / -2.6587
+       * - Offset of mutex 1, range 0 / range 1 (ps)
+         - 1.9597 / 3.6410
+         - 3.4891 / 6.5613
+         - 1.0606 / 1.9695
+       * - Stop-line stage (ps)
+         - 49.986
+         - 80.174
+         - 35.324
+       * - Gain stage (ps)
+         - 29.785
+         - 45.684
+         - 21.694
+       * - Branch delay (ps)
+         - -2.432
+         - -5.268
+         - -0.962
+       * - Latency (ps)
+         - 2009.2
+         - 2935.3
+         - 1561.7
+       * - Transition part, range 0 / range 1 (step)
+         - 0.0508 / 0.0466
+         - 0.0694 / 0.0686
+         - 0.0509 / 0.0304
+       * - Level part (step)
+         - 0.0773
+         - 0.1338
+         - 0.0452
+       * - transition_error_steps
+         - 0.0773
+         - 0.1338
+         - 0.0509
+       * - Run time (s)
+         - 711.5
+         - 967.4
+         - 609.7
+
+    At tt the run took 312 s for the core deck (17 runs, 4,537 time points), 60 s for the event
+    without STOP and 339 s for the six events (3,882 points), 11.9 minutes in all, against the
+    15 CPU-minutes allowed for this bench in CI. At ss_cold and ff_hot the line event ran twice at
+    each range, because the start edge led mutex 16 by less than one step or by more than three
+    at 17 nominal steps. At ss_cold the offset search took 17 runs, because an end of the bracket
+    that had moved out was simulated again. The search now lets the other end take the place of
+    an end that moves out, which saves that run. This was not run at ss_cold.
+
+    The sweeps of the same runs (``make model_transfer``, build/model_transfer.txt) give the
+    model's gain as the least-squares slope of its staircase over 0 to 50 ps and 0 to 100 ps.
+    Its code widths are equal by construction, so its DNL and INL (0.016 and 0.015 step at
+    most) are the 0.05 ps step of the sweep.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Figure
+         - tt
+         - ss_cold
+         - ff_hot
+       * - Gain of the model, range 0 / range 1
+         - 7.783 / 3.926
+         - 8.519 / 4.302
+         - 7.334 / 3.683
+       * - Transfer bench, CI run of commit 5bfe8df
+         - 7.795 / 3.920
+         - 8.528 / 4.284
+         - 7.331 / 3.678

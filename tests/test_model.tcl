@@ -386,4 +386,3 @@ test model-widths-sigma {widths of 3 and 5 ps in turn have a spread of about 1 p
 } -result [list [format %.4f [expr {sqrt((8 * (3 - 59 / 15.0) ** 2 + 7 * (5 - 59 / 15.0) ** 2) / 14)}]] \
     [format %.4f [expr {5 / (59 / 15.0) - 1}]]]
 
-tcltest::cleanupTests
