@@ -1888,16 +1888,16 @@ Parameters from the model bench
       grant. OFFSET_RANGEr is the arrival difference at mutex 1 at the flip.
     - One whole-amplifier event without STOP (benches/model_full.sp) gives GAIN_STAGE as the mean
       interval of the unselected taps 1 to 15, BRANCH_DELAY as OUT_STOP - OUT_START at code 16 less
-      16 gain stages, and LATENCY from the middle of the START ramp to OUT_START. It costs about
-      what the gain-line and branch block decks cost together and sees the taps and branches with
-      their real loads.
+      16 gain stages, and LATENCY from the middle of the START ramp to OUT_START. We took it in
+      place of the gain-line and branch block decks because one event (60 s at tt) gives all
+      three, with the taps and branches in their real loads.
 
     The first stage is left out of the step because identical input buffers feed both lines,
     so its delay difference lacks the slower edge that every loaded stage hands on to the next
     (1.48 against 3.78 ps at range 0 and tt). A mean from the input buffers put that shortfall
-    into every transition, 0.57 step at transition 1. A least-squares line over the 16 mutexes
-    lay 0.095 step from the transistors at tt, against 0.054 step for the mean over stages 2 to
-    16. A stage with a wrong load moves the model's step by a fifteenth of its error, so about
+    into every transition, 0.57 step at transition 1. On the events of an earlier run at tt, a
+    least-squares line over the 16 mutexes lay 0.095 step from the transistors, against 0.054
+    step for the mean over stages 2 to 16. A stage with a wrong load moves the model's step by a fifteenth of its error, so about
     half of the error stands against the model at the middle of the line. One unit load too many
     in stage 9 at range 0 is therefore estimated at about 0.47 step, close to the 0.5 step limit
     of the model row. This was not simulated.
@@ -1928,16 +1928,16 @@ Arrival differences depend on the input
     amplifier lie inside the range, so the line event now lies just beyond the last transition,
     at 17 nominal steps, and is run again with STOP one and a half steps past mutex 16 where the
     start edge leads there by less than one step or by more than three. The same effect remains
-    between transition 1 and the line event: the model's transition 1 lies 0.19 ps below the
-    transistors' and 0.20 ps below the flip found by the bisection at range 0.
+    between transition 1 and the line event: at range 0 the model's transition 1 lies 0.19 ps
+    below the transistors' and 0.23 ps below the flip that the bisection finds on the core.
 
 Branches 15 and 16 are faster
     In the whole amplifier at tt the tap-to-output path of branches 0 to 8 is 322.3 to 322.5 ps,
     as long as the OUT_START copy's, while branches 15 and 16 take 320.4 and 320.0 ps. Both share
     the first-level OR gate whose three other inputs are tied low. BRANCH_DELAY is taken at code
     16, so the model's levels lie 2.1 to 2.3 ps below the transistors' at codes 1 and 8, 0.077 of
-    an output step, which sets the figure at tt. It is the same effect as the level error of the
-    transfer bench, which grows with the code.
+    an output step, which sets the figure at tt. It may be part of the level error of the
+    transfer bench (2.78 ps at tt), which was not split by branch.
 
 Figures of the model bench
     ``signoff sim signoff/time_amplifier.toml model --corner tt --out build/signoff/model_tt`` on

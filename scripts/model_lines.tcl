@@ -14,8 +14,9 @@ staircase::guard model_lines {
     staircase::run_deck [file join $root benches model_core.sp]
     set core [staircase::read_records model_core.txt]
 
-    # The offsets are left at 0: every mutex is taken to flip at the same arrival difference,
-    # which moves all transitions of a range alike and no code width
+    # The offsets are not searched. Every mutex is taken to flip at the same arrival difference,
+    # set here to put transition 1 one step above 0 ps, which moves all transitions of a range
+    # alike and no code width.
     set overrides {}
     set stages {}
     foreach range {0 1} {
@@ -28,8 +29,11 @@ staircase::guard model_lines {
         }
         set lines [model::line_parameters [lindex $lines 0]]
         lappend stages {*}[model::stage_steps [dict get $lines lags] [dict get $lines skew]]
-        lappend overrides -P sweep.STEP_RANGE$range=[format %.6f [expr {[dict get $lines step] * 1e12}]] \
-            -P sweep.SKEW_RANGE$range=[format %.6f [expr {[dict get $lines skew] * 1e12}]]
+        set step [dict get $lines step]
+        set offset [expr {$step - [lindex [dict get $lines lags] 0]}]
+        lappend overrides -P sweep.STEP_RANGE$range=[format %.6f [expr {$step * 1e12}]] \
+            -P sweep.SKEW_RANGE$range=[format %.6f [expr {[dict get $lines skew] * 1e12}]] \
+            -P sweep.OFFSET_RANGE$range=[format %.6f [expr {$offset * 1e12}]]
     }
     set channel [open model_stages.txt w]
     foreach step $stages {

@@ -45,9 +45,9 @@ staircase::guard model {
 
     # BLOCK SIMULATIONS
     # The core with its grant loads gives the lines and mutex 1. The gain-line stage, the branch
-    # delay and the latency come from one whole-amplifier event without STOP, which costs about
-    # what the gain-line and branch block decks cost together and sees the taps and branches
-    # with their real loads and wiring.
+    # delay and the latency come from one whole-amplifier event without STOP, in place of the
+    # gain-line and branch block decks, because that one event gives all three with the taps
+    # and branches in their real loads and wiring.
     set channel [open model_core_mode.spice w]
     puts $channel ".csparam offset_search=1"
     close $channel
