@@ -351,14 +351,12 @@ proc model::level_error {levels points} {
 # centres. Returns a dict of figures, or raises an error.
 proc model::compare {core gain sweep full} {
     set supply [dict get [staircase::single $core bench] vdd]
-    set edge [dict get [staircase::single $core bench] edge]
     set parameters [parameters $core $gain]
     set result $parameters
     set events [staircase::select $full ev]
     set worst_transition 0.0
     set worst_level 0.0
     set faults {}
-    set points {}
     foreach range {0 1} {
         set step [nominal_step $range]
         lassign [sweep_transitions [dict get $sweep $range points] [dict get $sweep $range missing]] model_transitions levels
