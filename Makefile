@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test check signoff transfer tolerance crossings mismatch plots pending clean layout core_netlist layout_check layout_png core_caps
+.PHONY: all netlists test check signoff transfer tolerance crossings mismatch plots pending clean layout core_netlist layout_check layout_png core_caps model_transfer model_yield
 
 all: netlists
 
@@ -139,6 +139,31 @@ NODESET_RUN := build/signoff/nodeset/spec/rest/tt
 nodeset: netlists layout
 	signoff sim benches/nodeset.toml rest --corner tt --out build/signoff/nodeset
 	cp $(NODESET_RUN)/rest_amplifier.spice $(NODESET_RUN)/rest_core.spice spice/
+
+# The model bench at each corner, outside CI, then the model's transfer at 0.05 ps steps of
+# input: gain, DNL and INL of its code widths at both ranges. The transfer is read from every
+# sweep that ran, even where a run failed on its transistor events.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model_transfer: netlists layout
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/time_amplifier.toml model --corner $$corner --out build/signoff/model_transfer_$$corner \
+	        >build/signoff/model_transfer_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(MODEL_CORNERS); do cat build/signoff/model_transfer_$$corner.log; done; \
+	tclsh scripts/model_transfer.tcl $(foreach corner,$(MODEL_CORNERS),build/signoff/model_transfer_$(corner)/spec/model/$(corner)) \
+	    >build/model_transfer.txt || status=1; \
+	cat build/model_transfer.txt; exit $$status
+
+# The model over mismatch at tt, outside CI: the core's line events for thirty fixed seeds, the
+# model with each seed's own stage steps, and the yield of monotonicity and of DNL
+model_yield: netlists layout
+	@mkdir -p build; status=0; \
+	signoff sim benches/model_yield.toml model_lines -j $(SIGNOFF_JOBS) --out build/signoff/model_yield \
+	    >build/model_yield.txt 2>&1 || status=1; \
+	cat build/model_yield.txt; exit $$status
 
 # The plots of the datasheet from the last whole sign-off run, with the crossed corners when
 # CROSSINGS_TABLE names a saved output of scripts/crossings_table.tcl
