@@ -111,6 +111,11 @@ claunch launch vss 11f
 .save v(ws1) v(ws2) v(ws3) v(ws4) v(ws5) v(ws6) v(ws7) v(ws8) v(ws9) v(ws10) v(ws11) v(ws12) v(ws13) v(ws14) v(ws15) v(ws16)
 .save v(wp1) v(wp2) v(wp3) v(wp4) v(wp5) v(wp6) v(wp7) v(wp8) v(wp9) v(wp10) v(wp11) v(wp12) v(wp13) v(wp14) v(wp15) v(wp16)
 
+* REST GUESS
+* Every event's operating point starts from the rest levels of the named nodes, which takes
+* about 2 s where gmin stepping from zero took about 10 s.
+.include ../spice/rest_core.spice
+
 .control
 set width=10000
 set numdgt=12

@@ -50,6 +50,11 @@ xamp start stop range out_start out_stop vdd vss time_amplifier
 cout_start out_start 0 30f
 cout_stop out_stop 0 30f
 
+* REST GUESS
+* Every event's operating point starts from the rest levels of the named nodes, which takes
+* about 2 s where gmin stepping from zero took about 10 s.
+.include ../spice/rest_amplifier.spice
+
 .save v(out_start) v(out_stop)
 .save v(xamp.xcore.start0) v(xamp.xcore.start1) v(xamp.xcore.start2) v(xamp.xcore.start3)
 .save v(xamp.xcore.start4) v(xamp.xcore.start5) v(xamp.xcore.start6) v(xamp.xcore.start7)
