@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test check signoff transfer tolerance crossings mismatch plots pending clean layout core_netlist layout_check layout_png core_caps model_transfer model_yield
+.PHONY: all netlists test check signoff first_look transfer tolerance crossings mismatch plots pending clean layout core_netlist layout_check layout_png core_caps model_transfer model_yield
 
 all: netlists
 
@@ -86,6 +86,15 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 check: test signoff
+
+# First look: the model bench at typical (block simulations of the extracted core and the gain
+# line, the model's sweep and its comparison with six transistor events), then the model's
+# transfer figures at both ranges
+FIRST_LOOK_RUN := build/signoff/first_look/spec/model/tt
+
+first_look: netlists layout
+	signoff sim signoff/time_amplifier.toml model --corner tt --out build/signoff/first_look
+	tclsh scripts/model_transfer.tcl $(FIRST_LOOK_RUN)
 
 # The transfer bench at typical, then the output interval of every input at both gains
 TRANSFER_RUN := build/signoff/time_amplifier.sim.transfer/spec/transfer

@@ -1124,11 +1124,15 @@ Cost of one run on the second drawing
     reached the same solution within 30 nV. ``make nodeset`` now solves the rest point of the
     extracted amplifier at tt at both ranges (benches/rest.sp) and writes, through
     scripts/rest_nodeset.tcl, one ``.nodeset`` line for every named node whose rest level is the
-    same at both ranges, as ``{vdd}`` or 0, so that one file serves every corner. Device-internal
-    nodes and the names that extraction makes up are left out, because they change with every
-    drawing. The transfer, linearity and offset decks include the result
+    same at both ranges, at 1.2 V or 0. The same file serves every corner: at ss_cold and ff_hot
+    the operating point took 2.5 and 1.4 s and reached the solution of gmin stepping. Device-
+    internal nodes and the names that extraction makes up are left out, because they change
+    with every drawing. The transfer, linearity, offset and model decks include the result
     (spice/rest_amplifier.spice and spice/rest_core.spice, committed with their generator). A
-    stale file only slows the operating point, since each deck still solves its own.
+    guess written as ``{vdd}`` stopped the model deck with a syntax error on a copy with the
+    planted set B fault, whose drawing renames two plate nodes of stage 2, so the guesses are
+    numbers, for which ngspice only warns about a missing node. A stale file then only slows
+    the operating point, since each deck still solves its own.
 
     The offset search now stops at a 0.1 ps bracket instead of 0.02 ps. Over 30 samples of about
     1.5 ps sigma the coarser bracket adds about 0.03 ps, and the two last halvings were the

@@ -23,13 +23,13 @@ proc rest_text {range} {
 # KNOWN ANSWERS
 
 test rest-amplifier {named amplifier nodes at the same level at both ranges} -body {
-    rest::nodeset_lines [rest::levels [rest_case 0] [rest_case 1] xamp.] xamp. xamp.
-} -result [list ".nodeset v(xamp.tap0)=0" ".nodeset v(xamp.xcore.start1)={vdd}" \
-    ".nodeset v(xamp.xcore.xstage1_xmutex_p1)=0" ".nodeset v(xamp.xsel.sel3)={vdd}"]
+    rest::nodeset_lines [rest::levels [rest_case 0] [rest_case 1] xamp.] xamp. xamp. 1.2
+} -result [list ".nodeset v(xamp.tap0)=0" ".nodeset v(xamp.xcore.start1)=1.2" \
+    ".nodeset v(xamp.xcore.xstage1_xmutex_p1)=0" ".nodeset v(xamp.xsel.sel3)=1.2"]
 
 test rest-core {core nodes renamed to the core decks' instance} -body {
-    rest::nodeset_lines [rest::levels [rest_case 0] [rest_case 1] xamp.xcore.] xamp.xcore. xcore.
-} -result [list ".nodeset v(xcore.start1)={vdd}" ".nodeset v(xcore.xstage1_xmutex_p1)=0"]
+    rest::nodeset_lines [rest::levels [rest_case 0] [rest_case 1] xamp.xcore.] xamp.xcore. xcore. 1.08
+} -result [list ".nodeset v(xcore.start1)=1.08" ".nodeset v(xcore.xstage1_xmutex_p1)=0"]
 
 test rest-half-supply {the level splits at half of the supply read from the file} -body {
     set low [dict replace [rest_case 0] vdd 2.4]
