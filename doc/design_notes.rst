@@ -2026,3 +2026,31 @@ Figures of the model bench
          - 7.795 / 3.920
          - 8.528 / 4.284
          - 7.331 / 3.678
+
+Model over mismatch
+    ``make model_yield`` (benches/model_yield.toml, scripts/model_lines.tcl) runs the core's line
+    events alone at tt for 30 fixed mismatch seeds, gives the model each seed's own 16 stage steps
+    a range with ``+stages``, and sweeps it. The mutex offsets are not searched, so every mutex of
+    a seed flips at the same arrival difference and the figures hold the lines' mismatch alone,
+    as the ``make mismatch`` run of the first drawing did. On the tree of commit 39731bc (about
+    95 s a seed, 16 minutes on 3 cores) it gave:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Figure, 30 seeds
+         - Range 0
+         - Range 1
+       * - Code-width sigma of a seed (ps), mean and spread
+         - 1.03 (0.76 to 1.43)
+         - 1.08 (0.80 to 1.50)
+       * - DNL (step)
+         - 0.31 to 0.77
+         - 0.16 to 0.42
+       * - Missing codes
+         - none
+         - none
+
+    Every seed was monotonic, and 7 of the 30 seeds had a DNL of at most 0.5 step at both ranges
+    (yield 23%). The spread of a code width is about 1 ps at both ranges, so the lines, not the
+    unit loads, set it, as on the first drawing.
