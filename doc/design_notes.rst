@@ -1931,10 +1931,13 @@ Parameters from the model bench
     (1.48 against 3.78 ps at range 0 and tt). A mean from the input buffers put that shortfall
     into every transition, 0.57 step at transition 1. On the events of an earlier run at tt, a
     least-squares line over the 16 mutexes lay 0.095 step from the transistors, against 0.054
-    step for the mean over stages 2 to 16. A stage with a wrong load moves the model's step by a fifteenth of its error, so about
-    half of the error stands against the model at the middle of the line. One unit load too many
-    in stage 9 at range 0 is therefore estimated at about 0.47 step, close to the 0.5 step limit
-    of the model row. This was not simulated.
+    step for the mean over stages 2 to 16. A stage with a wrong load moves the model's step by
+    a fifteenth of its error, so most of the error stands against the model where the line
+    is still short. The planted fault with set B strapped on in stage 2
+    (tests/faults/set_b_always_on.patch, applied to a copy outside the project) read 0.9225 step at
+    transition 3 of range 0 on the model bench at tt, with a step of 4.070 ps against 3.820
+    ps. One unit load too many in stage 9 is estimated at about 0.47 step, close to the limit,
+    and was not simulated.
 
 Comparison with the transistors
     The bench compiles the model once a run into its run folder and sweeps it with

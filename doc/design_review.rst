@@ -546,8 +546,9 @@ Found on the second drawing
        loaded the circuit again on ``reset`` (about 13 s) and solved its operating point from
        scratch (893 Newton iterations at tt).
      - serious
-     - Sources altered in place, so each run loads the circuit once. A cheaper operating point
-       was tried two ways and failed.
+     - Sources altered in place, so each run loads the circuit once. Every event's operating
+       point now starts from committed rest node sets (about 2 s against 10 s of gmin
+       stepping), and the offset search stops at 0.1 ps.
      - run times in the README from the clean-clone CI run; design notes, cost of one run on
        the second drawing
    * - 58
@@ -560,8 +561,12 @@ Found on the second drawing
      - Planted as tests/faults/set_b_always_on.patch. The model takes one mean unit step per
        range, so the early transitions of the transistors move by close to a whole step
        against it.
-     - the model bench, once it exists (fault_set_b_always_on in signoff/pending); on the core
-       bench step_ratio moves to 1.883 at tt, 1.877 at ss_cold and 1.888 at ff_hot
+     - the core bench in the faults check of signoff/vernier_core.toml (step_ratio 1.883 at
+       tt, 1.877 at ss_cold, 1.888 at ff_hot); the model bench on a patched copy outside CI
+       (``signoff sim ... model --corner tt``) read transition_error_steps 0.9225 against
+       0.5, at transition 3 of range 0. It is not a fault of the time amplifier's
+       configuration, whose faults check runs after every bench and would add a 10-minute
+       model run to CI's wall time
    * - 59
      - Set B's NMOS capacitor drawn at 0.15 um in place of 0.29 um in every stage and in the
        end dummy, along both lines, with the core's set B loads in the schematic at the same
@@ -571,3 +576,43 @@ Found on the second drawing
        that must fail step_ratio.
      - the core bench in the faults check of signoff/vernier_core.toml; step_ratio reads
        1.661 at tt, 1.641 at ss_cold and 1.688 at ff_hot
+   * - 60
+     - The model's unit step as the mean of the 16 stage differences from the input buffers
+       put transition 1 0.57 step from the transistors at tt, because stage 1 is fed by two
+       identical buffers and its difference (1.48 ps) lacks the slower edge that each loaded
+       stage hands on (3.78 ps).
+     - serious
+     - The step is the mean of the 15 differences from mutex 1 to mutex 16, and a skew per
+       range puts transition 1 in place.
+     - the model row at tt in the CI sign-off run; design notes, parameters from the model bench
+   * - 61
+     - With the model's line event at twice the range, its transitions lay 0.5 to 1.15 ps below
+       the transistors' (0.26 step), because the arrival differences at the mutexes move with
+       the distance between the two edges (0.07 to 0.86 ps along the line at tt).
+     - moderate
+     - The line event lies just beyond the last transition and is run again where mutex 16
+       leads by less than one step or more than three.
+     - the model row at tt; design notes, arrival differences depend on the input
+   * - 62
+     - Branches 15 and 16 reach OUT_STOP about 2.2 ps sooner than branches 0 to 8 at tt, because
+       their first-level OR gate has three inputs tied low. The model's levels then lie 2.1 to
+       2.3 ps below the transistors' at codes 1 and 8.
+     - moderate
+     - Not yet. It sets the level part of the model figure (0.077 step) and may be part of the
+       level error of the transfer bench, which was not split by branch.
+     - the model bench's level part at tt; the level-error goal (pending)
+   * - 63
+     - At every crossed corner at 1.08 V the branch bench's code-0 hand-over (STOP handed over
+       about 55 ps after ARM) sets no select, as at ss_cold.
+     - moderate
+     - Not mended. The port rule holds STOP 1.5 ns after the later rising edge, so inputs that
+       keep it should not meet the case.
+     - the branch bench in ``make crossings`` (fails at seven crossings); design notes, gain
+       over corners
+   * - 64
+     - A ``.nodeset`` written as ``{vdd}`` on a node that a later drawing renames stops ngspice
+       with a syntax error, as on the copy with the planted set B fault. With numbers ngspice
+       only warns.
+     - moderate
+     - The rest node sets are written as numbers (the tt rest voltage or 0) by make nodeset.
+     - the model bench on the copy with the planted set B fault; tests/test_rest_nodeset.tcl
