@@ -6,7 +6,7 @@ source [file join $root scripts rest_nodeset.tcl]
 set cases [file join $root tests cases]
 
 proc rest_case {range} {
-    rest::read_raw [file join $::cases rest_range$range.raw]
+    rest::read_raw [file join $::cases rest_range${range}_raw.txt]
 }
 
 proc rest_copy {name text} {
@@ -14,7 +14,7 @@ proc rest_copy {name text} {
 }
 
 proc rest_text {range} {
-    set channel [open [file join $::cases rest_range$range.raw]]
+    set channel [open [file join $::cases rest_range${range}_raw.txt]]
     set text [read $channel]
     close $channel
     return $text
