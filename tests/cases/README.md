@@ -26,10 +26,10 @@ stop-line unit loads have unnamed plates, as in the extracted core. Two devices 
 branch follow in a second subcircuit. Each group's devices are numbered in a block (input
 buffers X0 to X7, launch buffers X8 to X15, stage 1 X20 to X39, mutex 1 X40 to X59).
 
-The rest cases (`rest_range0_raw.txt`, `rest_range1_raw.txt`) are ascii operating-point files as ngspice
-writes them, at a 1.2 V supply: a top-level node, a device-internal node, a name that extraction
-made up, a current, the core's EN (low at range 0, high at range 1), a line node just under the
-supply, a stack node at 0.189 V and a select node just above half the supply.
+The rest cases (`rest_range0_raw.txt`, `rest_range1_raw.txt`) are ascii operating-point files as
+ngspice writes them, at a 1.2 V supply: a top-level node, a device-internal node, a name that
+extraction made up, a current, the core's EN (low at range 0, high at range 1), a line node just
+under the supply, a stack node at 0.189 V and a select node just above half the supply.
 
 The crossings table (`crossings_table.txt`) is not generated. It holds, in the format that
 scripts/crossings_table.tcl prints, the figures of the table "Gain over corners, final design" of
