@@ -2036,8 +2036,7 @@ Figures of the model bench
          - 609.7
 
     At tt the run took 312 s for the core deck (17 runs, 4,537 time points), 60 s for the event
-    without STOP and 339 s for the six events (3,882 points), 11.9 minutes in all, against the
-    15 CPU-minutes allowed for this bench in CI. At ss_cold and ff_hot the line event ran twice at
+    without STOP and 339 s for the six events (3,882 points), 11.9 minutes in all. At ss_cold and ff_hot the line event ran twice at
     each range, because the start edge led mutex 16 by less than one step or by more than three
     at 17 nominal steps. At ss_cold the offset search took 17 runs, because an end of the bracket
     that had moved out was simulated again. The search now lets the other end take the place of

@@ -15,30 +15,10 @@ proc linearity_figures {records} {
     set failures {}
     foreach range {0 1} window {50e-12 100e-12} {
         set step [expr {3.75e-12 * (1 + $range)}]
-        set core {}
-        set full {}
-        foreach event $events {
-            if {round([dict get $event range]) != $range} continue
-            if {[staircase::kind_name $event] eq "full"} {
-                lappend full $event
-            } else {
-                lappend core $event
-            }
-        }
-        if {[llength $full] != 1} {
-            error "range $range has [llength $full] full events, 1 expected"
-        }
-        set own {}
-        foreach flip $flips {
-            if {round([dict get $flip range]) == $range} { lappend own $flip }
-        }
-        lassign [staircase::flip_point $own] first offset
-
         # Transitions from the core events only, which bracket them; the full event of the
         # whole amplifier gives the levels
-        set placement [staircase::single_event $core centre \
-            "range $range has %d events that place its transitions"]
-        lassign [staircase::transitions $core $offset $step $placement] transitions spreads
+        lassign [staircase::linearity_transitions $events $flips $range] transitions spreads offset \
+            core full
         set message [staircase::spread_failure $spreads]
         if {$message ne ""} { lappend failures "range $range: $message" }
         foreach fault [concat [staircase::grant_faults [concat $core $full] $transitions $step $supply] \

@@ -360,10 +360,7 @@ proc model::compare {core gain sweep full} {
     foreach range {0 1} {
         set step [nominal_step $range]
         lassign [sweep_transitions [dict get $sweep $range points] [dict get $sweep $range missing]] model_transitions levels
-        set own {}
-        foreach event $events {
-            if {round([dict get $event range]) == $range} { lappend own $event }
-        }
+        set own [staircase::of_range $events $range]
         if {[llength $own] == 0} {
             error "no transistor event at range $range"
         }
@@ -397,24 +394,22 @@ proc model::compare {core gain sweep full} {
     return $result
 }
 
+# The single line event of a range in the core records
+proc model::line_event {core range} {
+    set lines [staircase::of_range [staircase::select $core ev] $range]
+    if {[llength $lines] != 1} {
+        error "range $range has [llength $lines] line events, 1 expected"
+    }
+    return [lindex $lines 0]
+}
+
 # The model's parameters, in s, from the core records and the event without STOP
 proc model::parameters {core gain} {
     set edge [dict get [staircase::single $core bench] edge]
     set result {}
     foreach range {0 1} {
-        set lines {}
-        foreach event [staircase::select $core ev] {
-            if {round([dict get $event range]) == $range} { lappend lines $event }
-        }
-        if {[llength $lines] != 1} {
-            error "range $range has [llength $lines] line events, 1 expected"
-        }
-        set lines [line_parameters [lindex $lines 0]]
-        set flips {}
-        foreach flip [staircase::select $core flip] {
-            if {round([dict get $flip range]) == $range} { lappend flips $flip }
-        }
-        lassign [flip_offset $flips] flip_input offset
+        set lines [line_parameters [line_event $core $range]]
+        lassign [flip_offset [staircase::of_range [staircase::select $core flip] $range]] flip_input offset
         dict set result step_range$range [dict get $lines step]
         dict set result skew_range$range [dict get $lines skew]
         dict set result offset_range$range $offset

@@ -20,14 +20,7 @@ staircase::guard model_lines {
     set overrides {}
     set stages {}
     foreach range {0 1} {
-        set lines {}
-        foreach event [staircase::select $core ev] {
-            if {round([dict get $event range]) == $range} { lappend lines $event }
-        }
-        if {[llength $lines] != 1} {
-            error "range $range has [llength $lines] line events, 1 expected"
-        }
-        set lines [model::line_parameters [lindex $lines 0]]
+        set lines [model::line_parameters [model::line_event $core $range]]
         lappend stages {*}[model::stage_steps [dict get $lines lags] [dict get $lines skew]]
         set step [dict get $lines step]
         set offset [expr {$step - [lindex [dict get $lines lags] 0]}]

@@ -202,21 +202,7 @@ proc datasheet::code_widths {records} {
     set flips [staircase::select $records flip]
     set result {}
     foreach range {0 1} {
-        set step [expr {3.75e-12 * (1 + $range)}]
-        set core {}
-        foreach event $events {
-            if {round([dict get $event range]) == $range && [staircase::kind_name $event] ne "full"} {
-                lappend core $event
-            }
-        }
-        set own {}
-        foreach flip $flips {
-            if {round([dict get $flip range]) == $range} { lappend own $flip }
-        }
-        lassign [staircase::flip_point $own] first offset
-        set placement [staircase::single_event $core centre \
-            "range $range has %d events that place its transitions"]
-        set transitions [lindex [staircase::transitions $core $offset $step $placement] 0]
+        set transitions [lindex [staircase::linearity_transitions $events $flips $range] 0]
         set widths [staircase::widths $transitions]
         set mean [expr {[tcl::mathop::+ {*}$widths] / double([llength $widths])}]
         dict set result $range [lmap width $widths { expr {$width / $mean - 1} }]

@@ -102,6 +102,15 @@ proc staircase::select {records type} {
     return $found
 }
 
+# Records of one range
+proc staircase::of_range {records range} {
+    set found {}
+    foreach record $records {
+        if {round([dict get $record range]) == $range} { lappend found $record }
+    }
+    return $found
+}
+
 # The single record of a type
 proc staircase::single {records type} {
     set found [select $records $type]
@@ -422,6 +431,29 @@ proc staircase::transitions {events offset step placement} {
         }
     }
     return [list $means $spreads]
+}
+
+# Transitions 1..16 of one range of a linearity run, from its core events (all but the full
+# event of the whole amplifier, which gives the levels) and the flip of mutex 1. Returns
+# {transitions spreads offset core full}.
+proc staircase::linearity_transitions {events flips range} {
+    set step [expr {3.75e-12 * (1 + $range)}]
+    set core {}
+    set full {}
+    foreach event [of_range $events $range] {
+        if {[kind_name $event] eq "full"} {
+            lappend full $event
+        } else {
+            lappend core $event
+        }
+    }
+    if {[llength $full] != 1} {
+        error "range $range has [llength $full] full events, 1 expected"
+    }
+    lassign [flip_point [of_range $flips $range]] first offset
+    set placement [single_event $core centre "range $range has %d events that place its transitions"]
+    lassign [transitions $core $offset $step $placement] transitions spreads
+    return [list $transitions $spreads $offset $core $full]
 }
 
 # Half the mean code width of a range, from transitions 1..16

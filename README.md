@@ -112,14 +112,20 @@ least 4 ns before the next event.
 
 ## Use
 
-Two commands do everything on a fresh machine with the tools below:
+These commands do everything on a fresh machine with the tools below:
 
-    make transfer     # draws the core, then the transfer bench at typical: output interval for every input
+    make first_look   # the model bench at typical: block simulations, the model's sweep and six transistor events
+    make transfer     # the transfer bench at typical: output interval for every input, both gains
     make check        # builds the netlists, runs the tests, signs off, prints signoff/pending
     make layout_check # draws the vernier core and runs DRC and LVS on one stage and the core
 
-`make transfer` is the first look. Its two runs (tt, gain 8 and gain 4) took 81 and 77 minutes
-each in the CI run below, one core each with eight runs sharing eight cores. `make check` is the test command that CI
+`make first_look` is the first look. It simulates the extracted core and the gain line at tt,
+takes every parameter of the real-number model from those runs, sweeps the model in 0.05 ps steps
+at both ranges, compares it with six whole-amplifier events and prints the model's gain, DNL and
+INL. It runs on one core; its model run took 589 s at tt with four other simulations on the
+machine. `make transfer` is the second look, the transistor transfer bench at tt, whose two
+runs (gain 8 and gain 4) took about 37 minutes each on one core apiece with about eight
+simulations on eight cores. `make check` is the test command that CI
 (`.ci/run`) calls. `make netlists` alone turns the xschem cells into SPICE under build/. Outside
 CI, `make core_caps` prints the extracted wiring of every line node, its stop-line twin and its
 largest coupling to an arbiter node against their budgets, `make energy` the energy of each
@@ -128,12 +134,17 @@ crossed corners and prints the gain of each (about 8 minutes on 8 cores), `make 
 repeats the simulator tolerance study (about an hour on 3 cores), `make mismatch` runs the
 linearity bench at tt for ten fixed mismatch seeds, and `make offset_split` runs the offset
 bench at tt with mismatch in one group of the core at a time (input buffers, launch buffers,
-stage 1, mutex 1), thirty seeds each, about four CPU-minutes a sample.
+stage 1, mutex 1), thirty seeds each, about four CPU-minutes a sample. `make model_transfer`
+runs the model bench at the three corners and prints the model's gain, DNL and INL at each,
+`make model_yield` runs the model over thirty fixed mismatch seeds of the core's lines at tt
+and prints the yield of monotonicity and DNL, and `make nodeset` writes the rest node sets
+(spice/rest_amplifier.spice, spice/rest_core.spice) that every event deck takes as the starting
+guess of its operating point, to be run again after a change of the circuit or the drawing.
 
 The project needs `signoff`, the sign-off command installed on these machines. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in signoff/pending.
-It also needs ngspice, xschem, Magic, Netgen, KLayout, tclsh with tcllib, GNU make and the IHP
-SG13G2 PDK under $PDK_ROOT. `make layout_png` draws the pictures of the layout with a short
+It also needs ngspice, xschem, Icarus Verilog (iverilog and vvp, for the model), Magic, Netgen,
+KLayout, tclsh with tcllib, GNU make and the IHP SG13G2 PDK under $PDK_ROOT. `make layout_png` draws the pictures of the layout with a short
 KLayout macro (scripts/layout_png.py), the one script that is not Tcl, because KLayout has no
 Tcl interface and Magic's PNM plot drew an empty picture without a display. `make plots` draws
 the transfer, DNL and gain plots of the datasheet from the last whole sign-off run with gnuplot
@@ -165,8 +176,9 @@ first open item of this design (design notes, cost of one run on the second draw
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf cells (schematic and symbol) |
-| spice/ | The levels above, one block a file |
+| spice/ | The levels above, one block a file, and the generated rest node sets |
 | benches/ | ngspice testbenches, and the configurations of the runs outside CI |
+| model/ | Real-number SystemVerilog model of the amplifier and the sweep that the model bench runs |
 | layout/ | Magic script of the vernier core and the configuration that matches one stage |
 | scripts/ | Tcl measurement scripts that the benches run after ngspice, the linearity runner, the per-node capacitance table, the plots of the datasheet and the KLayout macro that draws the layout pictures |
 | tests/ | Tests of the measurement scripts, with their inputs in tests/cases/ |
