@@ -122,8 +122,8 @@ These commands do everything on a fresh machine with the tools below:
 `make first_look` is the first look. It simulates the extracted core and the gain line at tt,
 takes every parameter of the real-number model from those runs, sweeps the model in 0.05 ps steps
 at both ranges, compares it with six whole-amplifier events and prints the model's gain, DNL and
-INL. It runs on one core; its model run took 589 s at tt with four other simulations on the
-machine. `make transfer` is the second look, the transistor transfer bench at tt, whose two
+INL. It runs on one core and took 12 minutes beside a sign-off that kept all eight cores busy
+(its model run 730 s; 589 s with four other simulations on the machine). `make transfer` is the second look, the transistor transfer bench at tt, whose two
 runs (gain 8 and gain 4) took about 37 minutes each on one core apiece with about eight
 simulations on eight cores. `make check` is the test command that CI
 (`.ci/run`) calls. `make netlists` alone turns the xschem cells into SPICE under build/. Outside
