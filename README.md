@@ -79,22 +79,36 @@ on ARM, and the gain line, fixed delay and selector carry wire estimates from a 
 checks the grant of every mutex against its own transition, reads its grants 1 ns after its last
 needed edge, and the transitions of both benches come from one estimator.
 
-What is not met or not built stands in signoff/pending, which CI prints: the real-number model
-and its comparison, the rows that the extracted core misses (listed under Results with their
-figures), the level-error goal and the two planted circuit faults. Not built or not run yet:
-the full run of `make offset_split` (built, smoke-run on two seeds a group), `make mismatch` on
-the second drawing, the resizing of the event devices and the mutex tap for matching, the
-gating of the transfer bench's transition spread (it is printed), the half-step run of each
-whole-circuit bench and the transfer run with 30 ps and 50 ps edges. At ss_cold the drawn
-core's mutex latch resolves a near tie slowly (a time constant of about 144 ps), and in the CI
-run of commit e724625 one transfer event 0.03 ps from its tie decided too late for its select.
-The present runs place their ties differently and decide in time, but neither the fixed delay
-nor the latch has been changed, so this stays an open fault of the design (design review,
-finding 56). The design notes (doc/design_notes.rst) record the
-block benches, the gain tracking study and its crossings, the energy by block, the drawn core,
-the transition figures and each design failure, the design review (doc/design_review.rst) the
-faults found in the plan and what covers them, and the datasheet (doc/datasheet.rst) the ports
-and operating conditions.
+A real-number SystemVerilog model (model/time_amplifier.sv) places each transition at the sum of
+the stage delay differences up to its mutex plus the mutex offset and each output level at the
+gain-line tap interval plus the branch delay. Its command bench takes every parameter from block
+simulations of the extracted core and the gain line at the corner, sweeps the model in Icarus in
+0.05 ps steps at both ranges and compares it with whole-amplifier events of the same run. Three
+faults are planted as patches in tests/faults/ and caught by the vernier core's sign-off: a
+missing tap via (lvs), set B strapped on in stage 2 and set B's capacitor drawn at minimum width
+(both step_ratio). The first of the two circuit faults also moves the model bench's figure to
+0.92 step in a run outside CI. Every event's operating point starts from generated rest node
+sets, which took it from about 10 s to 2 s.
+
+What is not met stands in signoff/pending, which CI prints: the gain ratio and DNL at tt and
+ss_cold, where the linearity bench's own 0.1 ps rule gives no figure, and the level-error goal.
+None of them has yet the analysis and three attempts that would let it stand at a release, so
+the amplifier is not released. Not built or not run yet: the full run of `make offset_split`
+(built, smoke-run on two seeds a group), `make mismatch` on the second drawing (the model's run
+over 30 seeds of the lines stands in its place for the datasheet), the resizing of the event
+devices and the mutex tap for matching, the gating of the transfer bench's transition spread (it
+is printed), the half-step run of each whole-circuit bench and the transfer run with 30 ps and
+50 ps edges. The CI time is above its 60-minute budget. At ss_cold the drawn core's mutex latch
+resolves a near tie slowly (a time constant of about 144 ps), and in the CI run of commit
+e724625 one transfer event 0.03 ps from its tie decided too late for its select. Later runs
+placed their ties differently and decided in time, but neither the fixed delay nor the latch has
+been changed, so this stays an open fault of the design (design review, finding 56). At every
+crossed corner at 1.08 V the branch bench's code-0 hand-over sets no select (design review,
+finding 63). The design notes (doc/design_notes.rst) record the block benches, the gain tracking
+study and its crossings, the energy by block, the drawn core, the transition figures, the model
+and each design failure, the design review (doc/design_review.rst) the faults found in the plan
+and what covers them, and the datasheet (doc/datasheet.rst) the ports, the operating conditions,
+the results, the use of the model and the plots.
 
 ## Ports
 
