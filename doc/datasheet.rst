@@ -6,8 +6,46 @@ The amplifier multiplies the interval between a START and a STOP edge by 8 (RANG
 quantized in 30 ps steps and holds at 16 steps (480 ps) beyond the input range. It is built
 from sg13_lv devices of IHP SG13G2 and has no bias, clock or logic.
 
-Operating conditions
---------------------
+START and STOP run down two 16-stage vernier lines of one buffer type, the start line loaded by
+switched unit loads, so that the stop edge gains 3.75 ps (RANGE = 0) or 7.5 ps (RANGE = 1) a
+stage. A mutex at every stage grants the line that arrives first, and the grants form a
+thermometer code. START also launches, through a fixed delay, a gain line of 30 ps stages, and a
+selector with held selects passes the tap of the code to OUT_STOP, while a copy of one branch
+passes tap 0 to OUT_START. The vernier core is drawn in Magic and every figure below comes from
+its extracted netlist.
+
+.. image:: vernier_core.png
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - START
+     - input
+     - Rising edge starts the residue; its falling edge resets the amplifier
+   * - STOP
+     - input
+     - Rising edge ends the residue. May rise before START (code 0) or not at all (code 16)
+   * - RANGE
+     - input
+     - 0 for gain 8, 1 for gain 4
+   * - OUT_START
+     - output
+     - Rising edge from gain-line tap 0
+   * - OUT_STOP
+     - output
+     - Rising edge from tap k, k x 30 ps after OUT_START
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+Operating conditions and input protocol
+---------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -67,9 +105,100 @@ The output interval is 30 ps times the code. The code counts the vernier stages 
 edge still leads, so it is floor(input / 3.75 ps) at RANGE = 0 and floor(input / 7.5 ps) at
 RANGE = 1, clamped to 0 and 16. A missing STOP gives code 16. A missing START gives no output edge.
 
-The figures below are from the extracted core (second drawing) in the clean-clone CI run of
-commit 5bfe8df, except the latency and reset margin, which are from that of commit e724625,
-whose circuit is the same. Two values are gain 8 / gain 4.
+Results
+-------
+
+Every figure below comes from the whole amplifier at transistor level with the vernier core
+extracted from its drawing, in the clean-clone CI run of commit d28607e (``make check``), except
+the model row, which compares the model with transistor events of the same run, and the step
+ratio, which the vernier core's own configuration measures on the extracted core alone. Two
+values are gain 8 / gain 4. The margin is the distance from the worst corner to the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - Worst corner
+     - Margin
+   * - Reversals (monotonic), count
+     - 0
+     - 0
+     - 0, every corner
+     - met
+   * - Bad events (function), count
+     - 0
+     - 0
+     - 0, every corner
+     - met
+   * - Code error at tt (function_tt), code
+     - at most 1
+     - 1 / 1
+     -
+     - met
+   * - Gain at range 0 (gain8)
+     - 7.2 to 8.8
+     - 7.795
+     - 7.331 at ff_hot
+     - 0.131
+   * - Gain at range 1 (gain4)
+     - 3.6 to 4.4
+     - 3.920
+     - 3.678 at ff_hot
+     - 0.078
+   * - Gain ratio
+     - 1.94 to 2.06
+     - no figure
+     - 1.991 at ff_hot; no figure at ss_cold
+     - open
+   * - DNL, step
+     - at most 0.5
+     - no figure
+     - 0.024 at ff_hot; no figure at ss_cold
+     - open
+   * - Offset of the first transition, sigma of 30 samples, ps
+     - at most 2.5
+     - 1.548
+     -
+     - 0.95
+   * - Power at 10 MHz, uW
+     - at most 60
+     - 59.15
+     -
+     - 0.85
+   * - Model against transistors, step
+     - at most 0.5
+     - 0.077
+     -
+     - 0.42
+   * - Step ratio of the core (vernier core configuration)
+     - 1.94 to 2.06
+     - 2.004
+     - 2.009 at ff_hot
+     - 0.051
+   * - Gain within 5% (stretch rows)
+     - 7.6 to 8.4, 3.8 to 4.2
+     - 7.795 / 3.920
+     - 8.527 / 4.284 at ss_cold, 7.331 / 3.678 at ff_hot
+     - missed
+   * - Level error of an event (project goal), ps
+     - at most 1
+     - 2.78 / 2.75
+     - 9.46 / 5.75 at ss_cold
+     - missed
+
+The gain ratio and DNL have no figure at tt and ss_cold, because the linearity bench's
+transition estimates there disagree by more than its own 0.1 ps rule (0.1055 ps at tt, 0.1557
+and 0.1987 ps at ss_cold). Read with the rule set aside, outside the project, the CI run of
+commit e724625 gave a gain ratio of 1.987 and 1.986 and a DNL of 0.010 and 0.019 step there.
+These rows and the level-error goal stand in signoff/pending, so the amplifier is not signed
+off. The largest level error, 9.46 ps at ss_cold, is the transition event 0.021 ps from the tie
+of mutex 15, whose slow decision delays its select and OUT_STOP while the code stays right.
+Apart from it the level error grows with the code to about 5.8 ps at code 16 at ss_cold.
+
+Latency and reset
+-----------------
 
 .. list-table::
    :header-rows: 1
@@ -78,66 +207,79 @@ whose circuit is the same. Two values are gain 8 / gain 4.
      - tt
      - ss_cold
      - ff_hot
-     - Limit
-   * - Gain
-     - 7.795 / 3.920
-     - 8.528 / 4.284
-     - 7.331 / 3.678
-     - 8 and 4 within 10%
-   * - Gain ratio
-     - no figure
-     - no figure
-     - 1.991
-     - 2.00 within 3%
-   * - DNL (step)
-     - no figure
-     - no figure
-     - 0.024
-     - 0.5
-   * - Offset of the first transition, sigma (ps)
-     - 1.55
-     -
-     -
-     - 2.5
-   * - Power at 10 MHz (uW)
-     - 59.15
-     -
-     -
-     - 60
-   * - Largest level error of an event (ps)
-     - 2.78 / 2.75
-     - 5.79 / 5.75
-     - 1.18 / 1.17
-     - 1 (project goal)
    * - START to OUT_STOP, missing STOP (ns)
      - 2.48
      - 3.66
      - 1.91
-     -
    * - Reset margin before the next event, 4 ns low (ns)
      - 1.83
      - 0.85
      - 2.29
-     -
 
-The linearity bench gives no gain ratio or DNL at tt and ss_cold, because its transition
-estimates there disagree by more than its 0.1 ps rule (0.106 and 0.199 ps). Read with the rule
-set aside, outside the project, those runs give a gain ratio of 1.987 and 1.986 and a DNL of
-0.010 and 0.019 step (CI run of commit e724625). Every transfer row is met at every corner. At
-ss_cold the mutex latch of the drawn core resolves a near tie slowly, and in the CI run of
-commit e724625 one event 0.03 ps from its tie decided too late for its select and read a higher
-code, so a near tie at ss_cold can still give a wrong code (design notes, transition figures).
-The latency at ss_cold is above the 3.2 ns that the plan allows, which START's
-4 ns high time still covers. The step ratio of the drawn core, extracted, is 2.004, 1.998 and
-2.009 at tt, ss_cold and ff_hot (core bench). The amplifier is not signed off; the open rows
-are listed in signoff/pending.
+The reset margin is from the transfer bench of the CI run of commit d28607e, the latency from
+that of commit e724625, whose circuit is the same. The latency at ss_cold is above
+the 3.2 ns that the plan allows, which START's 4 ns high time still covers.
+
+Mismatch and calibration
+------------------------
+
+The offset of the first transition is the row above. Over mismatch of the lines alone, the model
+run of 30 fixed seeds at tt (``make model_yield``, each seed's own stage steps from the extracted
+core) gave a code-width sigma of about 1.0 ps at both ranges, a DNL of 0.31 to 0.77 step at
+range 0 and 0.16 to 0.42 at range 1, no missing code and every seed monotonic. Only 7 of the 30
+seeds kept the DNL within 0.5 step at both ranges. The earlier run of the linearity bench over
+ten seeds of the first drawing read the gain at range 0 from 6.35 to 9.00. A channel therefore
+needs its own calibration in the shared converter: the gain of each range and the code widths,
+taken by code density, which the converter's later stage applies. The mutex offsets were not
+part of the model run, so the figures are the lines' share.
+
+Model
+-----
+
+model/time_amplifier.sv is a real-number SystemVerilog model with the amplifier's ports (START,
+STOP and RANGE in, OUT_START and OUT_STOP out) and its times in ps. Transition k of range r lies
+at SKEW_RANGEr + k x STEP_RANGEr + OFFSET_RANGEr, the code is the number of transitions below the
+input (16 without STOP), OUT_START rises LATENCY after START and OUT_STOP code x GAIN_STAGE +
+BRANCH_DELAY after OUT_START, and both fall with START. Nothing happens without START. To use it,
+instantiate ``time_amplifier`` with the parameters that the model bench printed for the corner
+of interest, for example:
+
+.. code-block:: systemverilog
+
+   time_amplifier #(
+       .STEP_RANGE0(3.8204), .STEP_RANGE1(7.5790),
+       .SKEW_RANGE0(-2.3156), .SKEW_RANGE1(-4.3090),
+       .OFFSET_RANGE0(1.9597), .OFFSET_RANGE1(3.6410),
+       .STOP_STAGE(49.986), .GAIN_STAGE(29.785),
+       .BRANCH_DELAY(-2.433), .LATENCY(2009.2)
+   ) amplifier (.START(start), .STOP(stop), .RANGE(range),
+                .OUT_START(out_start), .OUT_STOP(out_stop));
+
+These are the figures that the model bench printed at tt in the CI run of commit d28607e, from
+the extracted core (``make first_look`` gives the same); ``make model_transfer`` prints them at
+tt, ss_cold and ff_hot. The model places every transition
+and output level within 0.077 step of the transistors at tt (CI run of commit d28607e) (limit 0.5 step), with a timescale of
+1 ps / 1 fs in Icarus (``iverilog -g2012``).
+
+Plots
+-----
 
 .. image:: transfer.png
 
-The plot shows OUT_STOP - OUT_START for every event from rest at tt, against the ideal
-staircase, from the schematic of the first cut. It was made by scripts/plot_transfer.tcl
-(``make plots``) from the tt transfer records of the clean-clone CI run of commit c710a69, and
-has not been drawn again from the extracted core.
+.. image:: dnl.png
+
+.. image:: gain.png
+
+The plots are drawn by scripts/plot_datasheet.tcl (``make plots``) from the records of the
+clean-clone CI run of commit d28607e, so they show the whole amplifier at transistor level with
+the core extracted, at tt, ss_cold and ff_hot. The transfer plot gives OUT_STOP - OUT_START of
+every event from rest at both ranges against the ideal staircase. Its output step follows the
+gain-line stage (21.7 ps at ff_hot, 45.7 ps at ss_cold), so the code 16 level moves with the
+corner. The DNL plot gives the width of codes 1 to 15 against the mean width of its range where
+the linearity bench gave its figures (ff_hot), and its key gives the bench's reason where it gave
+none. The gain plot gives the gain error of both ranges against the 10% limit and the 5% target,
+with the crossed corners of the block benches (``make crossings`` on the second drawing, table
+in the design notes), which read the gain 6 to 8% low against the extracted core.
 
 Blocks
 ------

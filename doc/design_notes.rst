@@ -1141,6 +1141,15 @@ Cost of one run on the second drawing
     1.963 ps) with and without the node sets, in 175 s against 251 s of wall time, with no
     gmin stepping left.
 
+    A transfer run at tt (both gains, two cores) with the node sets gave the same figures as one
+    without them, started 23 minutes earlier on the same machine (gain 7.795 / 3.920, level
+    error 2.777 / 2.746 ps, every record within the last printed digits), in 37 minutes against
+    41. The clean-clone CI run of commit d28607e took 3586 s, of which 3572 s for the time
+    amplifier and about 393 CPU-minutes of runs: transfer 34 to 49 minutes a run, linearity 22
+    to 31, offset samples 1.4 to 2.6, power 15 and the model bench 9.5. That is about half of
+    the run of commit 5bfe8df, more than the node sets and the offset bracket explain, so the
+    earlier run's machine was slower or more loaded, which was not recorded.
+
 Linearity events on the core
     Every linearity event but one ends before the fixed delay has launched the gain line, so
     the linearity bench is now a command (scripts/linearity_run.tcl) that runs two decks. The

@@ -27,43 +27,46 @@ STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
 ## Results
 
 Every bench of the time amplifier simulates the vernier core extracted from its second drawing.
-The figures below are from the clean-clone CI run of commit 5bfe8df (`bash .ci/run` with an
+The figures below are from the clean-clone CI run of commit d28607e (`bash .ci/run` with an
 empty HOME), which ended SIGNOFF OPEN for the time amplifier (everything that failed stands in
-signoff/pending) and SIGNOFF PASS for the core, exit 0, in 7059 s. The commits after it move
-a shared deck runner into scripts/staircase.tcl (with tests) and change docs and comments
-only. Two values are gain 8 / gain 4.
+signoff/pending) and SIGNOFF PASS for the core, exit 0, in 3586 s. The commits after it share
+three record selections between the linearity post, the model bench and the plot generator
+(with the tests passing), update the pending texts and change docs and plots. Two values are
+gain 8 / gain 4.
 
-Extracted core, CI run of commit 5bfe8df:
+Extracted core, CI run of commit d28607e:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Reversals (monotonic) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | Bad events (function) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | Code error at typical (function_tt) | at most 1 | 1 / 1 | | | met |
-| Gain at range 0 (gain8) | 7.2 to 8.8 | 7.795 | 8.528 | 7.331 | met |
+| Gain at range 0 (gain8) | 7.2 to 8.8 | 7.795 | 8.527 | 7.331 | met |
 | Gain at range 1 (gain4) | 3.6 to 4.4 | 3.920 | 4.284 | 3.678 | met |
-| Gain ratio | 1.94 to 2.06 | no figure | no figure | 1.991 | pending: the linearity bench fails its 0.1 ps rule at tt (0.106 ps) and ss_cold (0.199 ps) |
+| Gain ratio | 1.94 to 2.06 | no figure | no figure | 1.991 | pending: the linearity bench fails its 0.1 ps rule at tt (0.1055 ps) and ss_cold (0.1987 ps) |
 | DNL (step) | at most 0.5 | no figure | no figure | 0.024 | pending, as the gain ratio |
-| Offset sigma, 30 samples (ps) | at most 2.5 | 1.546 | | | met |
+| Offset sigma, 30 samples (ps) | at most 2.5 | 1.548 | | | met |
 | Power at 10 MHz (uW) | at most 60 | 59.15 | | | met (target 50 missed) |
-| Model against transistors | at most 0.5 step | | | | not built, pending |
-| Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.795 / 3.920 | 8.528 / 4.284 | 7.331 / 3.678 | missed at ss_cold and ff_hot |
-| Level error (goal, ps) | at most 1 | 2.78 / 2.75 | 5.79 / 5.75 | 1.18 / 1.17 | missed, pending |
+| Model against transistors (step) | at most 0.5 | 0.077 | | | met (target 0.1) |
+| Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.795 / 3.920 | 8.527 / 4.284 | 7.331 / 3.678 | missed at ss_cold and ff_hot |
+| Level error (goal, ps) | at most 1 | 2.78 / 2.75 | 9.46 / 5.75 | 1.18 / 1.17 | missed, pending |
 
-Every near tie of the transfer runs lay within 0.024 ps of its transition. The transfer bench
+Every near tie of the transfer runs lay within 0.026 ps of its transition. The transfer bench
 prints the spread of its transition estimates without gating it: 0.071 / 0.137 ps at tt,
-0.230 / 0.329 ps at ss_cold and 0.042 / 0.102 ps at ff_hot. With the linearity bench's 0.1 ps
+0.208 / 0.329 ps at ss_cold and 0.042 / 0.102 ps at ff_hot. With the linearity bench's 0.1 ps
 rule set aside in a copy of its post script outside the project, the CI run of commit e724625
-read a gain ratio of 1.987 and 1.986 and a DNL of 0.010 and 0.019 step at tt and ss_cold.
+read a gain ratio of 1.987 and 1.986 and a DNL of 0.010 and 0.019 step at tt and ss_cold. The
+level error of 9.46 ps at ss_cold is the transition event 0.021 ps from the tie of mutex 15,
+whose slow decision delays its select (design review, finding 56); its code is right.
 
 The vernier core's own configuration (DRC, LVS, extraction, the step ratio on the extracted core
-and the planted layout fault) ended SIGNOFF PASS on this commit's layout (`signoff run
-signoff/vernier_core.toml`, 274 s in the CI run of commit 5bfe8df): step ratio 2.004, 1.998 and 2.009 at tt, ss_cold and ff_hot,
-stop-line stage 50.03, 80.23 and 35.36 ps.
+and the three planted faults) ended SIGNOFF PASS (`signoff run signoff/vernier_core.toml`, 406 s
+in the same CI run): step ratio 2.004, 1.998 and 2.009 at tt, ss_cold and ff_hot, and each
+fault caught (the missing tap via by lvs, set B strapped on in stage 2 and set B at minimum
+width by step_ratio).
 
 Only a last line of SIGNOFF PASS is signed off. The time amplifier is not signed off: the rows
-marked pending above stand in signoff/pending with the model row, the level-error goal and the
-two planted circuit faults.
+marked pending above stand in signoff/pending.
 
 ## Status
 
@@ -165,25 +168,28 @@ the transfer, DNL and gain plots of the datasheet from the last whole sign-off r
 (`apt-get install gnuplot-nox`), and `make plots CROSSINGS_TABLE=FILE` adds the crossed corners
 from a saved output of scripts/crossings_table.tcl.
 
-Run times in the clean-clone CI run of commit 5bfe8df, wall clock of each one-thread run with
+Run times in the clean-clone CI run of commit d28607e, wall clock of each one-thread run with
 eight runs at a time on eight cores, so about its CPU time:
 
-| Bench | Runs | Time of one run |
-|---|---|---|
-| transfer | 6 (3 corners, 2 gains) | 70 to 89 min (ss_cold the longest) |
-| linearity | 3 | 42 to 69 min (ss_cold the longest) |
-| power | 1 | 21 min (started last, after the offset samples) |
-| offset | 30 samples | 3.5 to 7.5 min, 134 min in all |
-| core (vernier_core.toml, with DRC, LVS, extraction and the fault) | 3 | 274 s for the whole configuration, beside the other |
-| tests | 1 | about 15 s |
+| Bench | Runs | Time of one run | CPU time in all |
+|---|---|---|---|
+| transfer | 6 (3 corners, 2 gains) | 34 to 49 min (ss_cold the longest) | 233 min |
+| linearity | 3 | 22 to 31 min | 81 min |
+| offset | 30 samples | 1.4 to 2.6 min | 54 min |
+| power | 1 | 15 min | 15 min |
+| model | 1 (tt) | 9.5 min | 10 min |
+| core (vernier_core.toml, with DRC, LVS, extraction and three faults) | 3, and 9 fault reruns | 406 s for the whole configuration, beside the other | about 10 min |
+| tests | 1 | about 15 s | |
 
-The time amplifier's sign-off took 7038 s (117 minutes) and its runs about 790 CPU-minutes,
-against the 60 minutes on eight cores aimed at and under CI's 120-minute limit by less than
-three minutes. Loading each run's circuit once instead of on every event saved nothing here:
-the transfer runs took about 12% more time a point than in the run of commit e724625, whose
-sign-off took 6818 s, with fewer points at ss_cold. The transfer runs at ss_cold and the
-linearity run at ff_hot, which starts only when a core is free, set the length. CI time is the
-first open item of this design (design notes, cost of one run on the second drawing).
+The time amplifier's sign-off took 3572 s and its runs about 393 CPU-minutes, and the whole of
+`.ci/run` 3586 s, just under the 60 minutes on eight cores aimed at and about half the 7059 s of
+the run of commit 5bfe8df. The operating point of every event now starts from rest node sets
+(about 2 s against 10 s), and the offset search stops at a 0.1 ps bracket, but these explain
+only part of it: a transfer run at tt with and without the node sets, side by side on this
+machine, took 37 and 41 minutes. The rest of the difference lies in the machine of the earlier
+run, whose load was not recorded. A make target started by hand shared the machine for twelve
+minutes of this run. On a two-core machine the runs would
+take about 200 minutes, over CI's 120-minute limit.
 
 ## Files
 
