@@ -101,7 +101,8 @@ the amplifier is not released. Not built or not run yet: the full run of `make o
 over 30 seeds of the lines stands in its place for the datasheet), the resizing of the event
 devices and the mutex tap for matching, the gating of the transfer bench's transition spread (it
 is printed), the half-step run of each whole-circuit bench and the transfer run with 30 ps and
-50 ps edges. The CI time is above its 60-minute budget. At ss_cold the drawn core's mutex latch
+50 ps edges. CI took 3586 s, inside its 60-minute budget by less than a minute and far from
+the 30 minutes aimed at. At ss_cold the drawn core's mutex latch
 resolves a near tie slowly (a time constant of about 144 ps), and in the CI run of commit
 e724625 one transfer event 0.03 ps from its tie decided too late for its select. Later runs
 placed their ties differently and decided in time, but neither the fixed delay nor the latch has
