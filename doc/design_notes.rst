@@ -1960,9 +1960,9 @@ Comparison with the transistors
     lies more than half a step from it, or the run fails. An event's code is the number of
     mutexes that grant START and its level its OUT_STOP - OUT_START.
 
-    ``transition_error_steps`` is the larger of the worst |model - transistor| transition over
-    both ranges in input steps (3.75 and 7.5 ps) and the worst level difference over the events
-    in 30 ps steps. Both parts are printed, with every parameter, and the bench writes its time
+    ``transition_error_steps`` is the larger of the largest distance between the model's and
+    the transistors' transitions over both ranges in input steps (3.75 and 7.5 ps) and the
+    largest level difference over the events in 30 ps steps. Both parts are printed, with every parameter, and the bench writes its time
     points and run times to model_cost.txt in its run folder.
 
 Arrival differences depend on the input

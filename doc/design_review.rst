@@ -188,7 +188,7 @@ run. Nothing was simulated for the review.
      - serious
      - Two events at the same input whose intervals differ by more than 1 ps are a bad event,
        whichever comes first.
-     - tests of same-input pairs in both orders (same-input-orders, transfer-same-input-*)
+     - tests of same-input pairs in both orders (same-input-orders, ``transfer-same-input-*``)
    * - 19
      - A branch 14 ps slow still gives the nearest code and passes every row, and a selected
        transmission gate slows its tap by 10 to 13 ps.
@@ -310,7 +310,7 @@ The plan revised after the review of the first cut was read once more, by hand a
        selected) make the whole 0.34 step of dnl_steps.
      - serious
      - Output steps and level references only between taps of equal selection load.
-     - linearity post takes output steps between unselected taps only; tests linearity-dnl-unselected-early, linearity-dnl-unselected-late and unselected-steps-*. The older tests linearity-dnl-taps and linearity-dnl-taps-first, written for the DNL over all 16 tap steps, now fail and stay in as listed misses
+     - linearity post takes output steps between unselected taps only; tests linearity-dnl-unselected-early, linearity-dnl-unselected-late and ``unselected-steps-*``. The older tests linearity-dnl-taps and linearity-dnl-taps-first, written for the DNL over all 16 tap steps, now fail and stay in as listed misses
 
 Found on the extracted core
 ---------------------------
@@ -361,7 +361,7 @@ layout script, decks, scripts and notes, by hand arithmetic.
      - serious
      - Second floorplan: lines mirrored about a shielded arbiter row, line buffers drawn as
        standard cells, plate switches in outer rows, budgets per line node.
-     - ``make core_caps`` (every budget printed and checked, tests core-caps-*), the core bench
+     - ``make core_caps`` (every budget printed and checked, tests ``core-caps-*``), the core bench
        in signoff/vernier_core.toml (stage 50.07 ps at tt); the linearity rows on the new
        drawing in the CI run
    * - 37
