@@ -189,7 +189,9 @@ the run of commit 5bfe8df. The operating point of every event now starts from re
 only part of it: a transfer run at tt with and without the node sets, side by side on this
 machine, took 37 and 41 minutes. The rest of the difference lies in the machine of the earlier
 run, whose load was not recorded. A make target started by hand shared the machine for twelve
-minutes of this run. On a two-core machine the runs would
+minutes of this run. A second clean-clone run, of commit ee1d763 (the shared record selections
+included), read the same figures and exited 0 after 3772 s, with plots drawn and docs written on
+the machine beside it. On a two-core machine the runs would
 take about 200 minutes, over CI's 120-minute limit.
 
 ## Files
