@@ -61,42 +61,10 @@ proc model::line_parameters {event} {
 # DECISION OFFSET
 
 # From the offset runs of one range: the input at which mutex 1 flips and its decision offset,
-# the arrival difference (stop1 - start1) there, each the mean of the two runs that bracket it.
+# the arrival difference (stop1 - start1) there, as the linearity and offset benches read them
 proc model::flip_offset {flips} {
     variable flip_resolution
-    set low ""
-    set high ""
-    foreach flip $flips {
-        set input [dict get $flip input]
-        set winner [expr {round([dict get $flip winner])}]
-        set at "[format %.4f [expr {$input * 1e12}]] ps"
-        switch -- $winner {
-            1 { if {$high eq "" || $input < [dict get $high input]} { set high $flip } }
-            0 { if {$low eq "" || $input > [dict get $low input]} { set low $flip } }
-            2 { error "mutex 1 granted both sides at an input of $at" }
-            default { error "mutex 1 did not decide at an input of $at" }
-        }
-    }
-    if {$low eq "" || $high eq ""} {
-        error "the search did not bracket the flip of mutex 1"
-    }
-    foreach flip $flips {
-        set input [dict get $flip input]
-        set winner [expr {round([dict get $flip winner])}]
-        if {($winner == 1 && $input <= [dict get $low input]) || ($winner == 0 && $input >= [dict get $high input])} {
-            error "mutex 1 decides out of order with the input"
-        }
-    }
-    set gap [expr {[dict get $high input] - [dict get $low input]}]
-    if {$gap > $flip_resolution * 1.001} {
-        error "the flip of mutex 1 is bracketed to [format %.4f [expr {$gap * 1e12}]] ps only"
-    }
-    set differences {}
-    foreach flip [list $low $high] {
-        lappend differences [expr {[staircase::time_of $flip stop1 flip] - [staircase::time_of $flip start1 flip]}]
-    }
-    return [list [expr {([dict get $low input] + [dict get $high input]) / 2.0}] \
-        [expr {([lindex $differences 0] + [lindex $differences 1]) / 2.0}]]
+    return [staircase::flip_point $flips $flip_resolution]
 }
 
 # GAIN LINE AND BRANCH
