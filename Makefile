@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test check signoff first_look transfer tolerance crossings mismatch plots pending clean layout core_netlist layout_check layout_png core_caps model_transfer model_yield
+.PHONY: all netlists test check signoff first_look transfer tolerance crossings mismatch plots pending clean layout core_netlist layout_check layout_png core_caps model_transfer model_crossings model_yield
 
 all: netlists
 
@@ -151,20 +151,34 @@ nodeset: netlists layout
 
 # The model bench at each corner, outside CI, then the model's transfer at 0.05 ps steps of
 # input: gain, DNL and INL of its code widths at both ranges. The transfer is read from every
-# sweep that ran, even where a run failed on its transistor events.
-MODEL_CORNERS := tt ss_cold ff_hot
+# sweep that ran, even where a run failed on its transistor events. `make model_crossings` does
+# the same at the crossed corners of benches/crossings.toml, eight runs at a time.
+MODEL_CONFIG := signoff/time_amplifier.toml
+MODEL_CORNERS := tt ss_cold ff_hot ff_cold_hv
+MODEL_RUNS := model_transfer
+MODEL_JOBS := 8
 
 model_transfer: netlists layout
-	@mkdir -p build/signoff; status=0; pids=""; \
+	@mkdir -p build/signoff; status=0; running=0; pids=""; \
 	for corner in $(MODEL_CORNERS); do \
-	    signoff sim signoff/time_amplifier.toml model --corner $$corner --out build/signoff/model_transfer_$$corner \
-	        >build/signoff/model_transfer_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	    signoff sim $(MODEL_CONFIG) model --corner $$corner --out build/signoff/$(MODEL_RUNS)_$$corner \
+	        >build/signoff/$(MODEL_RUNS)_$$corner.log 2>&1 & pids="$$pids $$!"; running=$$((running + 1)); \
+	    if [ $$running -ge $(MODEL_JOBS) ]; then \
+	        for pid in $$pids; do wait $$pid || status=1; done; pids=""; running=0; \
+	    fi; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for corner in $(MODEL_CORNERS); do cat build/signoff/model_transfer_$$corner.log; done; \
-	tclsh scripts/model_transfer.tcl $(foreach corner,$(MODEL_CORNERS),build/signoff/model_transfer_$(corner)/spec/model/$(corner)) \
-	    >build/model_transfer.txt || status=1; \
-	cat build/model_transfer.txt; exit $$status
+	for corner in $(MODEL_CORNERS); do cat build/signoff/$(MODEL_RUNS)_$$corner.log; done; \
+	tclsh scripts/model_transfer.tcl $(foreach corner,$(MODEL_CORNERS),build/signoff/$(MODEL_RUNS)_$(corner)/spec/model/$(corner)) \
+	    >build/$(MODEL_RUNS).txt || status=1; \
+	cat build/$(MODEL_RUNS).txt; exit $$status
+
+CROSSING_CORNERS := tt ss_cold ff_hot ss_hot_hv ff_cold_lv ss_hot_lv sf fs sf_cold fs_cold ff_cold_hv \
+    fs_cold_hv fs_hot_hv
+
+model_crossings:
+	$(MAKE) model_transfer MODEL_CONFIG=benches/crossings.toml MODEL_CORNERS="$(CROSSING_CORNERS)" \
+	    MODEL_RUNS=model_crossings
 
 # The model over mismatch at tt, outside CI: the core's line events for thirty fixed seeds, the
 # model with each seed's own stage steps, and the yield of monotonicity and of DNL

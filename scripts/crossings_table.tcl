@@ -1,5 +1,6 @@
 # Gain of every crossed corner: gain-stage delay over the unit-load step of the same corner,
-# from the stage and gain_stage runs of `make crossings`
+# from the stage and gain_stage runs of `make crossings`. The ratio leaves out the hold at code 16
+# inside the fit window, which `make model_crossings` includes in the model's gain.
 
 proc run_figures {path} {
     if {![file exists $path]} {
@@ -26,7 +27,7 @@ proc figure_of {figures name path} {
 
 set runs [lindex $argv 0]
 set order {tt ss_cold ff_hot ss_cold_typcap ff_hot_typcap ss_hot_hv ff_cold_lv ss_hot_lv sf fs
-    sf_cold fs_cold ss_cold_mimbcs ff_hot_mimwcs}
+    sf_cold fs_cold ff_cold_hv fs_cold_hv fs_hot_hv ss_cold_mimbcs ff_hot_mimwcs}
 set corners {}
 foreach folder [glob -nocomplain -type d [file join $runs.stage spec stage *]] {
     lappend corners [file tail $folder]

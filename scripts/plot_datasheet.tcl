@@ -3,9 +3,10 @@ source [file join [file dirname [info script]] transfer_post.tcl]
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable limits_file [file join $root signoff time_amplifier.limits.toml]
+    variable config_file [file join $root signoff time_amplifier.toml]
     variable crossings_file [file join $root benches crossings.toml]
     variable gains {8 4}
-    variable colours {tt black ss_cold #1060c0 ff_hot #d04010}
+    variable colours {tt black ss_cold #1060c0 ff_hot #d04010 ff_cold_hv #8030a0}
 }
 
 # SPECIFICATION
@@ -61,7 +62,7 @@ proc datasheet::gain_bands {rows} {
 
 # The runs of a spec folder: a dict with transfer (corner -> gain -> folder), linearity
 # (corner -> folder, empty where the run has no linearity bench), corners and whole. A whole
-# sign-off run leaves report.json beside its spec folder and must hold every locked corner in
+# sign-off run leaves report.json beside its spec folder and must hold every sign-off corner in
 # both benches. A `signoff sim` run holds the corners it was given, and every bench in it must
 # hold each of them.
 proc datasheet::run_layout {spec corners} {
@@ -77,7 +78,7 @@ proc datasheet::run_layout {spec corners} {
         set name [file tail $folder]
         if {![regexp {^(\w+?)_gain_(\d+)(?:\.0)?$} $name -> corner gain]
                 || $corner ni $corners || $gain ni $gains} {
-            error "$folder is not a transfer run of a locked corner at gain 8 or 4"
+            error "$folder is not a transfer run of a sign-off corner at gain 8 or 4"
         }
         if {[dict exists $transfer $corner $gain]} {
             error "two transfer runs of $corner at gain $gain under $transfer_root"
@@ -90,7 +91,7 @@ proc datasheet::run_layout {spec corners} {
         foreach folder [lsort [glob -nocomplain -type d -directory $linearity_root *]] {
             set corner [file tail $folder]
             if {$corner ni $corners} {
-                error "$folder is not a linearity run of a locked corner"
+                error "$folder is not a linearity run of a sign-off corner"
             }
             dict set linearity $corner $folder
         }
@@ -463,9 +464,11 @@ if {[info script] eq $argv0} {
         exit 1
     }
     if {[catch {
+        # The locked corners, and those that the configuration adds
         lassign [datasheet::specification $datasheet::limits_file] locked rows
         set bands [datasheet::gain_bands $rows]
-        set layout [datasheet::run_layout $spec $locked]
+        set added [lindex [datasheet::specification $datasheet::config_file] 0]
+        set layout [datasheet::run_layout $spec [concat $locked $added]]
         set corners [dict get $layout corners]
         set transfer {}
         foreach corner $corners {

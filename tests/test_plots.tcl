@@ -130,11 +130,11 @@ test plots-missing-linearity {a whole run without a linearity corner fails} -bod
     datasheet::run_layout $spec {tt ss_cold ff_hot}
 } -returnCodes error -match glob -result {the run has no linearity run of ff_hot under *}
 
-test plots-unknown-folder {a run folder of no locked corner fails} -body {
+test plots-unknown-folder {a run folder of no sign-off corner fails} -body {
     set spec [make_run unknown 0 {tt}]
     file mkdir [file join $spec transfer sf_gain_8]
     datasheet::run_layout $spec {tt ss_cold ff_hot}
-} -returnCodes error -match glob -result {*sf_gain_8 is not a transfer run of a locked corner at gain 8 or 4}
+} -returnCodes error -match glob -result {*sf_gain_8 is not a transfer run of a sign-off corner at gain 8 or 4}
 
 test plots-missing-records {a transfer folder without its records fails} -body {
     set spec [make_run no_records 0 {tt} 0]
@@ -288,8 +288,11 @@ test plots-garbled-linearity {a garbled linearity record fails} -body {
 
 # CROSSINGS
 
+# The corners that benches/crossings.toml had when the case was printed. The crossings at 1.32 V
+# added since have no row in it.
 proc crossed_corners {} {
-    lindex [datasheet::specification $datasheet::crossings_file] 0
+    return {tt ss_cold ff_hot ss_cold_typcap ff_hot_typcap ss_hot_hv ff_cold_lv ss_hot_lv sf fs sf_cold
+        fs_cold ss_cold_mimbcs ff_hot_mimwcs}
 }
 
 test plots-crossings {gains of each crossed corner from the printed table} -body {

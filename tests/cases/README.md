@@ -33,6 +33,7 @@ under the supply, a stack node at 0.189 V and a select node just above half the 
 
 The crossings table (`crossings_table.txt`) is not generated. It holds, in the format that
 scripts/crossings_table.tcl prints, the figures of the table "Gain over corners, final design" of
-the design notes (section Gain tracking, schematic block benches), with the corners named as in
-benches/crossings.toml. The typical-passive and MIM corners repeat ss_cold and ff_hot, as they
-read there.
+the design notes (section Gain tracking, schematic block benches), with the corners that
+benches/crossings.toml named then. The typical-passive and MIM corners repeat ss_cold and ff_hot,
+as they read there. The crossings at 1.32 V added to the configuration later (ff_cold_hv,
+fs_cold_hv, fs_hot_hv) have no row, so the tests name the case's own corners.
