@@ -14,7 +14,7 @@ array set size {
     line_p1   {pmos 1.86  0.13 2}
     line_n2   {nmos 1.86  0.13 2}
     line_p2   {pmos 4.2   0.13 2}
-    cap_n     {nmos 0.29  1.0  1}
+    cap_n     {nmos 0.30  1.0  1}
     cap_p     {pmos 0.15  0.62 1}
     on_n      {nmos 1.6   0.13 2}
     off_p     {pmos 0.15  0.13 1}

@@ -14,7 +14,7 @@ C {iopin.sym} -400 -160 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 -380 0 0 {name=MNA
 l=0.13u
-w=3.050u
+w=2.730u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -26,7 +26,7 @@ C {lab_pin.sym} -130 -350 0 1 {name=l0_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -130 -380 0 1 {name=l0_b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 110 -380 0 0 {name=MPA
 l=0.13u
-w=5.250u
+w=4.730u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -38,7 +38,7 @@ C {lab_pin.sym} 130 -410 0 1 {name=l1_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 130 -380 0 1 {name=l1_b sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 370 -380 0 0 {name=MNB
 l=0.13u
-w=3.050u
+w=2.730u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -50,7 +50,7 @@ C {lab_pin.sym} 390 -350 0 1 {name=l2_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 390 -380 0 1 {name=l2_b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 630 -380 0 0 {name=MPB
 l=0.13u
-w=5.250u
+w=4.730u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -204,8 +204,8 @@ C {lab_pin.sym} 1650 -200 0 0 {name=l15_g sig_type=std_logic lab=TB}
 C {lab_pin.sym} 1690 -170 0 1 {name=l15_d sig_type=std_logic lab=TAPB}
 C {lab_pin.sym} 1690 -230 0 1 {name=l15_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1690 -200 0 1 {name=l15_b sig_type=std_logic lab=VDD}
-T {rail a inverter, 1.69 times its unwired size, which holds the stage delay and so the gain at every corner with 2.5 fF of wire on each rail} -170 -335 0 0 0.12 0.12 {}
-T {P/N 1.72 keeps odd and even steps within 0.03 ps at tt with the rail wiring} 90 -335 0 0 0.12 0.12 {}
+T {rail a inverter, sized for 30.8 ps at tt with 2.5 fF of wire on each rail: the gain over corners then lies about 2% inside both ends of its rows, high at ss_cold and low at ff, 1.32 V, -20 C} -170 -335 0 0 0.12 0.12 {}
+T {P/N 1.73 keeps odd and even steps within 0.03 ps at tt with the rail wiring} 90 -335 0 0 0.12 0.12 {}
 T {rail b inverter, same as rail a} 350 -335 0 0 0.12 0.12 {}
 T {same as MPA} 610 -335 0 0 0.12 0.12 {}
 T {weak cross-coupling, scaled with the rail inverters, aligns the rails without slowing them} 870 -335 0 0 0.12 0.12 {}

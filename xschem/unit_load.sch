@@ -12,7 +12,7 @@ C {iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 -380 0 0 {name=MCN
 l=1u
-w=0.29u
+w=0.30u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -82,8 +82,8 @@ C {lab_pin.sym} 90 -200 0 0 {name=l5_g sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 130 -230 0 1 {name=l5_d sig_type=std_logic lab=PLATEP}
 C {lab_pin.sym} 130 -170 0 1 {name=l5_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 130 -200 0 1 {name=l5_b sig_type=std_logic lab=VSS}
-T {NMOS capacitor on the rising node Y: it inverts only once Y passes Vtn, so the step follows the buffers over corners; sized with MCP to centre gain 8 between ff_hot and ss_cold on the extracted core (transfer events; 3.68 ps set-A step on the core bench at tt)} -170 -335 0 0 0.12 0.12 {}
-T {plate to VSS, source on the rail. At ss_cold 515 ohm x about 2.6 fF (MCN over the swing) = 1.34 ps, 2.4% of the 55.9 ps line edge (stage bench, 10 to 90%); half the width gives 3.12 ps, 5.6%} 90 -335 0 0 0.12 0.12 {}
+T {NMOS capacitor on the rising node Y: it inverts only once Y passes Vtn, so the step follows the buffers over corners; sized with MCP for a 3.91 ps set-A step at tt in the transfer events on the extracted core. With the 30.8 ps gain stage this centres the gain over corners in its rows, and the wider step moves transition 16 closer to the end of the fit window at the fast corners} -170 -335 0 0 0.12 0.12 {}
+T {plate to VSS, source on the rail. At ss_cold 515 ohm x about 2.7 fF (MCN over the swing) = 1.39 ps, 2.5% of the 55.9 ps line edge (stage bench, 10 to 90%); half the width gives 3.23 ps, 5.8%} 90 -335 0 0 0.12 0.12 {}
 T {plate to VDD when off, minimum width: both lines carry the same off loads, which cancel in the step, so it only holds the plate} 350 -335 0 0 0.12 0.12 {}
 T {PMOS capacitor on the falling node MID, inverts below VDD-|Vtp|; its share cancels the sf/fs drift of MCN} 610 -335 0 0 0.12 0.12 {}
 T {plate to VDD, source on the rail. At ss_cold 2.09 kohm x about 0.70 fF (MCP over the swing) = 1.47 ps, 2.6% of the 55.9 ps line edge} -170 -155 0 0 0.12 0.12 {}
