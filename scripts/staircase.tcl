@@ -206,18 +206,7 @@ proc staircase::measured_taps {record what} {
     return $intervals
 }
 
-# Code of an event from the taps measured in it: the nearest tap, which must not be the last
-# one measured unless it is tap 16, so that the tap after it shows that it is the nearest.
-proc staircase::event_code {interval intervals what} {
-    variable codes
-    set code [nearest_code $interval $intervals]
-    if {$code == [llength $intervals] - 1 && $code < $codes} {
-        error "$what: tap[expr {$code + 1}] was not measured, so its code is not known"
-    }
-    return $code
-}
-
-# Code of an event: the tap whose interval lies nearest to the output interval
+# Code of an event: the code whose interval lies nearest to the output interval
 proc staircase::nearest_code {interval intervals} {
     set best 0
     set distance Inf
@@ -233,14 +222,55 @@ proc staircase::nearest_code {interval intervals} {
     return $best
 }
 
+# Reference intervals of the codes, with no selection delay of their own. Tap 0 is always
+# selected by the OUT_START copy, so no event shows it unselected. Code k of 1 to 15 takes
+# the interval from tap 1 to tap k in the missing-STOP event (where only tap 16 is selected)
+# plus the mean unselected tap interval there (taps 1 to 15) for the first step; code 16
+# takes tap 1 to tap 16 in the event at 0 ps (where only tap 0 is selected) plus its mean
+# unselected tap interval (taps 1 to 16). Code 0 is no interval at all.
+proc staircase::references {no_stop zero} {
+    set open [tap_intervals $no_stop "missing-STOP event (level reference)"]
+    set closed [tap_intervals $zero "event at 0 ps (level reference)"]
+    set first [expr {([lindex $open 15] - [lindex $open 1]) / 14.0}]
+    set references [list 0.0]
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend references [expr {[lindex $open $k] - [lindex $open 1] + $first}]
+    }
+    set first [expr {([lindex $closed 16] - [lindex $closed 1]) / 15.0}]
+    lappend references [expr {[lindex $closed 16] - [lindex $closed 1] + $first}]
+    return $references
+}
+
+# The reference intervals of a run's events from rest. An event's code is read against these
+# and not against the taps of the event itself: at code 0 tap 0 carries branch 0 and the
+# OUT_START copy, and at ff, 1.32 V and -20 C that came 0.2 ps after tap 1, which then lay
+# nearer the output interval than tap 0.
+proc staircase::run_references {events} {
+    set no_stop [single_event $events no_stop "%d missing-STOP events"]
+    set zero [single_event $events zero "%d events at 0 ps"]
+    return [references $no_stop $zero]
+}
+
+# The deck ends an event once the tap after its code has passed. An event that ended sooner
+# was cut short, and fails.
+proc staircase::check_cut {code taps what} {
+    variable codes
+    if {$code < $codes && [llength $taps] < $code + 2} {
+        error "$what: tap[expr {$code + 1}] was not measured, so the event ended before the tap after its code"
+    }
+}
+
 # Input, output interval and code of every from-rest event with a STOP, in input order
 proc staircase::output_points {records} {
+    set events [select $records ev]
+    set references [run_references $events]
     set points {}
-    foreach event [select $records ev] {
+    foreach event $events {
         if {[dict get $event stop_on] < 0.5} continue
         set what "event at [dict get $event input] s"
         set interval [expr {[time_of $event out_stop $what] - [time_of $event out_start $what]}]
-        set code [event_code $interval [measured_taps $event $what] $what]
+        set code [nearest_code $interval $references]
+        check_cut $code [measured_taps $event $what] $what
         lappend points [list [dict get $event input] $interval $code]
     }
     if {$points eq {}} {

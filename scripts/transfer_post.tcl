@@ -20,25 +20,6 @@ namespace eval transfer {
     variable hold_events {0 3}
 }
 
-# Reference intervals of the codes, with no selection delay of their own. Tap 0 is always
-# selected by the OUT_START copy, so no event shows it unselected. Code k of 1 to 15 takes
-# the interval from tap 1 to tap k in the missing-STOP event (where only tap 16 is selected)
-# plus the mean unselected tap interval there (taps 1 to 15) for the first step; code 16
-# takes tap 1 to tap 16 in the event at 0 ps (where only tap 0 is selected) plus its mean
-# unselected tap interval (taps 1 to 16). Code 0 is no interval at all.
-proc transfer::references {no_stop zero} {
-    set open [staircase::tap_intervals $no_stop "missing-STOP event (level reference)"]
-    set closed [staircase::tap_intervals $zero "event at 0 ps (level reference)"]
-    set first [expr {([lindex $open 15] - [lindex $open 1]) / 14.0}]
-    set references [list 0.0]
-    for {set k 1} {$k <= 15} {incr k} {
-        lappend references [expr {[lindex $open $k] - [lindex $open 1] + $first}]
-    }
-    set first [expr {([lindex $closed 16] - [lindex $closed 1]) / 15.0}]
-    lappend references [expr {[lindex $closed 16] - [lindex $closed 1] + $first}]
-    return $references
-}
-
 # Figures of one transfer run: reversals, bad_events, code_error, gain, level_error_ps, the
 # spread of the transitions, the near ties, the reset margin of the pulse train and the time
 # points. Returns a dict; raises an error when a figure cannot be measured.
@@ -67,6 +48,7 @@ proc transfer_figures {records} {
     if {[llength $costs] == 0} {
         error "no cost records, so no time points"
     }
+    set references [staircase::run_references $events]
     lassign [staircase::flip_point [staircase::select $records flip]] first offset
     set beyond [staircase::single_event $events beyond "%d events at twice the range"]
     lassign [staircase::transitions $events $offset $step $beyond] transitions spreads
@@ -117,7 +99,8 @@ proc transfer_figures {records} {
         set interval [expr {[staircase::time_of $event out_stop $what]
             - [staircase::time_of $event out_start $what]}]
         set taps [staircase::measured_taps $event $what]
-        set code [staircase::event_code $interval $taps $what]
+        set code [staircase::nearest_code $interval $references]
+        staircase::check_cut $code $taps $what
         if {$kind eq "no_stop"} { set input "" }
         if {$kind eq "beyond"} {
             # twice the range must lie beyond the corner's own last transition
@@ -189,7 +172,8 @@ proc transfer_figures {records} {
         }
         set interval [expr {[staircase::time_of $train out_stop $what]
             - [staircase::time_of $train out_start $what]}]
-        set code [staircase::event_code $interval [staircase::measured_taps $train $what] $what]
+        set code [staircase::nearest_code $interval $references]
+        staircase::check_cut $code [staircase::measured_taps $train $what] $what
         if {$input <= 0 && $code != 0} { set faulty 1 }
         if {[dict get $train stop_fall] > [dict get $train start_fall]
                 && [staircase::count_of $train grants_start] != $code} {
@@ -220,7 +204,7 @@ proc transfer_figures {records} {
     }
 
     # level errors against references with no selection delay of their own
-    if {[catch {transfer::level_errors $no_stop $zero $readings} found]} {
+    if {[catch {transfer::level_errors $no_stop $zero $references $readings} found]} {
         lappend failures $found
     } else {
         lassign $found level_error level_errors
@@ -258,19 +242,17 @@ proc transfer_figures {records} {
 }
 
 # Largest level error over the readings {what code interval}, and each reading's error
-proc transfer::level_errors {no_stop zero readings} {
+proc transfer::level_errors {no_stop zero references readings} {
     set codes {}
     foreach {event name} [list $no_stop "missing-STOP event" $zero "event at 0 ps"] {
-        if {$event eq ""} { error "no $name for the level references" }
         set interval [expr {[staircase::time_of $event out_stop $name]
             - [staircase::time_of $event out_start $name]}]
-        lappend codes [staircase::event_code $interval [staircase::measured_taps $event $name] $name]
+        lappend codes [staircase::nearest_code $interval $references]
     }
     if {$codes ne {16 0}} {
         error "the level references need the missing STOP at code 16 and the event at 0 ps at\
             code 0, which read [join $codes { and }]"
     }
-    set references [references $no_stop $zero]
     set worst 0.0
     set errors {}
     foreach reading $readings {

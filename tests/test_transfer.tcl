@@ -285,6 +285,37 @@ test output-points-order {events given in reverse input order come out in input 
     expr {$inputs eq [lsort -real $inputs]}
 } -result 1
 
+# The events at and below 0 ps as at ff, 1.32 V and -20 C: tap 0 carries branch 0 and the
+# OUT_START copy, so it and both outputs come 30.17 ps late, tap 1 lies 0.17 ps before tap 0,
+# and the output interval is -0.30 ps
+proc late_tap0 {records} {
+    edit $records ev {
+        if {[dict get $record kind] in {3 4} || [dict get $record input] == 0} {
+            foreach name {tap0 out_start out_stop} {
+                dict set record $name [expr {[dict get $record $name] + 30.17e-12}]
+            }
+            dict set record out_stop [expr {[dict get $record out_stop] - 0.30e-12}]
+        }
+    }
+}
+
+test transfer-code-late-tap0 {code 0 is read against the references, not against a late tap 0} -body {
+    set records [late_tap0 [load_case transfer_gain8.txt]]
+    set zero [staircase::single_event [staircase::select $records ev] zero "%d events at 0 ps"]
+    set interval [expr {[dict get $zero out_stop] - [dict get $zero out_start]}]
+    set result [transfer_figures $records]
+    set codes [lmap point [staircase::output_points $records] {
+        if {[lindex $point 0] > 0} continue
+        lindex $point 2
+    }]
+    list [staircase::nearest_code $interval [staircase::measured_taps $zero zero]] $codes \
+        [dict get $result bad_events] [format %.2f [dict get $result level_error_ps]]
+} -result {1 {0 0} 0 0.30}
+
+test output-points-no-reference {a run without its missing-STOP event has no references and fails} -body {
+    staircase::output_points [lsearch -all -inline -not -regexp [load_case transfer_gain8.txt] {kind 6\.0}]
+} -returnCodes error -match glob -result {*0 missing-STOP events, 1 expected}
+
 test output-points-unmeasured {an event without its OUT_STOP edge fails} -body {
     staircase::output_points [edit [load_case transfer_gain8.txt] ev {
         if {[dict get $record kind] == 3} { dict set record out_stop -1 }
@@ -407,7 +438,7 @@ test transfer-cut-too-far {an event that ends before the tap after its code fail
     transfer_figures [edit [cut_taps [load_case transfer_gain8.txt]] ev {
         if {abs([dict get $record input] - (7.5 * 3.75e-12 + 0.3e-12)) < 1e-18} { dict set record tap8 -1 }
     }]
-} -returnCodes error -match glob -result {*tap8 was not measured, so its code is not known}
+} -returnCodes error -match glob -result {*tap8 was not measured, so the event ended before the tap after its code}
 
 test transfer-rule-zero {an event at 0 ps that reads code 1 is a bad event} -body {
     dict get [with_edit ev {[dict get $record kind] == 3} {set record [move_code $record 1]}] bad_events
