@@ -191,6 +191,9 @@ while range_now lt 2
     stop when v(xcore.stop16) > $&grant_level
     let tend = t0_now + window
     let tstep = tend / 50
+    * The last run's plot goes before each run: what outlives a run is in the const plot,
+    * and plots kept to the end grew a run's heap and slowed its later time points.
+    destroy all
     tran $&tstep $&tend
     * The first stop is the earlier of the two edges. Its condition still holds, so it is
     * deleted before the run goes on to the later edge.
@@ -287,6 +290,7 @@ while range_now lt 2
         stop when v(wp1) > $&grant_level
         let tend = t0_now + 3e-9
         let tstep = tend / 50
+        destroy all
         tran $&tstep $&tend
         let fneed = 1
         while fneed gt 0.5

@@ -106,6 +106,9 @@ while range_now lt 2
   stop when v(xamp.tap16) > $&grant_level
   let tend = t0_now + window
   let tstep = tend / 50
+  * The last run's plot goes before each run: what outlives a run is in the const plot,
+  * and plots kept to the end grew a run's heap and slowed its later time points.
+  destroy all
   tran $&tstep $&tend
   delete all
 

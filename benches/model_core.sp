@@ -193,6 +193,9 @@ while range_now lt 2
     stop when v(xcore.stop16) > $&grant_level
     let tend = t0_now + window
     let tstep = tend / 50
+    * The last run's plot goes before each run: what outlives a run is in the const plot,
+    * and plots kept to the end grew a run's heap and slowed its later time points.
+    destroy all
     tran $&tstep $&tend
     let last = length(time) - 1
     let start_high = v(xcore.start16)[$&last] gt vhalf
@@ -310,6 +313,7 @@ while range_now lt 2
     stop when v(wp1) > $&grant_level
     let tend = t0_now + 3e-9
     let tstep = tend / 50
+    destroy all
     tran $&tstep $&tend
     let fneed = 1
     while fneed gt 0.5

@@ -124,6 +124,9 @@ while event le events
   stop when v(out_stop) > $&grant_level
   let tend = t0_now + window
   let tstep = tend / 50
+  * The last run's plot goes before each run: what outlives a run is in the const plot,
+  * and plots kept to the end grew a run's heap and slowed its later time points.
+  destroy all
   tran $&tstep $&tend
   delete all
 

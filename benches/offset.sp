@@ -159,6 +159,9 @@ while fdone = 0
   stop when v(win_stop1) > $&grant_level
   let tend = t0_now + 3e-9
   let tstep = tend / 50
+  * The last run's plot goes before each run: what outlives a run is in the const plot,
+  * and plots kept to the end grew a run's heap and slowed its later time points.
+  destroy all
   tran $&tstep $&tend
 
   let flip = vector(7) * 0 - 1

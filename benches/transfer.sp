@@ -282,6 +282,9 @@ while pass lt 3
     if kind_now = 2
       let tend = tend + 1e-9
     end
+    * The last run's plot goes before each run: what outlives a run is in the const plot,
+    * and plots kept to the end grew a run's heap and slowed its later time points.
+    destroy all
     tran $&tstep $&tend
 
     * Resume until both outputs, stage 16 of each running line and the tap after the code
@@ -592,6 +595,7 @@ while pass lt 3
       stop when v(xamp.win_stop1) > $&grant_level
       let tend = t0_now + latency
       let tstep = tend / 50
+      destroy all
       tran $&tstep $&tend
       * both arrivals at mutex 1 are read too, should the grant come first
       let fneed = 1
@@ -785,6 +789,7 @@ let tstep = tend / 50
 * The largest step of the events from rest, so that the near tie takes the time points of the
 * event at transition 1 until STOP falls
 let tmax = (t0_now + window) / 50
+destroy all
 tran $&tstep $&tend 0 $&tmax
 
 let last = length(time) - 1
