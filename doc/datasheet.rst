@@ -109,10 +109,12 @@ Results
 -------
 
 Every figure below comes from the whole amplifier at transistor level with the vernier core
-extracted from its drawing, in the clean-clone CI run of commit d28607e (``make check``), except
+extracted from its drawing, in the clean-clone CI run of commit 5aaf79a (``make check``), except
 the model row, which compares the model with transistor events of the same run, and the step
 ratio, which the vernier core's own configuration measures on the extracted core alone. Two
-values are gain 8 / gain 4. The margin is the distance from the worst corner to the limit.
+values are gain 8 / gain 4. The corners are the three locked ones and ff_cold_hv, ff at 1.32 V
+and -20 C, the fastest that the operating ranges allow. The margin is the distance from the
+worst corner to the limit.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +132,8 @@ values are gain 8 / gain 4. The margin is the distance from the worst corner to 
    * - Bad events (function), count
      - 0
      - 0
-     - 0, every corner
-     - met
+     - 1 / 0 at ss_cold, a near tie (design review, finding 56); 0 at the others
+     - open
    * - Code error at tt (function_tt), code
      - at most 1
      - 1 / 1
@@ -139,63 +141,66 @@ values are gain 8 / gain 4. The margin is the distance from the worst corner to 
      - met
    * - Gain at range 0 (gain8)
      - 7.2 to 8.8
-     - 7.795
-     - 7.331 at ff_hot
-     - 0.131
+     - 7.875
+     - 7.342 at ff_cold_hv, 8.585 at ss_cold
+     - 0.142
    * - Gain at range 1 (gain4)
      - 3.6 to 4.4
-     - 3.920
-     - 3.678 at ff_hot
-     - 0.078
+     - 3.947
+     - 3.680 at ff_cold_hv, 4.319 at ss_cold
+     - 0.080
    * - Gain ratio
      - 1.94 to 2.06
      - no figure
-     - 1.991 at ff_hot; no figure at ss_cold
+     - 1.990 at ff_hot; no figure at ss_cold and ff_cold_hv
      - open
    * - DNL, step
      - at most 0.5
      - no figure
-     - 0.024 at ff_hot; no figure at ss_cold
+     - 0.022 at ff_hot; no figure at ss_cold and ff_cold_hv
      - open
    * - Offset of the first transition, sigma of 30 samples, ps
      - at most 2.5
-     - 1.548
+     - 1.790
      -
-     - 0.95
+     - 0.71
    * - Power at 10 MHz, uW
      - at most 60
-     - 59.15
+     - 58.00
      -
-     - 0.85
+     - 2.00
    * - Model against transistors, step
      - at most 0.5
-     - 0.077
+     - 0.069
      -
-     - 0.42
+     - 0.43
    * - Step ratio of the core (vernier core configuration)
      - 1.94 to 2.06
-     - 2.004
-     - 2.009 at ff_hot
-     - 0.051
+     - 2.003
+     - 2.008 at ff_hot
+     - 0.052
    * - Gain within 5% (stretch rows)
      - 7.6 to 8.4, 3.8 to 4.2
-     - 7.795 / 3.920
-     - 8.527 / 4.284 at ss_cold, 7.331 / 3.678 at ff_hot
+     - 7.875 / 3.947
+     - 8.585 / 4.319 at ss_cold, 7.342 / 3.680 at ff_cold_hv
      - missed
    * - Level error of an event (project goal), ps
      - at most 1
-     - 2.78 / 2.75
-     - 9.46 / 5.75 at ss_cold
+     - 2.67 / 2.64
+     - 22.57 / 15.17 at ss_cold
      - missed
 
-The gain ratio and DNL have no figure at tt and ss_cold, because the linearity bench's
-transition estimates there disagree by more than its own 0.1 ps rule (0.1055 ps at tt, 0.1557
-and 0.1987 ps at ss_cold). Read with the rule set aside, outside the project, the CI run of
-commit e724625 gave a gain ratio of 1.987 and 1.986 and a DNL of 0.010 and 0.019 step there.
-These rows and the level-error goal stand in signoff/pending, so the amplifier is not signed
-off. The largest level error, 9.46 ps at ss_cold, is the transition event 0.021 ps from the tie
-of mutex 15, whose slow decision delays its select and OUT_STOP while the code stays right.
-Apart from it the level error grows with the code to about 5.8 ps at code 16 at ss_cold.
+The gain ratio and DNL have no figure at tt, ss_cold and ff_cold_hv, because the linearity
+bench's transition estimates there disagree by more than its own 0.1 ps rule (0.1195 ps at tt,
+0.2605 ps at ss_cold and 0.1003 ps at ff_cold_hv). Read with the rule set aside, outside the
+project, the same run's records give a gain ratio of 1.992, 1.984 and 1.993 and a DNL of
+0.010, 0.019 and 0.015 step there. These rows, the function row at ss_cold and the level-error
+goal stand in signoff/pending, so the amplifier is not signed off. At ss_cold the transition
+events 0.0152 ps (gain 8) and 0.0040 ps (gain 4) from the tie of mutex 15 decided late: at
+gain 8 the grants give code 14 while OUT_STOP came from tap 15, 22.6 ps from the level of code
+15, and at gain 4 OUT_STOP came 15.2 ps from its level with the code right (design review,
+finding 56, open). Apart from them the level error grows with the code to 5.67 ps at code 16
+at ss_cold.
 
 Latency and reset
 -----------------
@@ -207,18 +212,21 @@ Latency and reset
      - tt
      - ss_cold
      - ff_hot
+     - ff_cold_hv
    * - START to OUT_STOP, missing STOP (ns)
-     - 2.48
-     - 3.66
-     - 1.91
+     - 2.52
+     - 3.71
+     - 1.94
+     - 1.72
    * - Reset margin before the next event, 4 ns low (ns)
-     - 1.83
-     - 0.85
-     - 2.29
+     - 1.81
+     - 0.82
+     - 2.28
+     - 2.50
 
-The reset margin is from the transfer bench of the CI run of commit d28607e, the latency from
-that of commit e724625, whose circuit is the same. The latency at ss_cold is above
-the 3.2 ns that the plan allows, which START's 4 ns high time still covers.
+Both are from the transfer bench of the CI run of commit 5aaf79a, the latency from the start of
+START's ramp to OUT_STOP of the event without STOP. The latency at ss_cold is above the 3.2 ns
+that the plan allows, which START's 4 ns high time still covers.
 
 Mismatch and calibration
 ------------------------
@@ -247,19 +255,19 @@ of interest, for example:
 .. code-block:: systemverilog
 
    time_amplifier #(
-       .STEP_RANGE0(3.8204), .STEP_RANGE1(7.5790),
-       .SKEW_RANGE0(-2.3156), .SKEW_RANGE1(-4.3090),
-       .OFFSET_RANGE0(1.9597), .OFFSET_RANGE1(3.6410),
-       .STOP_STAGE(49.986), .GAIN_STAGE(29.785),
-       .BRANCH_DELAY(-2.433), .LATENCY(2009.2)
+       .STEP_RANGE0(3.9113), .STEP_RANGE1(7.7602),
+       .SKEW_RANGE0(-2.3977), .SKEW_RANGE1(-4.4168),
+       .OFFSET_RANGE0(2.0485), .OFFSET_RANGE1(3.6939),
+       .STOP_STAGE(50.029), .GAIN_STAGE(30.796),
+       .BRANCH_DELAY(-2.2811), .LATENCY(2008.4)
    ) amplifier (.START(start), .STOP(stop), .RANGE(range),
                 .OUT_START(out_start), .OUT_STOP(out_stop));
 
-These are the figures that the model bench printed at tt in the CI run of commit d28607e, from
+These are the figures that the model bench printed at tt in the CI run of commit 5aaf79a, from
 the extracted core (``make first_look`` gives the same); ``make model_transfer`` prints them at
-tt, ss_cold and ff_hot. The model places every transition
-and output level within 0.077 step of the transistors at tt (CI run of commit d28607e) (limit 0.5 step), with a timescale of
-1 ps / 1 fs in Icarus (``iverilog -g2012``).
+tt, ss_cold, ff_hot and ff_cold_hv. The model places every transition and output level within
+0.069 step of the transistors at tt (CI run of commit 5aaf79a, limit 0.5 step), with a
+timescale of 1 ps / 1 fs in Icarus (``iverilog -g2012``).
 
 Plots
 -----
@@ -271,15 +279,15 @@ Plots
 .. image:: gain.png
 
 The plots are drawn by scripts/plot_datasheet.tcl (``make plots``) from the records of the
-clean-clone CI run of commit d28607e, so they show the whole amplifier at transistor level with
-the core extracted, at tt, ss_cold and ff_hot. The transfer plot gives OUT_STOP - OUT_START of
-every event from rest at both ranges against the ideal staircase. Its output step follows the
-gain-line stage (21.7 ps at ff_hot, 45.7 ps at ss_cold), so the code 16 level moves with the
-corner. The DNL plot gives the width of codes 1 to 15 against the mean width of its range where
+clean-clone CI run of commit 5aaf79a, so they show the whole amplifier at transistor level with
+the core extracted, at tt, ss_cold, ff_hot and ff_cold_hv. The transfer plot gives OUT_STOP -
+OUT_START of every event from rest at both ranges against the ideal staircase. Its output step
+follows the gain-line stage (30.8 ps at tt, 47.2 ps at ss_cold, 22.5 ps at ff_hot and 21.0 ps
+at ff_cold_hv), so the code 16 level moves with the corner. The DNL plot gives the width of codes 1 to 15 against the mean width of its range where
 the linearity bench gave its figures (ff_hot), and its key gives the bench's reason where it gave
 none. The gain plot gives the gain error of both ranges against the 10% limit and the 5% target,
 with the crossed corners of the block benches (``make crossings`` on the second drawing, table
-in the design notes), which read the gain 6 to 8% low against the extracted core.
+in the design notes), which read the gain 3 to 5% low against the extracted core.
 
 Blocks
 ------
@@ -318,8 +326,8 @@ Blocks
        lines mirrored about a shielded row of mutexes
    * - rail_splitter, gain_stage, gain_line
      - xschem, SPICE
-     - Complementary splitter, 30 ps single-inversion stages on two cross-coupled rails with a
-       buffered tap, and the fixed delay
+     - Complementary splitter, single-inversion stages of 30.8 ps at tt (nominal 30 ps) on two
+       cross-coupled rails with a buffered tap, and the fixed delay
    * - select_branch, branch_dummy, or_gate5, output_driver, selector
      - xschem, SPICE
      - Held selects with transmission gates, a two-level dynamic OR tree with equal paths,

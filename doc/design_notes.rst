@@ -497,6 +497,153 @@ Crossings on the second drawing
     later rising edge, so inputs that keep the port rule should not meet this case, and it stays
     listed, not mended.
 
+Gain at the fastest corner
+    The locked corners pair fast transistors with 85 C, and the crossings above ran fast and
+    cold at 1.08 V only. At ff, 1.32 V and -20 C, the fastest corner that the operating ranges
+    allow, the transfer bench on the tree of commit adee0e2 (``signoff sim
+    signoff/time_amplifier.toml transfer --corner ff_cold_hv``, extracted core) read gain 8 at
+    7.186 and gain 4 at 3.6006, against 7.2 and 3.6, with no bad event or reversal. The corner
+    is now part of the time amplifier's configuration (ff_cold_hv), and benches/crossings.toml
+    has it with fs at 1.32 V and both temperatures.
+
+    The ratio of gain stage to step there (20.32 over 2.746 ps, 7.40) is no lower than at
+    ff_hot or at fs and 1.32 V. What is new is the end of the fit window: transition 16 lies at
+    43.6 ps, and the output holds at code 16 over the last 6 ps of the 0 to 50 ps window. For a
+    gain g that holds beyond T, the least-squares slope over a window W is g(3a^2 - 2a^3) with
+    a = T/W, 0.96 of g at a = 0.87, and summed over the staircase this takes 7.40 to 7.19.
+    Inside the window the gain is in proportion to the gain-stage delay but goes only as the
+    step to the power -0.37, because a shorter step moves transition 16 further in. At ss_cold,
+    where transition 16 lies at 85 ps, the gain is the plain ratio. A longer gain stage and a
+    larger step, raised together, therefore leave ss_cold in place and lift the fastest corner
+    by about 0.6 of their common change.
+
+    We first tried to make the step follow the gain stage, on the block benches (schematic,
+    ``signoff sim`` of the stage and gain_stage benches, gain 8 as gain-stage delay over step
+    A, each corner as a fraction of the try's own tt value):
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Try
+         - tt
+         - ss_cold
+         - ff_cold_hv
+         - ff_hot
+       * - Unit of the tree of adee0e2
+         - 7.481
+         - 1.102
+         - 0.942
+         - 0.935
+       * - NMOS capacitor 0.58 by 0.5 um
+         - 8.262
+         - 1.107
+         - 0.936
+         - 0.931
+       * - NMOS capacitor 0.15 by 2 um
+         - 6.649
+         - 1.109
+         - 0.942
+         - 0.935
+       * - NMOS capacitor 0.38 by 1 um, no PMOS capacitor
+         - 7.590
+         - 1.080
+         - 0.974
+         - 0.981
+       * - NMOS capacitor 0.20 by 1 um, PMOS capacitor twice as wide
+         - 7.440
+         - 1.099
+         - 0.929
+         - 0.914
+       * - Gain stage with twice the cross-coupling (0.16 pJ more)
+         - 8.049
+         - 1.096
+         - 0.943
+         - 0.939
+       * - Two unit loads on every gain stage
+         - 7.962
+         - 1.098
+         - 0.944
+         - 0.937
+       * - No unit load on the gain line
+         - 7.006
+         - 1.107
+         - 0.940
+         - 0.933
+
+    Only the PMOS capacitor's share moves the spread between ss_cold and the fast corners, and
+    it moves the skewed corners the other way by more: without it sf at 1.08 V and -20 C reads
+    1.140 and fs at 1.32 V and -20 C 0.924, against 1.084 and 0.947 with it. That is why the
+    unit has it, and no try took more than about 1% off the spread that the rows see.
+
+    The fix raises both instead. The gain stage's rail inverters go from 3.05 and 5.25 um to
+    2.73 and 4.73 um, which makes the stage 30.8 ps at tt in the whole amplifier (29.8 ps
+    before), and the unit's NMOS capacitor from 0.29 to 0.30 um, which makes the set-A step of
+    the transfer events 3.91 ps at tt (3.82 ps before). The gain stage is then 2.7% over its
+    nominal 30 ps, outside the plan's 2% budget, and code 16 comes about 490 ps after code 0 at
+    tt. We accept that, because the gain rows bind and the output range at ss_cold (about
+    750 ps) already lies far from 480 ps. The gain line takes about 0.1 pJ less an event
+    (gain-stage bench, 2.29 against 2.42 pJ at tt). The model bench at every crossing
+    (``make model_crossings`` on the tree of commit 34e5cc8, extracted core) reads:
+
+    .. list-table:: Model gain 8 / gain 4 at the crossings
+       :header-rows: 1
+
+       * - Corner
+         - Before
+         - After
+       * - tt
+         - 7.783 / 3.926
+         - 7.853 / 3.952
+       * - ss_cold
+         - 8.519 / 4.302
+         - 8.582 / 4.335
+       * - ff_hot
+         - 7.334 / 3.683
+         - 7.446 / 3.738
+       * - ff at 1.32 V, -20 C (ff_cold_hv)
+         - 7.194 / 3.609
+         - 7.344 / 3.688
+       * - fs at 1.32 V, -20 C
+         - 7.392 / 3.735
+         - 7.468 / 3.764
+       * - fs at 1.32 V, 85 C
+         - 7.349 / 3.709
+         - 7.444 / 3.747
+       * - sf at 1.08 V, -20 C
+         - 8.422 / 4.242
+         - 8.525 / 4.294
+       * - ss at 1.08 V, 85 C
+         - 8.338 / 4.210
+         - 8.392 / 4.223
+       * - ss at 1.32 V, 85 C
+         -
+         - 8.195 / 4.122
+       * - ff at 1.08 V, -20 C
+         -
+         - 7.647 / 3.851
+       * - sf
+         -
+         - 8.278 / 4.164
+       * - fs
+         -
+         - 7.479 / 3.782
+       * - fs at 1.08 V, -20 C
+         -
+         - 7.598 / 3.829
+
+    The before column is the model bench on the tree of commit adee0e2 (tt from commit 94cfa3d
+    and ss_cold and ff_hot from commit 6163969, the same circuit, as the model section
+    records). The model lies within 0.4% of the transfer bench wherever both were run. Eight of the thirteen runs
+    of ``make model_crossings`` reached the bench's 30-minute limit in their six transistor
+    events, on a machine that ran about twelve simulations on eight cores, after their sweeps
+    had been written, so their gains stand; the crossings configuration now gives the bench 60
+    minutes. The extremes are ss_cold and ff_cold_hv, each about 2% inside its rows.
+
+    ``make crossings`` on the same tree ran the stage, gain-stage and mutex benches at every
+    crossing, the three new ones included. The branch bench worked at every crossing at 1.20
+    and 1.32 V and, as before, set no select in its code-0 hand-over at every crossing at
+    1.08 V.
+
 Energy and wire estimates
 -------------------------
 
@@ -628,8 +775,9 @@ Fixed delay
 
 Gain stage
     With 2.5 fF on every rail node and the old sizes the stage read 53.3 ps at ss_cold (45.8 ps
-    before, both at the default truncation tolerance). The rail inverters are now 1.69 times
-    wider (3.05 and 5.25 um), the P/N ratio 1.72 instead of 1.66, the cross-coupling 1.55 times
+    before, both at the default truncation tolerance). The rail inverters were made 1.69 times
+    wider (3.05 and 5.25 um, since narrowed for the fastest corner, under gain tracking), the
+    P/N ratio 1.72 instead of 1.66, the cross-coupling 1.55 times
     wider, and every device of the splitter 1.55 times its size. Growing the rail inverters
     alone left odd and even steps 0.9 ps apart at tt, and growing the splitter with them turned
     that to -0.5 ps at tt and -1.6 ps at ss_cold, until the cross-coupling and the P/N ratio
@@ -927,6 +1075,28 @@ Transfer runs gated on the transition spread
     three runs unmeasured. The transfer bench prints the spread without gating it (transition
     figures).
 
+Gain 8 under its row at the fastest corner
+    At ff, 1.32 V and -20 C the 16 unit steps ended at 43.6 ps, inside the 0 to 50 ps fit
+    window of gain 8, and the hold at code 16 took the gain from the ratio's 7.40 down to 7.186,
+    under its 7.2 row (gain 4 read 3.6006 against 3.6). The locked corners run fast transistors
+    at 85 C only, and the crossings did not reach 1.32 V with fast and cold together. The gain
+    stage is now 30.8 ps and the set-A step 3.91 ps at tt, which puts both ends of the gain's
+    spread over corners about 2% inside the rows (gain tracking, gain at the fastest corner).
+
+CI past its limit with a fourth corner
+    The fourth corner of the time amplifier made its sign-off about 130 minutes long, over CI's
+    120-minute limit. Every looping deck kept each run's plot, which grew a transfer process
+    to about 2 GB and slowed its later time points by about a quarter. The decks now destroy
+    each run's plot before the next run, and the clean-clone CI run took 6981 s, 219 s under
+    the limit, which is not yet a margin (cost of one run on the second drawing).
+
+Code 0 read as code 1 at the fastest corner
+    With the longer gain stage the transfer bench read the events at 0 and -20 ps at ff_cold_hv
+    as code 1 and counted five bad events, although their grants and outputs were right. In a
+    code-0 event tap 0 carries branch 0 as well as the OUT_START copy, and it came 0.17 ps after
+    tap 1, whose interval then lay nearer the output's -0.30 ps than tap 0's. Every code is now
+    read against the unselected reference intervals of the run, which the level error uses.
+
 Simulation cost and time step
 -----------------------------
 
@@ -1150,6 +1320,32 @@ Cost of one run on the second drawing
     the run of commit 5bfe8df, more than the node sets and the offset bracket explain, so the
     earlier run's machine was slower or more loaded, which was not recorded.
 
+    With ff_cold_hv added, the clean-clone CI run of commit 6e607ae had not ended after about
+    130 minutes: its transfer runs took 64 to 97 minutes (21,618 to 31,967 time points) and its
+    linearity runs 44 to 56, and CI stopped the submitted commit at 7200 s. Every looping deck
+    kept the plot of each of its runs, and a transfer process grew to about 2 GB. We ran the
+    transfer deck of that run at tt twice side by side, one thread each, with and without
+    ``destroy all`` before each run, beside up to six other simulations. After 41 minutes the
+    deck that destroys its plots was at 18,267 time points and 266 MB, the other at 15,609
+    points and 1.64 GB, and over the last five minutes a point cost 113 ms against 143 ms. The
+    records of both, as far as they went, were byte for byte those of the CI run, and so were
+    those of the offset and model decks with the same change at tt and the first 52 of the
+    linearity deck's 59 records, where that run was stopped. A time point of the whole amplifier
+    costs about 120 ms on one thread (one event at tt: 678 accepted and 289 rejected points,
+    3,220 Newton iterations, 73.6 of its 82.6 s in device evaluation), so the eight transfer
+    runs alone, about 200,000 points, are about 400 CPU-minutes. The clean-clone CI run of
+    commit 5aaf79a, with every looping deck destroying its plots, took 6981 s, 219 s under CI's
+    limit: 6960 s for the time amplifier, whose runs took about 800 CPU-minutes (transfer 50 to
+    78 minutes a run, linearity 35 to 50, offset samples 2.2 to 4.6, power 28 and the model
+    bench 21), and 672 s for the core beside it. The runs of each bench take 1.5 to 2 times
+    those of the run of commit d28607e. A single event at tt took 96 s on the idle machine, as
+    beside two other simulations, and 82 s of transient for 967 time points, against 77 s for
+    894 on the first drawing, so a point costs what it did; the difference lies in the load or
+    the machine of that run, which was not recorded. The power and model runs start last, after
+    the offset samples, and ended the run. The 120-minute limit is therefore not held with
+    margin; the cost of the transfer and linearity benches has to come down, and that is not
+    done yet.
+
 Linearity events on the core
     Every linearity event but one ends before the fixed delay has launched the gain line, so
     the linearity bench is now a command (scripts/linearity_run.tcl) that runs two decks. The
@@ -1366,7 +1562,8 @@ Core bench on the extracted core
     those, gain 8 read 7.212 and gain 4 3.618 at ff_hot, 0.2% and 0.5% inside their rows,
     while ss_cold, from its first 10 codes, lay near 8.33 and 4.17, well inside. The gain
     stage with its wire estimates is 21.6 ps at ff_hot and 45.4 ps at ss_cold there. The NMOS
-    capacitor is now 0.29 um wide, which takes the step down 2.2 to 2.4% more at every corner
+    capacitor was then narrowed to 0.29 um (and widened to 0.30 um again for the fastest corner,
+    under gain tracking), which takes the step down 2.2 to 2.4% more at every corner
     and should put gain 8 near 7.37 at ff_hot and 8.5 at ss_cold. The stop-line stage is
     50.03 ps at tt, at the bottom of its 50 to 60 ps budget.
 
@@ -1829,6 +2026,17 @@ Near tie at transition 15, ss_cold
     on its measured distance alone (the CI event that failed lay 0.03 ps away), so these
     events meet the function row by chance of placement, not by margin. The latch and the
     fixed delay are unchanged, and the fault stays open in the design review.
+
+    In the clean-clone CI runs of commits 6e607ae and 5aaf79a, with the 30.8 ps gain stage and
+    the 0.30 um unit capacitor, the event on transition 15 at ss_cold and gain 8 lay 0.0152 ps
+    from its tie. Mutex 15 granted STOP late, so the grants give code 14, while OUT_STOP came
+    from tap 15, 22.6 ps from the level of code 15: one bad event, and the function row at
+    ss_cold stands in signoff/pending. At gain 4 the event 0.0040 ps from the same tie read the
+    right code with OUT_STOP 15.2 ps from its level. Both set the level error at ss_cold (22.57
+    / 15.17 ps); every other event there lies within 5.67 ps, the level of code 16. The change
+    lengthened the gain stage, which moves each tap later and leaves the decision and the
+    select where they were, and the unit's capacitor grew by 3%; the ties fell nearer than the
+    0.021 ps of the run of commit d28607e. We did not run the earlier circuit at these inputs.
 
 Gain ratio of the two estimators
     In the clean-clone CI run of commit 37d8343 the transfer gains gave a ratio of 1.990 at

@@ -616,3 +616,9 @@ Found on the second drawing
      - moderate
      - The rest node sets are written as numbers (the tt rest voltage or 0) by make nodeset.
      - the model bench on the copy with the planted set B fault; tests/test_rest_nodeset.tcl
+   * - 65
+     - Gain 8 read 7.186 at ff, 1.32 V, -20 C: transition 16 at 43.6 ps, inside the 50 ps
+       window.
+     - serious
+     - Gain stage 30.8 ps, set-A step 3.91 ps at tt; codes read against references.
+     - ff_cold_hv in the CI sign-off run

@@ -27,41 +27,44 @@ STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
 ## Results
 
 Every bench of the time amplifier simulates the vernier core extracted from its second drawing.
-The figures below are from the clean-clone CI run of commit d28607e (`bash .ci/run` with an
+The figures below are from the clean-clone CI run of commit 5aaf79a (`bash .ci/run` with an
 empty HOME), which ended SIGNOFF OPEN for the time amplifier (everything that failed stands in
-signoff/pending) and SIGNOFF PASS for the core, exit 0, in 3586 s. The commits after it share
-three record selections between the linearity post, the model bench and the plot generator
-(with the tests passing), update the pending texts and change docs and plots. Two values are
-gain 8 / gain 4.
+signoff/pending) and SIGNOFF PASS for the core, exit 0, in 6981 s. The commits after it
+change docs and plots only. Two values are gain 8 / gain 4.
 
-Extracted core, CI run of commit d28607e:
+Extracted core, CI run of commit 5aaf79a:
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Reversals (monotonic) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| Bad events (function) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| Code error at typical (function_tt) | at most 1 | 1 / 1 | | | met |
-| Gain at range 0 (gain8) | 7.2 to 8.8 | 7.795 | 8.527 | 7.331 | met |
-| Gain at range 1 (gain4) | 3.6 to 4.4 | 3.920 | 4.284 | 3.678 | met |
-| Gain ratio | 1.94 to 2.06 | no figure | no figure | 1.991 | pending: the linearity bench fails its 0.1 ps rule at tt (0.1055 ps) and ss_cold (0.1987 ps) |
-| DNL (step) | at most 0.5 | no figure | no figure | 0.024 | pending, as the gain ratio |
-| Offset sigma, 30 samples (ps) | at most 2.5 | 1.548 | | | met |
-| Power at 10 MHz (uW) | at most 60 | 59.15 | | | met (target 50 missed) |
-| Model against transistors (step) | at most 0.5 | 0.077 | | | met (target 0.1) |
-| Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.795 / 3.920 | 8.527 / 4.284 | 7.331 / 3.678 | missed at ss_cold and ff_hot |
-| Level error (goal, ps) | at most 1 | 2.78 / 2.75 | 9.46 / 5.75 | 1.18 / 1.17 | missed, pending |
+| Row | Limit | tt | ss_cold | ff_hot | ff_cold_hv | Status |
+|---|---|---|---|---|---|---|
+| Reversals (monotonic) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| Bad events (function) | 0 | 0 / 0 | 1 / 0 | 0 / 0 | 0 / 0 | pending: a near tie at ss_cold (finding 56) |
+| Code error at typical (function_tt) | at most 1 | 1 / 1 | | | | met |
+| Gain at range 0 (gain8) | 7.2 to 8.8 | 7.875 | 8.585 | 7.444 | 7.342 | met |
+| Gain at range 1 (gain4) | 3.6 to 4.4 | 3.947 | 4.319 | 3.735 | 3.680 | met |
+| Gain ratio | 1.94 to 2.06 | no figure | no figure | 1.990 | no figure | pending: the linearity bench fails its 0.1 ps rule at tt (0.1195 ps), ss_cold (0.2605 ps) and ff_cold_hv (0.1003 ps) |
+| DNL (step) | at most 0.5 | no figure | no figure | 0.022 | no figure | pending, as the gain ratio |
+| Offset sigma, 30 samples (ps) | at most 2.5 | 1.790 | | | | met |
+| Power at 10 MHz (uW) | at most 60 | 58.00 | | | | met (target 50 missed) |
+| Model against transistors (step) | at most 0.5 | 0.069 | | | | met (target 0.1) |
+| Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.875 / 3.947 | 8.585 / 4.319 | 7.444 / 3.735 | 7.342 / 3.680 | missed at ss_cold, ff_hot and ff_cold_hv |
+| Level error (goal, ps) | at most 1 | 2.67 / 2.64 | 22.57 / 15.17 | 1.07 / 1.06 | 1.41 / 1.39 | missed, pending |
 
-Every near tie of the transfer runs lay within 0.026 ps of its transition. The transfer bench
-prints the spread of its transition estimates without gating it: 0.071 / 0.137 ps at tt,
-0.208 / 0.329 ps at ss_cold and 0.042 / 0.102 ps at ff_hot. With the linearity bench's 0.1 ps
-rule set aside in a copy of its post script outside the project, the CI run of commit e724625
-read a gain ratio of 1.987 and 1.986 and a DNL of 0.010 and 0.019 step at tt and ss_cold. The
-level error of 9.46 ps at ss_cold is the transition event 0.021 ps from the tie of mutex 15,
-whose slow decision delays its select (design review, finding 56); its code is right.
+ff_cold_hv is ff at 1.32 V and -20 C, the fastest corner that the operating ranges allow; it is
+a corner of signoff/time_amplifier.toml beside the three locked ones. Every near tie of the
+transfer runs lay within 0.025 ps of its transition. The transfer bench prints the spread of
+its transition estimates without gating it: 0.060 / 0.123 ps at tt, 0.245 / 0.311 ps at
+ss_cold, 0.035 / 0.075 ps at ff_hot and 0.078 / 0.110 ps at ff_cold_hv. With the linearity
+bench's 0.1 ps rule set aside in a copy of its post script outside the project, the same run's
+records read a gain ratio of 1.992, 1.984 and 1.993 and a DNL of 0.010, 0.019 and 0.015 step
+at tt, ss_cold and ff_cold_hv. At ss_cold the transition events near the tie of mutex 15
+(0.0152 ps at gain 8, 0.0040 ps at gain 4) decided late (design review, finding 56): at gain 8
+the grants give code 14 while OUT_STOP came from tap 15, 22.6 ps from the level of code 15,
+which is the bad event, and at gain 4 OUT_STOP came 15.2 ps from its level with the code right.
+Every other event at ss_cold lies within 5.67 ps of its level, the level of code 16.
 
 The vernier core's own configuration (DRC, LVS, extraction, the step ratio on the extracted core
-and the three planted faults) ended SIGNOFF PASS (`signoff run signoff/vernier_core.toml`, 406 s
-in the same CI run): step ratio 2.004, 1.998 and 2.009 at tt, ss_cold and ff_hot, and each
+and the three planted faults) ended SIGNOFF PASS (`signoff run signoff/vernier_core.toml`, 672 s
+in the same CI run): step ratio 2.003, 1.998 and 2.008 at tt, ss_cold and ff_hot, and each
 fault caught (the missing tap via by lvs, set B strapped on in stage 2 and set B at minimum
 width by step_ratio).
 
@@ -73,7 +76,7 @@ marked pending above stand in signoff/pending.
 Every block is at transistor level. The vernier core is drawn in Magic on its second floorplan:
 the two lines mirrored about a row of mutexes behind grounded shields, the line buffers drawn
 like standard cells, the plate switches in outer rows and decoupling in the free rows. Every
-bench of the time amplifier simulates it extracted. A stage output carries 4.33 fF of wiring
+bench of the time amplifier simulates it extracted. A stage output carries 4.32 fF of wiring
 and an inner node 2.41 fF (budgets 5 and 2.5 fF), no line node couples more than 0.036 fF to an
 arbiter node, start and stop twins agree within 0.001 fF (`make core_caps`), and the stop-line
 stage is 50.03 ps at tt. The fixed delay is seven long-channel stages, the OR gates are footed
@@ -93,20 +96,22 @@ missing tap via (lvs), set B strapped on in stage 2 and set B's capacitor drawn 
 0.92 step in a run outside CI. Every event's operating point starts from generated rest node
 sets, which took it from about 10 s to 2 s.
 
-What is not met stands in signoff/pending, which CI prints: the gain ratio and DNL at tt and
-ss_cold, where the linearity bench's own 0.1 ps rule gives no figure, and the level-error goal.
-None of them has yet the analysis and three attempts that would let it stand at a release, so
-the amplifier is not released. Not built or not run yet: the full run of `make offset_split`
+What is not met stands in signoff/pending, which CI prints: the function row at ss_cold, where a
+near tie decides too late (below), the gain ratio and DNL at tt, ss_cold and ff_cold_hv, where
+the linearity bench's own 0.1 ps rule gives no figure, and the level-error goal. None of them
+has yet the analysis and three attempts that would let it stand at a release, so the amplifier
+is not released. Not built or not run yet: the full run of `make offset_split`
 (built, smoke-run on two seeds a group), `make mismatch` on the second drawing (the model's run
 over 30 seeds of the lines stands in its place for the datasheet), the resizing of the event
 devices and the mutex tap for matching, the gating of the transfer bench's transition spread (it
 is printed), the half-step run of each whole-circuit bench and the transfer run with 30 ps and
-50 ps edges. CI took 3586 s, inside its 60-minute budget by less than a minute and far from
-the 30 minutes aimed at. At ss_cold the drawn core's mutex latch
-resolves a near tie slowly (a time constant of about 144 ps), and in the CI run of commit
-e724625 one transfer event 0.03 ps from its tie decided too late for its select. Later runs
-placed their ties differently and decided in time, but neither the fixed delay nor the latch has
-been changed, so this stays an open fault of the design (design review, finding 56). At every
+50 ps edges. CI took 6981 s, over its 60-minute budget and far from the 30 minutes aimed
+at (run times below). At ss_cold the drawn core's mutex latch resolves a near tie slowly (a time
+constant of about 144 ps), and the fixed delay is not set from its decision time, so a
+transition event that lands within a few hundredths of a picosecond of its tie can decide after
+its select is needed. It did in the CI runs of commits e724625 and 5aaf79a (one bad event at
+gain 8), and not in those between, whose ties fell farther off; it stays an open fault of the
+design (design review, finding 56). At every
 crossed corner at 1.08 V the branch bench's code-0 hand-over sets no select (design review,
 finding 63). The design notes (doc/design_notes.rst) record the block benches, the gain tracking
 study and its crossings, the energy by block, the drawn core, the transition figures, the model
@@ -140,9 +145,9 @@ These commands do everything on a fresh machine with the tools below:
 `make first_look` is the first look. It simulates the extracted core and the gain line at tt,
 takes every parameter of the real-number model from those runs, sweeps the model in 0.05 ps steps
 at both ranges, compares it with six whole-amplifier events and prints the model's gain, DNL and
-INL. It runs on one core and took 12 minutes beside a sign-off that kept all eight cores busy
-(its model run 730 s; 589 s with four other simulations on the machine). `make transfer` is the second look, the transistor transfer bench at tt, whose two
-runs (gain 8 and gain 4) took about 37 minutes each on one core apiece with about eight
+INL. It runs on one core; its model run took 1233 s in the CI run of commit 5aaf79a, with
+other runs on every core. `make transfer` is the second look, the transistor transfer bench at
+tt, whose two runs (gain 8 and gain 4) took 62 and 58 minutes on one core apiece with about eight
 simulations on eight cores. `make check` is the test command that CI
 (`.ci/run`) calls. `make netlists` alone turns the xschem cells into SPICE under build/. Outside
 CI, `make core_caps` prints the extracted wiring of every line node, its stop-line twin and its
@@ -153,7 +158,10 @@ repeats the simulator tolerance study (about an hour on 3 cores), `make mismatch
 linearity bench at tt for ten fixed mismatch seeds, and `make offset_split` runs the offset
 bench at tt with mismatch in one group of the core at a time (input buffers, launch buffers,
 stage 1, mutex 1), thirty seeds each, about four CPU-minutes a sample. `make model_transfer`
-runs the model bench at the three corners and prints the model's gain, DNL and INL at each,
+runs the model bench at the four corners of the sign-off and prints the model's gain, DNL and
+INL at each, `make model_crossings` does the same at thirteen corners of
+benches/crossings.toml, all but the passive corners, which read as their MOS corners (its gain
+counts the hold at code 16 inside the fit window, which the block benches' ratio leaves out),
 `make model_yield` runs the model over thirty fixed mismatch seeds of the core's lines at tt
 and prints the yield of monotonicity and DNL, and `make nodeset` writes the rest node sets
 (spice/rest_amplifier.spice, spice/rest_core.spice) that every event deck takes as the starting
@@ -169,30 +177,30 @@ the transfer, DNL and gain plots of the datasheet from the last whole sign-off r
 (`apt-get install gnuplot-nox`), and `make plots CROSSINGS_TABLE=FILE` adds the crossed corners
 from a saved output of scripts/crossings_table.tcl.
 
-Run times in the clean-clone CI run of commit d28607e, wall clock of each one-thread run with
+Run times in the clean-clone CI run of commit 5aaf79a, wall clock of each one-thread run with
 eight runs at a time on eight cores, so about its CPU time:
 
 | Bench | Runs | Time of one run | CPU time in all |
 |---|---|---|---|
-| transfer | 6 (3 corners, 2 gains) | 34 to 49 min (ss_cold the longest) | 233 min |
-| linearity | 3 | 22 to 31 min | 81 min |
-| offset | 30 samples | 1.4 to 2.6 min | 54 min |
-| power | 1 | 15 min | 15 min |
-| model | 1 (tt) | 9.5 min | 10 min |
-| core (vernier_core.toml, with DRC, LVS, extraction and three faults) | 3, and 9 fault reruns | 406 s for the whole configuration, beside the other | about 10 min |
+| transfer | 8 (4 corners, 2 gains) | 50 to 78 min (ss_cold the longest) | 487 min |
+| linearity | 4 | 35 to 50 min | 166 min |
+| offset | 30 samples | 2.2 to 4.6 min | 96 min |
+| power | 1 | 28 min | 28 min |
+| model | 1 (tt) | 21 min | 21 min |
+| core (vernier_core.toml, with DRC, LVS, extraction and three faults) | 3, and 9 fault reruns | 672 s for the whole configuration, beside the other | about 40 min |
 | tests | 1 | about 15 s | |
 
-The time amplifier's sign-off took 3572 s and its runs about 393 CPU-minutes, and the whole of
-`.ci/run` 3586 s, just under the 60 minutes on eight cores aimed at and about half the 7059 s of
-the run of commit 5bfe8df. The operating point of every event now starts from rest node sets
-(about 2 s against 10 s), and the offset search stops at a 0.1 ps bracket, but these explain
-only part of it: a transfer run at tt with and without the node sets, side by side on this
-machine, took 37 and 41 minutes. The rest of the difference lies in the machine of the earlier
-run, whose load was not recorded. A make target started by hand shared the machine for twelve
-minutes of this run. A second clean-clone run, of commit ee1d763 (the shared record selections
-included), read the same figures and exited 0 after 3772 s, with plots drawn and docs written on
-the machine beside it. On a two-core machine the runs would
-take about 200 minutes, over CI's 120-minute limit.
+The time amplifier's sign-off took 6960 s and its runs about 800 CPU-minutes, and the whole of
+`.ci/run` 6981 s: 219 s under CI's 120-minute limit, nearly twice the 60 minutes on eight cores
+of the project's budget, and far from the 30 aimed at. The fourth corner adds a third to the
+runs, and each run took 1.5 to 2 times as long as in the run of commit d28607e (3586 s), whose
+machine or load was not recorded; a single event costs what it did on the first drawing. The
+power and model runs start last, after the offset samples, and end the run. Every looping deck
+now destroys each run's plot before the next, which kept a transfer process near 250 MB
+instead of 2 GB and its later time points about a quarter cheaper; without it the run of
+commit 6e607ae had not ended after about 130 minutes. The limit is not held with margin, and
+the cost of the transfer and linearity benches has to come down (design notes, cost of one run
+on the second drawing). On a two-core machine the runs would take about 420 minutes.
 
 ## Files
 
