@@ -78,7 +78,8 @@ the two lines mirrored about a row of mutexes behind grounded shields, the line 
 like standard cells, the plate switches in outer rows and decoupling in the free rows. Every
 bench of the time amplifier simulates it extracted. A stage output carries 4.32 fF of wiring
 and an inner node 2.41 fF (budgets 5 and 2.5 fF), no line node couples more than 0.036 fF to an
-arbiter node, start and stop twins agree within 0.001 fF (`make core_caps`), and the stop-line
+arbiter node, start and stop twins agree within 0.001 fF (`make core_caps` on the extracted drawing of
+commit 34e5cc8, unchanged since), and the stop-line
 stage is 50.03 ps at tt. The fixed delay is seven long-channel stages, the OR gates are footed
 on ARM, and the gain line, fixed delay and selector carry wire estimates from a stated floorplan
 (design notes, energy and wire estimates). Every event of the transfer and linearity benches
