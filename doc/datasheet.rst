@@ -96,7 +96,9 @@ stay high until the slowest decision has been taken and its select has been set.
 0.05 ps tie takes 931 ps to resolve and the select 116 ps more to set (mutex and branch block
 benches), so STOP stays high for 1.5 ns after the later of the two rising edges. The same rule
 covers an early STOP: when STOP rises before START, it stays high until 1.5 ns after START
-rises, so that the select of code 0 is set while ARM and WIN_STOP[1] are both high.
+rises, so that the select of code 0 is set while ARM and WIN_STOP[1] are both high. A tie
+closer than about 0.03 ps at ss_cold can stay undecided past its tap, so OUT_STOP comes late by
+one step or more and the event reads a higher code (design review, finding 56, open).
 
 Transfer
 --------
@@ -127,12 +129,14 @@ worst corner to the limit.
    * - Reversals (monotonic), count
      - 0
      - 0
-     - 0, every corner
-     - met
+     - 0 in the CI run; fails at ss_cold for an input within about 0.03 ps of a transition
+       (design review, finding 56)
+     - open
    * - Bad events (function), count
      - 0
      - 0
-     - 1 / 0 at ss_cold, a near tie (design review, finding 56); 0 at the others
+     - 1 / 0 at ss_cold and 0 at the others in the CI run; fails at ss_cold for an input
+       within about 0.03 ps of a transition (design review, finding 56)
      - open
    * - Code error at tt (function_tt), code
      - at most 1
@@ -196,11 +200,10 @@ bench's transition estimates there disagree by more than its own 0.1 ps rule (0.
 project, the same run's records give a gain ratio of 1.992, 1.984 and 1.993 and a DNL of
 0.010, 0.019 and 0.015 step there. These rows, the function row at ss_cold and the level-error
 goal stand in signoff/pending, so the amplifier is not signed off. At ss_cold the transition
-events 0.0152 ps (gain 8) and 0.0040 ps (gain 4) from the tie of mutex 15 decided late: at
-gain 8 the grants give code 14 while OUT_STOP came from tap 15, 22.6 ps from the level of code
-15, and at gain 4 OUT_STOP came 15.2 ps from its level with the code right (design review,
-finding 56, open). Apart from them the level error grows with the code to 5.67 ps at code 16
-at ss_cold.
+events 0.0152 ps (gain 8) and 0.0040 ps (gain 4) from the tie of mutex 15 decided late (see the
+near ties under Operating conditions) and set the level error there; the one at gain 8 is the
+bad event. Apart from them the level error grows with the code to 5.67 ps at code 16 at
+ss_cold.
 
 Latency and reset
 -----------------

@@ -531,15 +531,12 @@ Found on the second drawing
      - the transfer post's 0.05 ps tie rule at every corner in the CI sign-off run; design
        notes, transition events between their code centres
    * - 56
-     - A transfer event 0.03 ps from the tie of mutex 15 at ss_cold stays metastable for
-       1.57 ns on the extracted core (latch time constant about 144 ps, 94 ps on the block
-       bench). The select of branch 14 settles 99 ps before its tap, OUT_STOP comes about
-       97 ps late and the event reads a higher code.
+     - At ss_cold a tie within about 0.03 ps stays undecided past its tap (drawn latch, time
+       constant 144 ps); OUT_STOP comes late and the event reads a higher code.
      - serious
-     - Not yet. The fixed delay must be set from the decision time on the drawn core, or the
-       latch nodes must carry less wiring.
-     - the transfer bench's transition events at ss_cold (function row, pending); design
-       notes, near tie at transition 15
+     - Not yet: a fixed delay set from the drawn core's decision time.
+     - transfer bench at ss_cold (function row, pending); design notes, near tie at
+       transition 15
    * - 57
      - CI took 6982 s on the clean-clone run of commit e724625 and 7062 s when it landed,
        against CI's 7200 s limit. Every simulation of a run

@@ -236,6 +236,8 @@ proc transfer_figures {records} {
     dict set result time_points $time_points
     dict set result transition_spread_ps [expr {[tcl::mathfunc::max {*}$spreads] * 1e12}]
     dict set result first_transition_ps [expr {$first * 1e12}]
+    # the input where code 16 begins, which moves with the corner's unit-load step
+    dict set result last_transition_ps [expr {[lindex $transitions end] * 1e12}]
     dict set result offset_ps [expr {$offset * 1e12}]
     if {$failures ne {}} { dict set result failures $failures }
     return $result
@@ -403,6 +405,7 @@ if {[info script] eq $argv0} {
     staircase::figure time_points [dict get $result time_points] %d
     staircase::figure transition_spread_ps [dict get $result transition_spread_ps] %.4f
     staircase::figure first_transition_ps [dict get $result first_transition_ps] %.4f
+    staircase::figure last_transition_ps [dict get $result last_transition_ps] %.4f
     staircase::figure offset_ps [dict get $result offset_ps] %.4f
     if {[dict exists $result failures]} {
         staircase::fail transfer [join [dict get $result failures] "; "]

@@ -53,15 +53,17 @@ test transfer-ideal-gain8 {ideal gain-8 staircase} -body {
     list [dict get $result bad_events] [dict get $result reversals] [dict get $result code_error] \
         [expr {abs([dict get $result gain] - [reference_gain 3.75e-12 50e-12]) < 2e-4}] \
         [expr {[dict get $result transition_spread_ps] < 1e-6}] \
-        [expr {abs([dict get $result first_transition_ps] - 4.05) < 0.01}]
-} -result {0 0 1 1 1 1}
+        [expr {abs([dict get $result first_transition_ps] - 4.05) < 0.01}] \
+        [expr {abs([dict get $result last_transition_ps] - 60.3) < 0.01}]
+} -result {0 0 1 1 1 1 1}
 
 test transfer-ideal-gain4 {ideal gain-4 staircase} -body {
     set result [transfer_figures [load_case transfer_gain4.txt]]
     list [dict get $result bad_events] [dict get $result reversals] [dict get $result code_error] \
         [expr {abs([dict get $result gain] - [reference_gain 7.5e-12 100e-12]) < 1e-4}] \
-        [expr {abs([dict get $result first_transition_ps] - 7.8) < 0.01}]
-} -result {0 0 1 1 1}
+        [expr {abs([dict get $result first_transition_ps] - 7.8) < 0.01}] \
+        [expr {abs([dict get $result last_transition_ps] - 120.3) < 0.01}]
+} -result {0 0 1 1 1 1}
 
 test transfer-review-cases {-20 ps and twice the range read their clamped codes} -body {
     set records [edit [load_case transfer_gain8.txt] ev {

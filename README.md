@@ -3,9 +3,9 @@
 A residue time amplifier for the fine stage of a PET time-to-digital converter, at transistor level
 on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -20 to 85 C). It takes the start and stop edges left
 by the coarse stage and returns an edge pair whose interval is the input times 8 (RANGE = 0, 0 to
-60 ps) or times 4 (RANGE = 1, 0 to 120 ps). The output is quantized in 30 ps steps, one for each
-3.75 ps or 7.5 ps of input, and holds at 16 steps beyond the range, so a shared 30 ps converter can
-resolve it.
+60 ps at typical) or times 4 (RANGE = 1, 0 to 120 ps at typical). The output is quantized in
+30 ps steps, one for each 3.75 ps or 7.5 ps of input at typical, and holds at 16 steps beyond
+the range, so a shared 30 ps converter can resolve it.
 
 The amplifier uses three delay lines. A 16-stage vernier pair, built from one buffer type, lets the
 stop edge gain one unit-load step per stage on the start edge. Mutex arbiters flag the stage where
@@ -36,8 +36,8 @@ Extracted core, CI run of commit 5aaf79a:
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_cold_hv | Status |
 |---|---|---|---|---|---|---|
-| Reversals (monotonic) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| Bad events (function) | 0 | 0 / 0 | 1 / 0 | 0 / 0 | 0 / 0 | pending: a near tie at ss_cold (finding 56) |
+| Reversals (monotonic) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | open: 0 in the CI run; fails at ss_cold for an input within about 0.03 ps of a transition (design review, finding 56) |
+| Bad events (function) | 0 | 0 / 0 | 1 / 0 | 0 / 0 | 0 / 0 | open: 1 / 0 at ss_cold in the CI run; fails at ss_cold for an input within about 0.03 ps of a transition (design review, finding 56); pending |
 | Code error at typical (function_tt) | at most 1 | 1 / 1 | | | | met |
 | Gain at range 0 (gain8) | 7.2 to 8.8 | 7.875 | 8.585 | 7.444 | 7.342 | met |
 | Gain at range 1 (gain4) | 3.6 to 4.4 | 3.947 | 4.319 | 3.735 | 3.680 | met |
@@ -56,11 +56,10 @@ its transition estimates without gating it: 0.060 / 0.123 ps at tt, 0.245 / 0.31
 ss_cold, 0.035 / 0.075 ps at ff_hot and 0.078 / 0.110 ps at ff_cold_hv. With the linearity
 bench's 0.1 ps rule set aside in a copy of its post script outside the project, the same run's
 records read a gain ratio of 1.992, 1.984 and 1.993 and a DNL of 0.010, 0.019 and 0.015 step
-at tt, ss_cold and ff_cold_hv. At ss_cold the transition events near the tie of mutex 15
-(0.0152 ps at gain 8, 0.0040 ps at gain 4) decided late (design review, finding 56): at gain 8
-the grants give code 14 while OUT_STOP came from tap 15, 22.6 ps from the level of code 15,
-which is the bad event, and at gain 4 OUT_STOP came 15.2 ps from its level with the code right.
-Every other event at ss_cold lies within 5.67 ps of its level, the level of code 16.
+at tt, ss_cold and ff_cold_hv. At ss_cold the transition events 0.0152 ps (gain 8) and
+0.0040 ps (gain 4) from the tie of mutex 15 decided late (below) and set the level error there;
+the one at gain 8 is the bad event. Every other event at ss_cold lies within 5.67 ps of its
+level, the level of code 16.
 
 The vernier core's own configuration (DRC, LVS, extraction, the step ratio on the extracted core
 and the three planted faults) ended SIGNOFF PASS (`signoff run signoff/vernier_core.toml`, 672 s
@@ -108,11 +107,10 @@ devices and the mutex tap for matching, the gating of the transfer bench's trans
 is printed), the half-step run of each whole-circuit bench and the transfer run with 30 ps and
 50 ps edges. CI took 6981 s, over its 60-minute budget and far from the 30 minutes aimed
 at (run times below). At ss_cold the drawn core's mutex latch resolves a near tie slowly (a time
-constant of about 144 ps), and the fixed delay is not set from its decision time, so a
-transition event that lands within a few hundredths of a picosecond of its tie can decide after
-its select is needed. It did in the CI runs of commits e724625 and 5aaf79a (one bad event at
-gain 8), and not in those between, whose ties fell farther off; it stays an open fault of the
-design (design review, finding 56). At every
+constant of about 144 ps), and the fixed delay is not set from its decision time, so a tie
+closer than about 0.03 ps can stay undecided past its tap: OUT_STOP comes late by one step or
+more and the event reads a higher code, which fails the monotonic and function rows for such
+inputs (design review, finding 56, open). At every
 crossed corner at 1.08 V the branch bench's code-0 hand-over sets no select (design review,
 finding 63). The design notes (doc/design_notes.rst) record the block benches, the gain tracking
 study and its crossings, the energy by block, the drawn core, the transition figures, the model
