@@ -105,13 +105,19 @@ Transfer
 
 The output interval is 30 ps times the code. The code counts the vernier stages at which the start
 edge still leads, so it is floor(input / 3.75 ps) at RANGE = 0 and floor(input / 7.5 ps) at
-RANGE = 1, clamped to 0 and 16. A missing STOP gives code 16. A missing START gives no output edge.
+RANGE = 1, clamped to 0 and 16. A missing STOP gives code 16. A missing START gives no output
+edge. This is the transfer at tt, nearly: there code 16 begins at 62.2 ps (range 0) and
+123.5 ps (range 1). The unit-load step follows the corner, so code 16 begins at about 47.8 ps
+(range 0) and 95.1 ps (range 1) at ff_hot, 44.6 ps and 88.6 ps at ff_cold_hv and 87.4 ps and
+173.5 ps at ss_cold, and every larger input reads code 16 (last transition of the transfer
+bench, clean-clone CI run of commit 4cb8bbb).
 
 Results
 -------
 
 Every figure below comes from the whole amplifier at transistor level with the vernier core
-extracted from its drawing, in the clean-clone CI run of commit 5aaf79a (``make check``), except
+extracted from its drawing, in the clean-clone CI run of commit 5aaf79a (``make check``), which
+that of commit 4cb8bbb, on the same circuits and decks, repeated in every sign-off figure, except
 the model row, which compares the model with transistor events of the same run, and the step
 ratio, which the vernier core's own configuration measures on the extracted core alone. Two
 values are gain 8 / gain 4. The corners are the three locked ones and ff_cold_hv, ff at 1.32 V

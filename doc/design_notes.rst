@@ -1346,6 +1346,14 @@ Cost of one run on the second drawing
     margin; the cost of the transfer and linearity benches has to come down, and that is not
     done yet.
 
+    The clean-clone CI run of commit 4cb8bbb, whose circuits and decks are those of commit
+    5aaf79a and whose sign-off figures are the same, took 4153 s on this machine, with 466
+    CPU-minutes of user time: transfer 31 to 48 minutes a run, linearity 20 to 27, offset
+    samples 1.3 to 2.4, power 16, the model bench 10 and the core's configuration 406 s. Each
+    run took 0.6 times its time in the run of commit 5aaf79a, so the state of the machine,
+    which neither run recorded, moved the CI time by 47 minutes. The margin to CI's limit is
+    therefore the machine's, not the design's.
+
 Linearity events on the core
     Every linearity event but one ends before the fixed delay has launched the gain line, so
     the linearity bench is now a command (scripts/linearity_run.tcl) that runs two decks. The

@@ -27,12 +27,14 @@ STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
 ## Results
 
 Every bench of the time amplifier simulates the vernier core extracted from its second drawing.
-The figures below are from the clean-clone CI run of commit 5aaf79a (`bash .ci/run` with an
+The figures below are from the clean-clone CI run of commit 4cb8bbb (`bash .ci/run` with an
 empty HOME), which ended SIGNOFF OPEN for the time amplifier (everything that failed stands in
-signoff/pending) and SIGNOFF PASS for the core, exit 0, in 6981 s. The commits after it
-change docs and plots only. Two values are gain 8 / gain 4.
+signoff/pending) and SIGNOFF PASS for the core, exit 0, in 4153 s. On the same circuits and
+decks it printed every figure of the table below as the clean-clone CI run of commit 5aaf79a
+did, which the datasheet's plots and model parameters come from. The commits after it change
+docs and the reasons in signoff/pending only. Two values are gain 8 / gain 4.
 
-Extracted core, CI run of commit 5aaf79a:
+Extracted core, CI run of commit 4cb8bbb:
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_cold_hv | Status |
 |---|---|---|---|---|---|---|
@@ -54,15 +56,15 @@ a corner of signoff/time_amplifier.toml beside the three locked ones. Every near
 transfer runs lay within 0.025 ps of its transition. The transfer bench prints the spread of
 its transition estimates without gating it: 0.060 / 0.123 ps at tt, 0.245 / 0.311 ps at
 ss_cold, 0.035 / 0.075 ps at ff_hot and 0.078 / 0.110 ps at ff_cold_hv. With the linearity
-bench's 0.1 ps rule set aside in a copy of its post script outside the project, the same run's
-records read a gain ratio of 1.992, 1.984 and 1.993 and a DNL of 0.010, 0.019 and 0.015 step
+bench's 0.1 ps rule set aside in a copy of its post script outside the project, the records
+of the run of commit 5aaf79a read a gain ratio of 1.992, 1.984 and 1.993 and a DNL of 0.010, 0.019 and 0.015 step
 at tt, ss_cold and ff_cold_hv. At ss_cold the transition events 0.0152 ps (gain 8) and
 0.0040 ps (gain 4) from the tie of mutex 15 decided late (below) and set the level error there;
 the one at gain 8 is the bad event. Every other event at ss_cold lies within 5.67 ps of its
 level, the level of code 16.
 
 The vernier core's own configuration (DRC, LVS, extraction, the step ratio on the extracted core
-and the three planted faults) ended SIGNOFF PASS (`signoff run signoff/vernier_core.toml`, 672 s
+and the three planted faults) ended SIGNOFF PASS (`signoff run signoff/vernier_core.toml`, 406 s
 in the same CI run): step ratio 2.003, 1.998 and 2.008 at tt, ss_cold and ff_hot, and each
 fault caught (the missing tap via by lvs, set B strapped on in stage 2 and set B at minimum
 width by step_ratio).
@@ -105,7 +107,7 @@ is not released. Not built or not run yet: the full run of `make offset_split`
 over 30 seeds of the lines stands in its place for the datasheet), the resizing of the event
 devices and the mutex tap for matching, the gating of the transfer bench's transition spread (it
 is printed), the half-step run of each whole-circuit bench and the transfer run with 30 ps and
-50 ps edges. CI took 6981 s, over its 60-minute budget and far from the 30 minutes aimed
+50 ps edges. CI took 4153 s, over its 60-minute budget and far from the 30 minutes aimed
 at (run times below). At ss_cold the drawn core's mutex latch resolves a near tie slowly (a time
 constant of about 144 ps), and the fixed delay is not set from its decision time, so a tie
 closer than about 0.03 ps can stay undecided past its tap: OUT_STOP comes late by one step or
@@ -144,9 +146,9 @@ These commands do everything on a fresh machine with the tools below:
 `make first_look` is the first look. It simulates the extracted core and the gain line at tt,
 takes every parameter of the real-number model from those runs, sweeps the model in 0.05 ps steps
 at both ranges, compares it with six whole-amplifier events and prints the model's gain, DNL and
-INL. It runs on one core; its model run took 1233 s in the CI run of commit 5aaf79a, with
+INL. It runs on one core; its model run took 574 s in the CI run of commit 4cb8bbb, with
 other runs on every core. `make transfer` is the second look, the transistor transfer bench at
-tt, whose two runs (gain 8 and gain 4) took 62 and 58 minutes on one core apiece with about eight
+tt, whose two runs (gain 8 and gain 4) took 39 and 36 minutes on one core apiece with about eight
 simulations on eight cores. `make check` is the test command that CI
 (`.ci/run`) calls. `make netlists` alone turns the xschem cells into SPICE under build/. Outside
 CI, `make core_caps` prints the extracted wiring of every line node, its stop-line twin and its
@@ -176,30 +178,30 @@ the transfer, DNL and gain plots of the datasheet from the last whole sign-off r
 (`apt-get install gnuplot-nox`), and `make plots CROSSINGS_TABLE=FILE` adds the crossed corners
 from a saved output of scripts/crossings_table.tcl.
 
-Run times in the clean-clone CI run of commit 5aaf79a, wall clock of each one-thread run with
-eight runs at a time on eight cores, so about its CPU time:
+Run times in the clean-clone CI run of commit 4cb8bbb, wall clock of each one-thread run with
+eight runs at a time on eight cores (more while the core's configuration ran beside them), so
+about its CPU time:
 
-| Bench | Runs | Time of one run | CPU time in all |
+| Bench | Runs | Time of one run | Time in all |
 |---|---|---|---|
-| transfer | 8 (4 corners, 2 gains) | 50 to 78 min (ss_cold the longest) | 487 min |
-| linearity | 4 | 35 to 50 min | 166 min |
-| offset | 30 samples | 2.2 to 4.6 min | 96 min |
-| power | 1 | 28 min | 28 min |
-| model | 1 (tt) | 21 min | 21 min |
-| core (vernier_core.toml, with DRC, LVS, extraction and three faults) | 3, and 9 fault reruns | 672 s for the whole configuration, beside the other | about 40 min |
+| transfer | 8 (4 corners, 2 gains) | 31 to 48 min (ss_cold the longest) | 300 min |
+| linearity | 4 | 20 to 27 min | 91 min |
+| offset | 30 samples | 1.3 to 2.4 min | 50 min |
+| power | 1 | 16 min | 16 min |
+| model | 1 (tt) | 10 min | 10 min |
+| core (vernier_core.toml, with DRC, LVS, extraction and three faults) | 3, and 9 fault reruns | 406 s for the whole configuration, beside the other | not split out |
 | tests | 1 | about 15 s | |
 
-The time amplifier's sign-off took 6960 s and its runs about 800 CPU-minutes, and the whole of
-`.ci/run` 6981 s: 219 s under CI's 120-minute limit, nearly twice the 60 minutes on eight cores
-of the project's budget, and far from the 30 aimed at. The fourth corner adds a third to the
-runs, and each run took 1.5 to 2 times as long as in the run of commit d28607e (3586 s), whose
-machine or load was not recorded; a single event costs what it did on the first drawing. The
-power and model runs start last, after the offset samples, and end the run. Every looping deck
-now destroys each run's plot before the next, which kept a transfer process near 250 MB
-instead of 2 GB and its later time points about a quarter cheaper; without it the run of
-commit 6e607ae had not ended after about 130 minutes. The limit is not held with margin, and
-the cost of the transfer and linearity benches has to come down (design notes, cost of one run
-on the second drawing). On a two-core machine the runs would take about 420 minutes.
+The time amplifier's sign-off took 4137 s and the whole of `.ci/run` 4153 s, with 466
+CPU-minutes of user time in all: 51 minutes under CI's 120-minute limit, but over the 60 minutes
+on eight cores of the project's budget and far from the 30 aimed at. The clean-clone CI run of
+commit 5aaf79a, on the same circuits and decks, took 6981 s on this machine, each run 1.5 to 2
+times as long, so the state of the machine, which neither run recorded, moves the CI time by as
+much as the benches do. The power and model runs start last, after the offset samples, and end
+the run. Every looping deck destroys each run's plot before the next, which keeps a transfer
+process near 250 MB instead of 2 GB. The cost of the transfer and linearity benches still has
+to come down (design notes, cost of one run on the second drawing); on a two-core machine the
+runs would take about 235 minutes, over CI's limit.
 
 ## Files
 
