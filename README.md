@@ -32,7 +32,8 @@ empty HOME), which ended SIGNOFF OPEN for the time amplifier (everything that fa
 signoff/pending) and SIGNOFF PASS for the core, exit 0, in 4153 s. On the same circuits and
 decks it printed every figure of the table below as the clean-clone CI run of commit 5aaf79a
 did, which the datasheet's plots and model parameters come from. The commits after it change
-docs and the reasons in signoff/pending only. Two values are gain 8 / gain 4.
+docs and the reasons in signoff/pending, and take out five test-output folders that it had
+committed by mistake. Two values are gain 8 / gain 4.
 
 Extracted core, CI run of commit 4cb8bbb:
 
@@ -57,8 +58,8 @@ transfer runs lay within 0.025 ps of its transition. The transfer bench prints t
 its transition estimates without gating it: 0.060 / 0.123 ps at tt, 0.245 / 0.311 ps at
 ss_cold, 0.035 / 0.075 ps at ff_hot and 0.078 / 0.110 ps at ff_cold_hv. With the linearity
 bench's 0.1 ps rule set aside in a copy of its post script outside the project, the records
-of the run of commit 5aaf79a read a gain ratio of 1.992, 1.984 and 1.993 and a DNL of 0.010, 0.019 and 0.015 step
-at tt, ss_cold and ff_cold_hv. At ss_cold the transition events 0.0152 ps (gain 8) and
+of the run of commit 5aaf79a read a gain ratio of 1.992, 1.984 and 1.993 and a DNL of 0.010,
+0.019 and 0.015 step at tt, ss_cold and ff_cold_hv. At ss_cold the transition events 0.0152 ps (gain 8) and
 0.0040 ps (gain 4) from the tie of mutex 15 decided late (below) and set the level error there;
 the one at gain 8 is the bad event. Every other event at ss_cold lies within 5.67 ps of its
 level, the level of code 16.
