@@ -110,7 +110,7 @@ edge. This is the transfer at tt, nearly: there code 16 begins at 62.2 ps (range
 123.5 ps (range 1). The unit-load step follows the corner, so code 16 begins at about 47.8 ps
 (range 0) and 95.1 ps (range 1) at ff_hot, 44.6 ps and 88.6 ps at ff_cold_hv and 87.4 ps and
 173.5 ps at ss_cold, and every larger input reads code 16 (last transition of the transfer
-bench, clean-clone CI run of commit 4cb8bbb).
+bench, whole amplifier with the core extracted, clean-clone CI run of commit 4cb8bbb).
 
 Results
 -------
