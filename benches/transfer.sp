@@ -22,6 +22,12 @@ time amplifier transfer at one gain, events from rest and a pulse train
 * train takes it from here, and nothing else in the deck repeats its value.
 .param thold=1.5n
 
+* START HIGH TIME
+* The port rule: START stays high at least this long, so that ARM holds the selects until
+* OUT_STOP has risen at code 16 (latency about 4.8 ns at ss_cold). Every START of the pulse
+* train is high for exactly this time.
+.param thigh=5n
+
 * PULSE TRAIN
 * Both inputs are low for exactly lowtime between events, from the later falling edge of one
 * event to the earlier rising edge of the next (all edges alike, so ramp starts and 50 % points
@@ -34,9 +40,9 @@ time amplifier transfer at one gain, events from rest and a pulse train
 .param lowtime=4n
 .param tie_in=0 c12_in=0
 .param a0={t0 + single*1u}
-.param a1={a0 + max(4n, max(tie_in, 0) + thold) + lowtime + 100p}
-.param a2={a1 + max(4n, max(2n, thold)) + lowtime}
-.param a3={a2 + 5n + lowtime + 490p}
+.param a1={a0 + max(thigh, max(tie_in, 0) + thold) + lowtime + 100p}
+.param a2={a1 + max(thigh, max(2n, thold)) + lowtime}
+.param a3={a2 + thigh + 1n + lowtime + 490p}
 
 .csparam vhalf={vdd/2}
 .csparam supply={vdd}
@@ -47,6 +53,7 @@ time amplifier transfer at one gain, events from rest and a pulse train
 .csparam t0_now={t0}
 .csparam hold_now={thold}
 .csparam low_now={lowtime}
+.csparam high_now={thigh}
 
 * SUPPLY
 vsupply vdd_pin 0 {vdd}
@@ -67,17 +74,17 @@ vstart start_src start_train pwl(0 0 {t0} 0 {t0+tedge} {vdd*single})
 vstop stop_src stop_train pwl(0 0 {t0+tin} 0 {t0+tin+tedge} {vdd*single*stop_on})
 
 vstart_train start_train vss pwl(0 0
-+ {a0} 0 {a0+tedge} {vdd*(1-single)} {a0+4n} {vdd*(1-single)} {a0+4n+tedge} 0
-+ {a1} 0 {a1+tedge} {vdd*(1-single)} {a1+4n} {vdd*(1-single)} {a1+4n+tedge} 0
-+ {a2} 0 {a2+tedge} {vdd*(1-single)} {a2+4n} {vdd*(1-single)} {a2+4n+tedge} 0
-+ {a3} 0 {a3+tedge} {vdd*(1-single)} {a3+4n} {vdd*(1-single)} {a3+4n+tedge} 0)
++ {a0} 0 {a0+tedge} {vdd*(1-single)} {a0+thigh} {vdd*(1-single)} {a0+thigh+tedge} 0
++ {a1} 0 {a1+tedge} {vdd*(1-single)} {a1+thigh} {vdd*(1-single)} {a1+thigh+tedge} 0
++ {a2} 0 {a2+tedge} {vdd*(1-single)} {a2+thigh} {vdd*(1-single)} {a2+thigh+tedge} 0
++ {a3} 0 {a3+tedge} {vdd*(1-single)} {a3+thigh} {vdd*(1-single)} {a3+thigh+tedge} 0)
 vstop_train stop_train vss pwl(0 0
 + {a0+tie_in} 0 {a0+tie_in+tedge} {vdd*(1-single)}
 + {a0+max(tie_in, 0)+thold} {vdd*(1-single)} {a0+max(tie_in, 0)+thold+tedge} 0
 + {a1-100p} 0 {a1-100p+tedge} {vdd*(1-single)}
 + {a1+max(2n, thold)} {vdd*(1-single)} {a1+max(2n, thold)+tedge} 0
 + {a2+c12_in} 0 {a2+c12_in+tedge} {vdd*(1-single)}
-+ {a2+5n} {vdd*(1-single)} {a2+5n+tedge} 0
++ {a2+thigh+1n} {vdd*(1-single)} {a2+thigh+1n+tedge} 0
 + {a3-490p} 0 {a3-490p+tedge} {vdd*(1-single)} {a3+thold} {vdd*(1-single)} {a3+thold+tedge} 0)
 rstart start_src start 500
 rstop stop_src stop 500
@@ -770,17 +777,17 @@ reset
 delete all
 * The run lasts until 4 ns after the last START falls, as the sources schedule it
 let p_end = tie_input + hold_now
-if p_end lt 4e-9
-  let p_end = 4e-9
+if p_end lt high_now
+  let p_end = high_now
 end
 let a_next = t0_now + p_end + low_now + 100e-12
-let p_end = 4e-9
+let p_end = high_now
 if hold_now gt p_end
   let p_end = hold_now
 end
 let a_next = a_next + p_end + low_now
-let a_next = a_next + 5e-9 + low_now + 490e-12
-let p_end = 4e-9
+let a_next = a_next + high_now + 1e-9 + low_now + 490e-12
+let p_end = high_now
 if hold_now gt p_end
   let p_end = hold_now
 end

@@ -10,7 +10,7 @@ C {opin.sym} -400 -320 0 0 {name=p3 lab=Y}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 -380 0 0 {name=MN1
-l=0.3u
+l=0.6u
 w=0.15u
 ng=1
 m=1
@@ -22,8 +22,8 @@ C {lab_pin.sym} -130 -410 0 1 {name=l0_d sig_type=std_logic lab=MID}
 C {lab_pin.sym} -130 -350 0 1 {name=l0_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -130 -380 0 1 {name=l0_b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 110 -380 0 0 {name=MP1
-l=0.3u
-w=0.24u
+l=0.13u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -34,8 +34,8 @@ C {lab_pin.sym} 130 -350 0 1 {name=l1_d sig_type=std_logic lab=MID}
 C {lab_pin.sym} 130 -410 0 1 {name=l1_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 130 -380 0 1 {name=l1_b sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 370 -380 0 0 {name=MN2
-l=0.3u
-w=0.15u
+l=0.13u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -46,8 +46,8 @@ C {lab_pin.sym} 390 -410 0 1 {name=l2_d sig_type=std_logic lab=Y}
 C {lab_pin.sym} 390 -350 0 1 {name=l2_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 390 -380 0 1 {name=l2_b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 630 -380 0 0 {name=MP2
-l=0.3u
-w=0.28u
+l=0.6u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -57,8 +57,8 @@ C {lab_pin.sym} 610 -380 0 0 {name=l3_g sig_type=std_logic lab=MID}
 C {lab_pin.sym} 650 -350 0 1 {name=l3_d sig_type=std_logic lab=Y}
 C {lab_pin.sym} 650 -410 0 1 {name=l3_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 650 -380 0 1 {name=l3_b sig_type=std_logic lab=VDD}
-T {event edge (MID falls), minimum width; the long channel gives the delay for little gate charge} -170 -335 0 0 0.12 0.12 {}
-T {reset only, narrower than MP2, so the fall is about 1.03 times the rise} 90 -335 0 0 0.12 0.12 {}
-T {reset only, minimum width} 350 -335 0 0 0.12 0.12 {}
-T {event edge (Y rises)} 610 -335 0 0 0.12 0.12 {}
-T {Fixed-delay stage, about 270 ps at ss_cold and 190 ps at tt. L = 0.3 um tracks the lines better than longer channels and keeps the count fine enough to set.} -400 -200 0 0 0.25 0.25 {}
+T {event edge (MID falls): minimum width at L = 0.6 um, so the delay comes at little gate charge} -170 -335 0 0 0.12 0.12 {}
+T {reset only (MID rises): short channel, so the stage falls about four times faster than it rises} 90 -335 0 0 0.12 0.12 {}
+T {reset only (Y falls): short channel, as MP1} 350 -335 0 0 0.12 0.12 {}
+T {event edge (Y rises): minimum width at L = 0.6 um, as MN1} 610 -335 0 0 0.12 0.12 {}
+T {Fixed-delay stage, skewed into the rising edge: about 520 ps rise and 130 ps fall at ss_cold, 410 and 85 ps at tt, so the gain line waits for a slow decision while its reset stays short.} -400 -200 0 0 0.25 0.25 {}
