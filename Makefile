@@ -149,6 +149,12 @@ nodeset: netlists layout
 	signoff sim benches/nodeset.toml rest --corner tt --out build/signoff/nodeset
 	cp $(NODESET_RUN)/rest_amplifier.spice $(NODESET_RUN)/rest_core.spice spice/
 
+# The decision time of mutex 16 near its tie at ss_cold, both ranges, against the decision time
+# that the fixed delay allows, outside CI (about 30 minutes on one core)
+.PHONY: decision
+decision: netlists layout
+	signoff sim benches/crossings.toml decision --corner ss_cold --out build/signoff/decision
+
 # The model bench at each corner, outside CI, then the model's transfer at 0.05 ps steps of
 # input: gain, DNL and INL of its code widths at both ranges. The transfer is read from every
 # sweep that ran, even where a run failed on its transistor events. `make model_crossings` does

@@ -8,8 +8,8 @@ time amplifier energy by block, the power deck's events with each block on its o
 .option method=gear reltol=1e-4 trtol=0.5
 
 * EVENTS
-* Three events of the power deck: 6.5 and 10.5 steps at range 0, then 6.5 steps at range 1,
-* each input high for 5 ns.
+* Three events of the power deck: 6.5 and 10.5 steps at range 0, then 6.5 steps at range 1.
+* START is high for 6 ns and STOP falls with it.
 * RANGE changes at 21 ns, outside every event window, and the circuit is idle from 37 to 40 ns.
 .param tedge=40p
 
@@ -36,13 +36,13 @@ rground vss 0 2
 vrange range_src vss pwl(0 0 21n 0 {21n+tedge} {vdd})
 rrange range_src range 500
 vstart start_src vss pwl(0 0
-+ 1n 0 {1n+tedge} {vdd} 6n {vdd} {6n+tedge} 0
-+ 11n 0 {11n+tedge} {vdd} 16n {vdd} {16n+tedge} 0
-+ 27n 0 {27n+tedge} {vdd} 32n {vdd} {32n+tedge} 0)
++ 1n 0 {1n+tedge} {vdd} 7n {vdd} {7n+tedge} 0
++ 11n 0 {11n+tedge} {vdd} 17n {vdd} {17n+tedge} 0
++ 27n 0 {27n+tedge} {vdd} 33n {vdd} {33n+tedge} 0)
 vstop stop_src vss pwl(0 0
-+ {1n+6.5*3.75p} 0 {1n+6.5*3.75p+tedge} {vdd} {6n+6.5*3.75p} {vdd} {6n+6.5*3.75p+tedge} 0
-+ {11n+10.5*3.75p} 0 {11n+10.5*3.75p+tedge} {vdd} {16n+10.5*3.75p} {vdd} {16n+10.5*3.75p+tedge} 0
-+ {27n+6.5*7.5p} 0 {27n+6.5*7.5p+tedge} {vdd} {32n+6.5*7.5p} {vdd} {32n+6.5*7.5p+tedge} 0)
++ {1n+6.5*3.75p} 0 {1n+6.5*3.75p+tedge} {vdd} 7n {vdd} {7n+tedge} 0
++ {11n+10.5*3.75p} 0 {11n+10.5*3.75p+tedge} {vdd} 17n {vdd} {17n+tedge} 0
++ {27n+6.5*7.5p} 0 {27n+6.5*7.5p+tedge} {vdd} 33n {vdd} {33n+tedge} 0)
 rstart start_src start 500
 rstop stop_src stop 500
 

@@ -16,15 +16,15 @@ rload vload_src vdd_load 2
 cload vdd_load 0 20p
 
 * LAUNCH
-vlaunch launch_src 0 PWL(0 0 0.2n 0 0.24n {vdd} 5.2n {vdd} 5.24n 0)
+vlaunch launch_src 0 PWL(0 0 0.2n 0 0.24n {vdd} 6.2n {vdd} 6.24n 0)
 rlaunch launch_src launch 500
 claunch launch 0 10f
 
-* The loads arm before the launch, as ARM does in the amplifier. ARM falls at 5 ns, as START
-* does after its 5 ns high time, after tap 16 at every corner: at 2.8 ns it cleared the selects
+* The loads arm before the launch, as ARM does in the amplifier. ARM falls at 6 ns, as START
+* does after its 6 ns high time, after tap 16 at every corner: at 2.8 ns it cleared the selects
 * while taps 10 to 16 were still on their way at ss_cold, and the tap loads changed under the
 * measured gain-stage delay.
-varm arm_src 0 PWL(0 0 0.1n 0 0.14n {vdd} 5.0n {vdd} 5.04n 0)
+varm arm_src 0 PWL(0 0 0.1n 0 0.14n {vdd} 6.0n {vdd} 6.04n 0)
 rarm arm_src arm 500
 
 * LINE
@@ -109,7 +109,7 @@ xopen16 tap16 vdd_load 0 branch_dummy
 save v(launch) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16)
 + v(xgain.xline.a0) v(xgain.xline.a1) v(xgain.xline.a2) v(xgain.xline.a3) v(xgain.xline.a4) v(xgain.xline.a5) v(xgain.xline.a6) v(xgain.xline.a7) v(xgain.xline.a8) v(xgain.xline.a9) v(xgain.xline.a10) v(xgain.xline.a11) v(xgain.xline.a12) v(xgain.xline.a13) v(xgain.xline.a14) v(xgain.xline.a15) v(xgain.xline.a16)
 + v(xgain.xline.b0) v(xgain.xline.b1) v(xgain.xline.b2) v(xgain.xline.b3) v(xgain.xline.b4) v(xgain.xline.b5) v(xgain.xline.b6) v(xgain.xline.b7) v(xgain.xline.b8) v(xgain.xline.b9) v(xgain.xline.b10) v(xgain.xline.b11) v(xgain.xline.b12) v(xgain.xline.b13) v(xgain.xline.b14) v(xgain.xline.b15) v(xgain.xline.b16) v(xgain.xline.a_in) v(xgain.xline.b_in) i(vsupply)
-tran 50p 8.5n
+tran 50p 9.5n
 let points = length(time)
 
 * CROSSINGS
@@ -167,7 +167,7 @@ meas tran a16_at when v(xgain.xline.a16)=$&half rise=1
 meas tran b16_at when v(xgain.xline.b16)=$&half fall=1
 meas tran a_in_at when v(xgain.xline.a_in)=$&half fall=1
 meas tran b_in_at when v(xgain.xline.b_in)=$&half rise=1
-meas tran charge integ i(vsupply) from=0.1n to=8.5n
+meas tran charge integ i(vsupply) from=0.1n to=9.5n
 
 * FIGURES
 let gain_delay_ps = (tap14_at - tap2_at) / 12 * 1e12

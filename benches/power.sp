@@ -9,9 +9,9 @@ time amplifier power at a 10 MHz event rate, events with reset at both ranges
 
 * EVENT PARAMETERS
 * Inputs are 0 to 100 % ramps of 40 ps (32 ps from 10 to 90 %). Four events a range at
-* 2.5, 6.5, 10.5 and 14.5 steps, 10 ns apart, each input high for 5 ns (the START high time
-* of the port rule). RANGE changes at 41 ns, outside every event window, and the circuit is
-* idle from 88 to 98 ns.
+* 2.5, 6.5, 10.5 and 14.5 steps, 10 ns apart. START is high for 6 ns, the START high time of
+* the port rule, and STOP falls with it, so both are low for 4 ns before the next event. RANGE
+* changes at 41 ns, outside every event window, and the circuit is idle from 88 to 98 ns.
 .param tedge=40p
 
 .csparam vhalf={vdd/2}
@@ -33,23 +33,23 @@ rrange range_src range 500
 
 * INPUTS
 vstart start_src vss pwl(0 0
-+ 1n 0 {1n+tedge} {vdd} 6n {vdd} {6n+tedge} 0
-+ 11n 0 {11n+tedge} {vdd} 16n {vdd} {16n+tedge} 0
-+ 21n 0 {21n+tedge} {vdd} 26n {vdd} {26n+tedge} 0
-+ 31n 0 {31n+tedge} {vdd} 36n {vdd} {36n+tedge} 0
-+ 47n 0 {47n+tedge} {vdd} 52n {vdd} {52n+tedge} 0
-+ 57n 0 {57n+tedge} {vdd} 62n {vdd} {62n+tedge} 0
-+ 67n 0 {67n+tedge} {vdd} 72n {vdd} {72n+tedge} 0
-+ 77n 0 {77n+tedge} {vdd} 82n {vdd} {82n+tedge} 0)
++ 1n 0 {1n+tedge} {vdd} 7n {vdd} {7n+tedge} 0
++ 11n 0 {11n+tedge} {vdd} 17n {vdd} {17n+tedge} 0
++ 21n 0 {21n+tedge} {vdd} 27n {vdd} {27n+tedge} 0
++ 31n 0 {31n+tedge} {vdd} 37n {vdd} {37n+tedge} 0
++ 47n 0 {47n+tedge} {vdd} 53n {vdd} {53n+tedge} 0
++ 57n 0 {57n+tedge} {vdd} 63n {vdd} {63n+tedge} 0
++ 67n 0 {67n+tedge} {vdd} 73n {vdd} {73n+tedge} 0
++ 77n 0 {77n+tedge} {vdd} 83n {vdd} {83n+tedge} 0)
 vstop stop_src vss pwl(0 0
-+ {1n+2.5*3.75p} 0 {1n+2.5*3.75p+tedge} {vdd} {6n+2.5*3.75p} {vdd} {6n+2.5*3.75p+tedge} 0
-+ {11n+6.5*3.75p} 0 {11n+6.5*3.75p+tedge} {vdd} {16n+6.5*3.75p} {vdd} {16n+6.5*3.75p+tedge} 0
-+ {21n+10.5*3.75p} 0 {21n+10.5*3.75p+tedge} {vdd} {26n+10.5*3.75p} {vdd} {26n+10.5*3.75p+tedge} 0
-+ {31n+14.5*3.75p} 0 {31n+14.5*3.75p+tedge} {vdd} {36n+14.5*3.75p} {vdd} {36n+14.5*3.75p+tedge} 0
-+ {47n+2.5*7.5p} 0 {47n+2.5*7.5p+tedge} {vdd} {52n+2.5*7.5p} {vdd} {52n+2.5*7.5p+tedge} 0
-+ {57n+6.5*7.5p} 0 {57n+6.5*7.5p+tedge} {vdd} {62n+6.5*7.5p} {vdd} {62n+6.5*7.5p+tedge} 0
-+ {67n+10.5*7.5p} 0 {67n+10.5*7.5p+tedge} {vdd} {72n+10.5*7.5p} {vdd} {72n+10.5*7.5p+tedge} 0
-+ {77n+14.5*7.5p} 0 {77n+14.5*7.5p+tedge} {vdd} {82n+14.5*7.5p} {vdd} {82n+14.5*7.5p+tedge} 0)
++ {1n+2.5*3.75p} 0 {1n+2.5*3.75p+tedge} {vdd} 7n {vdd} {7n+tedge} 0
++ {11n+6.5*3.75p} 0 {11n+6.5*3.75p+tedge} {vdd} 17n {vdd} {17n+tedge} 0
++ {21n+10.5*3.75p} 0 {21n+10.5*3.75p+tedge} {vdd} 27n {vdd} {27n+tedge} 0
++ {31n+14.5*3.75p} 0 {31n+14.5*3.75p+tedge} {vdd} 37n {vdd} {37n+tedge} 0
++ {47n+2.5*7.5p} 0 {47n+2.5*7.5p+tedge} {vdd} 53n {vdd} {53n+tedge} 0
++ {57n+6.5*7.5p} 0 {57n+6.5*7.5p+tedge} {vdd} 63n {vdd} {63n+tedge} 0
++ {67n+10.5*7.5p} 0 {67n+10.5*7.5p+tedge} {vdd} 73n {vdd} {73n+tedge} 0
++ {77n+14.5*7.5p} 0 {77n+14.5*7.5p+tedge} {vdd} 83n {vdd} {83n+tedge} 0)
 rstart start_src start 500
 rstop stop_src stop 500
 

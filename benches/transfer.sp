@@ -24,9 +24,9 @@ time amplifier transfer at one gain, events from rest and a pulse train
 
 * START HIGH TIME
 * The port rule: START stays high at least this long, so that ARM holds the selects until
-* OUT_STOP has risen at code 16 (latency about 4.8 ns at ss_cold). Every START of the pulse
-* train is high for exactly this time.
-.param thigh=5n
+* OUT_STOP has risen at code 16 (latency about 4.7 ns at ss_cold and 4.9 ns at ss, 1.08 V and
+* 85 C). Every START of the pulse train is high for exactly this time.
+.param thigh=6n
 
 * PULSE TRAIN
 * Both inputs are low for exactly lowtime between events, from the later falling edge of one

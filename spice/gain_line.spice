@@ -6,25 +6,29 @@ xline delayed TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP1
 .subckt fixed_delay A Y VDD VSS
 
 * STAGES
-* Four fixed_buffer stages, skewed into the rising edge, then a delay_buffer that gives the
-* splitter a sharp edge. The count is set by the slowest decision at ss_cold on the drawn core.
-* Single whole-amplifier events there (extracted core, the earlier seven balanced stages) put
-* the requests of mutex 15 at range 0 about 1.38 ns after START and those of mutex 16 at
-* range 1 about 1.55 ns after it, and a select about 0.14 ns after its grant. Its tap came
-* about 3.09 ns (tap 14) and 3.13 ns (tap 15) after START, so a decision had about 1.54 ns
-* (mutex 15, range 0) and 1.41 ns (mutex 16, range 1). A decision took 1.0 ns at 0.5 ps from
-* the tie and grew by 145 ps for each factor of e closer, so ties nearer than about 0.012 and
-* 0.017 ps came late, while the transition events of a run lie 0.001 to 0.03 ps from their
-* ties. Five skewed stages put tap 0 1.33 ns later at ss_cold (1.06 ns at tt) and the code-16
-* output 5.04 ns after START, too near the fall of ARM for a 5 ns START. Four put it about
-* 0.8 ns later (0.65 ns at tt), which covers ties down to about 5e-5 ps, with the code-16
-* output about 4.5 ns after START. The skewed stages fall about four times faster than they
-* rise, so reset is shorter than before. START stays high 5 ns.
+* Five fixed_buffer stages, skewed into the rising edge, a balanced fixed_balanced stage, and a
+* delay_buffer that gives the splitter a sharp edge. The count is set by the slowest decision at
+* ss_cold on the drawn core. Single whole-amplifier events there (extracted core, the earlier
+* seven balanced stages) put the requests of mutex 15 at range 0 about 1.38 ns after START and
+* those of mutex 16 at range 1 about 1.55 ns after it, and a select about 0.14 ns after its
+* grant. Its tap came about 3.09 ns (tap 14) and 3.13 ns (tap 15) after START, so a decision had
+* about 1.54 ns (mutex 15, range 0) and 1.41 ns (mutex 16, range 1). A decision took 1.0 ns at
+* 0.5 ps from the tie and grew by 145 ps for each factor of e closer, so ties nearer than about
+* 0.012 and 0.017 ps came late, while the transition events of a run lie 0.001 to 0.03 ps from
+* their ties. The skewed stages put tap 0 about 1.2 ns later at ss_cold. Their event devices are
+* stacks of short-channel devices, which slow at low supply and cold as the mutex does:
+* long-channel devices slowed more at ss, 1.08 V and 85 C than at ss_cold (3.36 against 2.60 ns
+* for five stages) and would have put the code-16 output past the fall of ARM there. The
+* balanced stage hands the delay_buffer the edge of before: driven straight from a skewed
+* stage, the rails of the gain line came out of the splitter skewed, and its odd and even
+* stages differed by up to 1.2 ps at tt. START stays high 6 ns, because ARM falls with START.
 xdelay1 A delay_mid1 delay1 VDD VSS fixed_buffer
 xdelay2 delay1 delay_mid2 delay2 VDD VSS fixed_buffer
 xdelay3 delay2 delay_mid3 delay3 VDD VSS fixed_buffer
 xdelay4 delay3 delay_mid4 delay4 VDD VSS fixed_buffer
-xsharpen delay4 sharpen_mid Y VDD VSS delay_buffer
+xdelay5 delay4 delay_mid5 delay5 VDD VSS fixed_buffer
+xdelay6 delay5 delay_mid6 delay6 VDD VSS fixed_balanced
+xsharpen delay6 sharpen_mid Y VDD VSS delay_buffer
 
 * WIRE ESTIMATES
 cw_delay_mid1 delay_mid1 VSS 0.3f   $ 3 um inside the stage
@@ -35,6 +39,10 @@ cw_delay_mid3 delay_mid3 VSS 0.3f   $ 3 um inside the stage
 cw_delay3 delay3 VSS 0.5f           $ 5 um to the next stage
 cw_delay_mid4 delay_mid4 VSS 0.3f   $ 3 um inside the stage
 cw_delay4 delay4 VSS 0.5f           $ 5 um to the next stage
+cw_delay_mid5 delay_mid5 VSS 0.3f   $ 3 um inside the stage
+cw_delay5 delay5 VSS 0.5f           $ 5 um to the next stage
+cw_delay_mid6 delay_mid6 VSS 0.3f   $ 3 um inside the stage
+cw_delay6 delay6 VSS 0.5f           $ 5 um to the next stage
 cw_y Y VSS 0.5f                     $ 5 um to the splitter
 cw_sharpen_mid sharpen_mid VSS 0.3f $ 3 um inside the buffer
 .ends fixed_delay
