@@ -71,7 +71,7 @@ Operating conditions and input protocol
      - 2
      - ps
    * - START high time
-     - 4
+     - 6
      -
      - ns
    * - STOP high after the later rising edge
@@ -96,9 +96,14 @@ stay high until the slowest decision has been taken and its select has been set.
 0.05 ps tie takes 931 ps to resolve and the select 116 ps more to set (mutex and branch block
 benches), so STOP stays high for 1.5 ns after the later of the two rising edges. The same rule
 covers an early STOP: when STOP rises before START, it stays high until 1.5 ns after START
-rises, so that the select of code 0 is set while ARM and WIN_STOP[1] are both high. A tie
-closer than about 0.03 ps at ss_cold can stay undecided past its tap, so OUT_STOP comes late by
-one step or more and the event reads a higher code (design review, finding 56, open).
+rises, so that the select of code 0 is set while ARM and WIN_STOP[1] are both high.
+
+START stays high at least 6 ns, because ARM falls with START and clears the selects, so OUT_STOP
+must rise before it (latency below). The fixed delay is set so that a decision at ss_cold may
+take 2.42 to 2.56 ns before its select is due (``make decision`` on the tree of commit 7aea877,
+mutex 16 at both ranges, core extracted); a decision takes about 0.9 ns 1 ps from the tie and
+130 to 170 ps more for each factor of e nearer. A tie nearer than about 1e-5 ps can still stay
+undecided past its tap, so that OUT_STOP comes late and the event reads a higher code.
 
 Transfer
 --------
@@ -108,16 +113,15 @@ edge still leads, so it is floor(input / 3.75 ps) at RANGE = 0 and floor(input /
 RANGE = 1, clamped to 0 and 16. A missing STOP gives code 16. A missing START gives no output
 edge. This is the transfer at tt, nearly: there code 16 begins at 62.2 ps (range 0) and
 123.5 ps (range 1). The unit-load step follows the corner, so code 16 begins at about 47.8 ps
-(range 0) and 95.1 ps (range 1) at ff_hot, 44.6 ps and 88.6 ps at ff_cold_hv and 87.4 ps and
+(range 0) and 95.2 ps (range 1) at ff_hot, 44.6 ps and 88.6 ps at ff_cold_hv and 87.5 ps and
 173.5 ps at ss_cold, and every larger input reads code 16 (last transition of the transfer
-bench, whole amplifier with the core extracted, clean-clone CI run of commit 4cb8bbb).
+bench, whole amplifier with the core extracted, clean-clone CI run of commit 7aea877).
 
 Results
 -------
 
 Every figure below comes from the whole amplifier at transistor level with the vernier core
-extracted from its drawing, in the clean-clone CI run of commit 5aaf79a (``make check``), which
-that of commit 4cb8bbb, on the same circuits and decks, repeated in every sign-off figure, except
+extracted from its drawing, in the clean-clone CI run of commit 7aea877 (``make check``), except
 the model row, which compares the model with transistor events of the same run, and the step
 ratio, which the vernier core's own configuration measures on the extracted core alone. Two
 values are gain 8 / gain 4. The corners are the three locked ones and ff_cold_hv, ff at 1.32 V
@@ -135,15 +139,13 @@ worst corner to the limit.
    * - Reversals (monotonic), count
      - 0
      - 0
-     - 0 in the CI run; fails at ss_cold for an input within about 0.03 ps of a transition
-       (design review, finding 56)
-     - open
+     - 0 at every corner
+     - met
    * - Bad events (function), count
      - 0
      - 0
-     - 1 / 0 at ss_cold and 0 at the others in the CI run; fails at ss_cold for an input
-       within about 0.03 ps of a transition (design review, finding 56)
-     - open
+     - 0 at every corner
+     - met
    * - Code error at tt (function_tt), code
      - at most 1
      - 1 / 1
@@ -151,12 +153,12 @@ worst corner to the limit.
      - met
    * - Gain at range 0 (gain8)
      - 7.2 to 8.8
-     - 7.875
-     - 7.342 at ff_cold_hv, 8.585 at ss_cold
-     - 0.142
+     - 7.873
+     - 7.343 at ff_cold_hv, 8.575 at ss_cold
+     - 0.143
    * - Gain at range 1 (gain4)
      - 3.6 to 4.4
-     - 3.947
+     - 3.946
      - 3.680 at ff_cold_hv, 4.319 at ss_cold
      - 0.080
    * - Gain ratio
@@ -176,12 +178,12 @@ worst corner to the limit.
      - 0.71
    * - Power at 10 MHz, uW
      - at most 60
-     - 58.00
+     - 58.03
      -
-     - 2.00
+     - 1.97
    * - Model against transistors, step
      - at most 0.5
-     - 0.069
+     - 0.070
      -
      - 0.43
    * - Step ratio of the core (vernier core configuration)
@@ -191,25 +193,24 @@ worst corner to the limit.
      - 0.052
    * - Gain within 5% (stretch rows)
      - 7.6 to 8.4, 3.8 to 4.2
-     - 7.875 / 3.947
-     - 8.585 / 4.319 at ss_cold, 7.342 / 3.680 at ff_cold_hv
+     - 7.873 / 3.946
+     - 8.575 / 4.319 at ss_cold, 7.343 / 3.680 at ff_cold_hv
      - missed
    * - Level error of an event (project goal), ps
      - at most 1
-     - 2.67 / 2.64
-     - 22.57 / 15.17 at ss_cold
+     - 2.66 / 2.63
+     - 5.47 / 5.47 at ss_cold
      - missed
 
 The gain ratio and DNL have no figure at tt, ss_cold and ff_cold_hv, because the linearity
 bench's transition estimates there disagree by more than its own 0.1 ps rule (0.1195 ps at tt,
 0.2605 ps at ss_cold and 0.1003 ps at ff_cold_hv). Read with the rule set aside, outside the
-project, the same run's records give a gain ratio of 1.992, 1.984 and 1.993 and a DNL of
-0.010, 0.019 and 0.015 step there. These rows, the function row at ss_cold and the level-error
-goal stand in signoff/pending, so the amplifier is not signed off. At ss_cold the transition
-events 0.0152 ps (gain 8) and 0.0040 ps (gain 4) from the tie of mutex 15 decided late (see the
-near ties under Operating conditions) and set the level error there; the one at gain 8 is the
-bad event. Apart from them the level error grows with the code to 5.67 ps at code 16 at
-ss_cold.
+project, the records of the run of commit 5aaf79a, whose linearity runs gave the same spreads,
+give a gain ratio of 1.992, 1.984 and 1.993 and a DNL of 0.010, 0.019 and 0.015 step there.
+These rows and the level-error goal stand in signoff/pending, so the amplifier is not signed
+off. The level error is largest at code 16 at every corner. With the earlier fixed delay (runs
+of commits 5aaf79a and 4cb8bbb) a near tie at mutex 15 at ss_cold decided after its tap, which
+gave one bad event at gain 8 and a level error of 22.57 / 15.17 ps there.
 
 Latency and reset
 -----------------
@@ -223,19 +224,22 @@ Latency and reset
      - ff_hot
      - ff_cold_hv
    * - START to OUT_STOP, missing STOP (ns)
-     - 2.52
-     - 3.71
-     - 1.94
-     - 1.72
+     - 2.91
+     - 4.70
+     - 2.11
+     - 1.91
    * - Reset margin before the next event, 4 ns low (ns)
-     - 1.81
-     - 0.82
-     - 2.28
-     - 2.50
+     - 2.44
+     - 1.59
+     - 2.85
+     - 2.94
 
-Both are from the transfer bench of the CI run of commit 5aaf79a, the latency from the start of
-START's ramp to OUT_STOP of the event without STOP. The latency at ss_cold is above the 3.2 ns
-that the plan allows, which START's 4 ns high time still covers.
+Both are from the transfer bench of the clean-clone CI run of commit 7aea877, the latency from
+the start of START's ramp to OUT_STOP of the event without STOP. The latency is set by the
+fixed delay, which waits for the slowest decision at ss_cold, and is above the 3.2 ns that the
+plan allows there; START's 6 ns high time covers it, and single events at ss, 1.08 V and 85 C
+(a crossing) put the code-16 output 4.87 ns after START. The fixed delay resets faster than it
+rises, so the reset margin grew (1.81, 0.82, 2.28 and 2.50 ns with the earlier fixed delay).
 
 Mismatch and calibration
 ------------------------
@@ -268,14 +272,15 @@ of interest, for example:
        .SKEW_RANGE0(-2.3977), .SKEW_RANGE1(-4.4168),
        .OFFSET_RANGE0(2.0485), .OFFSET_RANGE1(3.6939),
        .STOP_STAGE(50.029), .GAIN_STAGE(30.796),
-       .BRANCH_DELAY(-2.2811), .LATENCY(2008.4)
+       .BRANCH_DELAY(-2.3024), .LATENCY(2395.0)
    ) amplifier (.START(start), .STOP(stop), .RANGE(range),
                 .OUT_START(out_start), .OUT_STOP(out_stop));
 
-These are the figures that the model bench printed at tt in the CI run of commit 5aaf79a, from
-the extracted core (``make first_look`` gives the same); ``make model_transfer`` prints them at
-tt, ss_cold, ff_hot and ff_cold_hv. The model places every transition and output level within
-0.069 step of the transistors at tt (CI run of commit 5aaf79a, limit 0.5 step), with a
+These are the figures that the model bench printed at tt in the clean-clone CI run of commit
+7aea877, from the extracted core (``make first_look`` runs the same bench);
+``make model_transfer`` prints them at tt, ss_cold, ff_hot and ff_cold_hv. The model places
+every transition and output level within 0.070 step of the transistors at tt (same run, limit
+0.5 step), with a
 timescale of 1 ps / 1 fs in Icarus (``iverilog -g2012``).
 
 Plots
@@ -288,15 +293,16 @@ Plots
 .. image:: gain.png
 
 The plots are drawn by scripts/plot_datasheet.tcl (``make plots``) from the records of the
-clean-clone CI run of commit 5aaf79a, so they show the whole amplifier at transistor level with
+clean-clone CI run of commit 7aea877, so they show the whole amplifier at transistor level with
 the core extracted, at tt, ss_cold, ff_hot and ff_cold_hv. The transfer plot gives OUT_STOP -
 OUT_START of every event from rest at both ranges against the ideal staircase. Its output step
 follows the gain-line stage (30.8 ps at tt, 47.2 ps at ss_cold, 22.5 ps at ff_hot and 21.0 ps
 at ff_cold_hv), so the code 16 level moves with the corner. The DNL plot gives the width of codes 1 to 15 against the mean width of its range where
 the linearity bench gave its figures (ff_hot), and its key gives the bench's reason where it gave
 none. The gain plot gives the gain error of both ranges against the 10% limit and the 5% target,
-with the crossed corners of the block benches (``make crossings`` on the second drawing, table
-in the design notes), which read the gain 3 to 5% low against the extracted core.
+with the crossed corners of the block benches (``make crossings`` on the tree of commit
+7aea877, table in the design notes), which read the gain 3 to 5% low against the extracted
+core.
 
 Blocks
 ------
@@ -316,8 +322,12 @@ Blocks
        times narrower than its event devices
    * - delay_buffer, fixed_buffer
      - xschem
-     - Balanced two-inverter buffer of the launch, the RANGE driver and the last fixed-delay
-       stage, and the long-channel (L = 0.3 um) stage of which the fixed delay has seven
+     - Balanced two-inverter buffer of the launch, the RANGE driver and the fixed delay's
+       sharpening stage, and the stage of which the fixed delay has five, skewed into the
+       rising edge (event devices three short-channel devices in series)
+   * - fixed_balanced
+     - xschem
+     - Balanced long-channel (L = 0.3 um) stage, the last of the fixed delay
    * - unit_load
      - xschem
      - One switched load: an NMOS-type capacitor on the rising output and a smaller PMOS-type

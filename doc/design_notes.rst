@@ -707,6 +707,9 @@ Floorplan of the blocks not drawn
          - 2.5
 
 Fixed delay
+    (The fixed delay has since become five stages skewed into the rising edge and a balanced
+    last stage, set from the decision time of the drawn core: Transition figures, fixed delay
+    from the decision time at ss_cold. The rest of this note is the earlier design.)
     The 24 half-width and 2 full buffers are now eight fixed_buffer stages of minimum width at
     L = 0.3 um and one delay_buffer that drives the splitter. In a scratch chain of six stages,
     longer channels tracked the lines worse (L = 0.6 um moved 1.23 times from tt to ss_cold,
@@ -2045,6 +2048,107 @@ Near tie at transition 15, ss_cold
     lengthened the gain stage, which moves each tap later and leaves the decision and the
     select where they were, and the unit's capacitor grew by 3%; the ties fell nearer than the
     0.021 ps of the run of commit d28607e. We did not run the earlier circuit at these inputs.
+
+Fixed delay from the decision time at ss_cold
+    We split the late decision into its parts with single whole-amplifier events at ss_cold and
+    gain 8, run by hand from the transfer bench's netlist of commit 11789f2 (extracted core,
+    seven balanced fixed-delay stages) and kept outside the project. The requests of mutex 15
+    arrived 1.38 ns after the start of START's ramp. Its tie lay between 82.04 and 82.05 ps of
+    input, and its decision took 832, 999 and 1101 ps at 80.5, 81.5 and 81.8 ps and 845, 998 and
+    1241 ps at 83.5, 82.5 and 82.1 ps, about 145 ps more for each factor of e nearer the tie. The
+    select followed its grant by 141 ps (branch 14) or 131 ps (branch 15), and the tap that it
+    passes came 3.09 ns (tap 14) or 3.13 ns (tap 15) after START, so a decision had about
+    1.54 ns, which ties nearer than about 0.012 ps do not meet. At 82.04 ps the decision took
+    1.79 ns, select 14 came 248 ps after tap 14, and OUT_STOP came 938 ps after OUT_START
+    against 658 ps for code 14: a late output of about six steps, not one. Events at 82.00 and
+    81.96 ps gave the same decision time within 1 ps, so near the tie the time points, not the
+    input, set how long a decision takes, and where a CI run's transition event lands decides
+    whether it meets its select. Mutex 16 at range 1 (tie between 173.5 and 174 ps) had about
+    1.41 ns. The mutex's latch is not the place to mend it: on the mutex block bench at ss_cold
+    (schematic) the time constant was 94 ps as built, 90 to 92 ps with the PMOS doubled, 106 and
+    122 ps with the latch NMOS at a half and a third of its width and 93 to 101 ps with it 1.5 to
+    3 times wider, because the latch sits near threshold at 1.08 V and -20 C whatever its sizes. The extracted core adds the
+    wiring of the two latch nodes, which cross between the halves.
+
+    The fixed delay therefore waits longer. A first attempt (commit f16662b) skewed its stage
+    with long channels (the event devices MN1 and MP2 at minimum width and L = 0.6 um, the reset
+    devices at L = 0.13 um) and used four such stages before the sharpening buffer, with START
+    high 5 ns. Tap 14 came 0.86 ns later at ss_cold, ``make decision`` on that tree (39 minutes
+    beside a CI run) allowed a decision 2.28 to 2.42 ns at both ranges, and the clean-clone CI
+    run of commit f16662b, stopped after its transfer runs once the next design was ready, read
+    no bad event at any corner, with the transition events at ss_cold 0.0036 to 0.0247 ps from
+    their ties. It failed in two other ways. At ss, 1.08 V and 85 C, a crossing, long channels
+    slow with temperature, and five such stages rose in 3.36 ns against 2.60 ns at ss_cold in a
+    scratch chain, which would have put the code-16 output past the fall of ARM. And the
+    sharpening buffer, driven straight from a skewed stage, launched the gain line's rails
+    skewed: its odd and even stages differed by up to 1.2 ps at tt (30.22 to 31.39 ps, against
+    30.72 to 30.87 ps before), and the level error at tt rose from 2.67 to 3.42 ps.
+
+    The stage now skews with stacks: the event devices are three minimum short-channel devices
+    in series, the reset devices one short device each. Short channels at 1.08 V slow at cold
+    as the mutex does, so in a scratch chain five stages rise in 2.39 ns at ss_cold and 2.55 ns
+    at ss, 1.08 V and 85 C, 1.42 ns at tt and 1.04 ns at ff_hot, and fall in 0.57 ns at ss_cold.
+    A balanced stage, the earlier fixed-delay stage, drives the sharpening buffer, so the
+    splitter sees the edge of before: single events at tt gave the same stage delays as the
+    earlier design within 0.01 ps. The gain-stage bench (schematic, tree of commit 7aea877)
+    reads LAUNCH to tap 0 as 1.86 ns at tt, 3.05 ns at ss_cold, 1.36 ns at ff_hot, 3.22 ns at
+    ss, 1.08 V and 85 C and 1.20 ns at ff_cold_hv, against 1.49, 2.09 and 1.20 ns at tt,
+    ss_cold and ff_hot with the seven balanced stages: 0.96 ns more at ss_cold, where the
+    decision needs it, and 0.37 ns at tt. Single whole-amplifier events on that tree put the
+    code-16 output 4.71 ns after START at ss_cold and 4.87 ns at ss, 1.08 V and 85 C. ARM falls
+    with START, about 0.26 ns after it, and clears the selects, so START now stays high at least
+    6 ns (4 ns before). The transfer bench's pulse train, the power and energy decks and the
+    gain-stage bench hold START and LAUNCH high 6 ns, and the power and energy decks let STOP
+    fall with START, so that both stay low 4 ns before the next event.
+
+    ``make decision`` (benches/decision.sp, ss_cold, extracted core, tree of commit 7aea877,
+    57 minutes on one core beside a CI run) finds the tie of mutex 16 at each range
+    by bisection and runs events 1, 0.3 and 0.1 ps from it on either side:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Figure
+         - Range 0, STOP / START side
+         - Range 1, STOP / START side
+       * - Tie of mutex 16 (ps of input)
+         - 87.59
+         - 173.64
+       * - Decision 1, 0.3, 0.1 ps from the tie (ps)
+         - 900, 1079, 1233 / 887, 1055, 1217
+         - 891, 1076, 1201 / 900, 1059, 1210
+       * - Time constant (ps)
+         - 145 / 143
+         - 135 / 135
+       * - Decision time allowed (ps)
+         - 2504 / 2561
+         - 2418 / 2474
+       * - Nearest tie that decides in time (ps)
+         - 1.5e-5 / 8.6e-6
+         - 1.2e-5 / 8.3e-6
+
+    The same bench on the tree of commit f16662b (the first attempt) allowed 2368 / 2424 ps at
+    range 0 and 2281 / 2338 ps at range 1 and read time constants of 139 to 169 ps, so the
+    three-point estimate of the time constant moves by about 20% between runs. The transition
+    events of a CI run have lain 0.0001 to 0.03 ps from their ties. At 0.001 ps a decision takes
+    about 1.9 ns with the time constants above, or 2.1 ns with 169 ps, against at least 2.42 ns
+    allowed. A tie nearer than about 1e-5 ps still comes late. The lower mutexes have more time,
+    because their requests come earlier by more than their taps do, so for inputs spread over
+    the range fewer than one event in 10^5 lands that near a tie at ss_cold. At tt the
+    latch's time constant is about 30 ps (mutex block bench).
+
+    The clean-clone CI run of commit 7aea877 read no bad event and no reversal at any corner.
+    Its near ties lay 0.0025 to 0.0236 ps from their transitions (0.0026 to 0.0203 ps at
+    ss_cold) and every one decided in time. The level error came back to 2.66 / 2.63 ps at tt
+    (2.67 / 2.64 with the earlier fixed delay) and fell to 5.47 / 5.47 ps at ss_cold, where the
+    late near ties had set it to 22.57 / 15.17 ps; it is largest at code 16 at every corner.
+    The latency (START to OUT_STOP without STOP) is 2.91, 4.70, 2.11 and 1.91 ns at tt, ss_cold,
+    ff_hot and ff_cold_hv (2.52, 3.71, 1.94 and 1.72 before), the reset margin with 4 ns low
+    2.44, 1.59, 2.85 and 2.94 ns (1.81, 0.82, 2.28 and 2.50), and the power 58.03 uW at tt
+    (58.00 before). ``make crossings`` on the same tree gave the block benches' figures of before
+    at every crossing, with LAUNCH to tap 0 from 1.20 ns (ff_cold_hv) to 3.05 ns (ss_cold) and
+    3.22 ns (ss, 1.08 V, 85 C), and the branch bench's code-0 hand-over failing at the seven
+    crossings at 1.08 V as before (design review, finding 63).
 
 Gain ratio of the two estimators
     In the clean-clone CI run of commit 37d8343 the transfer gains gave a ratio of 1.990 at

@@ -534,9 +534,12 @@ Found on the second drawing
      - At ss_cold a tie within about 0.03 ps stays undecided past its tap (drawn latch, time
        constant 144 ps); OUT_STOP comes late and the event reads a higher code.
      - serious
-     - Not yet: a fixed delay set from the drawn core's decision time.
-     - transfer bench at ss_cold (function row, pending); design notes, near tie at
-       transition 15
+     - The fixed delay is five stages skewed into the rising edge and a balanced last stage,
+       set from the decision time measured on the extracted core, about 1 ns longer at
+       ss_cold than before. START stays high 6 ns, so that OUT_STOP rises before ARM falls.
+     - transfer bench at ss_cold (function row) in the CI sign-off run; ``make decision``
+       (benches/decision.sp, outside CI); design notes, fixed delay from the decision time at
+       ss_cold
    * - 57
      - CI took 6982 s on the clean-clone run of commit e724625 and 7062 s when it landed,
        against CI's 7200 s limit. Every simulation of a run
@@ -619,3 +622,22 @@ Found on the second drawing
      - serious
      - Gain stage 30.8 ps, set-A step 3.91 ps at tt; codes read against references.
      - ff_cold_hv in the CI sign-off run
+   * - 66
+     - A fixed delay of long-channel stages (L = 0.6 um) slows more at ss, 1.08 V and 85 C than
+       at ss_cold (3.36 against 2.60 ns for five stages), and would put the code-16 output past
+       the fall of ARM at that crossing.
+     - serious
+     - Skewed stages whose event devices are stacks of three short-channel devices, which slow
+       at low supply and cold as the mutex does (2.55 against 2.39 ns for five stages).
+     - the gain-stage bench at ss_hot_lv in ``make crossings`` prints LAUNCH to tap 0; no
+       whole-amplifier bench runs at that crossing (design notes, fixed delay from the decision
+       time at ss_cold, for the single events that did)
+   * - 67
+     - The sharpening buffer driven straight from a skewed stage launched the gain line's rails
+       skewed: odd and even stages differed by up to 1.2 ps at tt, and the level error at tt
+       rose from 2.67 to 3.42 ps (clean-clone CI run of commit f16662b).
+     - moderate
+     - A balanced stage, the earlier fixed-delay stage, drives the sharpening buffer, which gives
+       the splitter the edge that the stages were matched with.
+     - the level error at tt in the CI sign-off run; design notes, fixed delay from the decision
+       time at ss_cold

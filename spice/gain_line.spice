@@ -15,13 +15,15 @@ xline delayed TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP1
 * about 1.54 ns (mutex 15, range 0) and 1.41 ns (mutex 16, range 1). A decision took 1.0 ns at
 * 0.5 ps from the tie and grew by 145 ps for each factor of e closer, so ties nearer than about
 * 0.012 and 0.017 ps came late, while the transition events of a run lie 0.001 to 0.03 ps from
-* their ties. The skewed stages put tap 0 about 1.2 ns later at ss_cold. Their event devices are
-* stacks of short-channel devices, which slow at low supply and cold as the mutex does:
-* long-channel devices slowed more at ss, 1.08 V and 85 C than at ss_cold (3.36 against 2.60 ns
-* for five stages) and would have put the code-16 output past the fall of ARM there. The
-* balanced stage hands the delay_buffer the edge of before: driven straight from a skewed
-* stage, the rails of the gain line came out of the splitter skewed, and its odd and even
-* stages differed by up to 1.2 ps at tt. START stays high 6 ns, because ARM falls with START.
+* their ties. The skewed stages put tap 0 0.96 ns later at ss_cold (0.37 ns at tt), and a
+* decision there may then take 2.42 to 2.56 ns (`make decision`), which ties down to about
+* 1e-5 ps meet. Their event devices are stacks of short-channel devices, which slow at low
+* supply and cold as the mutex does: long-channel devices slowed more at ss, 1.08 V and 85 C
+* than at ss_cold (3.36 against 2.60 ns for five stages) and would have put the code-16 output
+* past the fall of ARM there. The balanced stage hands the delay_buffer the edge of before:
+* driven straight from a skewed stage, the rails of the gain line came out of the splitter
+* skewed, and its odd and even stages differed by up to 1.2 ps at tt. START stays high 6 ns,
+* because ARM falls with START.
 xdelay1 A delay_mid1 delay1 VDD VSS fixed_buffer
 xdelay2 delay1 delay_mid2 delay2 VDD VSS fixed_buffer
 xdelay3 delay2 delay_mid3 delay3 VDD VSS fixed_buffer

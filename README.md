@@ -27,45 +27,43 @@ STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
 ## Results
 
 Every bench of the time amplifier simulates the vernier core extracted from its second drawing.
-The figures below are from the clean-clone CI run of commit 4cb8bbb (`bash .ci/run` with an
+The figures below are from the clean-clone CI run of commit 7aea877 (`bash .ci/run` with an
 empty HOME), which ended SIGNOFF OPEN for the time amplifier (everything that failed stands in
-signoff/pending) and SIGNOFF PASS for the core, exit 0, in 4153 s. On the same circuits and
-decks it printed every figure of the table below as the clean-clone CI run of commit 5aaf79a
-did, which the datasheet's plots and model parameters come from. The commits after it change
-docs and the reasons in signoff/pending, and take out five test-output folders that it had
-committed by mistake. Two values are gain 8 / gain 4.
+signoff/pending) and SIGNOFF PASS for the core, exit 0, in 5867 s. That commit set the fixed
+delay from the drawn core's decision time at ss_cold (design review, finding 56); the commit
+after it changes docs, plots and the reasons in signoff/pending. Two values are gain 8 /
+gain 4.
 
-Extracted core, CI run of commit 4cb8bbb:
+Extracted core, CI run of commit 7aea877:
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_cold_hv | Status |
 |---|---|---|---|---|---|---|
-| Reversals (monotonic) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | open: 0 in the CI run; fails at ss_cold for an input within about 0.03 ps of a transition (design review, finding 56) |
-| Bad events (function) | 0 | 0 / 0 | 1 / 0 | 0 / 0 | 0 / 0 | open: 1 / 0 at ss_cold in the CI run; fails at ss_cold for an input within about 0.03 ps of a transition (design review, finding 56); pending |
+| Reversals (monotonic) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| Bad events (function) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | Code error at typical (function_tt) | at most 1 | 1 / 1 | | | | met |
-| Gain at range 0 (gain8) | 7.2 to 8.8 | 7.875 | 8.585 | 7.444 | 7.342 | met |
-| Gain at range 1 (gain4) | 3.6 to 4.4 | 3.947 | 4.319 | 3.735 | 3.680 | met |
+| Gain at range 0 (gain8) | 7.2 to 8.8 | 7.873 | 8.575 | 7.444 | 7.343 | met |
+| Gain at range 1 (gain4) | 3.6 to 4.4 | 3.946 | 4.319 | 3.734 | 3.680 | met |
 | Gain ratio | 1.94 to 2.06 | no figure | no figure | 1.990 | no figure | pending: the linearity bench fails its 0.1 ps rule at tt (0.1195 ps), ss_cold (0.2605 ps) and ff_cold_hv (0.1003 ps) |
 | DNL (step) | at most 0.5 | no figure | no figure | 0.022 | no figure | pending, as the gain ratio |
 | Offset sigma, 30 samples (ps) | at most 2.5 | 1.790 | | | | met |
-| Power at 10 MHz (uW) | at most 60 | 58.00 | | | | met (target 50 missed) |
-| Model against transistors (step) | at most 0.5 | 0.069 | | | | met (target 0.1) |
-| Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.875 / 3.947 | 8.585 / 4.319 | 7.444 / 3.735 | 7.342 / 3.680 | missed at ss_cold, ff_hot and ff_cold_hv |
-| Level error (goal, ps) | at most 1 | 2.67 / 2.64 | 22.57 / 15.17 | 1.07 / 1.06 | 1.41 / 1.39 | missed, pending |
+| Power at 10 MHz (uW) | at most 60 | 58.03 | | | | met (target 50 missed) |
+| Model against transistors (step) | at most 0.5 | 0.070 | | | | met (target 0.1) |
+| Gain within 5% (stretch) | 7.6 to 8.4, 3.8 to 4.2 | 7.873 / 3.946 | 8.575 / 4.319 | 7.444 / 3.734 | 7.343 / 3.680 | missed at ss_cold, ff_hot and ff_cold_hv |
+| Level error (goal, ps) | at most 1 | 2.66 / 2.63 | 5.47 / 5.47 | 1.07 / 1.07 | 1.40 / 1.40 | missed, pending |
 
 ff_cold_hv is ff at 1.32 V and -20 C, the fastest corner that the operating ranges allow; it is
 a corner of signoff/time_amplifier.toml beside the three locked ones. Every near tie of the
-transfer runs lay within 0.025 ps of its transition. The transfer bench prints the spread of
-its transition estimates without gating it: 0.060 / 0.123 ps at tt, 0.245 / 0.311 ps at
-ss_cold, 0.035 / 0.075 ps at ff_hot and 0.078 / 0.110 ps at ff_cold_hv. With the linearity
-bench's 0.1 ps rule set aside in a copy of its post script outside the project, the records
-of the run of commit 5aaf79a read a gain ratio of 1.992, 1.984 and 1.993 and a DNL of 0.010,
-0.019 and 0.015 step at tt, ss_cold and ff_cold_hv. At ss_cold the transition events 0.0152 ps (gain 8) and
-0.0040 ps (gain 4) from the tie of mutex 15 decided late (below) and set the level error there;
-the one at gain 8 is the bad event. Every other event at ss_cold lies within 5.67 ps of its
-level, the level of code 16.
+transfer runs lay within 0.025 ps of its transition, and every one decided in time. The
+transfer bench prints the spread of its transition estimates without gating it. With the
+linearity bench's 0.1 ps rule set aside in a copy of its post script outside the project, the
+records of the run of commit 5aaf79a read a gain ratio of 1.992, 1.984 and 1.993 and a DNL of
+0.010, 0.019 and 0.015 step at tt, ss_cold and ff_cold_hv; the run of commit 7aea877 gave the
+same spreads. The level error is largest at code 16 at every corner. The runs of commits
+5aaf79a and 4cb8bbb, with the earlier fixed delay, read one bad event at ss_cold (a near tie at
+mutex 15 that decided after its tap) and a level error of 22.57 / 15.17 ps there.
 
 The vernier core's own configuration (DRC, LVS, extraction, the step ratio on the extracted core
-and the three planted faults) ended SIGNOFF PASS (`signoff run signoff/vernier_core.toml`, 406 s
+and the three planted faults) ended SIGNOFF PASS (`signoff run signoff/vernier_core.toml`, 498 s
 in the same CI run): step ratio 2.003, 1.998 and 2.008 at tt, ss_cold and ff_hot, and each
 fault caught (the missing tap via by lvs, set B strapped on in stage 2 and set B at minimum
 width by step_ratio).
@@ -82,7 +80,9 @@ bench of the time amplifier simulates it extracted. A stage output carries 4.32 
 and an inner node 2.41 fF (budgets 5 and 2.5 fF), no line node couples more than 0.036 fF to an
 arbiter node, start and stop twins agree within 0.001 fF (`make core_caps` on the extracted drawing of
 commit 34e5cc8, unchanged since), and the stop-line
-stage is 50.03 ps at tt. The fixed delay is seven long-channel stages, the OR gates are footed
+stage is 50.03 ps at tt. The fixed delay is five stages skewed into the rising edge and a
+balanced last stage, set from the decision time of the drawn core's mutex at ss_cold, the OR
+gates are footed
 on ARM, and the gain line, fixed delay and selector carry wire estimates from a stated floorplan
 (design notes, energy and wire estimates). Every event of the transfer and linearity benches
 checks the grant of every mutex against its own transition, reads its grants 1 ns after its last
@@ -99,22 +99,22 @@ missing tap via (lvs), set B strapped on in stage 2 and set B's capacitor drawn 
 0.92 step in a run outside CI. Every event's operating point starts from generated rest node
 sets, which took it from about 10 s to 2 s.
 
-What is not met stands in signoff/pending, which CI prints: the function row at ss_cold, where a
-near tie decides too late (below), the gain ratio and DNL at tt, ss_cold and ff_cold_hv, where
-the linearity bench's own 0.1 ps rule gives no figure, and the level-error goal. None of them
-has yet the analysis and three attempts that would let it stand at a release, so the amplifier
-is not released. Not built or not run yet: the full run of `make offset_split`
+What is not met stands in signoff/pending, which CI prints: the gain ratio and DNL at tt,
+ss_cold and ff_cold_hv, where the linearity bench's own 0.1 ps rule gives no figure, and the
+level-error goal. None of them has yet the analysis and three attempts that would let it stand
+at a release, so the amplifier is not released. Not built or not run yet: the full run of `make offset_split`
 (built, smoke-run on two seeds a group), `make mismatch` on the second drawing (the model's run
 over 30 seeds of the lines stands in its place for the datasheet), the resizing of the event
 devices and the mutex tap for matching, the gating of the transfer bench's transition spread (it
 is printed), the half-step run of each whole-circuit bench and the transfer run with 30 ps and
-50 ps edges. CI took 4153 s, over its 60-minute budget and far from the 30 minutes aimed
-at (run times below). At ss_cold the drawn core's mutex latch resolves a near tie slowly (a time
-constant of about 144 ps), and the fixed delay is not set from its decision time, so a tie
-closer than about 0.03 ps can stay undecided past its tap: OUT_STOP comes late by one step or
-more and the event reads a higher code, which fails the monotonic and function rows for such
-inputs (design review, finding 56, open). At every
-crossed corner at 1.08 V the branch bench's code-0 hand-over sets no select (design review,
+50 ps edges. CI took 5867 s in the run of commit 7aea877, with other runs beside it, over its
+60-minute budget and far from the 30 minutes aimed at (run times below). At ss_cold the drawn
+core's mutex latch resolves a near tie slowly (a time constant of 130 to 170 ps), so the fixed
+delay is set from its measured decision time (`make decision`): a decision may take 2.42 to
+2.56 ns there, and only a tie nearer than about 1e-5 ps stays undecided past its tap, where
+OUT_STOP comes late and the event reads a higher code (design review, finding 56). Because ARM
+falls with START, START now stays high at least 6 ns. At every crossed corner at 1.08 V the
+branch bench's code-0 hand-over, which lies outside the port rule, sets no select (design review,
 finding 63). The design notes (doc/design_notes.rst) record the block benches, the gain tracking
 study and its crossings, the energy by block, the drawn core, the transition figures, the model
 and each design failure, the design review (doc/design_review.rst) the faults found in the plan
@@ -125,7 +125,7 @@ the results, the use of the model and the plots.
 
 | Port | Direction | Description |
 |---|---|---|
-| START | input | Rising edge starts the residue. High for at least 4 ns |
+| START | input | Rising edge starts the residue. High for at least 6 ns |
 | STOP | input | Rising edge ends the residue. High for at least 1.5 ns after the later of the two rising edges. May rise before START (code 0) or not at all (code 16) |
 | RANGE | input | 0 for gain 8, 1 for gain 4. Static from 5 ns before START rises until both inputs are low |
 | OUT_START | output | Rising edge from gain-line tap 0, 30 fF load |
@@ -154,7 +154,9 @@ simulations on eight cores. `make check` is the test command that CI
 (`.ci/run`) calls. `make netlists` alone turns the xschem cells into SPICE under build/. Outside
 CI, `make core_caps` prints the extracted wiring of every line node, its stop-line twin and its
 largest coupling to an arbiter node against their budgets, `make energy` the energy of each
-block per event at tt (about 10 CPU-minutes), `make crossings` runs the block benches at the
+block per event at tt (about 10 CPU-minutes), `make decision` measures the decision time of
+mutex 16 near its tie at ss_cold against the time that the fixed delay allows (about 30
+minutes on one core), `make crossings` runs the block benches at the
 crossed corners and prints the gain of each (about 8 minutes on 8 cores), `make tolerance`
 repeats the simulator tolerance study (about an hour on 3 cores), `make mismatch` runs the
 linearity bench at tt for ten fixed mismatch seeds, and `make offset_split` runs the offset
@@ -179,30 +181,33 @@ the transfer, DNL and gain plots of the datasheet from the last whole sign-off r
 (`apt-get install gnuplot-nox`), and `make plots CROSSINGS_TABLE=FILE` adds the crossed corners
 from a saved output of scripts/crossings_table.tcl.
 
-Run times in the clean-clone CI run of commit 4cb8bbb, wall clock of each one-thread run with
-eight runs at a time on eight cores (more while the core's configuration ran beside them), so
-about its CPU time:
+Run times in the clean-clone CI run of commit 7aea877, wall clock of each one-thread run with
+eight runs at a time on eight cores. Other runs shared the machine: `make decision` (one
+thread) for the first hour and `make crossings` (eight threads) for eight minutes near the
+end, so every run took longer than its CPU time alone:
 
 | Bench | Runs | Time of one run | Time in all |
 |---|---|---|---|
-| transfer | 8 (4 corners, 2 gains) | 31 to 48 min (ss_cold the longest) | 300 min |
-| linearity | 4 | 20 to 27 min | 91 min |
-| offset | 30 samples | 1.3 to 2.4 min | 50 min |
-| power | 1 | 16 min | 16 min |
-| model | 1 (tt) | 10 min | 10 min |
-| core (vernier_core.toml, with DRC, LVS, extraction and three faults) | 3, and 9 fault reruns | 406 s for the whole configuration, beside the other | not split out |
+| transfer | 8 (4 corners, 2 gains) | 45 to 64 min (ss_cold the longest) | 428 min |
+| linearity | 4 | 27 to 41 min | 130 min |
+| offset | 30 samples | 1.7 to 3.3 min | 70 min |
+| power | 1 | 21 min | 21 min |
+| model | 1 (tt) | 17 min | 17 min |
+| core (vernier_core.toml, with DRC, LVS, extraction and three faults) | 3, and 9 fault reruns | 498 s for the whole configuration, beside the other | not split out |
 | tests | 1 | about 15 s | |
 
-The time amplifier's sign-off took 4137 s and the whole of `.ci/run` 4153 s, with 466
-CPU-minutes of user time in all: 51 minutes under CI's 120-minute limit, but over the 60 minutes
-on eight cores of the project's budget and far from the 30 aimed at. The clean-clone CI run of
-commit 5aaf79a, on the same circuits and decks, took 6981 s on this machine, each run 1.5 to 2
-times as long, so the state of the machine, which neither run recorded, moves the CI time by as
-much as the benches do. The power and model runs start last, after the offset samples, and end
+The time amplifier's sign-off took 5853 s and the whole of `.ci/run` 5867 s, with 627
+CPU-minutes of user time in all: under CI's 120-minute limit, but over the 60 minutes on eight
+cores of the project's budget and far from the 30 aimed at. The clean-clone CI run of commit
+4cb8bbb, with the earlier fixed delay and nothing beside it, took 4153 s and 466 CPU-minutes
+(transfer 31 to 48 min a run). The transfer runs of commit 7aea877 took about as many time
+points as earlier runs (29,834 and 28,913 at ss_cold, gains 8 and 4, against 30,042 and 26,983
+in a ss_cold run of commit 5bfe8df), so most of the difference in time is the machine's load; the run of commit 5aaf79a, on the circuits of commit 4cb8bbb, took 6981
+s on a busy machine. The power and model runs start last, after the offset samples, and end
 the run. Every looping deck destroys each run's plot before the next, which keeps a transfer
 process near 250 MB instead of 2 GB. The cost of the transfer and linearity benches still has
 to come down (design notes, cost of one run on the second drawing); on a two-core machine the
-runs would take about 235 minutes, over CI's limit.
+runs would take over 230 minutes, over CI's limit.
 
 ## Files
 
