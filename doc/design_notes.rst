@@ -2064,11 +2064,12 @@ Fixed delay from the decision time at ss_cold
     81.96 ps gave the same decision time within 1 ps, so near the tie the time points, not the
     input, set how long a decision takes, and where a CI run's transition event lands decides
     whether it meets its select. Mutex 16 at range 1 (tie between 173.5 and 174 ps) had about
-    1.41 ns. The mutex's latch is not the place to mend it: on the mutex block bench at ss_cold
-    (schematic) the time constant was 94 ps as built, 90 to 92 ps with the PMOS doubled, 106 and
-    122 ps with the latch NMOS at a half and a third of its width and 93 to 101 ps with it 1.5 to
-    3 times wider, because the latch sits near threshold at 1.08 V and -20 C whatever its sizes. The extracted core adds the
-    wiring of the two latch nodes, which cross between the halves.
+    1.41 ns. The mutex's latch is not the place to mend it: in scratch copies of the mutex block
+    bench at ss_cold (schematic) the time constant was 94 ps as built, 90 to 92 ps with the PMOS
+    doubled, 106 and 122 ps with the latch NMOS at a half and a third of its width and 93 to
+    101 ps with it 1.5 to 3 times wider, because the latch sits near threshold at 1.08 V and
+    -20 C whatever its sizes. The extracted core adds the wiring of the two latch nodes, which
+    cross between the halves.
 
     The fixed delay therefore waits longer. A first attempt (commit f16662b) skewed its stage
     with long channels (the event devices MN1 and MP2 at minimum width and L = 0.6 um, the reset
