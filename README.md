@@ -30,8 +30,8 @@ Every bench of the time amplifier simulates the vernier core extracted from its 
 The figures below are from the clean-clone CI run of commit 7aea877 (`bash .ci/run` with an
 empty HOME), which ended SIGNOFF OPEN for the time amplifier (everything that failed stands in
 signoff/pending) and SIGNOFF PASS for the core, exit 0, in 5867 s. That commit set the fixed
-delay from the drawn core's decision time at ss_cold (design review, finding 56); the commit
-after it changes docs, plots and the reasons in signoff/pending. Two values are gain 8 /
+delay from the drawn core's decision time at ss_cold (design review, finding 56); the commits
+after it change docs, plots and the reasons in signoff/pending. Two values are gain 8 /
 gain 4.
 
 Extracted core, CI run of commit 7aea877:
