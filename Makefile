@@ -150,7 +150,7 @@ nodeset: netlists layout
 	cp $(NODESET_RUN)/rest_amplifier.spice $(NODESET_RUN)/rest_core.spice spice/
 
 # The decision time of mutex 16 near its tie at ss_cold, both ranges, against the decision time
-# that the fixed delay allows, outside CI (about 30 minutes on one core)
+# that the fixed delay allows, outside CI (39 and 57 minutes on one core beside a CI run)
 .PHONY: decision
 decision: netlists layout
 	signoff sim benches/crossings.toml decision --corner ss_cold --out build/signoff/decision

@@ -147,16 +147,17 @@ These commands do everything on a fresh machine with the tools below:
 `make first_look` is the first look. It simulates the extracted core and the gain line at tt,
 takes every parameter of the real-number model from those runs, sweeps the model in 0.05 ps steps
 at both ranges, compares it with six whole-amplifier events and prints the model's gain, DNL and
-INL. It runs on one core; its model run took 574 s in the CI run of commit 4cb8bbb, with
-other runs on every core. `make transfer` is the second look, the transistor transfer bench at
-tt, whose two runs (gain 8 and gain 4) took 39 and 36 minutes on one core apiece with about eight
-simulations on eight cores. `make check` is the test command that CI
+INL. It runs on one core; its model run took 1058 s in the CI run of commit 7aea877, with
+other runs on every core and more beside them (574 s in that of commit 4cb8bbb). `make
+transfer` is the second look, the transistor transfer bench at tt, whose two runs (gain 8 and
+gain 4) took 53 minutes on one core apiece in the same run (39 and 36 minutes in that of commit
+4cb8bbb). `make check` is the test command that CI
 (`.ci/run`) calls. `make netlists` alone turns the xschem cells into SPICE under build/. Outside
 CI, `make core_caps` prints the extracted wiring of every line node, its stop-line twin and its
 largest coupling to an arbiter node against their budgets, `make energy` the energy of each
 block per event at tt (about 10 CPU-minutes), `make decision` measures the decision time of
-mutex 16 near its tie at ss_cold against the time that the fixed delay allows (about 30
-minutes on one core), `make crossings` runs the block benches at the
+mutex 16 near its tie at ss_cold against the time that the fixed delay allows (57 minutes on
+one core beside a CI run), `make crossings` runs the block benches at the
 crossed corners and prints the gain of each (about 8 minutes on 8 cores), `make tolerance`
 repeats the simulator tolerance study (about an hour on 3 cores), `make mismatch` runs the
 linearity bench at tt for ten fixed mismatch seeds, and `make offset_split` runs the offset
