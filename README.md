@@ -201,9 +201,13 @@ The time amplifier's sign-off took 5853 s and the whole of `.ci/run` 5867 s, wit
 CPU-minutes of user time in all: under CI's 120-minute limit, but over the 60 minutes on eight
 cores of the project's budget and far from the 30 aimed at. The clean-clone CI run of commit
 4cb8bbb, with the earlier fixed delay and nothing beside it, took 4153 s and 466 CPU-minutes
-(transfer 31 to 48 min a run). The transfer runs of commit 7aea877 took about as many time
-points as earlier runs (29,834 and 28,913 at ss_cold, gains 8 and 4, against 30,042 and 26,983
-in a ss_cold run of commit 5bfe8df), so most of the difference in time is the machine's load; the run of commit 5aaf79a, on the circuits of commit 4cb8bbb, took 6981
+(transfer 31 to 48 min a run). In a clean-clone CI run of commit 830660b (the same circuits
+and decks) on a machine with nothing beside it, the transfer runs took 39 to 57 min (371 min in
+all), about a fifth longer than in the run of commit 4cb8bbb, with about as many time points
+(29,834 and 28,913 at ss_cold, gains 8 and 4, against 30,042 and 26,983 in a ss_cold run of
+commit 5bfe8df); that run had not ended when these figures were written. So the longer fixed
+delay and the 6 ns START cost about a fifth of the transfer bench, and the rest of the
+difference in the run of commit 7aea877 is the machine's load; the run of commit 5aaf79a, on the circuits of commit 4cb8bbb, took 6981
 s on a busy machine. The power and model runs start last, after the offset samples, and end
 the run. Every looping deck destroys each run's plot before the next, which keeps a transfer
 process near 250 MB instead of 2 GB. The cost of the transfer and linearity benches still has
