@@ -66,7 +66,6 @@ set slabels = ( stop start )
 let ri = 1
 let si = 1
 let grant_level = 1.8 * vhalf
-let names = vector(2) * 0
 let r = 0
 let tin_now = 0
 let lo = 0
