@@ -4,9 +4,10 @@ time amplifier linearity on the vernier core, transitions and the offset of mute
 .include cells.spice
 * The vernier core is the drawn one, from the sign-off netlist
 
-* On the extracted core trtol 0.5 spread the transition estimates of neighbouring events by
-* 0.146 ps at tt against the bench's 0.1 ps rule, and trtol 0.25 by 0.057 ps (range 0).
-.option method=trap reltol=1e-4 trtol=0.25
+* The time step sets most of the spread of neighbouring transition estimates against the
+* bench's 0.1 ps rule. On the second drawing at ss_cold, range 0, trtol 0.25 spread them by
+* 0.120 ps, 0.1 by 0.053 ps and 0.05 by 0.045 ps; 0.1 made the core deck about a sixth slower.
+.option method=trap reltol=1e-4 trtol=0.1
 
 * EVENT PARAMETERS
 * Inputs are 0 to 100 % ramps of 40 ps (32 ps from 10 to 90 %). tin is STOP rise minus START rise.

@@ -4,8 +4,9 @@ time amplifier model parameters on the vernier core, arrivals at every stage and
 .include cells.spice
 * The vernier core is the drawn one, from the sign-off netlist
 
-* The linearity bench's core setting: trtol 0.5 spread neighbouring transition estimates by
-* 0.146 ps on the extracted core, trtol 0.25 by 0.057 ps.
+* trtol 0.5 spread neighbouring transition estimates by 0.146 ps on the extracted core at tt,
+* trtol 0.25 by 0.057 ps, well inside the model row's half step. The linearity bench, whose
+* 0.1 ps rule needs less, runs its core deck at trtol 0.1.
 .option method=trap reltol=1e-4 trtol=0.25
 
 * EVENT PARAMETERS

@@ -2198,6 +2198,120 @@ Simulation cost
     bench has 24 events from rest against 23 (centres of codes 0 to 16 in place of 16 nominal
     centres), and its three transition events run 1 ns longer, about 4% more a run.
 
+Spread of the transition estimates on the second drawing
+    The clean-clone CI runs of commits 4cb8bbb and 7aea877 broke the 0.1 ps rule at tt
+    (0.1195 ps, range 1), ss_cold (0.1198 ps at range 0, 0.2605 ps at range 1) and ff_cold_hv
+    (0.1003 ps, range 1). A ``signoff sim`` run of the linearity bench at ss_cold on commit
+    58d5184 gave the same spreads to the last digit. The miss was split with scratch copies of
+    the core deck outside the project, at ss_cold on the extracted second drawing, each event
+    run alone and each transition's estimate read in every column (input minus the arrival
+    difference at that mutex).
+
+    Time step. Three events about transition 11 at range 0 (56.7, 59.15 and 62.2 ps) at trtol
+    0.25 against the same events at trtol 0.02 (about 2.3 times the time points): the arrival
+    differences at trtol 0.25 were off by up to 0.10 ps at the later stages, with a different
+    sign from one event to the next. Reading the crossings with quadratic or cubic
+    interpolation in place of ngspice's straight line moved them by about 0.02 ps, so the
+    error lies in the solution, not in the reading. The whole core deck at ss_cold then gave,
+    as largest spread of range 0 / range 1:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Core deck at ss_cold
+         - Largest spread (ps)
+         - Wall clock of the core deck
+       * - trtol 0.25
+         - 0.1198 / 0.2605
+         - 32 min
+       * - trtol 0.1
+         - 0.0531 / 0.1179
+         - 37 min
+       * - trtol 0.05
+         - 0.0449 / not run
+         - about 29 min for range 0 alone, stopped
+
+    At trtol 0.1 the core deck also gave 0.0403 / 0.0848 ps at tt and 0.0409 / 0.0734 ps at
+    ff_cold_hv. The core deck now runs at trtol 0.1, the first attempt at the two rows after
+    the split. ``signoff sim`` runs of the linearity bench with it, one a corner, four at a time
+    on commit 58d5184 with the deck changed, gave:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner
+         - Largest spread (ps)
+         - Gain ratio
+         - DNL (step)
+         - Wall clock (min)
+       * - tt
+         - 0.0848
+         - 1.9904
+         - 0.0083
+         - 33
+       * - ss_cold
+         - 0.1179 (range 1), over the rule
+         - none (1.9826 with the rule set aside)
+         - none (0.0189)
+         - 41
+       * - ff_hot
+         - 0.0674
+         - 1.9897
+         - 0.0225
+         - 29
+       * - ff_cold_hv
+         - 0.0734
+         - 1.9926
+         - 0.0145
+         - 32
+
+    The wall clock includes the extraction of the core, and a scratch simulation ran beside the
+    four for the first part of it. The rule set aside means a copy of scripts/linearity_post.tcl outside the project that
+    prints the figures whatever the spread.
+
+    What stays at range 1. Six events about transition 14 at range 1 (146.5 to 157.4 ps, the
+    code centres on either side and four between) at trtol 0.05 showed no step at the
+    transition: every estimate from column 2 on falls smoothly with the input, by 0.094 ps at
+    column 14 across the 10.9 ps between the code centres. So the arrival difference grows about
+    0.9% faster than the input. The same events were run with the supply held ideal (both 2 ohm
+    resistors set to 1 mohm), with the latches' cross-coupling cut (each half of every mutex a plain gate) and
+    with the latches cut off from the taps (each tap inverter driving its own node, the latch
+    held at rest):
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Case, ss_cold, range 1
+         - trtol
+         - Fall of the column-14 estimate over 10.9 ps (ps)
+       * - Bench supply
+         - 0.05
+         - 0.094
+       * - Ideal supply
+         - 0.05
+         - 0.063
+       * - Ideal supply, latches not cross-coupled
+         - 0.05
+         - 0.064
+       * - Ideal supply
+         - 0.01
+         - 0.042
+       * - Ideal supply, latches cut off from the taps
+         - 0.01
+         - 0.008
+
+    With the latches cut off every column agrees within 0.015 ps, so what remains at a fine time
+    step is the latches acting back on the lines through the taps, and about a third more is the
+    supply. The fall builds up over stages 3 to 6, where START leads by 84 to 117 ps, about one
+    stage delay: the winning side's latch fires while the later edge is crossing the other
+    side's tap, and that tap's request node, whose load the latch sets, pulls on the line
+    through the tap's gate-drain capacitance. At range 0 START leads by that much only at the
+    first stages of the highest events, so range 0 is nearly spared. The extraction couples the
+    two lines by 0.42 fF in all, 0.35 fF of it between the grant outputs of a mutex and 0.004 fF
+    between the two line nodes of a stage, and cutting the cross-coupling changed nothing, so
+    neither is the cause. Not mended yet: a tap that keeps the request node's swing off the line, and
+    decoupling beside the core for the supply's third.
+
 Real-number model
 -----------------
 

@@ -641,3 +641,15 @@ Found on the second drawing
        the splitter the edge that the stages were matched with.
      - the level error at tt in the CI sign-off run; design notes, fixed delay from the decision
        time at ss_cold
+   * - 68
+     - The two events that bracket a transition of the linearity bench disagree by more than its
+       0.1 ps rule on the second drawing: at trtol 0.25 the time step alone spread them by up to
+       0.12 ps at ss_cold, and at range 1 the estimates fall by about 0.9% of the input as it
+       grows, because each mutex's latch acts back on the lines through its taps while the
+       later edge is about a stage delay behind, with the supply adding about a third.
+     - moderate
+     - The core deck runs at trtol 0.1. The latch's pull through the taps and the supply's part
+       are not mended, so at ss_cold, range 1, the rule still fails (gain ratio and DNL pending
+       there).
+     - the linearity bench in the CI sign-off run (its 0.1 ps rule); design notes, spread of the
+       transition estimates on the second drawing

@@ -99,9 +99,10 @@ missing tap via (lvs), set B strapped on in stage 2 and set B's capacitor drawn 
 0.92 step in a run outside CI. Every event's operating point starts from generated rest node
 sets, which took it from about 10 s to 2 s.
 
-What is not met stands in signoff/pending, which CI prints: the gain ratio and DNL at tt,
-ss_cold and ff_cold_hv, where the linearity bench's own 0.1 ps rule gives no figure, and the
-level-error goal. None of them has yet the analysis and three attempts that would let it stand
+What is not met stands in signoff/pending, which CI prints: the gain ratio and DNL at
+ss_cold, where the linearity bench's own 0.1 ps rule gives no figure (0.118 ps at range 1: the
+mutex latches act back on the lines through their taps, and the supply adds to it; design
+notes, spread of the transition estimates on the second drawing), and the level-error goal. None of them has yet the analysis and three attempts that would let it stand
 at a release, so the amplifier is not released. Not built or not run yet: the full run of `make offset_split`
 (built, smoke-run on two seeds a group), `make mismatch` on the second drawing (the model's run
 over 30 seeds of the lines stands in its place for the datasheet), the resizing of the event
