@@ -77,6 +77,8 @@ let in_rise = 0
 let in_top = 0
 let last = 0
 let won = 0
+let g_start = 0
+let g_stop = 0
 let side = 0
 let di = 0
 let dist = vector(3)
@@ -114,8 +116,14 @@ while r lt 2
     let tstep = tend / 50
     tran $&tstep $&tend
     let last = length(time) - 1
-    let won = v(xamp.win_start16)[last] - v(xamp.win_stop16)[last]
-    if won gt 0
+    * A run in which neither grant rose, or both, has no side, so the search stops
+    let g_start = v(xamp.win_start16)[last] gt vhalf
+    let g_stop = v(xamp.win_stop16)[last] gt vhalf
+    if g_start + g_stop ne 1
+      echo "decision: mutex 16 granted $&g_start START and $&g_stop STOP at an input of $&tin_now s"
+      quit 1
+    end
+    if g_start gt 0
       let hi = tin_now
     else
       let lo = tin_now

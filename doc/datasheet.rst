@@ -121,7 +121,8 @@ Results
 -------
 
 Every figure below comes from the whole amplifier at transistor level with the vernier core
-extracted from its drawing, in the clean-clone CI run of commit 7aea877 (``make check``), except
+extracted from its drawing, in the clean-clone CI run of commit 81902ad (``make check``; its
+transfer, offset, power and model figures are those of the run of commit 7aea877), except
 the model row, which compares the model with transistor events of the same run, and the step
 ratio, which the vernier core's own configuration measures on the extracted core alone. Two
 values are gain 8 / gain 4. The corners are the three locked ones and ff_cold_hv, ff at 1.32 V
@@ -163,13 +164,13 @@ worst corner to the limit.
      - 0.080
    * - Gain ratio
      - 1.94 to 2.06
-     - no figure
-     - 1.990 at ff_hot; no figure at ss_cold and ff_cold_hv
+     - 1.990
+     - 1.990 at ff_hot, 1.993 at ff_cold_hv; no figure at ss_cold
      - open
    * - DNL, step
      - at most 0.5
-     - no figure
-     - 0.022 at ff_hot; no figure at ss_cold and ff_cold_hv
+     - 0.008
+     - 0.022 at ff_hot; no figure at ss_cold
      - open
    * - Offset of the first transition, sigma of 30 samples, ps
      - at most 2.5
@@ -202,11 +203,13 @@ worst corner to the limit.
      - 5.47 / 5.47 at ss_cold
      - missed
 
-The gain ratio and DNL have no figure at tt, ss_cold and ff_cold_hv, because the linearity
-bench's transition estimates there disagree by more than its own 0.1 ps rule (0.1195 ps at tt,
-0.2605 ps at ss_cold and 0.1003 ps at ff_cold_hv). Read with the rule set aside, outside the
-project, the records of the run of commit 5aaf79a, whose linearity runs gave the same spreads,
-give a gain ratio of 1.992, 1.984 and 1.993 and a DNL of 0.010, 0.019 and 0.015 step there.
+The gain ratio and DNL have no figure at ss_cold, because the linearity bench's transition
+estimates there disagree by more than its own 0.1 ps rule (0.1179 ps at range 1; 0.0848,
+0.0674 and 0.0734 ps at tt, ff_hot and ff_cold_hv). Read with the rule set aside, outside the
+project, a ``signoff sim`` run of the same bench at ss_cold gives a gain ratio of 1.9826 and a
+DNL of 0.0189 step there. At range 1 the mutex latches act back on the lines through their taps
+and the supply adds to it (design notes, spread of the transition estimates on the second
+drawing).
 These rows and the level-error goal stand in signoff/pending, so the amplifier is not signed
 off. The level error is largest at code 16 at every corner. With the earlier fixed delay (runs
 of commits 5aaf79a and 4cb8bbb) a near tie at mutex 15 at ss_cold decided after its tap, which
@@ -292,14 +295,16 @@ Plots
 
 .. image:: gain.png
 
-The plots are drawn by scripts/plot_datasheet.tcl (``make plots``) from the records of the
-clean-clone CI run of commit 7aea877, so they show the whole amplifier at transistor level with
+The plots are drawn by scripts/plot_datasheet.tcl (``make plots``) from the records of a
+clean-clone CI run (the transfer and gain plots from that of commit 7aea877, the DNL plot from
+that of commit 81902ad, in which the transfer records were the same), so they show the whole amplifier at transistor level with
 the core extracted, at tt, ss_cold, ff_hot and ff_cold_hv. The transfer plot gives OUT_STOP -
 OUT_START of every event from rest at both ranges against the ideal staircase. Its output step
 follows the gain-line stage (30.8 ps at tt, 47.2 ps at ss_cold, 22.5 ps at ff_hot and 21.0 ps
-at ff_cold_hv), so the code 16 level moves with the corner. The DNL plot gives the width of codes 1 to 15 against the mean width of its range where
-the linearity bench gave its figures (ff_hot), and its key gives the bench's reason where it gave
-none. The gain plot gives the gain error of both ranges against the 10% limit and the 5% target,
+at ff_cold_hv), so the code 16 level moves with the corner. The DNL plot, from the linearity records of the clean-clone CI run of commit 81902ad, gives the
+width of codes 1 to 15 against the mean width of its range where the linearity bench gave its
+figures (tt, ff_hot and ff_cold_hv), and its key gives the bench's reason where it gave none
+(ss_cold). The gain plot gives the gain error of both ranges against the 10% limit and the 5% target,
 with the crossed corners of the block benches (``make crossings`` on the tree of commit
 7aea877, table in the design notes), which read the gain 3 to 5% low against the extracted
 core.

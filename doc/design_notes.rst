@@ -2138,6 +2138,14 @@ Fixed delay from the decision time at ss_cold
     the range fewer than one event in 10^5 lands that near a tie at ss_cold. At tt the
     latch's time constant is about 30 ps (mutex block bench).
 
+    The bisection took the side of each run from the difference of the two grants, so a run in
+    which neither grant rose counted as a STOP win. It now stops the bench with an error when
+    mutex 16 granted neither side or both. A scratch copy of the deck whose bisection runs end
+    0.3 ns after START (at ss_cold, on the netlist of the CI run of commit 81902ad) stopped at
+    its first run with that error and exit code 1, and a copy of the deck as committed went
+    through 13 analyses of its bisection at range 0 without it before it was stopped. The whole
+    bench was not run again after the change.
+
     The clean-clone CI run of commit 7aea877 read no bad event and no reversal at any corner.
     Its near ties lay 0.0025 to 0.0236 ps from their transitions (0.0026 to 0.0203 ps at
     ss_cold) and every one decided in time. The level error came back to 2.66 / 2.63 ps at tt

@@ -27,14 +27,15 @@ STOP  -> input buffer -|-> stop line : 16 x [line buffer + unit loads A, B off]
 ## Results
 
 Every bench of the time amplifier simulates the vernier core extracted from its second drawing.
-The figures below are from the clean-clone CI run of commit 7aea877 (`bash .ci/run` with an
-empty HOME), which ended SIGNOFF OPEN for the time amplifier (everything that failed stands in
-signoff/pending) and SIGNOFF PASS for the core, exit 0, in 5867 s. That commit set the fixed
-delay from the drawn core's decision time at ss_cold (design review, finding 56); the commits
-after it change docs, plots and the reasons in signoff/pending. Two values are gain 8 /
-gain 4.
+The figures below are from the clean-clone CI run of commit 81902ad (`bash .ci/run` with an
+empty HOME, nothing else on the machine), which ended SIGNOFF OPEN for the time amplifier
+(everything that failed stands in signoff/pending) and SIGNOFF PASS for the core, exit 0, in
+4758 s. That commit runs the linearity bench's core deck at trtol 0.1 (design notes, spread of
+the transition estimates on the second drawing); its transfer, offset, power and model figures
+are those of the run of commit 7aea877, which set the fixed delay from the drawn core's
+decision time at ss_cold (design review, finding 56). Two values are gain 8 / gain 4.
 
-Extracted core, CI run of commit 7aea877:
+Extracted core, CI run of commit 81902ad:
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_cold_hv | Status |
 |---|---|---|---|---|---|---|
@@ -43,8 +44,8 @@ Extracted core, CI run of commit 7aea877:
 | Code error at typical (function_tt) | at most 1 | 1 / 1 | | | | met |
 | Gain at range 0 (gain8) | 7.2 to 8.8 | 7.873 | 8.575 | 7.444 | 7.343 | met |
 | Gain at range 1 (gain4) | 3.6 to 4.4 | 3.946 | 4.319 | 3.734 | 3.680 | met |
-| Gain ratio | 1.94 to 2.06 | no figure | no figure | 1.990 | no figure | pending: the linearity bench fails its 0.1 ps rule at tt (0.1195 ps), ss_cold (0.2605 ps) and ff_cold_hv (0.1003 ps) |
-| DNL (step) | at most 0.5 | no figure | no figure | 0.022 | no figure | pending, as the gain ratio |
+| Gain ratio | 1.94 to 2.06 | 1.990 | no figure | 1.990 | 1.993 | pending at ss_cold: the linearity bench fails its 0.1 ps rule there (0.1179 ps) |
+| DNL (step) | at most 0.5 | 0.008 | no figure | 0.022 | 0.015 | pending at ss_cold, as the gain ratio |
 | Offset sigma, 30 samples (ps) | at most 2.5 | 1.790 | | | | met |
 | Power at 10 MHz (uW) | at most 60 | 58.03 | | | | met (target 50 missed) |
 | Model against transistors (step) | at most 0.5 | 0.070 | | | | met (target 0.1) |
@@ -54,16 +55,16 @@ Extracted core, CI run of commit 7aea877:
 ff_cold_hv is ff at 1.32 V and -20 C, the fastest corner that the operating ranges allow; it is
 a corner of signoff/time_amplifier.toml beside the three locked ones. Every near tie of the
 transfer runs lay within 0.025 ps of its transition, and every one decided in time. The
-transfer bench prints the spread of its transition estimates without gating it. With the
-linearity bench's 0.1 ps rule set aside in a copy of its post script outside the project, the
-records of the run of commit 5aaf79a read a gain ratio of 1.992, 1.984 and 1.993 and a DNL of
-0.010, 0.019 and 0.015 step at tt, ss_cold and ff_cold_hv; the run of commit 7aea877 gave the
-same spreads. The level error is largest at code 16 at every corner. The runs of commits
+transfer bench prints the spread of its transition estimates without gating it. The
+linearity bench's largest spreads were 0.0848, 0.1179, 0.0674 and 0.0734 ps at tt, ss_cold,
+ff_hot and ff_cold_hv. With its 0.1 ps rule set aside in a copy of its post script outside the
+project, a `signoff sim` run of the same bench at ss_cold (same deck, same spreads) read a
+gain ratio of 1.9826 and a DNL of 0.0189 step. The level error is largest at code 16 at every corner. The runs of commits
 5aaf79a and 4cb8bbb, with the earlier fixed delay, read one bad event at ss_cold (a near tie at
 mutex 15 that decided after its tap) and a level error of 22.57 / 15.17 ps there.
 
 The vernier core's own configuration (DRC, LVS, extraction, the step ratio on the extracted core
-and the three planted faults) ended SIGNOFF PASS (`signoff run signoff/vernier_core.toml`, 498 s
+and the three planted faults) ended SIGNOFF PASS (`signoff run signoff/vernier_core.toml`, 479 s
 in the same CI run): step ratio 2.003, 1.998 and 2.008 at tt, ss_cold and ff_hot, and each
 fault caught (the missing tap via by lvs, set B strapped on in stage 2 and set B at minimum
 width by step_ratio).
@@ -108,7 +109,7 @@ at a release, so the amplifier is not released. Not built or not run yet: the fu
 over 30 seeds of the lines stands in its place for the datasheet), the resizing of the event
 devices and the mutex tap for matching, the gating of the transfer bench's transition spread (it
 is printed), the half-step run of each whole-circuit bench and the transfer run with 30 ps and
-50 ps edges. CI took 5867 s in the run of commit 7aea877, with other runs beside it, over its
+50 ps edges. CI took 4758 s in the run of commit 81902ad, on a quiet machine, over its
 60-minute budget and far from the 30 minutes aimed at (run times below). At ss_cold the drawn
 core's mutex latch resolves a near tie slowly (a time constant of 130 to 170 ps), so the fixed
 delay is set from its measured decision time (`make decision`): a decision may take 2.42 to
@@ -148,11 +149,9 @@ These commands do everything on a fresh machine with the tools below:
 `make first_look` is the first look. It simulates the extracted core and the gain line at tt,
 takes every parameter of the real-number model from those runs, sweeps the model in 0.05 ps steps
 at both ranges, compares it with six whole-amplifier events and prints the model's gain, DNL and
-INL. It runs on one core; its model run took 1058 s in the CI run of commit 7aea877, with
-other runs on every core and more beside them (574 s in that of commit 4cb8bbb). `make
-transfer` is the second look, the transistor transfer bench at tt, whose two runs (gain 8 and
-gain 4) took 53 minutes on one core apiece in the same run (39 and 36 minutes in that of commit
-4cb8bbb). `make check` is the test command that CI
+INL. It runs on one core; its model run took 12 minutes in the CI run of commit 81902ad, with
+other runs on every core. `make transfer` is the second look, the transistor transfer bench at
+tt, whose two runs (gain 8 and gain 4) took 41 minutes on one core apiece in the same run. `make check` is the test command that CI
 (`.ci/run`) calls. `make netlists` alone turns the xschem cells into SPICE under build/. Outside
 CI, `make core_caps` prints the extracted wiring of every line node, its stop-line twin and its
 largest coupling to an arbiter node against their budgets, `make energy` the energy of each
@@ -183,33 +182,29 @@ the transfer, DNL and gain plots of the datasheet from the last whole sign-off r
 (`apt-get install gnuplot-nox`), and `make plots CROSSINGS_TABLE=FILE` adds the crossed corners
 from a saved output of scripts/crossings_table.tcl.
 
-Run times in the clean-clone CI run of commit 7aea877, wall clock of each one-thread run with
-eight runs at a time on eight cores. Other runs shared the machine: `make decision` (one
-thread) for the first hour and `make crossings` (eight threads) for eight minutes near the
-end, so every run took longer than its CPU time alone:
+Run times in the clean-clone CI run of commit 81902ad, wall clock of each one-thread run with
+eight runs at a time on eight cores and nothing else on the machine, from the times of each
+run's files:
 
 | Bench | Runs | Time of one run | Time in all |
 |---|---|---|---|
-| transfer | 8 (4 corners, 2 gains) | 45 to 64 min (ss_cold the longest) | 428 min |
-| linearity | 4 | 27 to 41 min | 130 min |
-| offset | 30 samples | 1.7 to 3.3 min | 70 min |
-| power | 1 | 21 min | 21 min |
-| model | 1 (tt) | 17 min | 17 min |
-| core (vernier_core.toml, with DRC, LVS, extraction and three faults) | 3, and 9 fault reruns | 498 s for the whole configuration, beside the other | not split out |
+| transfer | 8 (4 corners, 2 gains) | 35 to 51 min (ss_cold the longest) | 328 min |
+| linearity | 4 | 27 to 40 min (ss_cold the longest) | 133 min |
+| offset | 30 samples | 1.6 to 3.0 min | 63 min |
+| power | 1 | 15 min | 15 min |
+| model | 1 (tt) | 12 min | 12 min |
+| core (vernier_core.toml, with DRC, LVS, extraction and three faults) | 3, and 9 fault reruns | 479 s for the whole configuration, beside the other | not split out |
 | tests | 1 | about 15 s | |
 
-The time amplifier's sign-off took 5853 s and the whole of `.ci/run` 5867 s, with 627
-CPU-minutes of user time in all: under CI's 120-minute limit, but over the 60 minutes on eight
-cores of the project's budget and far from the 30 aimed at. The clean-clone CI run of commit
-4cb8bbb, with the earlier fixed delay and nothing beside it, took 4153 s and 466 CPU-minutes
-(transfer 31 to 48 min a run). In a clean-clone CI run of commit 830660b (the same circuits
-and decks) on a machine with nothing beside it, the transfer runs took 39 to 57 min (371 min in
-all), about a fifth longer than in the run of commit 4cb8bbb, with about as many time points
-(29,834 and 28,913 at ss_cold, gains 8 and 4, against 30,042 and 26,983 in a ss_cold run of
-commit 5bfe8df); that run had not ended when these figures were written. So the longer fixed
-delay and the 6 ns START cost about a fifth of the transfer bench, and the rest of the
-difference in the run of commit 7aea877 is the machine's load; the run of commit 5aaf79a, on the circuits of commit 4cb8bbb, took 6981
-s on a busy machine. The power and model runs start last, after the offset samples, and end
+The whole of `.ci/run` took 4758 s, with about 551 minutes of simulation runs (CPU time was not
+measured in this run): under CI's 120-minute limit, but over the 60 minutes on eight cores of
+the project's budget and far from the 30 aimed at. The linearity core deck at trtol 0.1 costs
+about a sixth more than at 0.25 (37 against 32 minutes for the core deck at ss_cold in scratch
+runs), and the linearity runs took 27 to 40 min against 27 to 41 min in the run of commit
+7aea877, which shared the machine with other runs and took 5867 s in all. The clean-clone CI
+run of commit 4cb8bbb, with the earlier fixed delay and nothing beside it, took 4153 s and 466
+CPU-minutes (transfer 31 to 48 min a run); the longer fixed delay and the 6 ns START of commit
+7aea877 cost about a fifth of the transfer bench. The power and model runs start last, after the offset samples, and end
 the run. Every looping deck destroys each run's plot before the next, which keeps a transfer
 process near 250 MB instead of 2 GB. The cost of the transfer and linearity benches still has
 to come down (design notes, cost of one run on the second drawing); on a two-core machine the
